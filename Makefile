@@ -1,0 +1,65 @@
+# delta-zeros build
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
+KLAYOUT := KLAYOUT_PATH=$(KIT)/klayout klayout -zz
+XSCHEM := xschem -q -x -n -s --rcfile $(KIT)/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+CELLS := guard_ring hbt_pair
+PRIMITIVES := guard_ring hbt_pair
+NPN_SIZES := 1 2 4
+DEVICES := $(foreach nx,$(NPN_SIZES),build/devices/npn13g2_nx$(nx).gds)
+LIBRARY := $(wildcard lib/*.tcl)
+
+export DZ_ROOT := $(CURDIR)
+export PYTHON_EXE
+
+.PHONY: all devices layouts netlists test unit signoff check-rings clean
+.DELETE_ON_ERROR:
+
+all: devices layouts netlists
+
+devices: $(DEVICES)
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+# Kit PCell devices
+build/devices/npn13g2_nx%.gds: devices/npn13g2.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd nx=$* -rd output=$@ -r devices/npn13g2.py
+
+# Layouts from their scripts
+build/gds/%.gds: cells/%/layout.tcl $(LIBRARY) $(DEVICES)
+	@mkdir -p $(@D)
+	DZ_CELL=$* DZ_GDS=$@ $(MAGIC) lib/build_cell.tcl </dev/null
+
+# Netlists from xschem; it needs a ~/.xschem folder to exist
+build/netlist/%.spice: cells/%/%.sch cells/%/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/$(@D) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# Ring check on every primitive
+check-rings: $(PRIMITIVES:%=build/gds/%.gds)
+	@for cell in $(PRIMITIVES); do \
+	  $(PYTHON_EXE) checks/guard_ring.py build/gds/$$cell.gds || exit 1; \
+	done
+
+unit:
+	tclsh tests/run.tcl
+
+# Build, then unit tests, then the whole sign-off
+test:
+	$(MAKE) all
+	$(MAKE) unit
+	signoff run signoff/equalizer.toml
+
+signoff: all
+	signoff run signoff/equalizer.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+package ifneeded deltazeros 0.1 [list source [file join $dir deltazeros.tcl]]
