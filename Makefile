@@ -16,10 +16,17 @@ LIBRARY := $(wildcard lib/*.tcl)
 export DZ_ROOT := $(CURDIR)
 export PYTHON_EXE
 
-.PHONY: all devices layouts netlists test unit signoff check-rings clean
+.PHONY: all setup devices layouts netlists test unit signoff check-rings clean
 .DELETE_ON_ERROR:
 
-all: devices layouts netlists
+all: setup devices layouts netlists
+
+# Install once per build folder
+setup: build/.installed
+
+build/.installed: scripts/install.sh
+	bash scripts/install.sh
+	@mkdir -p $(@D) && touch $@
 
 devices: $(DEVICES)
 
@@ -38,7 +45,8 @@ build/gds/%.gds: cells/%/layout.tcl $(LIBRARY) $(DEVICES)
 	DZ_CELL=$* DZ_GDS=$@ $(MAGIC) lib/build_cell.tcl </dev/null
 
 # Netlists from xschem; it needs a ~/.xschem folder to exist
-build/netlist/%.spice: cells/%/%.sch cells/%/%.sym
+.SECONDEXPANSION:
+build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(CURDIR)/$(@D) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
@@ -49,7 +57,7 @@ check-rings: $(PRIMITIVES:%=build/gds/%.gds)
 	  $(PYTHON_EXE) checks/guard_ring.py build/gds/$$cell.gds || exit 1; \
 	done
 
-unit:
+unit: setup
 	tclsh tests/run.tcl
 
 # Build, then unit tests, then the whole sign-off

@@ -66,17 +66,17 @@ proc dz::paint_box {layer x1 y1 x2 y2} {
 }
 
 # Label a port on metal in the current cell
-proc dz::label_port {name layer x1 y1 x2 y2 {direction inout}} {
+proc dz::label_port {name layer x1 y1 x2 y2} {
     dz::set_box $x1 $y1 $x2 $y2
     label $name c $layer
     select clear
     select area label
     port make
-    port direction $direction
     select clear
 }
 
 source [file join $dz::library_dir devices.tcl]
 source [file join $dz::library_dir guard_ring.tcl]
+source [file join $dz::library_dir hbt_pair.tcl]
 
 package provide deltazeros 0.1

@@ -1,0 +1,236 @@
+# HBT pair parameters
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root tests magic_stub.tcl]
+package require deltazeros
+
+# Stand-in device files, since the stub reads no GDS
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] hbt_pair_params.[pid]]
+file mkdir $scratch
+foreach nx {1 2 10} {
+    close [open [file join $scratch npn13g2_nx$nx.gds] w]
+}
+puts "device stand-ins in $scratch"
+
+# Call the pair and report the error and whether anything was drawn
+proc try_pair {args} {
+    reset_drawn
+    set code [catch {dz::hbt_pair devices $::scratch {*}$args} message]
+    return [list $code [expr {[llength $::drawn] > 0}] $message]
+}
+
+proc drawn_calls {command} {
+    lsearch -all -inline -index 0 $::drawn $command
+}
+
+# Drawing
+test pair-draws-default {a valid pair paints every routing layer and the ring} -body {
+    try_pair
+    painted_layers
+} -result {metal1 metal2 metal3 metal4 psubdiff psubdiffcont via1 via2 via3}
+
+test pair-places-units {ABBA with one dummy at each end places six units} -body {
+    try_pair nx 2
+    lmap call [drawn_calls getcell] {lindex $call 1}
+} -result {npn13g2_nx2 npn13g2_nx2 npn13g2_nx2 npn13g2_nx2 npn13g2_nx2 npn13g2_nx2}
+
+test pair-places-without-dummies {ABBAABBA without dummies places eight units} -body {
+    try_pair pattern ABBAABBA dummies 0
+    llength [drawn_calls getcell]
+} -result 8
+
+test pair-reads-readonly {the device GDS is read with readonly set} -body {
+    try_pair nx 2
+    set reads [drawn_calls gds]
+    list [lindex $reads 1] [lindex $reads 2 0] [file tail [lindex $reads 2 2]]
+} -result {{gds readonly true} gds npn13g2_nx2.gds}
+
+test pair-labels-ports {ports are labelled in the order C1 B1 E1 C2 B2 E2 VSS} -body {
+    try_pair
+    lmap call [drawn_calls label] {lrange $call 1 end}
+} -result {{C1 c metal2} {B1 c metal2} {E1 c metal4} {C2 c metal2} {B2 c metal2} {E2 c metal4} {VSS c metal1}}
+
+test pair-renames-nets {net names replace the port labels} -body {
+    try_pair c1 CP b1 BP e1 EP c2 CN b2 BN e2 EN vss GND
+    lmap call [drawn_calls label] {lindex $call 1}
+} -result {CP BP EP CN BN EN GND}
+
+test pair-returns-ports {the result holds the bbox and a box for each port} -body {
+    set result [dz::hbt_pair devices $scratch]
+    list [dict get $result bbox] [dict keys [dict get $result ports]] [dict get $result units]
+} -result {{0.000 0.000 42.200 15.110} {C1 B1 E1 C2 B2 E2 VSS} DABBAD}
+
+test pair-moves-to-origin {x and y set the outer corner of the ring} -body {
+    lrange [dict get [dz::hbt_pair devices $scratch x 5 y -3] bbox] 0 1
+} -result {5.000 -3.000}
+
+test pair-joins-every-emitter {each emitter of each active unit gets its own via2} -body {
+    try_pair nx 2
+    llength [lsearch -all -index 1 [drawn_calls paint] via2]
+} -result 8
+
+# nx limits
+test pair-nx-at-minimum {nx 1 is allowed} -body {
+    lrange [try_pair nx 1] 0 1
+} -result {0 1}
+
+test pair-nx-below-minimum {nx 0 stops and draws nothing} -body {
+    try_pair nx 0
+} -match glob -result {1 0 {dz::hbt_pair: nx is 0, outside the allowed range 1 to 10}}
+
+test pair-nx-at-maximum {nx 10 is allowed} -body {
+    lrange [try_pair nx 10] 0 1
+} -result {0 1}
+
+test pair-nx-above-maximum {nx 11 stops and draws nothing} -body {
+    try_pair nx 11
+} -match glob -result {1 0 {dz::hbt_pair: nx is 11, outside the allowed range 1 to 10}}
+
+test pair-nx-fraction {a fractional nx stops and draws nothing} -body {
+    try_pair nx 1.5
+} -match glob -result {1 0 {*nx is '1.5', which is not an integer (allowed 1 to 10)}}
+
+test pair-nx-empty {an empty nx stops and draws nothing} -body {
+    try_pair nx {}
+} -match glob -result {1 0 {*nx is '', which is not an integer*}}
+
+test pair-nx-without-device {a size with no device GDS stops and names the make target} -body {
+    try_pair nx 4
+} -match glob -result {1 0 {*device file *npn13g2_nx4.gds for nx 4 is missing, build it with 'make *}}
+
+# dummies limits
+test pair-dummies-at-minimum {no dummies is allowed} -body {
+    lrange [try_pair dummies 0] 0 1
+} -result {0 1}
+
+test pair-dummies-below-minimum {dummies -1 stops and draws nothing} -body {
+    try_pair dummies -1
+} -match glob -result {1 0 {*dummies is -1, outside the allowed range 0 to 2}}
+
+test pair-dummies-at-maximum {two dummies at each end are allowed} -body {
+    lrange [try_pair dummies 2] 0 1
+} -result {0 1}
+
+test pair-dummies-above-maximum {dummies 3 stops and draws nothing} -body {
+    try_pair dummies 3
+} -match glob -result {1 0 {*dummies is 3, outside the allowed range 0 to 2}}
+
+test pair-dummies-garbled {dummies 'one' stops and draws nothing} -body {
+    try_pair dummies one
+} -match glob -result {1 0 {*dummies is 'one', which is not an integer*}}
+
+# width limits
+test pair-width-at-minimum {a ring width of 0.36 um is allowed} -body {
+    lrange [try_pair width 0.36] 0 1
+} -result {0 1}
+
+test pair-width-below-minimum {a ring width just under 0.36 um stops and draws nothing} -body {
+    try_pair width 0.355
+} -match glob -result {1 0 {*width is 0.355, outside the allowed range 0.36 to 5.0 um}}
+
+test pair-width-at-maximum {a ring width of 5 um is allowed} -body {
+    lrange [try_pair width 5.0] 0 1
+} -result {0 1}
+
+test pair-width-above-maximum {a ring width just over 5 um stops and draws nothing} -body {
+    try_pair width 5.005
+} -match glob -result {1 0 {*width is 5.005, outside the allowed range 0.36 to 5.0 um}}
+
+test pair-width-garbled {a width that is no number stops and draws nothing} -body {
+    try_pair width wide
+} -match glob -result {1 0 {*width is 'wide', which is not a number*}}
+
+# Position limits, with the default pair 42.2 um by 15.11 um
+test pair-x-at-minimum {x -1000 is allowed} -body {
+    lrange [try_pair x -1000] 0 1
+} -result {0 1}
+
+test pair-x-below-minimum {x just under -1000 stops and draws nothing} -body {
+    try_pair x -1000.005
+} -match glob -result {1 0 {*x is -1000.005, outside the allowed range -1000 to 1000 um}}
+
+test pair-x-at-maximum {x where the ring ends at 1000 um is allowed} -body {
+    lrange [try_pair x 957.8] 0 1
+} -result {0 1}
+
+test pair-x-above-maximum {x that puts the ring past 1000 um stops and draws nothing} -body {
+    try_pair x 957.805
+} -match glob -result {1 0 {*x is 957.805, outside the allowed range -1000 to 957.800 um}}
+
+test pair-y-above-maximum {y that puts the ring past 1000 um stops and draws nothing} -body {
+    try_pair y 984.895
+} -match glob -result {1 0 {*y is 984.895, outside the allowed range -1000 to 984.890 um}}
+
+# Patterns
+test pair-pattern-interdigitated {ABABBABA shares one centroid and is allowed} -body {
+    lrange [try_pair pattern ABABBABA] 0 1
+} -result {0 1}
+
+test pair-pattern-mirrored {BAAB is allowed} -body {
+    lrange [try_pair pattern BAAB] 0 1
+} -result {0 1}
+
+test pair-pattern-at-maximum {a 16 unit pattern is allowed} -body {
+    lrange [try_pair pattern ABBAABBAABBAABBA] 0 1
+} -result {0 1}
+
+test pair-pattern-above-maximum {a 20 unit pattern stops and draws nothing} -body {
+    try_pair pattern ABBAABBAABBAABBAABBA
+} -match glob -result {1 0 {*pattern 'ABBAABBAABBAABBAABBA' has 20 units, outside the allowed range 4 to 16}}
+
+test pair-pattern-below-minimum {a 2 unit pattern stops and draws nothing} -body {
+    try_pair pattern AB
+} -match glob -result {1 0 {*pattern 'AB' has 2 units, outside the allowed range 4 to 16}}
+
+test pair-pattern-not-centroid {ABAB stops and draws nothing} -body {
+    try_pair pattern ABAB
+} -match glob -result {1 0 {*pattern 'ABAB' is not centroid-symmetric*}}
+
+test pair-pattern-split {AABB stops and draws nothing} -body {
+    try_pair pattern AABB
+} -match glob -result {1 0 {*pattern 'AABB' is not centroid-symmetric*}}
+
+test pair-pattern-unequal {ABBAA stops on unequal counts} -body {
+    try_pair pattern ABBAA
+} -match glob -result {1 0 {*pattern 'ABBAA' has 3 A and 2 B units, they must be equal}}
+
+test pair-pattern-letter {a letter other than A or B stops} -body {
+    try_pair pattern ABCA
+} -match glob -result {1 0 {*pattern is 'ABCA', which is not a string of A and B}}
+
+test pair-pattern-lower-case {lower-case abba stops} -body {
+    try_pair pattern abba
+} -match glob -result {1 0 {*pattern is 'abba', which is not a string of A and B}}
+
+test pair-pattern-empty {an empty pattern stops} -body {
+    try_pair pattern {}
+} -match glob -result {1 0 {*pattern is '', which is not a string of A and B}}
+
+# Nets
+test pair-net-garbled {a net name with a space stops and draws nothing} -body {
+    try_pair c1 {C 1}
+} -match glob -result {1 0 {*c1 is 'C 1', which is not a plain net name*}}
+
+test pair-net-repeated {two terminals on one net stop and draw nothing} -body {
+    try_pair e2 E1
+} -match glob -result {1 0 {*e2 is 'E1', which is already the net of e1}}
+
+test pair-net-repeated-case {nets that differ only in case stop} -body {
+    try_pair vss c1
+} -match glob -result {1 0 {*vss is 'c1', which is already the net of c1}}
+
+# Missing or garbled parameters
+test pair-unknown-parameter {an unknown parameter is named and nothing is drawn} -body {
+    try_pair emitters 2
+} -match glob -result {1 0 {*unknown parameter 'emitters'*}}
+
+test pair-missing-value {a parameter without its value stops and draws nothing} -body {
+    try_pair nx
+} -match glob -result {1 0 {*name value pairs*}}
+
+test pair-dashed-name {a parameter written with a dash is accepted} -body {
+    lrange [try_pair -nx 2] 0 1
+} -result {0 1}
+
+cleanupTests
+file delete -force $scratch

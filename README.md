@@ -1,0 +1,100 @@
+# delta-zeros
+
+delta-zeros is a Tcl library of Magic layout primitives for the IHP SG13G2 process, and one block drawn with it: the continuous-time complex-zero equalizer of "A 40-Gbps 0.5-pJ/bit VCSEL Driver in 28nm CMOS with Complex Zero Equalizer" (Section II), moved to SiGe. The equalizer sums a high-pass path with poles p1 and p2 and zeros z1 and z2, and a low-pass path with gain A and a pole at p1, so that its complex zeros cancel the poles of a VCSEL.
+
+This release holds the first two primitives, the guard ring and the common-centroid HBT pair, each with a reference cell that is signed off for DRC, LVS and extraction. The other primitives, the block and its views are open items (see [Open items](#open-items)).
+
+## Getting started
+
+You need a machine with the tools listed under [Tools](#tools). From a fresh clone, two commands do everything, including the installation of missing packages:
+
+    make          # builds every view: devices, layouts (GDS) and netlists, into build/
+    make test     # builds, runs the unit tests, then the whole sign-off
+
+`make test` ends with the verdict of `signoff run signoff/equalizer.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the present release ends there.
+
+Other targets:
+
+| Target | Does |
+|---|---|
+| `make devices` | writes the npn13G2 device cells from the kit's KLayout PCell |
+| `make layouts` | builds every reference cell's GDS from its layout script |
+| `make netlists` | netlists every schematic with xschem |
+| `make unit` | runs the unit tests (`tests/run.tcl`) |
+| `make check-rings` | runs the guard-ring check on every built primitive |
+| `make signoff` | builds, then runs the sign-off alone |
+| `make clean` | removes `build/` |
+
+## Tools
+
+| Tool | Used for | Comes from |
+|---|---|---|
+| `signoff` | the project's sign-off: the kit's DRC, Magic and netgen LVS, extraction, benches over corners and mismatch, faults | installed on the machine |
+| Magic 8.3 | layouts, from the library's Tcl | installed on the machine |
+| KLayout 0.30 | npn13G2 device cells from the kit's PCell | installed on the machine |
+| xschem 3.4 | schematics and their netlists | installed on the machine |
+| ngspice 45, netgen | benches and LVS, called by `signoff` | installed on the machine |
+| tcl, tcllib | tests, the test runner | Debian packages, installed by `scripts/install.sh` |
+| klayout (Python module) | the guard-ring check, run with `$PYTHON_EXE` | PyPI, installed by `scripts/install.sh` if missing |
+
+The kit is IHP SG13G2 0.3.0 under `$PDK_ROOT/ihp-sg13g2`. `scripts/install.sh` runs once per build folder. It installs what a registry serves and stops with a message when a tool that no registry serves is missing. xschem needs a `~/.xschem` folder, which the script and the Makefile create.
+
+## Using the library
+
+Magic loads the library after the kit's start-up file:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    % lappend auto_path /path/to/delta-zeros/lib
+    % package require deltazeros
+
+Every primitive draws into the current edit cell, in microns, labels its ports on metal and returns a dict with its bounding box (`bbox`) and its port boxes (`ports`). It checks its parameters before it draws: a bad value stops with a message that names the parameter and its allowed range, and nothing is drawn.
+
+| Procedure | Draws | Parameters (default) |
+|---|---|---|
+| `dz::guard_ring x1 y1 x2 y2` | a closed p+ substrate ring (active, contacts, Metal1) whose inner edge is the given box, its Metal1 labelled as a port | `width` 0.36 to 5 um (0.6), `net` (VSS) |
+| `dz::hbt_pair` | two npn13G2 devices A and B in a common-centroid row, a dummy at each end, wired in metal, in a guard ring | see `lib/hbt_pair.tcl` |
+
+`lib/build_cell.tcl` is the batch wrapper that the Makefile uses: it creates the cell named in `DZ_CELL`, sources `cells/NAME/layout.tcl` and writes the GDS to `DZ_GDS`, and exits non-zero on any error.
+
+### Device routes
+
+| Device | Route |
+|---|---|
+| sg13_lv_nmos | Magic's own generator (`sg13g2::sg13_lv_nmos`), placed as a subcell by `dz::place_device` |
+| npn13G2 | the kit's KLayout PCell (library SG13_dev), written to GDS by `devices/npn13g2.py` and read into Magic with `gds readonly true`, because Magic's own npn generator gives GDS that the kit's DRC deck refuses |
+| guard ring | drawn by the library (psubdiff, psubdiffcont, metal1) |
+
+Labels that the generators and the PCell place inside their cells are not port labels for `signoff`, so every port is labelled on metal in the top cell.
+
+## Reference cells
+
+| Cell | Contents | Ports |
+|---|---|---|
+| `guard_ring` | one sg13_lv_nmos (w 1 um, l 0.13 um) inside a guard ring | D G S VSS |
+| `hbt_pair` | npn13G2 pair, ABBA | C1 B1 E1 C2 B2 E2 VSS |
+
+Each folder under `cells/` holds the xschem schematic and symbol and the layout script. The schematic is the LVS reference.
+
+## Results
+
+## Verification
+
+### Sign-off
+
+`signoff/equalizer.toml` is the sign-off configuration. It includes `signoff/equalizer.limits.toml`, a copy of the locked specification (corners and rows), which is never edited here. To renew the copy, run `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
+
+### Unit tests
+
+`tests/run.tcl` runs every `tests/*.test` file (tcltest) in its own interpreter, prints each result as it goes and ends with the line `N passed, N failed`. A test that fails and is listed in `tests/misses` with its reason is reported as a miss and does not fail the run, but a listed miss that passes does. Test inputs written for the project are in `tests/cases/`, and files taken from elsewhere in `tests/fixtures/`.
+
+### Guard-ring check
+
+The kit's DRC deck does not ask for a guard ring, so `checks/guard_ring.py` (KLayout Python, run with `$PYTHON_EXE`) does. It fails unless a closed ring of p+ active with contacts and Metal1 encloses every device of the cell and its Metal1 carries a port label.
+
+### Faults
+
+Each primitive has a fault in `tests/faults/`, a patch that removes its guard ring in a copy of the project. `signoff` plants each one, rebuilds the layout and expects `make check-rings` to fail with the check's message.
+
+## Open items
+
+`signoff/pending` lists every row of the specification that is not met yet and every part that is not built yet, each with its reason. CI prints it. A row is removed when it is met.
