@@ -52,7 +52,7 @@ Every primitive draws into the current edit cell, in microns, labels its ports o
 | Procedure | Draws | Parameters (default) |
 |---|---|---|
 | `dz::guard_ring x1 y1 x2 y2` | a closed p+ substrate ring (active, contacts, Metal1) whose inner edge is the given box, its Metal1 labelled as a port | `width` 0.36 to 5 um (0.6), `net` (VSS) |
-| `dz::hbt_pair` | two npn13G2 devices A and B in a common-centroid row, a dummy at each end, wired in metal, in a guard ring | see `lib/hbt_pair.tcl` |
+| `dz::hbt_pair` | two npn13G2 devices A and B in a common-centroid row, dummies at both ends, wired in metal, in a guard ring | `nx` emitters per unit 1 to 10 (1), `pattern` of A and B with equal counts and one centroid, 4 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), net names `c1` `b1` `e1` `c2` `b2` `e2` `vss` (C1 B1 E1 C2 B2 E2 VSS), `devices` folder of the device GDS (build/devices) |
 
 `lib/build_cell.tcl` is the batch wrapper that the Makefile uses: it creates the cell named in `DZ_CELL`, sources `cells/NAME/layout.tcl` and writes the GDS to `DZ_GDS`, and exits non-zero on any error.
 
@@ -71,11 +71,31 @@ Labels that the generators and the PCell place inside their cells are not port l
 | Cell | Contents | Ports |
 |---|---|---|
 | `guard_ring` | one sg13_lv_nmos (w 1 um, l 0.13 um) inside a guard ring | D G S VSS |
-| `hbt_pair` | npn13G2 pair, ABBA | C1 B1 E1 C2 B2 E2 VSS |
+| `hbt_pair` | npn13G2 pair, ABBA, two emitters per unit, so four for each device as the high-pass pair will use, one dummy at each end | C1 B1 E1 C2 B2 E2 VSS |
 
 Each folder under `cells/` holds the xschem schematic and symbol and the layout script. The schematic is the LVS reference.
 
 ## Results
+
+The figures below come from `make test` at commit b8ab17b, which ends with `signoff run signoff/equalizer.toml`, on the netlists extracted from the layouts. The HBT pair's rows are stretch rows and gate nothing.
+
+| Figure | Bound | tt | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| Sigma of VBE(A) − VBE(B) at 1.5 mA each, 30 mismatch samples | at most 6 mV | 3.16 mV | | | | |
+| VBE(A) − VBE(B) without mismatch | within ±0.5 mV | 0.00 mV | 0.00 mV | 0.00 mV | 0.00 mV | 0.00 mV |
+| gm of device A at 1.5 mA (four emitters), at 1 GHz | at least 27 mS | 36.64 mS | 30.55 mS | 46.94 mS | 39.09 mS | 34.39 mS |
+| Area of `hbt_pair` | | 809.5 µm² | | | | |
+| Area of `guard_ring` | | 12.6 µm² | | | | |
+
+The hand value of gm, 1/(VT/IC + RE) with RE = 7.13 Ω for four emitters, is 41.03 mS at 27 °C. The simulated value at tt lies 10.7% below it, because the hand formula leaves out the high-injection knee of the model (about 12% at 1.5 mA on two emitters per unit), its ideality factor of 1.018 and self-heating. `tests/hbt_gm.test` holds the two within 15%, which catches a factor of 2 or a lost unit (27.5 mS).
+
+The bench measures gm at 1 GHz and not at a low frequency. With the kit's self-heating on, ngspice's AC result below the thermal pole (about 30 MHz) disagrees with the slope of the DC characteristic: at tt the AC analysis gives 33.4 mS from 1 kHz to 1 MHz, while the DC slope is 40.8 mS, and both agree at 37.0 mS with self-heating off. Above the thermal pole the AC result (36.6 mS) is the isothermal value that the equalizer works with. Any bench that reads an HBT's gain below about 100 MHz must allow for this.
+
+### Known limitations of the pair
+
+- The buses of device B take the outer tracks, so the B nets carry more wiring capacitance to VSS than the A nets (C2 3.59 fF against C1 2.54 fF, B2 3.95 fF against B1 2.10 fF, E2 2.32 fF against E1 2.07 fF), and neighbouring A and B buses couple by about 4.2 fF. This stands on the pending list as `primitive:hbt_pair_balance`.
+- The kit models mismatch as a random area for each device instance, with no gradient, so the common-centroid placement makes no difference in simulation. The sigma above changes by a few percent when the devices are numbered differently.
+- Magic's extraction gives the npn wiring no resistance, so the systematic VBE difference cannot show a layout asymmetry in the emitter wiring.
 
 ## Verification
 
@@ -90,6 +110,10 @@ Each folder under `cells/` holds the xschem schematic and symbol and the layout 
 ### Guard-ring check
 
 The kit's DRC deck does not ask for a guard ring, so `checks/guard_ring.py` (KLayout Python, run with `$PYTHON_EXE`) does. It fails unless a closed ring of p+ active with contacts and Metal1 encloses every device of the cell and its Metal1 carries a port label.
+
+A ring is one connected shape of substrate p+ active (Activ 1/0 in pSD 14/0, outside nSD and NWell), and a device counts as enclosed when it lies wholly inside one of its holes. The devices that the check knows are MOS gates, npn13G2 HBTs, rppd resistors and MIM capacitors. The ring needs at least one contact, Metal1 over a contact, and a Metal1 text (8/25) in the top cell on that metal, since the kit's LVS reads labels from that layer. The check exits with 0 on a pass, 1 on a failed check and 2 on a file that cannot be read.
+
+Note that the npn13G2 PCell draws its own p+ ring around each device, without contacts. In a cell with several devices no such ring encloses them all, so it is never taken for the cell's ring, but a cell with a single npn13G2 whose own ring is contacted and labelled would pass without an outer ring.
 
 ### Faults
 
