@@ -14,7 +14,7 @@ DEVICES := $(foreach nx,$(NPN_SIZES),build/devices/npn13g2_nx$(nx).gds)
 LIBRARY := $(wildcard lib/*.tcl)
 
 export DZ_ROOT := $(CURDIR)
-export PYTHON_EXE
+export PDK_ROOT PYTHON_EXE
 
 .PHONY: all setup devices layouts netlists test unit signoff check-rings clean
 .DELETE_ON_ERROR:

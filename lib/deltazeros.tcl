@@ -24,12 +24,6 @@ proc dz::require_integer {procname name value low high} {
     }
 }
 
-proc dz::require_choice {procname name value choices} {
-    if {$value ni $choices} {
-        error "$procname: $name is '$value', allowed values are [join $choices {, }]"
-    }
-}
-
 # Merge options over defaults, refusing unknown names
 proc dz::options {procname defaults arguments} {
     if {[llength $arguments] % 2} {
@@ -63,6 +57,26 @@ proc dz::um {value} {
 proc dz::paint_box {layer x1 y1 x2 y2} {
     dz::set_box $x1 $y1 $x2 $y2
     paint $layer
+}
+
+# Move a box
+proc dz::shift_box {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# Snap a box to the grid, written to the nanometre
+proc dz::grid_box {box} {
+    return [lmap value $box {format %.3f [dz::on_grid $value]}]
+}
+
+# Paint a via over the overlap of two boxes, inset to keep the metal enclosure
+proc dz::paint_via {layer box1 box2 {inset 0.06}} {
+    lassign $box1 ax1 ay1 ax2 ay2
+    lassign $box2 bx1 by1 bx2 by2
+    dz::paint_box $layer \
+        [expr {max($ax1, $bx1) + $inset}] [expr {max($ay1, $by1) + $inset}] \
+        [expr {min($ax2, $bx2) - $inset}] [expr {min($ay2, $by2) - $inset}]
 }
 
 # Label a port on metal in the current cell

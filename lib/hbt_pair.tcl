@@ -108,24 +108,6 @@ proc dz::read_npn13g2 {folder nx} {
     return $cell
 }
 
-proc dz::shift_box {box dx dy} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-}
-
-# Snap a box to the grid, written to the nanometre
-proc dz::grid_box {box} {
-    return [lmap value $box {format %.3f [dz::on_grid $value]}]
-}
-
-# Paint a via over the overlap of two boxes, inset to keep the metal enclosure
-proc dz::paint_via {layer box1 box2 {inset 0.06}} {
-    lassign $box1 ax1 ay1 ax2 ay2
-    lassign $box2 bx1 by1 bx2 by2
-    dz::paint_box $layer \
-        [expr {max($ax1, $bx1) + $inset}] [expr {max($ay1, $by1) + $inset}] \
-        [expr {min($ax2, $bx2) - $inset}] [expr {min($ay2, $by2) - $inset}]
-}
 
 # Draw two npn13G2 devices A and B as a common centroid row inside a guard ring
 proc dz::hbt_pair {args} {

@@ -2,17 +2,6 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Find Python and the kit
-if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-    set python $::env(PYTHON_EXE)
-} else {
-    set python /opt/eda/bin/python3
-}
-if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-    set pdk_root $::env(PDK_ROOT)
-} else {
-    set pdk_root /opt/pdk
-}
 set check [file join $root checks guard_ring.py]
 
 # Give each run its own folder, since runs can overlap on a shared machine

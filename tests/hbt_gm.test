@@ -2,11 +2,6 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-    set pdk_root $::env(PDK_ROOT)
-} else {
-    set pdk_root /opt/pdk
-}
 set bench [file join $root benches hbt_pair.spice]
 set netlist [file join $root build netlist hbt_pair.spice]
 set runs [file join $root build tests hbt_gm]

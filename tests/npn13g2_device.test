@@ -8,7 +8,7 @@ file mkdir $scratch
 
 # Run the script in KLayout with the kit on its path and report exit code and output
 proc run_device {args} {
-    set command [list env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz]
+    set command [list env KLAYOUT_PATH=$::pdk_root/ihp-sg13g2/libs.tech/klayout klayout -zz]
     foreach {name value} $args {
         lappend command -rd $name=$value
     }

@@ -77,9 +77,9 @@ Each folder under `cells/` holds the xschem schematic and symbol and the layout 
 
 ## Results
 
-The figures below come from `make test` at commit b8ab17b, which ends with `signoff run signoff/equalizer.toml`, on the netlists extracted from the layouts. The HBT pair's rows are stretch rows and gate nothing.
+The figures below come from `make test` at commit b8ab17b, which ends with `signoff run signoff/equalizer.toml`, on the netlists extracted from the layouts. The HBT pair's rows are stretch rows and gate nothing. The specification names these figures but sets no limit on them, so the bounds in the table are the project's own. The 6 mV bound is 1.6 times the sigma of about 3.7 mV that the kit's mismatch model predicts for this size, and a pair with one unit per device reads 6.25 mV. The 27 mS bound lies 12% under the slow-corner value, and a device that has lost one of its two units reads 22.9 mS there. The ±0.5 mV bound on the systematic difference is met at about 1e-13 mV, while a lost or miswired unit gives 28.6 mV.
 
-| Figure | Bound | tt | slow | fast | slow_cold | fast_hot |
+| Figure | Project bound | tt | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | Sigma of VBE(A) − VBE(B) at 1.5 mA each, 30 mismatch samples | at most 6 mV | 3.16 mV | | | | |
 | VBE(A) − VBE(B) without mismatch | within ±0.5 mV | 0.00 mV | 0.00 mV | 0.00 mV | 0.00 mV | 0.00 mV |
