@@ -16,7 +16,7 @@ LIBRARY := $(wildcard lib/*.tcl)
 export DZ_ROOT := $(CURDIR)
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all setup devices layouts netlists test unit signoff check-rings clean
+.PHONY: all setup devices layouts netlists test unit study signoff check-rings clean
 .DELETE_ON_ERROR:
 
 all: setup devices layouts netlists
@@ -59,6 +59,10 @@ check-rings: $(PRIMITIVES:%=build/gds/%.gds)
 
 unit: setup
 	tclsh tests/run.tcl
+
+# Equations 2 to 4 on the example of Fig. 4 and on the plan's pole budget
+study: setup
+	tclsh model/study.tcl
 
 # Build, then unit tests, then the whole sign-off
 test:
