@@ -33,8 +33,10 @@ First review
      - Fit with spare poles and zeros (order 4 over 5), report the complex pair below 20 GHz,
        and set the acceptance limit from a test response with poles near 100 GHz and 0.5 ps
        of delay.
-     - Not built yet: the fit test and the tuning bench on the extracted block
-       (``study:equations``, ``block:equalizer``).
+     - ``tests/fit.test``: ``fit-review-response`` (the response of this row fits to 8 GHz
+       and 0.45 within 0.01%), ``fit-limit-margin`` (its error lies more than 100 times under
+       the limit of 1%) and ``fit-limit-just-past``. Not built yet: the tuning bench at tt on
+       the extracted block (``block:equalizer``).
    * - R2
      - Choosing the P trim by least fit error cannot see the low-pass pole. Moving it from 27
        to 45 GHz changes the error by under 0.0004% without parasitics, and with them the
@@ -50,7 +52,11 @@ First review
      - high
      - Calibrate the cascade setting on the cascade itself, without the fit, and always
        print the bandwidth and peaking. The fault names the row that it fails by value.
-     - Not built yet: the sign-flip fault in the sign-off run (``fault:lowpass_sign_flip``).
+     - ``tests/figures.test``: ``figures-choose-*`` hold the calibration rule, which uses no
+       fit, and ``figures-cascade-post-*`` show that the cascade script prints bw_ghz and
+       peaking_db from the responses alone. ``tests/fit.test``: ``fit-sign-flipped`` gives no
+       pair and no error. Not built yet: the sign-flip fault in the sign-off run
+       (``fault:lowpass_sign_flip``).
    * - R4
      - Halving Rs fails only the lowest xi (xi runs 0.525 to 1.23 along 8 GHz), and no
        xi = 0.45 contour remains, so a post script that stops on a missing contour voids the
@@ -59,8 +65,11 @@ First review
      - The fault names ``xi_low``. A post script prints every figure that has a value,
        leaves out one without, with a line saying why, and never exits with an error
        because of the circuit.
-     - Not built yet: post-script tests with a missing contour and the halved-Rs fault
-       (``study:equations``, ``fault:halved_degeneration``).
+     - ``tests/figures.test``: ``figures-tuning-no-contour``, ``figures-search-no-contour``
+       and ``figures-tuning-post-no-contour`` (no xi = 0.45 contour, the fn figures are left
+       out with their reason, the xi figures print and the script exits with 0), and the
+       broken-input cases of both scripts, which exit with 1. Not built yet: the halved-Rs
+       fault (``fault:halved_degeneration``).
    * - R5
      - The range of A was sized at tt only. At the slow corner p1 falls to 24.6 GHz and gm to
        0.84 of its tt value, so wn = 10 GHz at xi = 0.45 needs A = 0.77 against a top of
@@ -75,8 +84,9 @@ First review
        the 12 GHz Monte Carlo floor.
      - high
      - Budget the poles at the slow corner, where the model cascade must reach 17.5 GHz.
-     - Not built yet: the equations study at the slow corner and the cascade bench at every
-       corner (``study:equations``, ``block:equalizer``).
+     - ``make study`` at commit 0c63ea6 (``doc/equations.md``): the model cascade reaches
+       18.39 GHz at the slow corner against the 17.5 GHz of the budget. Not built yet: the
+       cascade bench at every corner (``block:equalizer``).
    * - R7
      - p2 was budgeted with ideal tails and gm = IC/VT. With one emitter RE is 28.5 ohm, so
        gm at 1.5 mA is 22 mS and not 58 mS, and a wide tail adds drain capacitance. p2 falls
@@ -114,8 +124,10 @@ First review
      - medium
      - Refine ITUNE by bisection, a fixed count of steps, at the ends of the tuning contours
        and in the cascade calibration.
-     - Not built yet: tests of the bisection and the cascade bench (``study:equations``,
-       ``block:equalizer``).
+     - ``tests/figures.test``: ``figures-search-refined`` (the bisected ends lie within 1e-4
+       of the closed form), ``figures-search-grid-alone`` (the grid alone misses by more) and
+       ``figures-search-count`` (the grid plus a fixed count of midpoints). Not built yet: the
+       cascade bench and its calibration search (``block:equalizer``).
    * - R11
      - IBIAS was specified as sunk from the block. An nmos reference can only take current
        into its drain, so a bench written to the port table pulls the pin below VSS and

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib] [file join $root model]
+lappend auto_path [file join $root lib] [file join $root model] [file join $root benches]
 
 # Find the kit and the Python that has the klayout module
 set pdk_root /opt/pdk

@@ -1,0 +1,503 @@
+# Equalizer bench figures
+
+package require Tcl 8.6
+package require deltazeros::model
+
+namespace eval dz::figures {
+    variable reference_ghz 0.1
+    variable xi_held 0.45
+    variable wn_held_ghz 8.0
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# Read the points.txt of a run folder
+proc dz::figures::read_points {folder} {
+    variable number
+    if {![file isdirectory $folder]} {
+        error "run folder $folder does not exist"
+    }
+    set path [file join $folder points.txt]
+    if {![file isfile $path]} {
+        error "$path does not exist"
+    }
+    if {[catch {open $path} handle]} {
+        error "cannot read $path ($handle)"
+    }
+    set text [read $handle]
+    close $handle
+
+    set points {}
+    set seen [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields] || [string index [lindex $fields 0] 0] eq "#"} continue
+        set where "$path line $line_number"
+        if {[llength $fields] != 3} {
+            error "$where has [llength $fields] fields where 3 (Z code, ITUNE in uA, response file) are expected: '[string trim $line]'"
+        }
+        lassign $fields z_code itune response
+        if {![regexp {^[0-9]+$} $z_code]} {
+            error "$where: Z code '$z_code' is not a whole number"
+        }
+        if {![regexp $number $itune]} {
+            error "$where: ITUNE '$itune' is not a number"
+        }
+        set z_code [scan $z_code %d]
+        set itune [expr {double($itune)}]
+
+        # Refuse a point listed twice, which would leave a bracket of zero width
+        set key [list $z_code $itune]
+        if {[dict exists $seen $key]} {
+            error "$where lists Z code $z_code at ITUNE [format %g $itune] uA again (first on line [dict get $seen $key])"
+        }
+        dict set seen $key $line_number
+
+        set response_path [file join $folder $response]
+        if {![file isfile $response_path]} {
+            error "$where: response file $response_path does not exist"
+        }
+        lappend points [dict create z_code $z_code itune_ua $itune file $response_path where $where]
+    }
+    if {![llength $points]} {
+        error "$path lists no points"
+    }
+    return $points
+}
+
+# Read every response that points.txt lists
+proc dz::figures::read_responses {folder} {
+    set responses {}
+    foreach point [dz::figures::read_points $folder] {
+        if {[catch {dz::fit::read_response [dict get $point file]} samples]} {
+            error "[dict get $point where]: $samples"
+        }
+        dict set point samples $samples
+        lappend responses $point
+    }
+    return $responses
+}
+
+# Fit each response, keeping the fit's reason where it finds no zero pair
+proc dz::figures::fit_points {responses} {
+    set points {}
+    foreach response $responses {
+        set point [dict remove $response samples]
+        if {[catch {dz::fit::response [dict get $response samples]} fit]} {
+            dict set point reason "the fit stopped: $fit"
+        } elseif {[dict get $fit status] eq "ok"} {
+            dict set point wn [dict get $fit wn]
+            dict set point xi [dict get $fit xi]
+        } else {
+            dict set point reason [dict get $fit reason]
+        }
+        lappend points $point
+    }
+    return $points
+}
+
+# Measure bandwidth and peaking of samples {f_ghz re im} against 0.1 GHz
+proc dz::figures::bandwidth {samples} {
+    variable reference_ghz
+    if {![llength $samples]} {
+        error "bandwidth: there are no samples"
+    }
+
+    # Find the reference and keep the samples above it
+    set reference {}
+    set below {}
+    set trace {}
+    set previous_f -Inf
+    foreach sample $samples {
+        dz::figures::check_sample $sample
+        lassign $sample f re im
+        if {$f <= $previous_f} {
+            error "bandwidth: the samples are not in rising frequency ($f GHz follows $previous_f GHz)"
+        }
+        set previous_f $f
+        set magnitude [expr {hypot($re, $im)}]
+        if {abs($f - $reference_ghz) <= 1e-9 * $reference_ghz} {
+            set reference $magnitude
+            lappend trace [list $reference_ghz $magnitude]
+        } elseif {$f < $reference_ghz} {
+            set below [list $f $magnitude]
+        } else {
+            if {$reference eq ""} {
+                if {$below eq ""} {
+                    error "bandwidth: the samples begin at [format %g $f] GHz, above $reference_ghz GHz"
+                }
+                set reference [dz::figures::interpolate_magnitude $below [list $f $magnitude] $reference_ghz]
+                lappend trace [list $reference_ghz $reference]
+            }
+            lappend trace [list $f $magnitude]
+        }
+    }
+    if {$reference eq ""} {
+        error "bandwidth: the samples end at [format %g $previous_f] GHz, below $reference_ghz GHz"
+    }
+    if {$reference == 0.0} {
+        error "bandwidth: the response is zero at $reference_ghz GHz"
+    }
+
+    # Take the largest value and the first fall below -3 dB
+    set limit [expr {1.0 / sqrt(2.0)}]
+    set limit_db [dz::figures::decibels $limit]
+    set peaking 0.0
+    set crossing {}
+    set previous {}
+    foreach point $trace {
+        lassign $point f magnitude
+        set ratio [expr {$magnitude / $reference}]
+        set level [dz::figures::decibels $ratio]
+        set peaking [expr {max($peaking, $level)}]
+        if {$crossing eq "" && $ratio < $limit} {
+            lassign $previous previous_f previous_level
+            set fraction [expr {($limit_db - $previous_level) / ($level - $previous_level)}]
+            set crossing [expr {exp(log($previous_f) + $fraction * (log($f) - log($previous_f)))}]
+        }
+        set previous [list $f $level]
+    }
+    if {$crossing eq ""} {
+        return [dict create peaking_db $peaking \
+            reason "the response stays above -3 dB up to [format %g $previous_f] GHz"]
+    }
+    return [dict create bw_ghz $crossing peaking_db $peaking]
+}
+
+# Pick the widest setting within the peaking limit, else the least peaking
+proc dz::figures::choose {settings {peaking_limit 1.5}} {
+    variable number
+    if {![llength $settings]} {
+        error "choose: there are no settings"
+    }
+    if {![regexp $number $peaking_limit]} {
+        error "choose: the peaking limit '$peaking_limit' is not a number"
+    }
+
+    # Rank a setting without a bandwidth above every other, because its
+    # response stays above -3 dB over the whole sweep
+    set ranked {}
+    set index 0
+    foreach setting $settings {
+        if {![dict exists $setting peaking_db] || ![dz::figures::is_number [dict get $setting peaking_db]]} {
+            error "choose: setting $index has no peaking_db number: $setting"
+        }
+        set bandwidth Inf
+        if {[dict exists $setting bw_ghz]} {
+            set bandwidth [dict get $setting bw_ghz]
+            if {![dz::figures::is_number $bandwidth]} {
+                error "choose: setting $index has bw_ghz '$bandwidth', which is not a number"
+            }
+        }
+        lappend ranked [list $index $bandwidth [dict get $setting peaking_db]]
+        incr index
+    }
+
+    # Sort on the second key, then the first, so ties keep their list order
+    set passing [lmap entry $ranked {
+        if {[lindex $entry 2] <= $peaking_limit} {set entry} else continue
+    }]
+    if {[llength $passing]} {
+        set order [lsort -real -increasing -index 2 $passing]
+        set order [lsort -real -decreasing -index 1 $order]
+    } else {
+        set order [lsort -real -decreasing -index 1 $ranked]
+        set order [lsort -real -increasing -index 2 $order]
+    }
+    lindex $settings [lindex $order 0 0]
+}
+
+# Tell whether a bandwidth meets a floor
+proc dz::figures::bw_pass {bandwidth floor} {
+    variable number
+    foreach {name value} [list bandwidth $bandwidth floor $floor] {
+        if {![regexp $number $value]} {
+            error "bw_pass: the $name '$value' is not a number"
+        }
+    }
+    expr {$bandwidth >= $floor ? 1 : 0}
+}
+
+# Work out the tuning range from points {z_code itune_ua ?wn xi?}
+proc dz::figures::tuning_figures {points} {
+    variable xi_held
+    variable wn_held_ghz
+    set codes [dz::figures::group_points $points]
+
+    set xi_points [dz::figures::contour $codes xi $xi_held wn]
+    set wn_points [dz::figures::contour $codes wn $wn_held_ghz xi]
+
+    set valued 0
+    dict for {code series} $codes {
+        incr valued [llength $series]
+    }
+    if {$valued == 0} {
+        set xi_reason "no point has a fitted wn and xi"
+        set wn_reason $xi_reason
+    } else {
+        set xi_reason "no xi [format %g $xi_held] contour on any Z code"
+        set wn_reason "no [format %g $wn_held_ghz] GHz wn contour on any Z code"
+    }
+
+    set figures [dict create]
+    dict set figures fn_low_ghz [dz::figures::extreme $xi_points min $xi_reason]
+    dict set figures fn_high_ghz [dz::figures::extreme $xi_points max $xi_reason]
+    dict set figures xi_low [dz::figures::extreme $wn_points min $wn_reason]
+    dict set figures xi_high [dz::figures::extreme $wn_points max $wn_reason]
+    return $figures
+}
+
+# Measure a Z and ITUNE grid, then bisect the bracket of each tuning end
+proc dz::figures::tuning_search {measure zcodes itunes steps {report puts}} {
+    variable xi_held
+    variable wn_held_ghz
+    variable number
+    if {![string is integer -strict $steps] || $steps < 0} {
+        error "tuning_search: steps '$steps' is not a whole number"
+    }
+    if {![llength $zcodes]} {
+        error "tuning_search: there are no Z codes"
+    }
+    foreach code $zcodes {
+        if {![string is integer -strict $code]} {
+            error "tuning_search: Z code '$code' is not a whole number"
+        }
+    }
+    foreach itune $itunes {
+        if {![regexp $number $itune]} {
+            error "tuning_search: ITUNE '$itune' is not a number"
+        }
+    }
+    if {[llength [lsort -unique -real $itunes]] < 2} {
+        error "tuning_search: at least two different ITUNE values are needed"
+    }
+    if {[llength [lsort -unique -integer $zcodes]] != [llength $zcodes] ||
+        [llength [lsort -unique -real $itunes]] != [llength $itunes]} {
+        error "tuning_search: a Z code or an ITUNE value is listed twice"
+    }
+
+    # Measure the grid
+    set measured {}
+    set known [dict create]
+    foreach code $zcodes {
+        foreach itune [lsort -real $itunes] {
+            set point [dz::figures::measure_point $measure $code $itune]
+            lappend measured $point
+            dict set known [list $code [expr {double($itune)}]] $point
+        }
+    }
+    {*}$report "measured [llength $measured] grid points"
+    set figures [dz::figures::tuning_figures $measured]
+
+    # Bisect each end in ITUNE, a fixed number of midpoints
+    foreach {name key target} [list fn_low_ghz xi $xi_held fn_high_ghz xi $xi_held \
+                                    xi_low wn $wn_held_ghz xi_high wn $wn_held_ghz] {
+        set figure [dict get $figures $name]
+        if {![dict exists $figure value]} {
+            {*}$report "$name is not refined: [dict get $figure reason]"
+            continue
+        }
+        set code [dict get $figure z_code]
+        set low [dict get $figure lower]
+        set high [dict get $figure upper]
+        if {$low == $high} {
+            {*}$report "$name is not refined: it lies on the grid point at Z code $code, ITUNE [format %g $low] uA"
+            continue
+        }
+        set low_offset [expr {[dict get $known [list $code [expr {double($low)}]] $key] - $target}]
+        set taken 0
+        for {set step 0} {$step < $steps} {incr step} {
+            set middle [expr {($low + $high) / 2.0}]
+            set at [list $code $middle]
+            if {[dict exists $known $at]} {
+                set point [dict get $known $at]
+            } else {
+                set point [dz::figures::measure_point $measure $code $middle]
+                lappend measured $point
+                dict set known $at $point
+            }
+            incr taken
+            if {![dict exists $point $key]} {
+                {*}$report "$name refinement ends after $taken of $steps steps: no value at Z code $code, ITUNE [format %g $middle] uA ([dict get $point reason])"
+                break
+            }
+            set offset [expr {[dict get $point $key] - $target}]
+            if {$offset == 0.0} {
+                set low $middle
+                set high $middle
+                break
+            }
+            if {($offset < 0.0) == ($low_offset < 0.0)} {
+                set low $middle
+                set low_offset $offset
+            } else {
+                set high $middle
+            }
+        }
+        {*}$report [format "%s refined on Z code %d to ITUNE %.6g to %.6g uA in %d of %d steps" \
+            $name $code $low $high $taken $steps]
+    }
+    return $measured
+}
+
+# Format figures as "name = number", or "no name: reason" without a value
+proc dz::figures::format_figures {figures} {
+    set lines {}
+    dict for {name figure} $figures {
+        if {[dict exists $figure value]} {
+            lappend lines [format "%s = %.6g" $name [dict get $figure value]]
+        } else {
+            lappend lines "no $name: [dict get $figure reason]"
+        }
+    }
+    join $lines \n
+}
+
+# Measure one point and check what the callback returned
+proc dz::figures::measure_point {measure code itune} {
+    set result [{*}$measure $code $itune]
+    set point [dict create z_code $code itune_ua $itune]
+    if {[dict exists $result wn] && [dict exists $result xi]} {
+        foreach key {wn xi} {
+            set value [dict get $result $key]
+            if {![dz::figures::is_number $value]} {
+                error "tuning_search: $key at Z code $code, ITUNE $itune uA is '$value', which is not a number"
+            }
+            dict set point $key $value
+        }
+    } elseif {[dict exists $result reason]} {
+        dict set point reason [dict get $result reason]
+    } else {
+        error "tuning_search: the measurement at Z code $code, ITUNE $itune uA gave neither wn and xi nor a reason"
+    }
+    return $point
+}
+
+# Group the points with values by Z code, each sorted by ITUNE
+proc dz::figures::group_points {points} {
+    set codes [dict create]
+    set seen [dict create]
+    foreach point $points {
+        foreach key {z_code itune_ua} {
+            if {![dict exists $point $key]} {
+                error "tuning_figures: a point has no $key: $point"
+            }
+        }
+        set code [dict get $point z_code]
+        set itune [dict get $point itune_ua]
+        if {![string is integer -strict $code]} {
+            error "tuning_figures: Z code '$code' is not a whole number"
+        }
+        if {![dz::figures::is_number $itune]} {
+            error "tuning_figures: ITUNE '$itune' is not a number"
+        }
+        set key [list $code [expr {double($itune)}]]
+        if {[dict exists $seen $key]} {
+            error "tuning_figures: Z code $code at ITUNE [format %g $itune] uA is given twice"
+        }
+        dict set seen $key 1
+        if {![dict exists $codes $code]} {
+            dict set codes $code {}
+        }
+
+        # Leave out a point whose fit failed
+        set has_wn [dict exists $point wn]
+        if {$has_wn != [dict exists $point xi]} {
+            error "tuning_figures: the point at Z code $code, ITUNE $itune uA has only one of wn and xi"
+        }
+        if {!$has_wn} continue
+        foreach name {wn xi} {
+            if {![dz::figures::is_number [dict get $point $name]]} {
+                error "tuning_figures: $name at Z code $code, ITUNE $itune uA is '[dict get $point $name]', which is not a number"
+            }
+        }
+        dict lappend codes $code [list [expr {double($itune)}] [dict get $point wn] [dict get $point xi]]
+    }
+    dict for {code series} $codes {
+        dict set codes $code [lsort -real -index 0 $series]
+    }
+    return $codes
+}
+
+# Find where one quantity crosses its held value, with the other interpolated
+proc dz::figures::contour {codes held target other} {
+    set column [dict get {wn 1 xi 2} $held]
+    set other_column [dict get {wn 1 xi 2} $other]
+    set found {}
+    dict for {code series} $codes {
+        set previous {}
+        foreach point $series {
+            set itune [lindex $point 0]
+            set offset [expr {[lindex $point $column] - $target}]
+            if {$offset == 0.0} {
+                lappend found [dict create value [lindex $point $other_column] \
+                    z_code $code itune_ua $itune lower $itune upper $itune]
+            } elseif {$previous ne "" && ($previous_offset < 0.0) != ($offset < 0.0) && $previous_offset != 0.0} {
+                set fraction [expr {$previous_offset / ($previous_offset - $offset)}]
+                set previous_itune [lindex $previous 0]
+                set previous_value [lindex $previous $other_column]
+                lappend found [dict create \
+                    value [expr {$previous_value + $fraction * ([lindex $point $other_column] - $previous_value)}] \
+                    z_code $code \
+                    itune_ua [expr {$previous_itune + $fraction * ($itune - $previous_itune)}] \
+                    lower $previous_itune upper $itune]
+            }
+            set previous $point
+            set previous_offset $offset
+        }
+    }
+    return $found
+}
+
+# Pick the least or greatest contour value, ties to the first found
+proc dz::figures::extreme {found which reason} {
+    if {![llength $found]} {
+        return [dict create reason $reason]
+    }
+    set best [lindex $found 0]
+    foreach candidate [lrange $found 1 end] {
+        set value [dict get $candidate value]
+        if {($which eq "min" && $value < [dict get $best value]) ||
+            ($which eq "max" && $value > [dict get $best value])} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+# Interpolate a magnitude in log f and dB
+proc dz::figures::interpolate_magnitude {below above f} {
+    lassign $below low_f low_magnitude
+    lassign $above high_f high_magnitude
+    set low_level [dz::figures::decibels $low_magnitude]
+    set high_level [dz::figures::decibels $high_magnitude]
+    set fraction [expr {(log($f) - log($low_f)) / (log($high_f) - log($low_f))}]
+    expr {pow(10.0, ($low_level + $fraction * ($high_level - $low_level)) / 20.0)}
+}
+
+# Convert a magnitude to dB, with zero held at -6000 dB
+proc dz::figures::decibels {magnitude} {
+    expr {20.0 * log10(max($magnitude, 1e-300))}
+}
+
+proc dz::figures::is_number {value} {
+    variable number
+    regexp $number $value
+}
+
+proc dz::figures::check_sample {sample} {
+    if {[llength $sample] != 3} {
+        error "bandwidth: sample '$sample' is not {f_ghz re im}"
+    }
+    foreach value $sample {
+        if {![dz::figures::is_number $value]} {
+            error "bandwidth: sample '$sample' holds '$value', which is not a number"
+        }
+    }
+    if {[lindex $sample 0] <= 0.0} {
+        error "bandwidth: sample '$sample' has a frequency at or below zero"
+    }
+}
+
+package provide deltazeros::figures 0.1

@@ -1,0 +1,1 @@
+package ifneeded deltazeros::figures 0.1 [list source [file join $dir figures.tcl]]

@@ -2,7 +2,7 @@
 
 delta-zeros is a Tcl library of Magic layout primitives for the IHP SG13G2 process, and one block drawn with it: the continuous-time complex-zero equalizer of "A 40-Gbps 0.5-pJ/bit VCSEL Driver in 28nm CMOS with Complex Zero Equalizer" (Section II), moved to SiGe. The equalizer sums a high-pass path with poles p1 and p2 and zeros z1 and z2, and a low-pass path with gain A and a pole at p1, so that its complex zeros cancel the poles of a VCSEL.
 
-This release holds the first two primitives, the guard ring and the common-centroid HBT pair, each with a reference cell that is signed off for DRC, LVS and extraction. The other primitives, the block and its views are open items (see [Open items](#open-items)).
+This release holds the first two primitives, the guard ring and the common-centroid HBT pair, each with a reference cell that is signed off for DRC, LVS and extraction. It also holds equations 2 to 4 of the paper as Tcl, the rational fit and the figure extraction that the block's benches will use, and the reference VCSEL model. The other primitives, the block and its views are open items (see [Open items](#open-items)).
 
 ## Getting started
 
@@ -21,6 +21,7 @@ Other targets:
 | `make layouts` | builds every reference cell's GDS from its layout script |
 | `make netlists` | netlists every schematic with xschem |
 | `make unit` | runs the unit tests (`tests/run.tcl`) |
+| `make study` | recomputes the example of Fig. 4 and the corner study of the pole budget ([doc/equations.md](doc/equations.md)) |
 | `make check-rings` | runs the guard-ring check on every built primitive |
 | `make signoff` | builds, then runs the sign-off alone |
 | `make clean` | removes `build/` |
@@ -33,7 +34,7 @@ Other targets:
 | Magic 8.3 | layouts, from the library's Tcl | installed on the machine |
 | KLayout 0.30 | npn13G2 device cells from the kit's PCell | installed on the machine |
 | xschem 3.4 | schematics and their netlists | installed on the machine |
-| ngspice 45, netgen | benches and LVS, called by `signoff` | installed on the machine |
+| ngspice 45, netgen | benches and LVS, called by `signoff`; ngspice also runs the second simulations of the unit tests | installed on the machine |
 | tcl, tcllib | tests, the test runner | Debian packages, installed by `scripts/install.sh` |
 | klayout (Python module) | the guard-ring check, run with `$PYTHON_EXE` | PyPI, installed by `scripts/install.sh` if missing |
 
@@ -65,6 +66,10 @@ Every primitive draws into the current edit cell, in microns, labels its ports o
 | guard ring | drawn by the library (psubdiff, psubdiffcont, metal1) |
 
 Labels that the generators and the PCell place inside their cells are not port labels for `signoff`, so every port is labelled on metal in the top cell.
+
+## Equations, fit and bench figures
+
+Equations 2 to 4 of the paper, the SiGe extension of the model (the common pole p3 and p2 moving with z2), the reference VCSEL of equation 1 and the cascade's bandwidth and peaking are the Tcl package `deltazeros::model` in `model/`, together with the rational fit that reduces a response to wn and xi. The package `deltazeros::figures` in `benches/` turns the responses that a bench writes into the figures of the specification's rows, and `benches/vcsel.spice` is the reference VCSEL for the benches. [doc/equations.md](doc/equations.md) describes them, with the example of Fig. 4 and the corner study that `make study` prints.
 
 ## Reference cells
 

@@ -1,0 +1,124 @@
+# Equations of the equalizer
+
+The equalizer sums a low-pass path of gain A and pole p1 with a high-pass path of DC gain z1/p1, zeros z1 and z2 and poles p1 and p2. The sum has a pair of complex zeros whose natural frequency and damping follow equations 3 and 4 of "A 40-Gbps 0.5-pJ/bit VCSEL Driver in 28nm CMOS with Complex Zero Equalizer" (Section II). When they equal those of the VCSEL (equation 1), the VCSEL's poles cancel and the cascade keeps only the real poles of the equalizer.
+
+The SiGe version adds two things to the paper's model. The summing node has no inductor, so a third real pole p3 is common to both paths and divides the whole of He(s) by (1 + s/p3). The degeneration pole of the high-pass pair moves with z2, as p2 = z2 + gm_eff/(2 Cs + Cpi + C_tail), because z2 is tuned by switching Rs while Cs stays fixed. The model carries this as p2 = z2 + offset, where the offset is fixed by the value of p2 at the reference setting.
+
+## Using the model
+
+The model is the Tcl package `deltazeros::model` in `model/`. Every frequency that it takes or returns is f = ω/2π in GHz.
+
+    lappend auto_path /path/to/delta-zeros/model
+    package require deltazeros::model
+    dz::eq::natural 25 30 1 3 2          ;# wn 12.369... xi 0.3638...
+
+| Procedure | Returns |
+|---|---|
+| `dz::eq::natural p1 p2 z1 z2 A` | wn and xi of the zeros (equations 3 and 4) |
+| `dz::eq::inverse wn xi p1 p2 z1` | z2 and A that place the zeros at wn and xi, with p2 fixed |
+| `dz::eq::inverse_tracking wn xi p1 offset z1` | z2, A and p2, with p2 = z2 + offset |
+| `dz::eq::equalizer params f` | He(j f) as the two paths summed, with p3 where `params` holds it |
+| `dz::eq::equalizer_factored params f` | He(j f) as written in equation 2 |
+| `dz::eq::vcsel vcsel f` | the VCSEL of equation 1, `vcsel` a dict of wv, xi and gain |
+| `dz::eq::cascade params vcsel f` | the equalizer followed by the VCSEL |
+| `dz::eq::bandwidth response ?fmax?` | bw_ghz and peaking_db of a response command, relative to its value at 0.1 GHz |
+| `dz::fit::response samples ?options?` | the rational fit of samples {f re im}, described below |
+| `dz::fit::response_file path ?options?` | the same for an ngspice `wrdata` file (Hz, real, imaginary) |
+
+`params` is a dict with the keys p1, p2, z1, z2, A and, optionally, p3. A complex value is a list {re im}. A value that is no number, a pole at zero and a target that no positive z2 reaches stop with a message that names the value.
+
+## The example of Fig. 4
+
+`make study` recomputes the example of Fig. 4 (p1 = 25, p2 = 30, z1 = 1, z2 = 3 GHz, A = 2) from equations 3 and 4. The figure's caption quotes wn = 2π·12 GHz and xi = 0.45 for the same values. The caption's values are context only and no code is fitted to them.
+
+| Figure | Recomputed | Caption | Difference |
+|---|---|---|---|
+| wn/2π | 12.3693 GHz | 12 GHz | +0.369 GHz (+3.1%) |
+| xi | 0.3638 | 0.45 | −0.0862 (−19.2%) |
+
+The recomputed values follow by hand as wn/2π = sqrt(1·3 + 2·25·3) = sqrt(153) GHz and xi = (1 + 3 + 2·3·25/30)/(2 sqrt(153)) = 9/(2·12.369). `tests/equations.test` holds the code to them.
+
+## Corner study
+
+`make study` also takes the plan's pole budget at tt and at the slow corner, sets the zeros on the reference VCSEL (wn = 2π·8 GHz, xi = 0.45) and computes the cascade of equalizer and VCSEL. The figures below come from `make study` at commit 0c63ea6.
+
+| Corner | z1 | p1 | p2 | p3 | z2 | A | p2 − z2 | Bandwidth | Plan | Peaking |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.00 GHz | 36 GHz | 48 GHz | 54 GHz | 4.970 GHz | 0.330 | 43.03 GHz | 22.59 GHz | 22.6 GHz | 0.000 dB |
+| slow | 0.83 GHz | 30 GHz | 36.5 GHz | 46 GHz | 4.724 GHz | 0.424 | 31.78 GHz | 18.39 GHz | 18.3 GHz | 0.000 dB |
+
+The slow-corner cascade clears the 17.5 GHz that the plan asks of the model by 0.89 GHz. With the zeros on the VCSEL poles the cascade has no peaking, since only the three real poles remain.
+
+The z2 and A that every target needs are listed below for both forms of p2. The binding rows are the line wn/2π = 6 to 10 GHz at xi = 0.45 and the line xi = 0.4 to 0.7 at wn/2π = 8 GHz. The whole box is wn/2π from 6 to 10 GHz by xi from 0.4 to 0.7.
+
+| Targets | p2 | tt z2 | tt A | slow z2 | slow A | Both corners z2 | Both corners A |
+|---|---|---|---|---|---|---|---|
+| binding rows | fixed | 3.73 to 9.06 GHz | 0.169 to 0.432 | 3.67 to 8.82 GHz | 0.214 to 0.572 | 3.67 to 9.06 GHz | 0.169 to 0.572 |
+| binding rows | z2 + offset | 3.71 to 9.15 GHz | 0.167 to 0.428 | 3.64 to 8.98 GHz | 0.210 to 0.565 | 3.64 to 9.15 GHz | 0.167 to 0.565 |
+| whole box | fixed | 3.11 to 11.15 GHz | 0.119 to 0.525 | 3.05 to 10.67 GHz | 0.150 to 0.708 | 3.05 to 11.15 GHz | 0.119 to 0.708 |
+| whole box | z2 + offset | 3.09 to 11.37 GHz | 0.119 to 0.525 | 3.01 to 11.05 GHz | 0.149 to 0.710 | 3.01 to 11.37 GHz | 0.119 to 0.710 |
+
+The plan gives z2 from 3.6 to 9.1 GHz and A from 0.14 to 0.58 for the binding rows, and z2 from 3.0 to 11.2 GHz and A from 0.10 to 0.71 for the whole box. The study agrees on z2 and on the top of A. Its least A is higher (0.167 against 0.14, and 0.119 against 0.10), because the study covers tt and slow only, while the plan's figures also hold other corners. Every range lies inside the span of Z[4:0] (2.7 to 12.5 GHz) and of ITUNE (A from 0.08 to 0.80). With p2 moving with z2 the top of z2 rises by 0.2 GHz, which still leaves 1.1 GHz of the Z span above it.
+
+## The fit
+
+A bench's response is reduced to wn and xi by a rational fit. `dz::fit::response` takes the samples from 0.1 to 40 GHz and fits a numerator of order 4 over a denominator of order 5, in x = j f/10 GHz with the denominator's constant term set to 1. The first pass is linear least squares weighted by 1/|H|, so that the error is relative at every frequency. Eight Sanathanan–Koerner passes follow, each weighted by the inverse of the last denominator. The solver is a QR factorisation with column pivoting, and columns that depend on the others within 1e-11 are set to zero, because a response of lower order than the fit (the bare example of Fig. 4, for instance) has a whole family of exact solutions. Zero and pole pairs that cancel within 0.1% are then dropped.
+
+The result is a dict with `status`, `reason`, `error`, `zeros` and `poles`, and with `wn` and `xi` only when the status is `ok`:
+
+| Status | Meaning |
+|---|---|
+| `ok` | exactly one complex zero pair lies below 20 GHz and the fit error is within the limit |
+| `no_pair` | no complex pair lies below 20 GHz (real zeros, as with the low-pass sign flipped), or more than one does |
+| `above_limit` | the fit error is above the acceptance limit |
+
+The fit error is the largest of |fit − H|/|H| over the samples in the band, and the acceptance limit is 1%. It was set from the response of design review R1: the plan's model at tt, set for the reference VCSEL, with two more real poles at 95 and 110 GHz and 0.5 ps of delay. That response fits with an error of 2.5e-5% and gives wn/2π = 8.0000 GHz and xi = 0.4500, so the limit leaves more than a factor of 100 for the poles of an extracted circuit. A 3% ripple, which no rational function of this order follows, is refused. `dz::fit::read_response` refuses a missing or empty file, a line without exactly three numbers, and a frequency that does not rise, each with the file and line.
+
+`tests/fit.test` holds the fit to hand values and to a second simulation:
+
+| Case | Expected |
+|---|---|
+| example of Fig. 4, sampled from the equations | wn/2π = 12.369 GHz and xi = 0.3638, within 0.1% |
+| review response of R1 | wn/2π = 8 GHz and xi = 0.45, within 0.01%, error at least 100 times under the limit |
+| the limit set just under and just over the review response's error | refused, then accepted |
+| low-pass sign flipped | `no_pair`, no wn or xi, no error |
+| one pair at 19.8 GHz, one at 20.2 GHz | taken, not taken |
+| two pairs below 20 GHz, in both orders | `no_pair` |
+| RLC notch simulated by ngspice (`tests/cases/fit_rlc.spice`) | wn/2π = 1/(2π sqrt(LC)) = 7.9978 GHz and xi = (R/2) sqrt(C/L) = 0.4498, within 0.2% |
+| missing, empty and garbled files | an error that names the file and line |
+
+## Figures of the benches
+
+The Tcl package `deltazeros::figures` in `benches/` turns the responses that a bench writes into the figures of the specification's rows. It never runs ngspice. A run folder holds `points.txt`, one line for each AC run, giving the Z code, ITUNE in µA and the response file (ngspice `wrdata`, Hz, real, imaginary):
+
+    # z_code itune_ua file
+    12 40 tuning_z12_i40.dat
+
+Two scripts read such a folder and print each figure as `name = number`:
+
+| Script | Prints |
+|---|---|
+| `tclsh benches/tuning_post.tcl DIR` | fn_low_ghz, fn_high_ghz, xi_low, xi_high |
+| `tclsh benches/cascade_post.tcl DIR` | bw_ghz, peaking_db, the chosen z_code and itune_ua, and bw_pass where `SIGNOFF_BW_FLOOR_GHZ` is set |
+
+A figure without a value (no contour, no fit, a cascade that never falls 3 dB within the sweep) is left out, and a line such as `no fn_low_ghz: no xi 0.45 contour on any Z code` says why. The script still exits with 0, so the row fails by its missing value (design review R4). A missing folder or file, a `points.txt` without points, a line that does not parse and a response file that cannot be read are broken input: the script prints the file and line on stderr and exits with 1.
+
+**Tuning.** Every response is fitted (see above). For each Z code the points are taken in order of ITUNE, and where xi − 0.45 changes sign between two neighbours, ITUNE and wn are interpolated linearly to the crossing. fn_low_ghz and fn_high_ghz are the least and the greatest wn over these crossings on every code. xi_low and xi_high come the same way from the crossings of wn/2π = 8 GHz. `dz::figures::tuning_search` runs a grid of Z codes and ITUNE values through a measurement command and then refines each of the four ends by bisection in ITUNE, a fixed count of midpoints per end, so it takes at most the grid plus four times that count (design review R10). A live bench calls it with a command that runs one AC analysis and fits the result, and writes every point to `points.txt`, so the post script reads the refined points back.
+
+**Cascade.** bw_ghz is the first frequency at which the response falls 3 dB below its value at 0.1 GHz, interpolated between samples in log f and dB, and peaking_db is the largest rise above that value. `dz::figures::choose` applies the calibration rule of the plan: the setting with the largest bandwidth whose peaking is at most 1.5 dB, or the one with the least peaking where none is. It needs no fit, so a cascade with real zeros (the low-pass sign flipped) still gets both figures (design review R3). bw_pass is 1 where bw_ghz is at or above the floor and 0 below it.
+
+## Reference VCSEL
+
+`benches/vcsel.spice` holds the reference VCSEL as the subcircuit `vcsel inp inn out`, with the parameters `wv_ghz` (8), `xi` (0.45) and `gain` (1). A VCVS drives a series R-L-C whose capacitor voltage is buffered to the output, so wn = 1/sqrt(LC) and xi = (R/2) sqrt(C/L). It is an ideal element and belongs to the benches only. Instantiate it with other values to model another VCSEL:
+
+    .include benches/vcsel.spice
+    Xvcsel outp outn light vcsel wv_ghz=10 xi=0.3
+
+## Tests
+
+| File | Holds |
+|---|---|
+| `tests/equations.test` | the example of Fig. 4 against the hand values, the inverse against its closed form, both forms of He(s) against each other, the VCSEL at wv, bandwidth and peaking against closed forms, refused input |
+| `tests/fit.test` | the cases of the fit table above |
+| `tests/figures.test` | bandwidth and peaking against the closed forms of two real poles and of an underdamped second order, the calibration rule at 1.5 dB and just above and with unequal settings in both orders, bw_pass at the floor and just below, least and greatest contour points in both orders, the bisection against closed-form ends, a tuning map without an xi = 0.45 contour, both scripts on model folders and on eleven kinds of broken input |
+| `tests/vcsel.test` | the subcircuit simulated by ngspice against equation 1 within 0.1% in magnitude and 1 mrad in phase, at the default values and at wv = 10 GHz, xi = 0.3, gain = 2 |
