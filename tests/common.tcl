@@ -16,3 +16,70 @@ set python /opt/eda/bin/python3
 if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
     set python $env(PYTHON_EXE)
 }
+
+# Tell whether a value lies within a relative tolerance of its reference
+proc within {value reference tolerance} {
+    foreach {name number} [list value $value reference $reference tolerance $tolerance] {
+        if {![string is double -strict $number]} {
+            error "$name is '$number', which is not a number"
+        }
+    }
+    if {$reference == 0} {
+        error "the reference is zero"
+    }
+    expr {abs($value - $reference) <= $tolerance * abs($reference)}
+}
+
+# Read the one value printed as "name = number"
+proc read_figure {text name} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(.*?)\s*$} $line -> key value] && $key eq $name} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] == 0} {
+        error "no '$name = ' line in the output"
+    }
+    if {[llength $values] > 1} {
+        error "$name is printed [llength $values] times"
+    }
+    set value [lindex $values 0]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$name is '$value', which is not a number"
+    }
+    return [expr {double($value)}]
+}
+
+# Write a small file for the input cases
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Run a deck in batch on one thread, in its own folder, and return what ngspice printed
+proc run_ngspice {deck folder} {
+    file mkdir $folder
+    set deck_file [file join $folder run.spice]
+    set handle [open $deck_file w]
+    puts $handle $deck
+    close $handle
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck_file 2>@1} output]
+    cd $here
+    set handle [open [file join $folder run.log] w]
+    puts $handle $output
+    close $handle
+    if {$failed} {
+        error "ngspice failed on $deck_file: [lindex [split $output \n] end]"
+    }
+    set errors [lsearch -all -inline -regexp [split $output \n] {(?i)^\s*error|aborted|undefined parameter}]
+    if {[llength $errors]} {
+        error "ngspice reported an error on $deck_file: [lindex $errors 0]"
+    }
+    return $output
+}

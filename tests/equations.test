@@ -5,10 +5,6 @@ package require deltazeros::model
 
 set example {p1 25 p2 30 z1 1 z2 3 A 2}
 
-proc close_to {value reference tolerance} {
-    expr {abs($value - $reference) <= $tolerance * abs($reference)}
-}
-
 # Work out the -3 dB point of two real poles from (1 + u/a^2)(1 + u/b^2) = 2
 proc two_pole_bandwidth {a b} {
     set quadratic [expr {1.0 / ($a * $a * $b * $b)}]
@@ -47,24 +43,24 @@ proc real_pole_bandwidth {poles} {
 puts "equations: Fig. 4 example and inverse"
 
 test eq-example-wn {Fig. 4 gives wn/2pi = sqrt(153) = 12.369 GHz} -body {
-    close_to [dict get [dz::eq::natural 25 30 1 3 2] wn] 12.369 1e-4
+    within [dict get [dz::eq::natural 25 30 1 3 2] wn] 12.369 1e-4
 } -result 1
 
 test eq-example-xi {Fig. 4 gives xi = 9/(2 * 12.369) = 0.3638} -body {
-    close_to [dict get [dz::eq::natural 25 30 1 3 2] xi] 0.3638 1e-3
+    within [dict get [dz::eq::natural 25 30 1 3 2] xi] 0.3638 1e-3
 } -result 1
 
 test eq-inverse-example {the inverse of the Fig. 4 zeros gives back z2 = 3 GHz and A = 2} -body {
     set zeros [dz::eq::natural 25 30 1 3 2]
     set result [dz::eq::inverse [dict get $zeros wn] [dict get $zeros xi] 25 30 1]
-    list [close_to [dict get $result z2] 3.0 1e-9] [close_to [dict get $result A] 2.0 1e-9]
+    list [within [dict get $result z2] 3.0 1e-9] [within [dict get $result A] 2.0 1e-9]
 } -result {1 1}
 
 test eq-inverse-hand {wn 8 GHz, xi 0.45, p1 36, p2 48, z1 1 needs z2 = (48*6.2-64)/47 and A = (64/z2-1)/36} -body {
     set result [dz::eq::inverse 8 0.45 36 48 1]
     set z2 [expr {(48 * 6.2 - 64) / 47.0}]
-    list [close_to [dict get $result z2] $z2 1e-9] \
-        [close_to [dict get $result A] [expr {(64 / $z2 - 1) / 36.0}] 1e-9] \
+    list [within [dict get $result z2] $z2 1e-9] \
+        [within [dict get $result A] [expr {(64 / $z2 - 1) / 36.0}] 1e-9] \
         [format %.4f $z2]
 } -result {1 1 4.9702}
 
@@ -72,14 +68,14 @@ test eq-inverse-tracking {with p2 = z2 + offset the zeros land on the target} -b
     set result [dz::eq::inverse_tracking 8 0.7 36 43.03 1]
     dict with result {}
     set zeros [dz::eq::natural 36 $p2 1 $z2 $A]
-    list [close_to $p2 [expr {$z2 + 43.03}] 1e-12] \
-        [close_to [dict get $zeros wn] 8.0 1e-9] [close_to [dict get $zeros xi] 0.7 1e-9]
+    list [within $p2 [expr {$z2 + 43.03}] 1e-12] \
+        [within [dict get $zeros wn] 8.0 1e-9] [within [dict get $zeros xi] 0.7 1e-9]
 } -result {1 1 1}
 
 test eq-inverse-tracking-far-offset {a large offset gives the fixed-p2 answer} -body {
     set tracking [dz::eq::inverse_tracking 8 0.45 36 1e9 1]
     set fixed [dz::eq::inverse 8 0.45 36 1e9 1]
-    close_to [dict get $tracking z2] [dict get $fixed z2] 1e-6
+    within [dict get $tracking z2] [dict get $fixed z2] 1e-6
 } -result 1
 
 puts "equations: responses"
@@ -95,7 +91,7 @@ test eq-paths-match-equation-2 {the two paths summed equal equation 2 at every f
 } -result 1
 
 test eq-dc-gain {the DC gain is A + z1/p1} -body {
-    close_to [dz::cx::abs [dz::eq::equalizer $example 1e-6]] [expr {2 + 1 / 25.0}] 1e-9
+    within [dz::cx::abs [dz::eq::equalizer $example 1e-6]] [expr {2 + 1 / 25.0}] 1e-9
 } -result 1
 
 test eq-p3-at-its-frequency {p3 divides the response by 1 + j f/p3, so it takes 3 dB at f = p3} -body {
@@ -106,8 +102,8 @@ test eq-p3-at-its-frequency {p3 divides the response by 1 + j f/p3, so it takes 
 
 test eq-vcsel-at-wv {the VCSEL reads 1/(2 xi) at f = wv and its gain at DC} -body {
     set vcsel [dz::eq::reference_vcsel]
-    list [close_to [dz::cx::abs [dz::eq::vcsel $vcsel 8.0]] [expr {1 / 0.9}] 1e-12] \
-        [close_to [dz::cx::abs [dz::eq::vcsel $vcsel 1e-6]] 1.0 1e-9] \
+    list [within [dz::cx::abs [dz::eq::vcsel $vcsel 8.0]] [expr {1 / 0.9}] 1e-12] \
+        [within [dz::cx::abs [dz::eq::vcsel $vcsel 1e-6]] 1.0 1e-9] \
         [format %.1f [expr {[dz::cx::arg [dz::eq::vcsel $vcsel 8.0]] * 180 / acos(-1)}]]
 } -result {1 1 -90.0}
 
@@ -115,7 +111,7 @@ puts "equations: bandwidth and peaking"
 
 test eq-bandwidth-two-poles {bandwidth of two real poles matches the closed form} -body {
     set figures [dz::eq::bandwidth [list two_poles 30 50]]
-    list [close_to [dict get $figures bw_ghz] [two_pole_bandwidth 30 50] 1e-4] [dict get $figures peaking_db]
+    list [within [dict get $figures bw_ghz] [two_pole_bandwidth 30 50] 1e-4] [dict get $figures peaking_db]
 } -result {1 0.0}
 
 test eq-peaking-second-order {peaking of the VCSEL matches 1/(2 xi sqrt(1 - xi^2))} -body {
@@ -129,7 +125,7 @@ test eq-peaking-second-order {peaking of the VCSEL matches 1/(2 xi sqrt(1 - xi^2
 test eq-cascade-cancels {with the zeros on the VCSEL poles the cascade has the bandwidth of p1, p2 and p3 alone} -body {
     set params [dict merge {p1 36 z1 1 p3 54} [dz::eq::inverse 8 0.45 36 48 1]]
     set figures [dz::eq::bandwidth [list dz::eq::cascade $params [dz::eq::reference_vcsel]]]
-    list [close_to [dict get $figures bw_ghz] [real_pole_bandwidth {36 48 54}] 1e-4] \
+    list [within [dict get $figures bw_ghz] [real_pole_bandwidth {36 48 54}] 1e-4] \
         [expr {[dict get $figures peaking_db] < 1e-9}] [format %.1f [dict get $figures bw_ghz]]
 } -result {1 1 22.6}
 

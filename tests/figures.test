@@ -35,35 +35,12 @@ proc second_order {wn xi f} {
     dz::eq::vcsel [dict create wv $wn xi $xi gain 1.0] $f
 }
 
-# Tell whether a value lies within a relative tolerance of its reference
-proc within {value reference tolerance} {
-    expr {abs($value - $reference) <= $tolerance * abs($reference)}
-}
-
 # Describe a value against its reference for a test result
 proc compare {value reference tolerance} {
     if {[within $value $reference $tolerance]} {
         return within
     }
     format "%.8g against %.8g, outside %g" $value $reference $tolerance
-}
-
-# Read the one value printed as "name = number"
-proc read_figure {text name} {
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\S+)\s*=\s*(.*?)\s*$} $line -> key value] && $key eq $name} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] != 1} {
-        error "$name is printed [llength $values] times"
-    }
-    set value [lindex $values 0]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        error "$name is '$value', which is not a number"
-    }
-    return [expr {double($value)}]
 }
 
 # Tell whether a line carries "name = number" anywhere in it
@@ -92,15 +69,6 @@ proc run_post {script folder {floor none}} {
     set errors [string trim [read $handle]]
     close $handle
     return [dict create code $code output $output errors $errors]
-}
-
-# Write a small file for the input cases
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
 }
 
 # Map the test model's Z code and ITUNE onto wn and xi

@@ -6,10 +6,6 @@ package require deltazeros::model
 set runs [file join $root build tests fit-[pid]]
 file mkdir $runs
 
-proc close_to {value reference tolerance} {
-    expr {abs($value - $reference) <= $tolerance * abs($reference)}
-}
-
 # Sample a response on a log grid from 0.1 to 40 GHz
 proc sample {response {count 200}} {
     set samples {}
@@ -48,25 +44,6 @@ proc notch {pairs f} {
     return $response
 }
 
-# Run a deck in batch in the given folder, one thread
-proc run_ngspice {deck folder} {
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b [file normalize $deck] >& ngspice.log} message]
-    cd $here
-    if {$code} {
-        error "ngspice failed on $deck ($message), see [file join $folder ngspice.log]"
-    }
-}
-
-proc write_file {name text} {
-    set path [file join $::runs $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 # The plan's model at tt, set for the reference VCSEL
 set plan [dict merge {p1 36 z1 1 p3 54} [dz::eq::inverse 8 0.45 36 48 1]]
 set review_case [list stressed $plan {95 110} 0.5]
@@ -75,15 +52,15 @@ puts "fit: model responses"
 
 test fit-example {the Fig. 4 example fits to wn/2pi = 12.369 GHz and xi = 0.3638} -body {
     set result [dz::fit::response [sample [list dz::eq::equalizer {p1 25 p2 30 z1 1 z2 3 A 2}]]]
-    list [dict get $result status] [close_to [dict get $result wn] 12.369 1e-3] \
-        [close_to [dict get $result xi] 0.3638 1e-3]
+    list [dict get $result status] [within [dict get $result wn] 12.369 1e-3] \
+        [within [dict get $result xi] 0.3638 1e-3]
 } -result {ok 1 1}
 
 test fit-review-response {the plan's model with poles at 95 and 110 GHz and 0.5 ps fits to 8 GHz and 0.45} -body {
     set result [dz::fit::response [sample $review_case]]
     puts "  fit error of the review response: [format %.3g [expr {100 * [dict get $result error]}]]%"
-    list [dict get $result status] [close_to [dict get $result wn] 8.0 1e-4] \
-        [close_to [dict get $result xi] 0.45 1e-4]
+    list [dict get $result status] [within [dict get $result wn] 8.0 1e-4] \
+        [within [dict get $result xi] 0.45 1e-4]
 } -result {ok 1 1}
 
 test fit-limit-margin {the review response sits at least 100 times under the acceptance limit of 1%} -body {
@@ -113,7 +90,7 @@ puts "fit: choice of the pair"
 
 test fit-pair-under-20 {a pair at 19.8 GHz is taken} -body {
     set result [dz::fit::response [sample [list notch {19.8 0.3}]]]
-    list [dict get $result status] [close_to [dict get $result wn] 19.8 1e-4]
+    list [dict get $result status] [within [dict get $result wn] 19.8 1e-4]
 } -result {ok 1}
 
 test fit-pair-over-20 {a pair at 20.2 GHz is not below 20 GHz} -body {
@@ -136,7 +113,9 @@ puts "fit: second simulation"
 test fit-ngspice-notch {an RLC notch simulated by ngspice fits to its hand values} -body {
     set deck [file join $root tests cases fit_rlc.spice]
     puts "  simulating [file tail $deck]"
-    run_ngspice $deck $runs
+    set handle [open $deck]
+    run_ngspice [read $handle] $runs
+    close $handle
     set result [dz::fit::response_file [file join $runs fit_rlc.dat]]
 
     # Work wn and xi out from R = 179, L = 3.96 nH, C = 100 fF
@@ -144,8 +123,8 @@ test fit-ngspice-notch {an RLC notch simulated by ngspice fits to its hand value
     set xi [expr {179 / 2.0 * sqrt(100e-15 / 3.96e-9)}]
     puts "  hand: wn/2pi = [format %.4f $wn] GHz, xi = [format %.4f $xi];\
         fit: [format %.4f [dict get $result wn]] GHz, [format %.4f [dict get $result xi]]"
-    list [dict get $result status] [close_to [dict get $result wn] $wn 2e-3] \
-        [close_to [dict get $result xi] $xi 2e-3]
+    list [dict get $result status] [within [dict get $result wn] $wn 2e-3] \
+        [within [dict get $result xi] $xi 2e-3]
 } -result {ok 1 1}
 
 puts "fit: broken input"
@@ -155,19 +134,19 @@ test fit-missing-file {a missing file fails with a message} -body {
 } -returnCodes error -match glob -result {*absent.dat does not exist}
 
 test fit-empty-file {an empty file fails with a message} -body {
-    dz::fit::response_file [write_file empty.dat ""]
+    dz::fit::response_file [write_file [file join $runs empty.dat] ""]
 } -returnCodes error -match glob -result {*empty.dat holds no samples}
 
 test fit-garbled-number {a field that is no number fails with its line} -body {
-    dz::fit::response_file [write_file garbled.dat " 1.0e8 0.5 0.1\n 2.0e8 0.5 nan(0)\n"]
+    dz::fit::response_file [write_file [file join $runs garbled.dat] " 1.0e8 0.5 0.1\n 2.0e8 0.5 nan(0)\n"]
 } -returnCodes error -match glob -result {*garbled.dat line 2 holds 'nan(0)', which is not a number}
 
 test fit-wrong-columns {a line of two vectors fails with its line} -body {
-    dz::fit::response_file [write_file two.dat " 1.0e8 0.5 0.1 1.0e8 1 0\n"]
+    dz::fit::response_file [write_file [file join $runs two.dat] " 1.0e8 0.5 0.1 1.0e8 1 0\n"]
 } -returnCodes error -match glob -result {*two.dat line 1 has 6 fields where 3*}
 
 test fit-frequency-order {a frequency that does not rise fails} -body {
-    dz::fit::response_file [write_file order.dat " 2.0e8 0.5 0.1\n 1.0e8 0.5 0.1\n"]
+    dz::fit::response_file [write_file [file join $runs order.dat] " 2.0e8 0.5 0.1\n 1.0e8 0.5 0.1\n"]
 } -returnCodes error -match glob -result {*order.dat line 2 has frequency 1.0e8 Hz, not above the line before}
 
 test fit-too-few-samples {fewer samples in the band than unknowns fails} -body {

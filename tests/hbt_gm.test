@@ -7,44 +7,10 @@ set netlist [file join $root build netlist hbt_pair.spice]
 set runs [file join $root build tests hbt_gm]
 set hbt_models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models cornerHBT.lib]
 
-# Read the one value printed as "name = number"
-proc read_figure {text name} {
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\S+)\s*=\s*(.*?)\s*$} $line -> key value] && $key eq $name} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] == 0} {
-        error "no '$name = ' line in the output"
-    }
-    if {[llength $values] > 1} {
-        error "$name is printed [llength $values] times"
-    }
-    set value [lindex $values 0]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        error "$name is '$value', which is not a number"
-    }
-    return [expr {double($value)}]
-}
-
 # Work out 1/(VT/IC + RE) in mS
 proc hand_gm_ms {current temp_c emitter_resistance} {
     set vt [expr {1.380649e-23 * ($temp_c + 273.15) / 1.602176634e-19}]
     return [expr {1000.0 / ($vt / $current + $emitter_resistance)}]
-}
-
-# Tell whether a value lies within a relative tolerance of its reference
-proc within {value reference tolerance} {
-    foreach {name number} [list value $value reference $reference tolerance $tolerance] {
-        if {![string is double -strict $number]} {
-            error "$name is '$number', which is not a number"
-        }
-    }
-    if {$reference == 0} {
-        error "the reference is zero"
-    }
-    expr {abs($value - $reference) <= $tolerance * abs($reference)}
 }
 
 # Put the kit's HBT models and the cell under the bench's title line
@@ -72,42 +38,12 @@ proc plain_deck {bench_file netlist_file temp vdd} {
         {*}[lrange $lines 1 end]] \n
 }
 
-# Run a deck in batch on one thread and return what ngspice printed
-proc run_ngspice {deck folder} {
-    file mkdir $folder
-    set deck_file [file join $folder run.spice]
-    set handle [open $deck_file w]
-    puts $handle $deck
-    close $handle
-    set failed [catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck_file 2>@1} output]
-    set handle [open [file join $folder run.log] w]
-    puts $handle $output
-    close $handle
-    if {$failed} {
-        error "ngspice failed on $deck_file: [lindex [split $output \n] end]"
-    }
-    set errors [lsearch -all -inline -regexp [split $output \n] {(?i)^\s*error|aborted}]
-    if {[llength $errors]} {
-        error "ngspice reported an error on $deck_file: [lindex $errors 0]"
-    }
-    return $output
-}
-
 # Build a cell's schematic netlist, or say why it cannot be built
 proc build_netlist {cell} {
     set target build/netlist/$cell.spice
     if {[catch {exec make -C $::root -s $target 2>@1} output]} {
         error "cannot build $target: [string trim $output]"
     }
-}
-
-# Write a small file for the input cases
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
 }
 
 file delete -force $runs

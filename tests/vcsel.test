@@ -8,27 +8,6 @@ set runs [file join $root build tests vcsel]
 file delete -force $runs
 file mkdir $runs
 
-# Run a deck in batch on one thread and return what ngspice printed
-proc run_ngspice {deck folder} {
-    file mkdir $folder
-    set deck_file [file join $folder run.spice]
-    set handle [open $deck_file w]
-    puts $handle $deck
-    close $handle
-    set failed [catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck_file 2>@1} output]
-    set handle [open [file join $folder run.log] w]
-    puts $handle $output
-    close $handle
-    if {$failed} {
-        error "ngspice failed on $deck_file: [lindex [split $output \n] end]"
-    }
-    set errors [lsearch -all -inline -regexp [split $output \n] {(?i)^\s*error|aborted|undefined parameter}]
-    if {[llength $errors]} {
-        error "ngspice reported an error on $deck_file: [lindex $errors 0]"
-    }
-    return $output
-}
-
 # Simulate the subcircuit into a 50 ohm load and read the output's samples
 proc simulate {name parameters} {
     set folder [file join $::runs $name]
