@@ -29,7 +29,7 @@ The model is the Tcl package `deltazeros::model` in `model/`. Every frequency th
 
 ## The example of Fig. 4
 
-`make study` recomputes the example of Fig. 4 (p1 = 25, p2 = 30, z1 = 1, z2 = 3 GHz, A = 2) from equations 3 and 4. The figure's caption quotes wn = 2π·12 GHz and xi = 0.45 for the same values. The caption's values are context only and no code is fitted to them.
+`make study` recomputes the example of Fig. 4 (p1 = 25, p2 = 30, z1 = 1, z2 = 3 GHz, A = 2) from equations 3 and 4. The figure's caption quotes wn = 2π·12 GHz and xi = 0.45 for the same values. The caption's values are context only and no code is fitted to them. The table comes from `make study` at commit 0c63ea6.
 
 | Figure | Recomputed | Caption | Difference |
 |---|---|---|---|
@@ -72,7 +72,7 @@ The result is a dict with `status`, `reason`, `error`, `zeros` and `poles`, and 
 | `no_pair` | no complex pair lies below 20 GHz (real zeros, as with the low-pass sign flipped), or more than one does |
 | `above_limit` | the fit error is above the acceptance limit |
 
-The fit error is the largest of |fit − H|/|H| over the samples in the band, and the acceptance limit is 1%. It was set from the response of design review R1: the plan's model at tt, set for the reference VCSEL, with two more real poles at 95 and 110 GHz and 0.5 ps of delay. That response fits with an error of 2.5e-5% and gives wn/2π = 8.0000 GHz and xi = 0.4500, so the limit leaves more than a factor of 100 for the poles of an extracted circuit. A 3% ripple, which no rational function of this order follows, is refused. `dz::fit::read_response` refuses a missing or empty file, a line without exactly three numbers, and a frequency that does not rise, each with the file and line.
+The fit error is the largest of |fit − H|/|H| over the samples in the band, and the acceptance limit is 1%. It was set from the response of design review R1: the plan's model at tt, set for the reference VCSEL, with two more real poles at 95 and 110 GHz and 0.5 ps of delay. That response fits with an error of 2.5e-5% and gives wn/2π = 8.0000 GHz and xi = 0.4500 (`tclsh tests/run.tcl fit.test` at commit 0c63ea6, which prints the error), so the limit leaves more than a factor of 100 for the poles of an extracted circuit. A 3% ripple, which no rational function of this order follows, is refused. `dz::fit::read_response` refuses a missing or empty file, a line without exactly three numbers, and a frequency that does not rise, each with the file and line.
 
 `tests/fit.test` holds the fit to hand values and to a second simulation:
 
@@ -84,7 +84,7 @@ The fit error is the largest of |fit − H|/|H| over the samples in the band, an
 | low-pass sign flipped | `no_pair`, no wn or xi, no error |
 | one pair at 19.8 GHz, one at 20.2 GHz | taken, not taken |
 | two pairs below 20 GHz, in both orders | `no_pair` |
-| RLC notch simulated by ngspice (`tests/cases/fit_rlc.spice`) | wn/2π = 1/(2π sqrt(LC)) = 7.9978 GHz and xi = (R/2) sqrt(C/L) = 0.4498, within 0.2% |
+| RLC notch simulated by ngspice (`tests/cases/fit_rlc.spice`) | wn/2π = 1/(2π sqrt(LC)) = 7.9978 GHz and xi = (R/2) sqrt(C/L) = 0.4498, within 0.2% (the fit gave 7.9978 GHz and 0.4498 in the same run) |
 | missing, empty and garbled files | an error that names the file and line |
 
 ## Figures of the benches
