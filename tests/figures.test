@@ -216,6 +216,15 @@ test figures-peaking-above-reference {peaking is the largest rise above the valu
     compare [dict get $result peaking_db] [expr {20.0 * log10(1.2)}] 1e-9
 } -result within
 
+test figures-peaking-sampled {peaking is the largest sample, so at 20 points a decade it reads under 0.02 dB low and never high} -body {
+    lmap xi {0.3 0.45 0.55} {
+        set sampled [dict get [dz::figures::bandwidth [sample [list second_order 8.0 $xi] 20 0.1 60.0]] peaking_db]
+        set exact [dict get [dz::eq::bandwidth [list second_order 8.0 $xi]] peaking_db]
+        puts "  xi $xi: sampled [format %.4f $sampled] dB, exact [format %.4f $exact] dB"
+        expr {$sampled <= $exact + 1e-9 && $exact - $sampled < 0.02}
+    }
+} -result {1 1 1}
+
 test figures-peaking-never-negative {a falling response has zero peaking, not a negative one} -body {
     dict get [dz::figures::bandwidth [magnitudes {{0.1 1.0} {1.0 0.9} {2.0 0.5}}]] peaking_db
 } -result 0.0
