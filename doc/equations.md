@@ -105,7 +105,7 @@ A figure without a value (no contour, no fit, a cascade that never falls 3 dB wi
 
 **Tuning.** Every response is fitted (see above). For each Z code the points are taken in order of ITUNE, and where xi − 0.45 changes sign between two neighbours, ITUNE and wn are interpolated linearly to the crossing. fn_low_ghz and fn_high_ghz are the least and the greatest wn over these crossings on every code. xi_low and xi_high come the same way from the crossings of wn/2π = 8 GHz. `dz::figures::tuning_search` runs a grid of Z codes and ITUNE values through a measurement command and then refines each of the four ends by bisection in ITUNE, a fixed count of midpoints per end, so it takes at most the grid plus four times that count (design review R10). A live bench calls it with a command that runs one AC analysis and fits the result, and writes every point to `points.txt`, so the post script reads the refined points back.
 
-**Cascade.** bw_ghz is the first frequency at which the response falls 3 dB below its value at 0.1 GHz, interpolated between samples in log f and dB, and peaking_db is the largest rise above that value. `dz::figures::choose` applies the calibration rule of the plan: the setting with the largest bandwidth whose peaking is at most 1.5 dB, or the one with the least peaking where none is. It needs no fit, so a cascade with real zeros (the low-pass sign flipped) still gets both figures (design review R3). bw_pass is 1 where bw_ghz is at or above the floor and 0 below it.
+**Cascade.** bw_ghz is the first frequency at which the response falls 3 dB below its value at 0.1 GHz, interpolated between samples in log f and dB, and peaking_db is the largest rise above that value among the samples. Since the peak is not interpolated, it reads low between samples: at 20 points a decade a second order reads 0.018 dB low at xi = 0.3 and 0.005 dB low at xi = 0.45 (`tclsh tests/run.tcl figures.test` at commit a95eaeb, test `figures-peaking-sampled`), so a cascade bench must sample its peak densely. `dz::figures::choose` applies the calibration rule of the plan: the setting with the largest bandwidth whose peaking is at most 1.5 dB, or the one with the least peaking where none is. It needs no fit, so a cascade with real zeros (the low-pass sign flipped) still gets both figures (design review R3). bw_pass is 1 where bw_ghz is at or above the floor and 0 below it.
 
 ## Reference VCSEL
 
