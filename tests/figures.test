@@ -426,6 +426,24 @@ test figures-search-grid-alone {the grid without bisection misses the closed for
     expr {$missed > 0}
 } -result 1
 
+test figures-search-two-itune-values {every Z code at the two ends of ITUNE, then bisection, lands within 1e-4 of the closed form} -body {
+    set reference [closed_form_ends $all_codes]
+    set points [dz::figures::tuning_search {model_measure 1.0} $all_codes {0 100} 8 {apply {{line} {}}}]
+    set figures [dz::figures::tuning_figures $points]
+    lmap name {fn_low_ghz fn_high_ghz xi_low xi_high} {
+        compare [dict get $figures $name value] [dict get $reference $name] 1e-4
+    }
+} -result {within within within within}
+
+test figures-search-coarse-z-grid {an end that lies on a Z code between the grid codes is still found} -body {
+    set reference [closed_form_ends $all_codes]
+    set points [dz::figures::tuning_search {model_measure 1.0} {0 8 16 24 31} $grid_itunes 8 {apply {{line} {}}}]
+    set figures [dz::figures::tuning_figures $points]
+    lmap name {fn_low_ghz fn_high_ghz xi_low xi_high} {
+        compare [dict get $figures $name value] [dict get $reference $name] 1e-3
+    }
+} -result {within within within within}
+
 # Count each call to the model
 proc counting_measure {code itune} {
     incr ::measure_calls
