@@ -288,56 +288,75 @@ proc dz::figures::tuning_search {measure zcodes itunes steps {report puts}} {
         }
     }
     {*}$report "measured [llength $measured] grid points"
-    set figures [dz::figures::tuning_figures $measured]
 
-    # Bisect each end in ITUNE, a fixed number of midpoints
+    # Bisect each end in ITUNE, a fixed number of midpoints. After each
+    # bisection the end is looked up again, because a coarse bracket on
+    # another Z code can overshoot the refined value, so an end is refined
+    # on at most three codes.
     foreach {name key target} [list fn_low_ghz xi $xi_held fn_high_ghz xi $xi_held \
                                     xi_low wn $wn_held_ghz xi_high wn $wn_held_ghz] {
-        set figure [dict get $figures $name]
-        if {![dict exists $figure value]} {
-            {*}$report "$name is not refined: [dict get $figure reason]"
-            continue
-        }
-        set code [dict get $figure z_code]
-        set low [dict get $figure lower]
-        set high [dict get $figure upper]
-        if {$low == $high} {
-            {*}$report "$name is not refined: it lies on the grid point at Z code $code, ITUNE [format %g $low] uA"
-            continue
-        }
-        set low_offset [expr {[dict get $known [list $code [expr {double($low)}]] $key] - $target}]
-        set taken 0
-        for {set step 0} {$step < $steps} {incr step} {
-            set middle [expr {($low + $high) / 2.0}]
-            set at [list $code $middle]
-            if {[dict exists $known $at]} {
-                set point [dict get $known $at]
-            } else {
-                set point [dz::figures::measure_point $measure $code $middle]
-                lappend measured $point
-                dict set known $at $point
-            }
-            incr taken
-            if {![dict exists $point $key]} {
-                {*}$report "$name refinement ends after $taken of $steps steps: no value at Z code $code, ITUNE [format %g $middle] uA ([dict get $point reason])"
+        set refined [dict create]
+        for {set round 0} {$round <= 3} {incr round} {
+            set figure [dict get [dz::figures::tuning_figures $measured] $name]
+            if {![dict exists $figure value]} {
+                {*}$report "$name is not refined: [dict get $figure reason]"
                 break
             }
-            set offset [expr {[dict get $point $key] - $target}]
-            if {$offset == 0.0} {
-                set low $middle
-                set high $middle
+            set code [dict get $figure z_code]
+            set low [dict get $figure lower]
+            set high [dict get $figure upper]
+            if {$low == $high} {
+                {*}$report "$name lies on the point at Z code $code, ITUNE [format %g $low] uA"
                 break
             }
-            if {($offset < 0.0) == ($low_offset < 0.0)} {
-                set low $middle
-                set low_offset $offset
-            } else {
-                set high $middle
+            if {[dict exists $refined $code]} break
+            if {$round == 3} {
+                {*}$report "$name stays on a coarse bracket at Z code $code after refinement on three codes"
+                break
             }
+            dict set refined $code 1
+            set measured [dz::figures::bisect $measure $measured known $name $key $target \
+                $code $low $high $steps $report]
         }
-        {*}$report [format "%s refined on Z code %d to ITUNE %.6g to %.6g uA in %d of %d steps" \
-            $name $code $low $high $taken $steps]
     }
+    return $measured
+}
+
+# Bisect one bracket in ITUNE, a fixed number of midpoints
+proc dz::figures::bisect {measure measured known_name name key target code low high steps report} {
+    upvar 1 $known_name known
+    set low_offset [expr {[dict get $known [list $code [expr {double($low)}]] $key] - $target}]
+    set taken 0
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set at [list $code $middle]
+        if {[dict exists $known $at]} {
+            set point [dict get $known $at]
+        } else {
+            set point [dz::figures::measure_point $measure $code $middle]
+            lappend measured $point
+            dict set known $at $point
+        }
+        incr taken
+        if {![dict exists $point $key]} {
+            {*}$report "$name refinement ends after $taken of $steps steps: no value at Z code $code, ITUNE [format %g $middle] uA ([dict get $point reason])"
+            break
+        }
+        set offset [expr {[dict get $point $key] - $target}]
+        if {$offset == 0.0} {
+            set low $middle
+            set high $middle
+            break
+        }
+        if {($offset < 0.0) == ($low_offset < 0.0)} {
+            set low $middle
+            set low_offset $offset
+        } else {
+            set high $middle
+        }
+    }
+    {*}$report [format "%s refined on Z code %d to ITUNE %.6g to %.6g uA in %d of %d steps" \
+        $name $code $low $high $taken $steps]
     return $measured
 }
 

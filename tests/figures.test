@@ -444,6 +444,37 @@ test figures-search-coarse-z-grid {an end that lies on a Z code between the grid
     }
 } -result {within within within within}
 
+test figures-search-two-itune-rounds {the two-value grid refines xi_high again on codes 30 and 29, 112 runs in all} -body {
+    set ::reports {}
+    set points [dz::figures::tuning_search {model_measure 1.0} $all_codes {0 100} 8 {lappend ::reports}]
+    list [llength $points] [lmap line $::reports {
+        if {[regexp {^xi_high refined on Z code (\d+)} $line -> code]} {set code} else continue
+    }]
+} -result {112 {31 30 29}}
+
+# Give xi a square law in ITUNE on each code, so that the coarse bracket of
+# every code reads 0.1 above its refined value and the next code down wins
+proc square_law_measure {code itune} {
+    set fraction [expr {$itune / 100.0}]
+    dict create wn [expr {4.0 + 8.0 * $fraction}] \
+        xi [expr {0.5 + 0.01 * $code + 0.4 * $fraction * $fraction}]
+}
+
+test figures-search-rounds-capped {an end refined on three codes stops and says that it stays on a coarse bracket} -body {
+    set ::reports {}
+    set points [dz::figures::tuning_search square_law_measure {0 1 2 3 4} {0 100} 8 {lappend ::reports}]
+    set figures [dz::figures::tuning_figures $points]
+    list [llength $points] [format %.4f [dict get $figures xi_high value]] \
+        [dict get $figures xi_high z_code] [format %.4f [dict get $figures xi_low value]] \
+        [lsearch -inline -glob $::reports {xi_high stays*}]
+} -result {14 0.7100 1 0.6000 {xi_high stays on a coarse bracket at Z code 1 after refinement on three codes}}
+
+test figures-search-square-law-end {with xi on a square law in ITUNE the search still finds the true xi_high of 0.64 on code 4} -body {
+    set points [dz::figures::tuning_search square_law_measure {0 1 2 3 4} {0 100} 8 {apply {{line} {}}}]
+    set figures [dz::figures::tuning_figures $points]
+    list [format %.4f [dict get $figures xi_high value]] [dict get $figures xi_high z_code]
+} -result {0.6400 4}
+
 # Count each call to the model
 proc counting_measure {code itune} {
     incr ::measure_calls
