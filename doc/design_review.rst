@@ -125,8 +125,11 @@ First review
      - Refine ITUNE by bisection, a fixed count of steps, at the ends of the tuning contours
        and in the cascade calibration.
      - ``tests/figures.test``: ``figures-search-refined`` (the bisected ends lie within 1e-4
-       of the closed form), ``figures-search-grid-alone`` (the grid alone misses by more) and
-       ``figures-search-count`` (the grid plus a fixed count of midpoints). Not built yet: the
+       of the closed form), ``figures-search-grid-alone`` (the grid alone misses by more),
+       ``figures-search-two-itune-values`` (every Z code at two ITUNE values, then bisection)
+       and ``figures-search-count`` (the grid plus a fixed count of midpoints). Two cases stand
+       in ``tests/misses``: an end on a Z code that is not on the grid, and coarse brackets that
+       all read beyond their refined values. Not built yet: the
        cascade bench and its calibration search (``block:equalizer``).
    * - R11
      - IBIAS was specified as sunk from the block. An nmos reference can only take current
