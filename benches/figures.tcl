@@ -79,14 +79,16 @@ proc dz::figures::read_responses {folder} {
     return $responses
 }
 
-# Fit each response, keeping the fit's reason where it finds no zero pair
+# Fit each response, keeping the fit's reason where it finds no zero pair.
+# A fit that cannot run (too few samples in the band) is broken input.
 proc dz::figures::fit_points {responses} {
     set points {}
     foreach response $responses {
         set point [dict remove $response samples]
         if {[catch {dz::fit::response [dict get $response samples]} fit]} {
-            dict set point reason "the fit stopped: $fit"
-        } elseif {[dict get $fit status] eq "ok"} {
+            error "[dict get $response where]: $fit"
+        }
+        if {[dict get $fit status] eq "ok"} {
             dict set point wn [dict get $fit wn]
             dict set point xi [dict get $fit xi]
         } else {

@@ -26,7 +26,10 @@ flush stdout
 set points {}
 set fitted 0
 foreach response $responses {
-    set point [lindex [dz::figures::fit_points [list $response]] 0]
+    if {[catch {dz::figures::fit_points [list $response]} result]} {
+        stop $result
+    }
+    set point [lindex $result 0]
     if {[dict exists $point wn]} {
         incr fitted
     } else {

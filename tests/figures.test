@@ -638,6 +638,15 @@ test figures-cascade-post-short-sweep {a response that begins above 0.1 GHz stop
     list [dict get $run code] [dict get $run errors]
 } -match glob -result {1 {cascade_post: */points.txt line 1: bandwidth: the samples begin at 1 GHz, above 0.1 GHz}}
 
+test figures-tuning-post-short-sweep {a response with too few samples between 0.1 and 40 GHz to fit stops the script} -body {
+    set folder [file join $runs tuning_short]
+    cases::write_wrdata [file join $folder short.txt] [list dz::eq::equalizer [cases::params 4 40]] \
+        [cases::frequencies 2 10.0 40.0]
+    write_file [file join $folder points.txt] "4 40 short.txt\n"
+    set run [run_post tuning_post.tcl $folder]
+    list [dict get $run code] [dict get $run errors]
+} -match glob -result {1 {tuning_post: */points.txt line 1: response: 3 samples between 0.1 and 40.0 GHz, at least 10 are needed}}
+
 # Broken input for both scripts
 puts "checking broken input"
 set good_response [file join $runs good.txt]

@@ -101,7 +101,7 @@ Two scripts read such a folder and print each figure as `name = number`:
 | `tclsh benches/tuning_post.tcl DIR` | fn_low_ghz, fn_high_ghz, xi_low, xi_high |
 | `tclsh benches/cascade_post.tcl DIR` | bw_ghz, peaking_db, the chosen z_code and itune_ua, and bw_pass where `SIGNOFF_BW_FLOOR_GHZ` is set |
 
-A figure without a value (no contour, no fit, a cascade that never falls 3 dB within the sweep) is left out, and a line such as `no fn_low_ghz: no xi 0.45 contour on any Z code` says why. The script still exits with 0, so the row fails by its missing value (design review R4). A missing folder or file, a `points.txt` without points, a line that does not parse and a response file that cannot be read are broken input: the script prints the file and line on stderr and exits with 1.
+A figure without a value (no contour, no fit, a cascade that never falls 3 dB within the sweep) is left out, and a line such as `no fn_low_ghz: no xi 0.45 contour on any Z code` says why. The script still exits with 0, so the row fails by its missing value (design review R4). A missing folder or file, a `points.txt` without points, a line that does not parse, a response file that cannot be read and a response that the fit cannot take (fewer than ten samples between 0.1 and 40 GHz) are broken input: the script prints the file and line on stderr and exits with 1.
 
 **Tuning.** Every response is fitted (see above). For each Z code the points are taken in order of ITUNE, and where xi − 0.45 changes sign between two neighbours, ITUNE and wn are interpolated linearly to the crossing. fn_low_ghz and fn_high_ghz are the least and the greatest wn over these crossings on every code. xi_low and xi_high come the same way from the crossings of wn/2π = 8 GHz. `dz::figures::tuning_search` runs a grid of Z codes and ITUNE values through a measurement command and then refines each of the four ends by bisection in ITUNE, a fixed count of midpoints per end (design review R10). A coarse bracket on another Z code can read beyond the refined value, so after each bisection the end is looked up again and, where it has moved to an unrefined code, bisected there too, on at most three codes. The search therefore takes the grid plus 4 to 12 times the count of midpoints, and it says so when an end is left on a coarse bracket. A live bench calls it with a command that runs one AC analysis and fits the result, and writes every point to `points.txt`, so the post script reads the refined points back.
 
