@@ -233,7 +233,9 @@ proc dz::fit::least_squares {rows right} {
         set norm [lindex $norms $j]
         lappend columns [lmap row $rows {expr {[lindex $row $j] / $norm}}]
     }
-    set b $right
+
+    # Carry the right-hand side as the last column, outside the pivoting
+    lappend columns $right
     set order {}
     for {set j 0} {$j < $n} {incr j} {
         lappend order $j
@@ -285,7 +287,7 @@ proc dz::fit::least_squares {rows right} {
             set vv [expr {$vv + $value * $value}]
         }
         if {$vv == 0.0} continue
-        for {set j $k} {$j < $n} {incr j} {
+        for {set j $k} {$j <= $n} {incr j} {
             set column [lindex $columns $j]
             set dot 0.0
             for {set i $k} {$i < $m} {incr i} {
@@ -297,20 +299,12 @@ proc dz::fit::least_squares {rows right} {
             }
             lset columns $j $column
         }
-        set dot 0.0
-        for {set i $k} {$i < $m} {incr i} {
-            set dot [expr {$dot + [lindex $v $i] * [lindex $b $i]}]
-        }
-        set factor [expr {2.0 * $dot / $vv}]
-        for {set i $k} {$i < $m} {incr i} {
-            lset b $i [expr {[lindex $b $i] - $factor * [lindex $v $i]}]
-        }
     }
 
     # Back-substitute over the rank, zero the rest
     set pivoted [lrepeat $n 0.0]
     for {set k [expr {$rank - 1}]} {$k >= 0} {incr k -1} {
-        set sum [lindex $b $k]
+        set sum [lindex $columns $n $k]
         for {set j [expr {$k + 1}]} {$j < $rank} {incr j} {
             set sum [expr {$sum - [lindex $columns $j $k] * [lindex $pivoted $j]}]
         }

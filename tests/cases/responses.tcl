@@ -51,30 +51,30 @@ proc cases::write_wrdata {path response frequencies} {
 
 # Write the equalizer responses of a Z and ITUNE grid with their points.txt
 proc cases::write_tuning_run {folder codes itunes {scale 1.0} {per_decade 20}} {
-    file mkdir $folder
-    set frequencies [cases::frequencies $per_decade]
-    set lines {}
-    foreach code $codes {
-        foreach itune $itunes {
-            set name [format "eq_z%02d_i%s.txt" $code $itune]
-            cases::write_wrdata [file join $folder $name] \
-                [list dz::eq::equalizer [cases::params $code $itune $scale]] $frequencies
-            lappend lines "$code $itune $name"
-        }
-    }
-    cases::write_points $folder $lines
+    cases::write_run $folder eq $codes $itunes $per_decade \
+        [list apply {{scale code itune} {
+            list dz::eq::equalizer [cases::params $code $itune $scale]
+        }} $scale]
 }
 
 # Write the cascade responses with the reference VCSEL and their points.txt
 proc cases::write_cascade_run {folder codes itunes {per_decade 100}} {
+    cases::write_run $folder cascade $codes $itunes $per_decade \
+        {apply {{code itune} {
+            list dz::eq::cascade [cases::params $code $itune] [dz::eq::reference_vcsel]
+        }}}
+}
+
+# Write one response for each Z code and ITUNE, from a command that gives
+# the response command of a setting
+proc cases::write_run {folder prefix codes itunes per_decade response_of} {
     file mkdir $folder
     set frequencies [cases::frequencies $per_decade]
     set lines {}
     foreach code $codes {
         foreach itune $itunes {
-            set name [format "cascade_z%02d_i%s.txt" $code $itune]
-            cases::write_wrdata [file join $folder $name] \
-                [list dz::eq::cascade [cases::params $code $itune] [dz::eq::reference_vcsel]] $frequencies
+            set name [format "%s_z%02d_i%s.txt" $prefix $code $itune]
+            cases::write_wrdata [file join $folder $name] [{*}$response_of $code $itune] $frequencies
             lappend lines "$code $itune $name"
         }
     }
