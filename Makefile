@@ -7,8 +7,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/klayout klayout -zz
 XSCHEM := xschem -q -x -n -s --rcfile $(KIT)/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-CELLS := guard_ring hbt_pair
-PRIMITIVES := guard_ring hbt_pair
+CELLS := guard_ring hbt_pair resistor_array mim_bank mirror
+PRIMITIVES := guard_ring hbt_pair resistor_array mim_bank mirror
 NPN_SIZES := 1 2 4
 DEVICES := $(foreach nx,$(NPN_SIZES),build/devices/npn13g2_nx$(nx).gds)
 LIBRARY := $(wildcard lib/*.tcl)
@@ -16,7 +16,7 @@ LIBRARY := $(wildcard lib/*.tcl)
 export DZ_ROOT := $(CURDIR)
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all setup devices layouts netlists test unit study signoff check-rings clean
+.PHONY: all setup devices layouts netlists test unit study signoff check-rings sweep clean
 .DELETE_ON_ERROR:
 
 all: setup devices layouts netlists
@@ -39,10 +39,11 @@ build/devices/npn13g2_nx%.gds: devices/npn13g2.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd nx=$* -rd output=$@ -r devices/npn13g2.py
 
-# Layouts from their scripts
-build/gds/%.gds: cells/%/layout.tcl $(LIBRARY) $(DEVICES)
+# Layouts from their scripts. Magic leaves EXTBlock off rppd, so a second step adds it.
+build/gds/%.gds: cells/%/layout.tcl $(LIBRARY) $(DEVICES) scripts/add_extblock.py
 	@mkdir -p $(@D)
-	DZ_CELL=$* DZ_GDS=$@ $(MAGIC) lib/build_cell.tcl </dev/null
+	DZ_CELL=$* DZ_GDS=build/gds/$*.magic.gds $(MAGIC) lib/build_cell.tcl </dev/null
+	$(PYTHON_EXE) scripts/add_extblock.py build/gds/$*.magic.gds $@
 
 # Netlists from xschem; it needs a ~/.xschem folder to exist
 .SECONDEXPANSION:
@@ -56,6 +57,10 @@ check-rings: $(PRIMITIVES:%=build/gds/%.gds)
 	@for cell in $(PRIMITIVES); do \
 	  $(PYTHON_EXE) checks/guard_ring.py build/gds/$$cell.gds || exit 1; \
 	done
+
+# Random parameter sets through DRC and LVS, a score for reviews that CI does not run
+sweep: setup
+	tclsh scripts/sweep.tcl "$(SEED)" "$(COUNT)" $(PRIMITIVES)
 
 unit: setup
 	tclsh tests/run.tcl

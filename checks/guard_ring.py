@@ -106,7 +106,8 @@ def find_devices(layout, top):
     groups = [
         ("MOS gate", (gatpoly & layer(ACTIV)) - hbt),
         ("HBT", hbt),
-        ("resistor", gatpoly & (layer(POLYRES) + layer(EXTBLOCK))),
+        # Magic writes an rppd body on PolyRes alone, with GatPoly only on its heads
+        ("resistor", (gatpoly + layer(POLYRES)) & (layer(POLYRES) + layer(EXTBLOCK))),
         ("MIM capacitor", layer(MIM)),
     ]
     devices = []

@@ -44,8 +44,9 @@ First review
      - high
      - Probe the low-pass stage-1 output and the high-pass base node, fit one real pole to
        each ratio, and choose the code whose pole lies nearest p1.
-     - Not built yet: a bench case with the low-pass pole drawn off p1 on purpose
-       (``block:equalizer``).
+     - The MiM bank's bench (rows ``mim_c_min`` to ``mim_q``) gives the trim bank's smallest
+       capacitance, its steps and its Q at 30 GHz on the extracted cell. Not built yet: a bench
+       case with the low-pass pole drawn off p1 on purpose (``block:equalizer``).
    * - R3
      - The fault that flips the low-pass sign is caught only by a crash. With real zeros
        nothing fits, no setting is chosen and no cascade figure prints, which is a void run.
@@ -95,8 +96,10 @@ First review
      - Take gm_eff = 1/(VT/IC + RE) from simulation, use four emitters in the high-pass pair,
        and size the tails for low drain capacitance.
      - The HBT pair bench prints gm at 1.5 mA for a device of four emitters, and
-       ``tests/hbt_gm.test`` holds it to the hand value. The sizing study is not built yet
-       (``block:equalizer``).
+       ``tests/hbt_gm.test`` holds it to the hand value. The resistor array's bench (rows
+       ``res_value`` and ``res_switch_on``) gives the rppd value over corners and the
+       on-resistance of a degeneration switch, and the mirror's output tracks are spaced for
+       low drain capacitance. The sizing study is not built yet (``block:equalizer``).
    * - R8
      - The headroom table used VBE at 1 mA on typical models. At 1.5 mA with hbt_wcs the
        high-pass emitter sits at 0.22 V at the Monte Carlo condition, where a tail set at
@@ -104,8 +107,11 @@ First review
      - medium
      - Redo the table at the planned currents with wcs models, bias the tails from a replica
        at the same drain voltage, and print every tail's drain voltage in the supply bench.
-     - Not built yet: the supply bench at the slow corner and 1.35 V, and the mirror's bench
-       at 0.2 and 0.25 V (``block:equalizer``, ``primitive:mirror``).
+     - The mirror's bench (rows ``mirror_error`` and ``mirror_mismatch`` of
+       ``signoff/equalizer.toml``) holds the output of a 1:4 mirror with its reference at the
+       replica's drain voltage at 0.2 and 0.25 V, slow corner, 1.35 V, on the extracted cell,
+       and ``tests/mirror_ratio.test`` holds it to the drawn ratio. Not built yet: the supply
+       bench (``block:equalizer``).
    * - R9
      - The response bench could not finish in 60 minutes: a 16-code trim and a 16 by 9 grid at
        0.4 s a run, over five corners, 40 samples and the fault copies, take 61 to 81 minutes

@@ -4,6 +4,11 @@
 set cell $env(DZ_CELL)
 set output $env(DZ_GDS)
 set root $env(DZ_ROOT)
+if {[info exists env(DZ_LAYOUT)]} {
+    set script $env(DZ_LAYOUT)
+} else {
+    set script [file join $root cells $cell layout.tcl]
+}
 lappend auto_path [file join $root lib]
 
 # Draw the cell, and stop with a non-zero exit on any error
@@ -12,7 +17,7 @@ if {[catch {
     cellname create $cell
     load $cell
     box values 0 0 0 0
-    source [file join $root cells $cell layout.tcl]
+    source $script
     load $cell
     select top cell
     file mkdir [file dirname $output]

@@ -24,6 +24,14 @@ proc dz::require_integer {procname name value low high} {
     }
 }
 
+# Stop on a length off the 0.01 um grid, since the kit's generators centre and halve their cells
+proc dz::require_grid {procname name value} {
+    set steps [expr {$value / 0.01}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$procname: $name is $value, which is not a multiple of 0.01 um"
+    }
+}
+
 # Merge options over defaults, refusing unknown names
 proc dz::options {procname defaults arguments} {
     if {[llength $arguments] % 2} {
@@ -79,6 +87,28 @@ proc dz::paint_via {layer box1 box2 {inset 0.06}} {
         [expr {min($ax2, $bx2) - $inset}] [expr {min($ay2, $by2) - $inset}]
 }
 
+# Stop unless a ring of this width around the inner box stays within -1000 to 1000 um at x y
+proc dz::require_ring_fit {procname inner x y width} {
+    lassign $inner ix1 iy1 ix2 iy2
+    set size_x [dz::on_grid [expr {$ix2 - $ix1 + 2 * $width}]]
+    set size_y [dz::on_grid [expr {$iy2 - $iy1 + 2 * $width}]]
+    dz::require_range $procname x $x -1000 [format %.3f [expr {1000 - $size_x}]]
+    dz::require_range $procname y $y -1000 [format %.3f [expr {1000 - $size_y}]]
+}
+
+# Shift that puts the ring's outer corner on x y
+proc dz::ring_shift {inner x y width} {
+    lassign $inner ix1 iy1
+    list [dz::on_grid [expr {$x - $ix1 + $width}]] [dz::on_grid [expr {$y - $iy1 + $width}]]
+}
+
+# Close the guard ring around a primitive and return its bounding box and ports
+proc dz::close_ring {inner width net ports} {
+    set ring [dz::guard_ring {*}$inner width $width net $net]
+    dict set ports $net [dz::grid_box [dict get $ring ports $net]]
+    return [dict create bbox [dz::grid_box [dict get $ring bbox]] ports $ports]
+}
+
 # Label a port on metal in the current cell
 proc dz::label_port {name layer x1 y1 x2 y2} {
     dz::set_box $x1 $y1 $x2 $y2
@@ -92,5 +122,8 @@ proc dz::label_port {name layer x1 y1 x2 y2} {
 source [file join $dz::library_dir devices.tcl]
 source [file join $dz::library_dir guard_ring.tcl]
 source [file join $dz::library_dir hbt_pair.tcl]
+source [file join $dz::library_dir resistor_array.tcl]
+source [file join $dz::library_dir mim_bank.tcl]
+source [file join $dz::library_dir mirror.tcl]
 
 package provide deltazeros 0.1

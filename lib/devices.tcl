@@ -24,6 +24,9 @@ proc dz::place_device {generator x y parameters} {
     load $parent
     box values [dz::um $x] [dz::um $y] [dz::um $x] [dz::um $y]
     getcell $name
+
+    # Drop the selection that getcell leaves, or the next device lands inside this one
+    select clear
     set bbox [list $x $y [expr {$x + $bx2 - $bx1}] [expr {$y + $by2 - $by1}]]
     return [dict create cell $name bbox $bbox labels $labels]
 }

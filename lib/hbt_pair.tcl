@@ -144,15 +144,10 @@ proc dz::hbt_pair {args} {
     set inner [list [expr {$dx1 - $hbt_gap}] $bottom [expr {($count - 1) * $pitch + $dx2 + $hbt_gap}] $top]
 
     # Keep the whole pair inside the range that the ring accepts
-    lassign $inner ix1 iy1 ix2 iy2
-    set size_x [dz::on_grid [expr {$ix2 - $ix1 + 2 * $width}]]
-    set size_y [dz::on_grid [expr {$iy2 - $iy1 + 2 * $width}]]
-    dz::require_range dz::hbt_pair x $x -1000 [format %.3f [expr {1000 - $size_x}]]
-    dz::require_range dz::hbt_pair y $y -1000 [format %.3f [expr {1000 - $size_y}]]
+    dz::require_ring_fit dz::hbt_pair $inner $x $y $width
 
     # Shift everything so the outer ring corner lands on x y
-    set shift_x [dz::on_grid [expr {$x - $ix1 + $width}]]
-    set shift_y [dz::on_grid [expr {$y - $iy1 + $width}]]
+    lassign [dz::ring_shift $inner $x $y $width] shift_x shift_y
     set inner [dz::grid_box [dz::shift_box $inner $shift_x $shift_y]]
     lassign $inner ix1 iy1 ix2 iy2
 
@@ -217,7 +212,50 @@ proc dz::hbt_pair {args} {
     }
 
     # Close the ring around the row and the buses
-    set ring [dz::guard_ring {*}$inner width $width net $vss]
-    dict set ports $vss [dz::grid_box [dict get $ring ports $vss]]
-    return [dict create bbox [dz::grid_box [dict get $ring bbox]] ports $ports units $units]
+    set result [dz::close_ring $inner $width $vss $ports]
+    return [dict merge $result [dict create units $units]]
+}
+
+# LVS netlist of a pair, one npn13G2 for each unit, dummies tied to the ring net
+proc dz::hbt_pair_netlist {name options} {
+    variable hbt_pair_defaults
+    set options [dz::options dz::hbt_pair_netlist $hbt_pair_defaults $options]
+    dict with options {}
+    set ports [list $c1 $b1 $e1 $c2 $b2 $e2 $vss]
+    set lines [list ".subckt $name [join $ports]"]
+    set units [string cat [string repeat D $dummies] $pattern [string repeat D $dummies]]
+    set index 0
+    foreach unit [split $units ""] {
+        incr index
+        switch $unit {
+            A {set terminals [list $c1 $b1 $e1]}
+            B {set terminals [list $c2 $b2 $e2]}
+            D {set terminals [list $vss $vss $vss]}
+        }
+        lappend lines "XQ$index [join $terminals] $vss npn13G2 Nx=$nx"
+    }
+    lappend lines .ends
+    return [join $lines \n]\n
+}
+
+# Draw a valid pair at random, for the parameter sweep
+proc dz::hbt_pair_random {} {
+    # Mirror a half of equal A and B counts, so the centroids meet
+    set half [expr {1 + int(rand() * 4)}]
+    set letters [concat [lrepeat $half A] [lrepeat $half B]]
+    set shuffled {}
+    while {[llength $letters]} {
+        set pick [expr {int(rand() * [llength $letters])}]
+        lappend shuffled [lindex $letters $pick]
+        set letters [lreplace $letters $pick $pick]
+    }
+    set pattern [join [concat $shuffled [lreverse $shuffled]] ""]
+
+    return [dict create \
+        nx [expr {1 + int(rand() * 10)}] \
+        pattern $pattern \
+        dummies [expr {int(rand() * 3)}] \
+        width [format %.2f [expr {0.36 + rand() * (5.0 - 0.36)}]] \
+        x [format %.2f [expr {-50 + rand() * 100}]] \
+        y [format %.2f [expr {-50 + rand() * 100}]]]
 }

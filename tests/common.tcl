@@ -83,3 +83,41 @@ proc run_ngspice {deck folder} {
     }
     return $output
 }
+
+# Put lines under a bench's title line and include a cell's netlist, for a run outside signoff
+proc bench_deck {bench_file netlist_file cell header} {
+    foreach file [list $bench_file $netlist_file] {
+        if {![file readable $file]} {
+            error "cannot read $file"
+        }
+    }
+    set handle [open $netlist_file]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\.subckt\\s+$cell\\s" $text]} {
+        error "$netlist_file has no .subckt $cell"
+    }
+    set handle [open $bench_file]
+    set lines [split [read $handle] \n]
+    close $handle
+    if {[string trim [lindex $lines 0]] eq "" || [string index [lindex $lines 0] 0] eq "."} {
+        error "$bench_file does not begin with a title line"
+    }
+    join [list [lindex $lines 0] {*}$header ".include $netlist_file" {*}[lrange $lines 1 end]] \n
+}
+
+# Build a cell's schematic netlist, or say why it cannot be built
+proc build_netlist {cell} {
+    set target build/netlist/$cell.spice
+    if {[catch {exec make -C $::root -s $target 2>@1} output]} {
+        error "cannot build $target: [string trim $output]"
+    }
+}
+
+# Load the kit's compiled device models in a run folder, as the kit's own .spiceinit does
+proc write_spiceinit {folder models} {
+    set osdi [file join $::pdk_root ihp-sg13g2 libs.tech ngspice osdi]
+    set lines [lmap model $models {format "osdi '%s'" [file join $osdi $model.osdi]}]
+    file mkdir $folder
+    write_file [file join $folder .spiceinit] "[join $lines \n]\n"
+}

@@ -57,6 +57,10 @@ test ring-resistor {a ring around an rppd resistor passes} -body {
     check_case resistor
 } -match glob -result {0 {*encloses 1 device (1 resistor)*}}
 
+test ring-resistor-magic {an rppd with GatPoly on its heads only counts as one resistor} -body {
+    check_case resistor_magic
+} -match glob -result {0 {*encloses 1 device (1 resistor)*}}
+
 test ring-mim-at-edge {a MIM plate on the ring's inner edge is inside} -body {
     check_case mim_at_edge
 } -match glob -result {0 {*encloses 1 device (1 MIM capacitor)*}}

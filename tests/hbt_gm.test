@@ -15,35 +15,10 @@ proc hand_gm_ms {current temp_c emitter_resistance} {
 
 # Put the kit's HBT models and the cell under the bench's title line
 proc plain_deck {bench_file netlist_file temp vdd} {
-    foreach file [list $bench_file $netlist_file $::hbt_models] {
-        if {![file readable $file]} {
-            error "cannot read $file"
-        }
+    if {![file readable $::hbt_models]} {
+        error "cannot read $::hbt_models"
     }
-    set handle [open $netlist_file]
-    set cell [read $handle]
-    close $handle
-    if {![regexp -line {^\.subckt\s+hbt_pair\s} $cell]} {
-        error "$netlist_file has no .subckt hbt_pair"
-    }
-    set handle [open $bench_file]
-    set lines [split [read $handle] \n]
-    close $handle
-    if {[string trim [lindex $lines 0]] eq "" || [string index [lindex $lines 0] 0] eq "."} {
-        error "$bench_file does not begin with a title line"
-    }
-    join [list [lindex $lines 0] \
-        ".temp $temp" ".param vdd=$vdd" \
-        ".lib $::hbt_models hbt_typ" ".include $netlist_file" \
-        {*}[lrange $lines 1 end]] \n
-}
-
-# Build a cell's schematic netlist, or say why it cannot be built
-proc build_netlist {cell} {
-    set target build/netlist/$cell.spice
-    if {[catch {exec make -C $::root -s $target 2>@1} output]} {
-        error "cannot build $target: [string trim $output]"
-    }
+    bench_deck $bench_file $netlist_file hbt_pair [list ".temp $temp" ".param vdd=$vdd" ".lib $::hbt_models hbt_typ"]
 }
 
 file delete -force $runs

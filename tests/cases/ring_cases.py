@@ -68,6 +68,14 @@ def rppd(case, x, y):
     case.box(EXTBLOCK, x - 0.1, y + 0.4, x + 0.6, y + 1.6)
 
 
+# Draw an rppd as Magic writes it: GatPoly on the two heads only, the body on PolyRes
+def rppd_magic(case, x, y):
+    case.box(GATPOLY, x, y, x + 0.5, y + 0.4)
+    case.box(GATPOLY, x, y + 1.6, x + 0.5, y + 2.0)
+    case.box(POLYRES, x, y + 0.4, x + 0.5, y + 1.6)
+    case.box(EXTBLOCK, x - 0.18, y + 0.22, x + 0.68, y + 1.78)
+
+
 # Draw a stand-in for the npn13G2 PCell: its marker, emitter and own uncontacted p+ ring
 def hbt(case, x, y):
     case.box(TRANS, x - 2.45, y - 2.43, x + 2.45, y + 2.88)
@@ -157,6 +165,10 @@ def build(folder):
 
     case = new("resistor")
     rppd(case, 0, 0)
+    ring(case, -0.5, -0.5, 1.0, 2.5)
+
+    case = new("resistor_magic")
+    rppd_magic(case, 0, 0)
     ring(case, -0.5, -0.5, 1.0, 2.5)
 
     case = new("mim_at_edge")

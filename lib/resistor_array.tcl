@@ -1,0 +1,402 @@
+# Resistor array
+
+namespace eval dz {
+    variable resistor_array_defaults [dict create \
+        w 1.0 l 4.0 units 2 pattern ABBA dummies 1 \
+        switched {} switch_w 5.0 switch_l 0.13 \
+        width 0.6 x 0 y 0 vss VSS nets {}]
+
+    # Tracks, gaps and the horizontal clearances around a unit, in um
+    variable resistor_track 0.6
+    variable resistor_space 0.4
+    variable resistor_strap 0.6
+    variable resistor_unit_space 0.9
+    variable resistor_switch_gap 0.8
+    variable resistor_row_limit 32
+}
+
+# Letters of a pattern in order of first use
+proc dz::resistor_array_letters {pattern} {
+    set letters {}
+    foreach letter [split $pattern {}] {
+        if {$letter ni $letters} {
+            lappend letters $letter
+        }
+    }
+    return $letters
+}
+
+# Port names before renaming: X1 and X2 for each resistor, GX for each switched one
+proc dz::resistor_array_ports {options} {
+    set ports {}
+    foreach letter [lsort [dz::resistor_array_letters [dict get $options pattern]]] {
+        lappend ports ${letter}1 ${letter}2
+    }
+    foreach letter [lsort [split [dict get $options switched] {}]] {
+        lappend ports G$letter
+    }
+    return $ports
+}
+
+# Net of a port after renaming
+proc dz::resistor_array_net {options port} {
+    if {$port eq "VSS"} {
+        return [dict get $options vss]
+    }
+    set nets [dict get $options nets]
+    if {[dict exists $nets $port]} {
+        return [dict get $nets $port]
+    }
+    return $port
+}
+
+# Refuse a pattern whose letters are not A, B, C... used equally often
+proc dz::resistor_array_require_pattern {procname pattern} {
+    if {![regexp {^[A-F]+$} $pattern]} {
+        error "$procname: pattern is '$pattern', which is not a string of the letters A to F"
+    }
+    set length [string length $pattern]
+    if {$length > 16} {
+        error "$procname: pattern '$pattern' has $length units, outside the allowed range 1 to 16"
+    }
+    set letters [lsort [dz::resistor_array_letters $pattern]]
+    set expected [lrange {A B C D E F} 0 [expr {[llength $letters] - 1}]]
+    if {$letters ne $expected} {
+        error "$procname: pattern '$pattern' uses the letters [join $letters {}], it must use [join $expected {}] with none left out"
+    }
+    foreach letter $letters {
+        set count [regexp -all $letter $pattern]
+        dict set counts $letter $count
+    }
+    set least [tcl::mathfunc::min {*}[dict values $counts]]
+    set most [tcl::mathfunc::max {*}[dict values $counts]]
+    if {$least != $most} {
+        set text [join [lmap {letter count} $counts {format "%d %s" $count $letter}] {, }]
+        error "$procname: pattern '$pattern' has $text units, every letter must occur equally often"
+    }
+}
+
+# Check every parameter of the array before anything is drawn
+proc dz::resistor_array_check {options} {
+    variable resistor_row_limit
+    set procname dz::resistor_array
+    dict with options {}
+
+    dz::require_range $procname w $w 0.5 10.0
+    dz::require_grid $procname w $w
+    dz::require_range $procname l $l 0.5 50.0
+    dz::require_grid $procname l $l
+    dz::resistor_array_require_pattern $procname $pattern
+
+    # Units come in whole repeats of the pattern
+    set letters [dz::resistor_array_letters $pattern]
+    set per_repeat [expr {[string length $pattern] / [llength $letters]}]
+    dz::require_integer $procname units $units 1 16
+    if {$units % $per_repeat} {
+        error "$procname: units is $units, which is not a multiple of $per_repeat, the units of each letter in pattern '$pattern'"
+    }
+    dz::require_integer $procname dummies $dummies 0 2
+    set row [expr {$units * [llength $letters] + 2 * $dummies}]
+    if {$row > $resistor_row_limit} {
+        error "$procname: units $units of [llength $letters] resistors and $dummies dummies at each end make a row of $row units, more than the allowed $resistor_row_limit"
+    }
+
+    # Switched resistors must be in the pattern, each named once
+    if {![regexp {^[A-F]*$} $switched]} {
+        error "$procname: switched is '$switched', which is not a string of the letters A to F"
+    }
+    foreach letter [split $switched {}] {
+        if {$letter ni $letters} {
+            error "$procname: switched names $letter, which is not in pattern '$pattern'"
+        }
+        if {[regexp -all $letter $switched] > 1} {
+            error "$procname: switched names $letter more than once"
+        }
+    }
+    dz::require_range $procname switch_w $switch_w 0.5 10.0
+    dz::require_grid $procname switch_w $switch_w
+    dz::require_range $procname switch_l $switch_l 0.13 1.0
+    dz::require_grid $procname switch_l $switch_l
+
+    dz::require_range $procname width $width 0.36 5.0
+    dz::require_range $procname x $x -1000 1000
+    dz::require_range $procname y $y -1000 1000
+
+    # Renamed ports must exist, and every net must be plain and distinct, as SPICE ignores case
+    set ports [dz::resistor_array_ports $options]
+    if {[catch {llength $nets} count] || $count % 2} {
+        error "$procname: nets is '$nets', which is not a list of port and net pairs"
+    }
+    foreach port [dict keys $nets] {
+        if {$port ni $ports} {
+            error "$procname: nets renames '$port', which is not a port of this array (ports are [join $ports {, }])"
+        }
+    }
+    set seen {}
+    foreach port [concat $ports VSS] {
+        set net [dz::resistor_array_net $options $port]
+        set key [expr {$port eq "VSS" ? "vss" : "the net of $port"}]
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+            error "$procname: $key is '$net', which is not a plain net name (a letter, then letters, digits or underscores)"
+        }
+        if {[regexp {^[Ss][Ww][0-9]+$} $net]} {
+            error "$procname: $key is '$net', a name kept for the nodes between units and switches"
+        }
+        if {[dict exists $seen [string toupper $net]]} {
+            error "$procname: $key is '$net', which is already [dict get $seen [string toupper $net]]"
+        }
+        dict set seen [string toupper $net] $key
+    }
+
+    # Keep the whole array inside the range that the ring accepts
+    set geometry [dz::resistor_array_geometry $options]
+    dz::require_ring_fit $procname [dict get $geometry inner] $x $y $width
+}
+
+# Place every column, track and device, with the ring's inner box at 0 0
+proc dz::resistor_array_geometry {options} {
+    variable resistor_track
+    variable resistor_space
+    variable resistor_strap
+    variable resistor_unit_space
+    variable resistor_switch_gap
+    dict with options {}
+
+    set letters [dz::resistor_array_letters $pattern]
+    set repeats [expr {$units * [llength $letters] / [string length $pattern]}]
+    set row [string cat [string repeat D $dummies] [string repeat $pattern $repeats] [string repeat D $dummies]]
+    set count [string length $row]
+
+    # Width of the switch cell and the pitch that fits either device
+    set switch_body [expr {$switch_l + 0.68}]
+    set pitch [expr {$w + $resistor_unit_space}]
+    set margin [expr {$w / 2.0 + 1.0}]
+    if {$switched ne ""} {
+        set pitch [expr {max($pitch, $switch_body + 0.95)}]
+        set margin [expr {max($margin, $switch_body / 2 + 1.05)}]
+    }
+    set pitch [dz::on_grid $pitch]
+    set margin [dz::on_grid $margin]
+    set centers {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend centers [dz::on_grid [expr {$margin + $k * $pitch}]]
+    }
+    set inner_x [dz::on_grid [expr {2 * $margin + ($count - 1) * $pitch}]]
+
+    # Stack from the bottom: gate tracks, lower tracks, switches, units, upper tracks
+    set level $resistor_space
+    set tracks {}
+    foreach letter [lsort [split $switched {}]] {
+        dict set tracks G$letter [list $level [expr {$level + $resistor_track}]]
+        set level [expr {$level + $resistor_track + $resistor_space}]
+    }
+    foreach letter [lsort $letters] {
+        dict set tracks ${letter}2 [list $level [expr {$level + $resistor_track}]]
+        set level [expr {$level + $resistor_track + $resistor_space}]
+    }
+    set switch_y {}
+    if {$switched ne ""} {
+        set switch_y $level
+        set level [expr {$level + $switch_w + 0.55 + $resistor_switch_gap}]
+    }
+    set unit_y $level
+    set unit_top [expr {$level + $l + 0.86}]
+    set level [expr {$unit_top + $resistor_space}]
+    foreach letter [lsort $letters] {
+        dict set tracks ${letter}1 [list $level [expr {$level + $resistor_track}]]
+        set level [expr {$level + $resistor_track + $resistor_space}]
+    }
+    set inner_y [dz::on_grid $level]
+
+    # Buses run over the active columns only
+    set first [lindex $centers $dummies]
+    set last [lindex $centers end-$dummies]
+    set half [expr {$resistor_strap / 2}]
+    set right [expr {$switched eq "" ? $half : $switch_body / 2 + 0.1 + $resistor_strap}]
+    set buses {}
+    dict for {name span} $tracks {
+        lassign $span t1 t2
+        dict set buses $name [dz::grid_box [list [expr {$first - $half}] $t1 [expr {$last + $right}] $t2]]
+    }
+
+    return [dict create row $row centers $centers pitch $pitch \
+        inner [list 0 0 $inner_x $inner_y] \
+        buses $buses unit_y [dz::on_grid $unit_y] unit_top [dz::on_grid $unit_top] \
+        switch_y $switch_y switch_body $switch_body]
+}
+
+# SPICE subcircuit of the array as the kit's xschem symbols write it
+proc dz::resistor_array_netlist {name options} {
+    variable resistor_array_defaults
+    set options [dz::options dz::resistor_array_netlist $resistor_array_defaults $options]
+    dz::resistor_array_check $options
+    dict with options {}
+
+    set geometry [dz::resistor_array_geometry $options]
+    set vss_net [dz::resistor_array_net $options VSS]
+    set ports [lmap port [concat [dz::resistor_array_ports $options] VSS] {
+        dz::resistor_array_net $options $port
+    }]
+    set lines [list ".subckt $name [join $ports]"]
+    set resistor_size "w=[format %g $w]e-6 l=[format %g $l]e-6 m=1 b=0"
+    set k 0
+    foreach letter [split [dict get $geometry row] {}] {
+        incr k
+        if {$letter eq "D"} {
+            lappend lines "XR$k $vss_net $vss_net $vss_net rppd $resistor_size"
+            continue
+        }
+        set top [dz::resistor_array_net $options ${letter}1]
+        set bottom [dz::resistor_array_net $options ${letter}2]
+        if {[string first $letter $switched] < 0} {
+            lappend lines "XR$k $top $bottom $vss_net rppd $resistor_size"
+            continue
+        }
+        set gate [dz::resistor_array_net $options G$letter]
+        lappend lines "XR$k $top sw$k $vss_net rppd $resistor_size"
+        lappend lines "XM$k sw$k $gate $bottom $vss_net sg13_lv_nmos w=[format %g $switch_w]u l=[format %g $switch_l]u ng=1 m=1"
+    }
+    lappend lines ".ends"
+    return "[join $lines \n]\n"
+}
+
+# Draw a random valid parameter set, small enough for Magic to build in seconds
+proc dz::resistor_array_random {} {
+    set patterns {
+        1 {A AA}
+        2 {AB ABBA BAAB ABBAABBA ABABBABA}
+        3 {ABC ABCCBA ACBBCA}
+        4 {ABCD ABCDDCBA}
+    }
+    set letter_count [expr {1 + int(rand() * 4)}]
+    set choices [dict get $patterns $letter_count]
+    set pattern [lindex $choices [expr {int(rand() * [llength $choices])}]]
+    set per_repeat [expr {[string length $pattern] / $letter_count}]
+    set repeats [expr {1 + int(rand() * max(1, 8 / [string length $pattern]))}]
+    set units [expr {$per_repeat * $repeats}]
+    set letters [dz::resistor_array_letters $pattern]
+
+    set switched {}
+    foreach letter [lsort $letters] {
+        if {rand() < 0.4} {
+            append switched $letter
+        }
+    }
+
+    # Lengths on the 0.01 um grid
+    set pick {{low high} {expr {(round($low * 100) + int(rand() * (round(($high - $low) * 100) + 1))) / 100.0}}}
+    return [dict create \
+        w [apply $pick 0.5 3.0] l [apply $pick 0.5 10.0] \
+        units $units pattern $pattern dummies [expr {int(rand() * 3)}] \
+        switched $switched switch_w [apply $pick 0.5 8.0] switch_l [apply $pick 0.13 0.5] \
+        width [apply $pick 0.36 1.5] x [apply $pick -50.0 50.0] y [apply $pick -50.0 50.0] \
+        vss VSS nets {}]
+}
+
+# Draw rppd units in one row, interleaved by the pattern, with dummies and switches, inside a guard ring
+proc dz::resistor_array {args} {
+    variable resistor_array_defaults
+    variable resistor_strap
+    set options [dz::options dz::resistor_array $resistor_array_defaults $args]
+    dz::resistor_array_check $options
+    dict with options {}
+
+    # Shift everything so the outer ring corner lands on x y
+    set geometry [dz::resistor_array_geometry $options]
+    lassign [dz::ring_shift [dict get $geometry inner] $x $y $width] shift_x shift_y
+    set inner [dz::grid_box [dz::shift_box [dict get $geometry inner] $shift_x $shift_y]]
+    lassign $inner ix1 iy1 ix2 iy2
+    set buses {}
+    dict for {bus box} [dict get $geometry buses] {
+        dict set buses $bus [dz::grid_box [dz::shift_box $box $shift_x $shift_y]]
+    }
+    set unit_y [expr {[dict get $geometry unit_y] + $shift_y}]
+    set unit_top [expr {[dict get $geometry unit_top] + $shift_y}]
+    set body [dict get $geometry switch_body]
+    set half [expr {$resistor_strap / 2}]
+
+    set resistor [dict merge [sg13g2::rppd_defaults] [list w $w l $l bar 0 guard 0 vias 0]]
+    set switch [list w $switch_w l $switch_l nf 1 m 1 botc 1 topc 0 viasrc 0 viadrn 0 viagate 0]
+
+    set row [dict get $geometry row]
+    for {set k 0} {$k < [string length $row]} {incr k} {
+        set letter [string index $row $k]
+        set center [expr {[lindex [dict get $geometry centers] $k] + $shift_x}]
+
+        # Place the unit
+        set left [dz::on_grid [expr {$center - $w / 2.0}]]
+        set right [expr {$left + $w}]
+        dz::place_device sg13g2::rppd $left $unit_y $resistor
+
+        # Cover both contact heads with metal. The offsets here and at the switch
+        # follow what the kit's Magic generators draw, so a new kit needs the sweep again.
+        set top_pad [list [expr {$left + 0.02}] [expr {$unit_top - 0.335}] [expr {$right - 0.02}] [expr {$unit_top - 0.045}]]
+        set bottom_pad [list [expr {$left + 0.02}] [expr {$unit_y + 0.045}] [expr {$right - 0.02}] [expr {$unit_y + 0.335}]]
+        dz::paint_box metal1 {*}$top_pad
+        dz::paint_box metal1 {*}$bottom_pad
+        set strap_x1 [expr {$center - $half}]
+        set strap_x2 [expr {$center + $half}]
+
+        # Tie a dummy to the ring at both ends
+        if {$letter eq "D"} {
+            dz::paint_box metal1 $strap_x1 [expr {$unit_top - 0.335}] $strap_x2 [expr {$iy2 + 0.1}]
+            dz::paint_box metal1 $strap_x1 [expr {$iy1 - 0.1}] $strap_x2 [expr {$unit_y + 0.335}]
+            continue
+        }
+
+        # Run the top end up to its bus
+        set bus [dict get $buses ${letter}1]
+        set strap [list $strap_x1 [expr {$unit_top - 0.335}] $strap_x2 [lindex $bus 3]]
+        dz::paint_box metal1 {*}$strap
+        dz::paint_via via1 $strap $bus
+
+        # Run the bottom end down to its bus, directly or through the switch
+        set bus [dict get $buses ${letter}2]
+        if {[string first $letter $switched] < 0} {
+            set strap [list $strap_x1 [lindex $bus 1] $strap_x2 [expr {$unit_y + 0.335}]]
+            dz::paint_box metal1 {*}$strap
+            dz::paint_via via1 $strap $bus
+            continue
+        }
+        set switch_y [expr {[dict get $geometry switch_y] + $shift_y}]
+        set switch_x [dz::on_grid [expr {$center - $body / 2}]]
+        set switch_right [expr {$switch_x + $body}]
+        dz::place_device sg13g2::sg13_lv_nmos $switch_x $switch_y $switch
+
+        # Join the drain stripe to the bottom head over the gate's end cap
+        set stripe_top [expr {$switch_y + $switch_w + 0.30}]
+        dz::paint_box metal1 [expr {$switch_x + 0.02}] [expr {$switch_y + 0.44}] [expr {$switch_x + 0.28}] [expr {$stripe_top + 0.2}]
+        dz::paint_box metal1 [expr {min($switch_x + 0.02, $left + 0.02)}] [expr {$stripe_top + 0.2}] \
+            [expr {max($switch_x + 0.28, $right - 0.02)}] [expr {$unit_y + 0.335}]
+
+        # Step the source out sideways past the gate contact, then down to its bus
+        set source_x1 [expr {$switch_right + 0.1}]
+        set source_x2 [expr {$source_x1 + $resistor_strap}]
+        set jog [list [expr {$switch_right - 0.28}] [expr {$switch_y + 0.44}] $source_x2 [expr {$switch_y + 0.80}]]
+        dz::paint_box metal1 {*}$jog
+        set strap [list $source_x1 [lindex $bus 1] $source_x2 [expr {$switch_y + 0.80}]]
+        dz::paint_box metal1 {*}$strap
+        dz::paint_via via1 $strap $bus
+
+        # Run the gate down to its bus
+        set bus [dict get $buses G$letter]
+        set gate_x [expr {$switch_x + $body / 2}]
+        set strap [list [expr {$gate_x - $half}] [lindex $bus 1] [expr {$gate_x + $half}] [expr {$switch_y + 0.23}]]
+        dz::paint_box metal1 {*}$strap
+        dz::paint_via via1 $strap $bus
+    }
+
+    # Paint and label the buses
+    set ports {}
+    foreach port [dz::resistor_array_ports $options] {
+        set box [dict get $buses $port]
+        set net [dz::resistor_array_net $options $port]
+        dz::paint_box metal2 {*}$box
+        dz::label_port $net metal2 {*}$box
+        dict set ports $net $box
+    }
+
+    # Close the ring around the row and the buses
+    set result [dz::close_ring $inner $width $vss $ports]
+    return [dict merge $result [dict create row $row]]
+}

@@ -1,0 +1,561 @@
+# Resistor array parameters
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root tests magic_stub.tcl]
+package require deltazeros
+
+# Record the kit generators too, since the stub loads no kit
+namespace eval ::sg13g2 {}
+proc ::sg13g2::rppd_defaults {} {
+    return {w 0.50 l 2.00 m 1 nx 1 bar 1 guard 1 doports 1}
+}
+namespace eval ::magic {}
+proc ::magic::gencell_makecell {generator args} {
+    lappend ::drawn [list gencell $generator {*}$args]
+    return [namespace tail $generator]_stub
+}
+
+# Answer 'port last' with no ports, so dz::place_device reads no labels
+proc ::port {args} {
+    lappend ::drawn [list port {*}$args]
+    if {$args eq "last"} {
+        return 0
+    }
+    return ""
+}
+
+# Keep the box of every paint call
+proc ::paint {layer} {
+    lappend ::drawn [list paint $layer {*}$::stub_box]
+    return ""
+}
+
+proc try_array {args} {
+    reset_drawn
+    set code [catch {dz::resistor_array {*}$args} message]
+    return [list $code [expr {[llength $::drawn] > 0}] $message]
+}
+
+proc drawn_calls {command} {
+    lsearch -all -inline -index 0 $::drawn $command
+}
+
+proc placed_cells {} {
+    lmap call [drawn_calls getcell] {lindex $call 1}
+}
+
+# Parameters of the first generator call for a device
+proc generator_options {generator} {
+    set call [lsearch -inline -index 1 [drawn_calls gencell] $generator]
+    lrange $call 2 end
+}
+
+set reference {w 1.0 l 4.0 units 2 pattern ABCCBA dummies 1 switched C switch_w 5.0 switch_l 0.13}
+
+# Drawing
+test array-draws-default {a valid array paints its straps, buses, vias and ring} -body {
+    try_array
+    painted_layers
+} -result {metal1 metal2 psubdiff psubdiffcont via1}
+
+test array-places-default {ABBA with two units each and one dummy at each end places six units} -body {
+    try_array
+    placed_cells
+} -result {rppd_stub rppd_stub rppd_stub rppd_stub rppd_stub rppd_stub}
+
+test array-places-reference {the reference cell places eight units and two switches} -body {
+    try_array {*}$reference
+    placed_cells
+} -result {rppd_stub rppd_stub rppd_stub rppd_stub sg13_lv_nmos_stub rppd_stub sg13_lv_nmos_stub rppd_stub rppd_stub rppd_stub}
+
+test array-unit-options {units are drawn without contact bars, their own guard ring or Metal2 pads} -body {
+    try_array w 2.0 l 6.0
+    set options [generator_options sg13g2::rppd]
+    list [dict get $options w] [dict get $options l] [dict get $options bar] [dict get $options guard] [dict get $options vias]
+} -result {2.0 6.0 0 0 0}
+
+test array-switch-options {switches take the given size and one finger} -body {
+    try_array {*}$reference switch_w 3.0 switch_l 0.2
+    set options [generator_options sg13g2::sg13_lv_nmos]
+    list [dict get $options w] [dict get $options l] [dict get $options nf]
+} -result {3.0 0.2 1}
+
+test array-repeats-pattern {AB with three units each repeats the pattern three times} -body {
+    dict get [dz::resistor_array pattern AB units 3] row
+} -result DABABABD
+
+test array-labels-ports {ports are labelled A1 A2 B1 B2 C1 C2 GC on metal2, then VSS on metal1} -body {
+    try_array {*}$reference
+    lmap call [drawn_calls label] {lrange $call 1 end}
+} -result {{A1 c metal2} {A2 c metal2} {B1 c metal2} {B2 c metal2} {C1 c metal2} {C2 c metal2} {GC c metal2} {VSS c metal1}}
+
+test array-renames-nets {nets and vss replace the port labels} -body {
+    try_array {*}$reference nets {A1 EP A2 EN GC Z0} vss GND
+    lmap call [drawn_calls label] {lindex $call 1}
+} -result {EP EN B1 B2 C1 C2 Z0 GND}
+
+test array-returns-ports {the result holds the bbox and a box for each port} -body {
+    set result [dz::resistor_array]
+    list [dict get $result bbox] [dict keys [dict get $result ports]] [dict get $result row]
+} -result {{0.000 0.000 13.700 10.860} {A1 A2 B1 B2 VSS} DABBAD}
+
+test array-integer-width {w given as the integer 1 draws the same array as 1.0} -body {
+    list [dict get [dz::resistor_array w 1] bbox] [dict get [dz::resistor_array w 1.0] bbox]
+} -result {{0.000 0.000 13.700 10.860} {0.000 0.000 13.700 10.860}}
+
+test array-moves-to-origin {x and y set the outer corner of the ring} -body {
+    lrange [dict get [dz::resistor_array x 5 y -3] bbox] 0 1
+} -result {5.000 -3.000}
+
+test array-ties-dummies {each dummy is strapped into the ring at the top and the bottom} -body {
+    try_array dummies 2
+    set straps [lsearch -all -inline -index 1 [drawn_calls paint] metal1]
+    list [llength [lsearch -all -index 5 $straps 10.360]] [llength [lsearch -all -index 3 $straps 0.500]]
+} -result {4 4}
+
+# w
+test array-w-at-minimum {w 0.5 um is allowed} -body {
+    lrange [try_array w 0.5] 0 1
+} -result {0 1}
+
+test array-w-below-minimum {w 0.49 um stops and draws nothing} -body {
+    try_array w 0.49
+} -result {1 0 {dz::resistor_array: w is 0.49, outside the allowed range 0.5 to 10.0 um}}
+
+test array-w-at-maximum {w 10 um is allowed} -body {
+    lrange [try_array w 10.0] 0 1
+} -result {0 1}
+
+test array-w-above-maximum {w 10.01 um stops and draws nothing} -body {
+    try_array w 10.01
+} -result {1 0 {dz::resistor_array: w is 10.01, outside the allowed range 0.5 to 10.0 um}}
+
+test array-w-garbled {w 1um stops and draws nothing} -body {
+    try_array w 1um
+} -match glob -result {1 0 {*w is '1um', which is not a number (allowed 0.5 to 10.0 um)}}
+
+test array-w-off-grid {w 1.005 um stops and draws nothing} -body {
+    try_array w 1.005
+} -match glob -result {1 0 {*w is 1.005, which is not a multiple of 0.01 um}}
+
+# l
+test array-l-at-minimum {l 0.5 um is allowed} -body {
+    lrange [try_array l 0.5] 0 1
+} -result {0 1}
+
+test array-l-below-minimum {l 0.49 um stops and draws nothing} -body {
+    try_array l 0.49
+} -match glob -result {1 0 {*l is 0.49, outside the allowed range 0.5 to 50.0 um}}
+
+test array-l-at-maximum {l 50 um is allowed} -body {
+    lrange [try_array l 50.0] 0 1
+} -result {0 1}
+
+test array-l-above-maximum {l 50.01 um stops and draws nothing} -body {
+    try_array l 50.01
+} -match glob -result {1 0 {*l is 50.01, outside the allowed range 0.5 to 50.0 um}}
+
+test array-l-garbled {an empty l stops and draws nothing} -body {
+    try_array l {}
+} -match glob -result {1 0 {*l is '', which is not a number*}}
+
+test array-l-off-grid {l 4.001 um stops and draws nothing} -body {
+    try_array l 4.001
+} -match glob -result {1 0 {*l is 4.001, which is not a multiple of 0.01 um}}
+
+# units
+test array-units-at-minimum {one unit each of AB is allowed} -body {
+    lrange [try_array pattern AB units 1] 0 1
+} -result {0 1}
+
+test array-units-below-minimum {units 0 stops and draws nothing} -body {
+    try_array pattern AB units 0
+} -match glob -result {1 0 {*units is 0, outside the allowed range 1 to 16}}
+
+test array-units-at-maximum {16 units of one resistor are allowed} -body {
+    lrange [try_array pattern A units 16] 0 1
+} -result {0 1}
+
+test array-units-above-maximum {units 17 stops and draws nothing} -body {
+    try_array pattern A units 17
+} -match glob -result {1 0 {*units is 17, outside the allowed range 1 to 16}}
+
+test array-units-garbled {units 1.5 stops and draws nothing} -body {
+    try_array pattern A units 1.5
+} -match glob -result {1 0 {*units is '1.5', which is not an integer (allowed 1 to 16)}}
+
+test array-units-not-repeat {three units of ABBA stop, since ABBA holds two of each} -body {
+    try_array pattern ABBA units 3
+} -match glob -result {1 0 {*units is 3, which is not a multiple of 2, the units of each letter in pattern 'ABBA'}}
+
+# pattern
+test array-pattern-at-maximum {a 16 unit pattern is allowed} -body {
+    lrange [try_array pattern ABBAABBAABBAABBA units 8 dummies 0] 0 1
+} -result {0 1}
+
+test array-pattern-above-maximum {a 17 unit pattern stops and draws nothing} -body {
+    try_array pattern AAAAAAAAAAAAAAAAA units 17
+} -match glob -result {1 0 {*pattern 'AAAAAAAAAAAAAAAAA' has 17 units, outside the allowed range 1 to 16}}
+
+test array-pattern-one-letter {a single resistor A is allowed} -body {
+    lrange [try_array pattern A units 1] 0 1
+} -result {0 1}
+
+test array-pattern-six-letters {six resistors A to F are allowed} -body {
+    lrange [try_array pattern ABCDEF units 1] 0 1
+} -result {0 1}
+
+test array-pattern-empty {an empty pattern stops} -body {
+    try_array pattern {}
+} -match glob -result {1 0 {*pattern is '', which is not a string of the letters A to F}}
+
+test array-pattern-lower-case {lower-case abba stops} -body {
+    try_array pattern abba
+} -match glob -result {1 0 {*pattern is 'abba', which is not a string of the letters A to F}}
+
+test array-pattern-letter-g {a seventh letter G stops} -body {
+    try_array pattern ABCDEFG units 1
+} -match glob -result {1 0 {*pattern is 'ABCDEFG', which is not a string of the letters A to F}}
+
+test array-pattern-skips-letter {ACCA leaves out B and stops} -body {
+    try_array pattern ACCA
+} -match glob -result {1 0 {*pattern 'ACCA' uses the letters AC, it must use AB with none left out}}
+
+test array-pattern-more-a {AAB with more A than B stops} -body {
+    try_array pattern AAB
+} -match glob -result {1 0 {*pattern 'AAB' has 2 A, 1 B units, every letter must occur equally often}}
+
+test array-pattern-more-b {ABB with more B than A stops} -body {
+    try_array pattern ABB
+} -match glob -result {1 0 {*pattern 'ABB' has 1 A, 2 B units, every letter must occur equally often}}
+
+test array-pattern-more-last {ABCC with most units on the last letter stops} -body {
+    try_array pattern ABCC
+} -match glob -result {1 0 {*pattern 'ABCC' has 1 A, 1 B, 2 C units, every letter must occur equally often}}
+
+# dummies
+test array-dummies-at-minimum {no dummies is allowed} -body {
+    lrange [try_array dummies 0] 0 1
+} -result {0 1}
+
+test array-dummies-below-minimum {dummies -1 stops and draws nothing} -body {
+    try_array dummies -1
+} -match glob -result {1 0 {*dummies is -1, outside the allowed range 0 to 2}}
+
+test array-dummies-at-maximum {two dummies at each end are allowed} -body {
+    lrange [try_array dummies 2] 0 1
+} -result {0 1}
+
+test array-dummies-above-maximum {dummies 3 stops and draws nothing} -body {
+    try_array dummies 3
+} -match glob -result {1 0 {*dummies is 3, outside the allowed range 0 to 2}}
+
+test array-dummies-garbled {dummies 'one' stops and draws nothing} -body {
+    try_array dummies one
+} -match glob -result {1 0 {*dummies is 'one', which is not an integer*}}
+
+# Row length
+test array-row-at-maximum {a row of 32 units with dummies is allowed} -body {
+    lrange [try_array pattern ABCD units 7 dummies 2] 0 1
+} -result {0 1}
+
+test array-row-above-maximum {a row of 34 units stops and draws nothing} -body {
+    try_array pattern ABCD units 8 dummies 1
+} -match glob -result {1 0 {*units 8 of 4 resistors and 1 dummies at each end make a row of 34 units, more than the allowed 32}}
+
+test array-row-dummies-over {the same row of 34 units stops when the dummies make it long} -body {
+    try_array pattern AB units 15 dummies 2
+} -match glob -result {1 0 {*make a row of 34 units, more than the allowed 32}}
+
+# switched
+test array-switched-none {an array without switches is allowed} -body {
+    lrange [try_array switched {}] 0 1
+} -result {0 1}
+
+test array-switched-both-orders {switched AB and BA draw the same switches} -body {
+    try_array switched AB
+    set first [drawn_calls getcell]
+    try_array switched BA
+    expr {$first eq [drawn_calls getcell] && [llength $first] == 10}
+} -result 1
+
+test array-switched-missing-last {switched AC names C, which ABBA lacks} -body {
+    try_array switched AC
+} -match glob -result {1 0 {*switched names C, which is not in pattern 'ABBA'}}
+
+test array-switched-missing-first {switched CA names C, which ABBA lacks} -body {
+    try_array switched CA
+} -match glob -result {1 0 {*switched names C, which is not in pattern 'ABBA'}}
+
+test array-switched-twice {switched AA stops} -body {
+    try_array switched AA
+} -match glob -result {1 0 {*switched names A more than once}}
+
+test array-switched-garbled {switched 'a' stops} -body {
+    try_array switched a
+} -match glob -result {1 0 {*switched is 'a', which is not a string of the letters A to F}}
+
+# switch_w
+test array-switch-w-at-minimum {switch_w 0.5 um is allowed} -body {
+    lrange [try_array {*}$reference switch_w 0.5] 0 1
+} -result {0 1}
+
+test array-switch-w-below-minimum {switch_w 0.49 um stops} -body {
+    try_array {*}$reference switch_w 0.49
+} -match glob -result {1 0 {*switch_w is 0.49, outside the allowed range 0.5 to 10.0 um}}
+
+test array-switch-w-at-maximum {switch_w 10 um is allowed} -body {
+    lrange [try_array {*}$reference switch_w 10.0] 0 1
+} -result {0 1}
+
+test array-switch-w-above-maximum {switch_w 10.01 um stops} -body {
+    try_array {*}$reference switch_w 10.01
+} -match glob -result {1 0 {*switch_w is 10.01, outside the allowed range 0.5 to 10.0 um}}
+
+test array-switch-w-garbled {switch_w 'wide' stops} -body {
+    try_array {*}$reference switch_w wide
+} -match glob -result {1 0 {*switch_w is 'wide', which is not a number*}}
+
+test array-switch-w-checked-unswitched {switch_w is checked when nothing is switched} -body {
+    try_array switch_w 0
+} -match glob -result {1 0 {*switch_w is 0, outside the allowed range 0.5 to 10.0 um}}
+
+# switch_l
+test array-switch-l-at-minimum {switch_l 0.13 um is allowed} -body {
+    lrange [try_array {*}$reference switch_l 0.13] 0 1
+} -result {0 1}
+
+test array-switch-l-below-minimum {switch_l 0.12 um stops} -body {
+    try_array {*}$reference switch_l 0.12
+} -match glob -result {1 0 {*switch_l is 0.12, outside the allowed range 0.13 to 1.0 um}}
+
+test array-switch-l-at-maximum {switch_l 1 um is allowed} -body {
+    lrange [try_array {*}$reference switch_l 1.0] 0 1
+} -result {0 1}
+
+test array-switch-l-above-maximum {switch_l 1.01 um stops} -body {
+    try_array {*}$reference switch_l 1.01
+} -match glob -result {1 0 {*switch_l is 1.01, outside the allowed range 0.13 to 1.0 um}}
+
+test array-switch-l-off-grid {switch_l 0.135 um stops} -body {
+    try_array {*}$reference switch_l 0.135
+} -match glob -result {1 0 {*switch_l is 0.135, which is not a multiple of 0.01 um}}
+
+# Ring width
+test array-width-at-minimum {a ring width of 0.36 um is allowed} -body {
+    lrange [try_array width 0.36] 0 1
+} -result {0 1}
+
+test array-width-below-minimum {a ring width of 0.355 um stops} -body {
+    try_array width 0.355
+} -match glob -result {1 0 {*width is 0.355, outside the allowed range 0.36 to 5.0 um}}
+
+test array-width-at-maximum {a ring width of 5 um is allowed} -body {
+    lrange [try_array width 5.0] 0 1
+} -result {0 1}
+
+test array-width-above-maximum {a ring width of 5.005 um stops} -body {
+    try_array width 5.005
+} -match glob -result {1 0 {*width is 5.005, outside the allowed range 0.36 to 5.0 um}}
+
+test array-width-garbled {a ring width 'thin' stops} -body {
+    try_array width thin
+} -match glob -result {1 0 {*width is 'thin', which is not a number*}}
+
+# Position, with the default array 13.7 um by 10.86 um
+test array-x-at-minimum {x -1000 is allowed} -body {
+    lrange [try_array x -1000] 0 1
+} -result {0 1}
+
+test array-x-below-minimum {x just under -1000 stops} -body {
+    try_array x -1000.005
+} -match glob -result {1 0 {*x is -1000.005, outside the allowed range -1000 to 1000 um}}
+
+test array-x-at-maximum {x where the ring ends at 1000 um is allowed} -body {
+    lrange [try_array x 986.3] 0 1
+} -result {0 1}
+
+test array-x-above-maximum {x that puts the ring past 1000 um stops} -body {
+    try_array x 986.305
+} -match glob -result {1 0 {*x is 986.305, outside the allowed range -1000 to 986.300 um}}
+
+test array-x-garbled {x 'left' stops} -body {
+    try_array x left
+} -match glob -result {1 0 {*x is 'left', which is not a number*}}
+
+test array-y-below-minimum {y just under -1000 stops} -body {
+    try_array y -1000.005
+} -match glob -result {1 0 {*y is -1000.005, outside the allowed range -1000 to 1000 um}}
+
+test array-y-at-maximum {y where the ring ends at 1000 um is allowed} -body {
+    lrange [try_array y 989.14] 0 1
+} -result {0 1}
+
+test array-y-above-maximum {y that puts the ring past 1000 um stops} -body {
+    try_array y 989.145
+} -match glob -result {1 0 {*y is 989.145, outside the allowed range -1000 to 989.140 um}}
+
+# Nets
+test array-net-garbled {a net name with a space stops} -body {
+    try_array nets {A1 {E P}}
+} -match glob -result {1 0 {*the net of A1 is 'E P', which is not a plain net name*}}
+
+test array-vss-garbled {a vss beginning with a digit stops} -body {
+    try_array vss 0
+} -match glob -result {1 0 {*vss is '0', which is not a plain net name*}}
+
+test array-net-repeated-later {B1 renamed to the name of A1 stops on B1} -body {
+    try_array nets {B1 A1}
+} -match glob -result {1 0 {*the net of B1 is 'A1', which is already the net of A1}}
+
+test array-net-repeated-earlier {A1 renamed to the name of B1 stops on B1} -body {
+    try_array nets {A1 B1}
+} -match glob -result {1 0 {*the net of B1 is 'B1', which is already the net of A1}}
+
+test array-net-repeated-case {vss that differs from a port only in case stops} -body {
+    try_array vss a2
+} -match glob -result {1 0 {*vss is 'a2', which is already the net of A2}}
+
+test array-net-unknown-port {renaming a port that the array lacks stops} -body {
+    try_array nets {GA EN}
+} -match glob -result {1 0 {*nets renames 'GA', which is not a port of this array (ports are A1, A2, B1, B2)}}
+
+test array-net-odd-list {a nets list without its last net stops} -body {
+    try_array nets {A1 EP A2}
+} -match glob -result {1 0 {*nets is 'A1 EP A2', which is not a list of port and net pairs}}
+
+test array-net-unbalanced {a nets value with an open brace stops} -body {
+    lassign [try_array nets "A1 \{EP"] code drawn message
+    list $code $drawn [string match "*nets is 'A1 \{EP', which is not a list of port and net pairs" $message]
+} -result {1 0 1}
+
+test array-net-reserved {a net named like an inner switch node stops} -body {
+    try_array nets {A2 sw3}
+} -match glob -result {1 0 {*the net of A2 is 'sw3', a name kept for the nodes between units and switches}}
+
+# Missing or unknown parameters
+test array-unknown-parameter {an unknown parameter is named and nothing is drawn} -body {
+    try_array fingers 2
+} -match glob -result {1 0 {*unknown parameter 'fingers'*}}
+
+test array-missing-value {a parameter without its value stops and draws nothing} -body {
+    try_array w
+} -match glob -result {1 0 {*name value pairs*}}
+
+test array-missing-value-later {a last parameter without its value stops} -body {
+    try_array w 1.0 units
+} -match glob -result {1 0 {*name value pairs*}}
+
+test array-dashed-name {a parameter written with a dash is accepted} -body {
+    lrange [try_array -units 4] 0 1
+} -result {0 1}
+
+# Netlist
+test array-netlist-reference {the reference cell's netlist has its dummies, units and switches} -body {
+    dz::resistor_array_netlist resistor_array $reference
+} -result {.subckt resistor_array A1 A2 B1 B2 C1 C2 GC VSS
+XR1 VSS VSS VSS rppd w=1e-6 l=4e-6 m=1 b=0
+XR2 A1 A2 VSS rppd w=1e-6 l=4e-6 m=1 b=0
+XR3 B1 B2 VSS rppd w=1e-6 l=4e-6 m=1 b=0
+XR4 C1 sw4 VSS rppd w=1e-6 l=4e-6 m=1 b=0
+XM4 sw4 GC C2 VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+XR5 C1 sw5 VSS rppd w=1e-6 l=4e-6 m=1 b=0
+XM5 sw5 GC C2 VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+XR6 B1 B2 VSS rppd w=1e-6 l=4e-6 m=1 b=0
+XR7 A1 A2 VSS rppd w=1e-6 l=4e-6 m=1 b=0
+XR8 VSS VSS VSS rppd w=1e-6 l=4e-6 m=1 b=0
+.ends
+}
+
+test array-netlist-defaults {options left out take the defaults} -body {
+    dz::resistor_array_netlist ra {}
+} -result {.subckt ra A1 A2 B1 B2 VSS
+XR1 VSS VSS VSS rppd w=1e-6 l=4e-6 m=1 b=0
+XR2 A1 A2 VSS rppd w=1e-6 l=4e-6 m=1 b=0
+XR3 B1 B2 VSS rppd w=1e-6 l=4e-6 m=1 b=0
+XR4 B1 B2 VSS rppd w=1e-6 l=4e-6 m=1 b=0
+XR5 A1 A2 VSS rppd w=1e-6 l=4e-6 m=1 b=0
+XR6 VSS VSS VSS rppd w=1e-6 l=4e-6 m=1 b=0
+.ends
+}
+
+test array-netlist-renamed {renamed nets reach the ports and the device lines} -body {
+    dz::resistor_array_netlist rs {pattern A units 1 dummies 0 switched A switch_w 2.5 switch_l 0.2 w 0.5 l 1.25 nets {A1 EP A2 EN GA Z0} vss GND}
+} -result {.subckt rs EP EN Z0 GND
+XR1 EP sw1 GND rppd w=0.5e-6 l=1.25e-6 m=1 b=0
+XM1 sw1 Z0 EN GND sg13_lv_nmos w=2.5u l=0.2u ng=1 m=1
+.ends
+}
+
+test array-netlist-checks-options {a bad option stops the netlist too} -body {
+    dz::resistor_array_netlist ra {w 0.2}
+} -returnCodes error -result {dz::resistor_array: w is 0.2, outside the allowed range 0.5 to 10.0 um}
+
+test array-netlist-device-count {every unit and every switch of a random array has one line} -body {
+    expr {srand(7)}
+    set options [dz::resistor_array_random]
+    set lines [split [string trim [dz::resistor_array_netlist ra $options]] \n]
+    set resistors [llength [lsearch -all $lines {XR* rppd *}]]
+    set switches [llength [lsearch -all $lines {XM* sg13_lv_nmos *}]]
+    set letters [llength [dz::resistor_array_letters [dict get $options pattern]]]
+    set expected_switches [expr {[string length [dict get $options switched]] * [dict get $options units]}]
+    list [expr {$resistors == $letters * [dict get $options units] + 2 * [dict get $options dummies]}] \
+        [expr {$switches == $expected_switches}]
+} -result {1 1}
+
+# Random parameter sets
+puts "drawing 200 random parameter sets"
+test array-random-valid {200 random parameter sets all pass the check} -body {
+    expr {srand(2024)}
+    set failures {}
+    for {set draw 0} {$draw < 200} {incr draw} {
+        set options [dz::resistor_array_random]
+        if {[catch {dz::resistor_array_check [dict merge $dz::resistor_array_defaults $options]} message]} {
+            lappend failures "$options: $message"
+        }
+    }
+    set failures
+} -result {}
+
+test array-random-small {random rows hold at most 12 units of at most 10 um} -body {
+    expr {srand(99)}
+    set largest 0
+    set longest 0
+    for {set draw 0} {$draw < 200} {incr draw} {
+        set options [dz::resistor_array_random]
+        set row [dict get [dz::resistor_array_geometry $options] row]
+        set largest [expr {max($largest, [string length $row])}]
+        set longest [expr {max($longest, [dict get $options l])}]
+    }
+    list [expr {$largest <= 12}] [expr {$longest <= 10.0}]
+} -result {1 1}
+
+test array-random-covers {random draws reach switches, dummies and several patterns} -body {
+    expr {srand(5)}
+    set patterns {}
+    set switched 0
+    set dummies {}
+    for {set draw 0} {$draw < 200} {incr draw} {
+        set options [dz::resistor_array_random]
+        dict set patterns [dict get $options pattern] 1
+        if {[dict get $options switched] ne ""} {
+            incr switched
+        }
+        dict set dummies [dict get $options dummies] 1
+    }
+    list [expr {[dict size $patterns] >= 8}] [expr {$switched > 50}] [lsort [dict keys $dummies]]
+} -result {1 1 {0 1 2}}
+
+test array-random-repeats {the same seed gives the same draw} -body {
+    expr {srand(11)}
+    set first [dz::resistor_array_random]
+    expr {srand(11)}
+    expr {$first eq [dz::resistor_array_random]}
+} -result 1
+
+test array-random-draws-in-stub {a random set draws without error} -body {
+    expr {srand(3)}
+    lrange [try_array {*}[dz::resistor_array_random]] 0 1
+} -result {0 1}
+
+cleanupTests
