@@ -2,7 +2,7 @@
 
 delta-zeros is a Tcl library of Magic layout primitives for the IHP SG13G2 process, and one block drawn with it: the continuous-time complex-zero equalizer of "A 40-Gbps 0.5-pJ/bit VCSEL Driver in 28nm CMOS with Complex Zero Equalizer" (Section II), moved to SiGe. The equalizer sums a high-pass path with poles p1 and p2 and zeros z1 and z2, and a low-pass path with gain A and a pole at p1, so that its complex zeros cancel the poles of a VCSEL.
 
-This release holds the first two primitives, the guard ring and the common-centroid HBT pair, each with a reference cell that is signed off for DRC, LVS and extraction. It also holds equations 2 to 4 of the paper as Tcl, the rational fit and the figure extraction that the block's benches will use, and the reference VCSEL model. The other primitives, the block and its views are open items (see [Open items](#open-items)).
+This release holds the five primitives of the library (the guard ring, the common-centroid HBT pair, the resistor array, the MiM bank and the current mirror), each with a reference cell that is signed off for DRC, LVS and extraction and measured by its own bench. It also holds equations 2 to 4 of the paper as Tcl, the rational fit and the figure extraction that the block's benches will use, and the reference VCSEL model. The other primitives, the block and its views are open items (see [Open items](#open-items)).
 
 ## Getting started
 
@@ -23,6 +23,7 @@ Other targets:
 | `make unit` | runs the unit tests (`tests/run.tcl`) |
 | `make study` | recomputes the example of Fig. 4 and the corner study of the pole budget ([doc/equations.md](doc/equations.md)) |
 | `make check-rings` | runs the guard-ring check on every built primitive |
+| `make sweep SEED=n COUNT=k` | draws k random parameter sets of each primitive and runs DRC and LVS on them (see [Parameter sweep](#parameter-sweep)) |
 | `make signoff` | builds, then runs the sign-off alone |
 | `make clean` | removes `build/` |
 
@@ -54,18 +55,29 @@ Every primitive draws into the current edit cell, in microns, labels its ports o
 |---|---|---|
 | `dz::guard_ring x1 y1 x2 y2` | a closed p+ substrate ring (active, contacts, Metal1) whose inner edge is the given box, its Metal1 labelled as a port | `width` 0.36 to 5 um (0.6), `net` (VSS) |
 | `dz::hbt_pair` | two npn13G2 devices A and B in a common-centroid row, dummies at both ends, wired in metal, in a guard ring | `nx` emitters per unit 1 to 10 (1), `pattern` of A and B with equal counts and one centroid, 4 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), net names `c1` `b1` `e1` `c2` `b2` `e2` `vss` (C1 B1 E1 C2 B2 E2 VSS), `devices` folder of the device GDS (build/devices) |
+| `dz::resistor_array` | rppd units in one row, interleaved by a pattern and joined in parallel for each letter, dummies at both ends tied to the ring net, optional sg13_lv_nmos switches in series with every unit of chosen resistors, in a guard ring | `w` 0.5 to 10 um (1.0) and `l` 0.5 to 50 um (4.0) of a unit, on the 0.01 um grid, `units` per resistor 1 to 16, a whole number of pattern repeats (2), `pattern` of the letters A to F, consecutive from A, each used equally often, 1 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), at most 32 units in the row, `switched` letters (none), `switch_w` 0.5 to 10 um (5.0), `switch_l` 0.13 to 1 um (0.13), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), `vss` (VSS), `nets` to rename ports (none) |
+| `dz::mim_bank` | binary-weighted cap_cmim units on one grid (bit k has 2^k units) inside rings of dummy units, an sg13_lv_nmos switch from each bit's bottom plates to the ring net, in a guard ring | `w` `l` of a unit 2 to 20 um on the 0.01 um grid (2, 2), `bits` 1 to 6 (4), `switch_w` finger width 0.5 to 5 um on the 0.01 um grid (2), `switch_nf` fingers of the bit-0 switch, doubled for each bit, 1 to 4 (2), `dummies` rings of dummy units 0 to 2 (1), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), nets `top` `gate` (prefix of the gate ports) `vss` (TOP P VSS) |
+| `dz::mirror` | sg13_lv_nmos units in one common-centroid row, dummies at both ends, an optional replica, sources to the ring in Metal1, drains and gate on Metal3 tracks, in a guard ring | `width` of a finger 0.5 to 10 um (2.0) and `length` 0.13 to 5 um (0.5), both on the 0.01 um grid, `fingers` per unit 1 to 8 (2), `ratio` of output to reference units 1 to 8 (4), `pattern` of R (reference), A to D (outputs) and P (replica), 3 to 48 units, every device centred on the row (APAPRPAPA), `replica` 0 or 1 (1), `dummies` units at each end 0 to 2 (1), `ring` width 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), nets `g` `ref` `out` (one for each output letter) `rep` `vss` (G REF OUT REP VSS) |
 
-`lib/build_cell.tcl` is the batch wrapper that the Makefile uses: it creates the cell named in `DZ_CELL`, sources `cells/NAME/layout.tcl` and writes the GDS to `DZ_GDS`, and exits non-zero on any error.
+In a mirror, each output and the replica must have exactly `ratio` times as many units as the reference, and every device must be centred on the row. Ratio 3, for example, needs two reference units (AAARRAAA), because a single R cannot share one centroid with three A units.
+
+`lib/build_cell.tcl` is the batch wrapper that the Makefile uses: it creates the cell named in `DZ_CELL`, sources `cells/NAME/layout.tcl` (or the script named in `DZ_LAYOUT`) and writes the GDS to `DZ_GDS`, and exits non-zero on any error.
 
 ### Device routes
 
 | Device | Route |
 |---|---|
 | sg13_lv_nmos | Magic's own generator (`sg13g2::sg13_lv_nmos`), placed as a subcell by `dz::place_device` |
+| rppd | Magic's own generator (`sg13g2::rppd`) with `bar 0` (the kit's rule CntB.h1 refuses contact bars) and `guard 0`, placed by `dz::place_device`, with EXTBlock added by the GDS step (see below) |
+| cap_cmim | Magic's own generator (`sg13g2::cap_cmim`), without its guard option, which would turn it into a cap_rfcmim |
 | npn13G2 | the kit's KLayout PCell (library SG13_dev), written to GDS by `devices/npn13g2.py` and read into Magic with `gds readonly true`, because Magic's own npn generator gives GDS that the kit's DRC deck refuses |
 | guard ring | drawn by the library (psubdiff, psubdiffcont, metal1) |
 
 Labels that the generators and the PCell place inside their cells are not port labels for `signoff`, so every port is labelled on metal in the top cell.
+
+### Resistors and the EXTBlock layer
+
+Magic writes an rppd without the EXTBlock layer (111/0), and without it neither the kit's extraction nor `signoff` finds the resistor. The GDS step of the Makefile therefore runs `scripts/add_extblock.py` after Magic: it reads `build/gds/NAME.magic.gds`, covers every rppd body (PolyRes under SalBlock and pSD) with EXTBlock grown by 0.18 um, as Magic's own output rule for the layer would, and writes `build/gds/NAME.gds`. A cell without resistors passes through unchanged. If you build a cell with the library outside the Makefile, run the same step on its GDS.
 
 ## Equations, fit and bench figures
 
@@ -77,20 +89,33 @@ Equations 2 to 4 of the paper, the SiGe extension of the model (the common pole 
 |---|---|---|
 | `guard_ring` | one sg13_lv_nmos (w 1 um, l 0.13 um) inside a guard ring | D G S VSS |
 | `hbt_pair` | npn13G2 pair, ABBA, two emitters per unit, so four for each device as the high-pass pair will use, one dummy at each end | C1 B1 E1 C2 B2 E2 VSS |
+| `resistor_array` | rppd units of w 1 um and l 4 um in ABCCBA, two units for each resistor in parallel, one dummy at each end on VSS, an sg13_lv_nmos switch (w 5 um, l 0.13 um) in series with each unit of C | A1 A2 B1 B2 C1 C2 GC VSS |
+| `mim_bank` | four-bit trim bank of 2 um by 2 um cap_cmim units (15 active, 21 dummies on VSS), 4 um of switch for each unit (bit k has 2^(k+1) fingers of 2 um) | TOP P0 P1 P2 P3 VSS |
+| `mirror` | 1:4 sg13_lv_nmos mirror with a replica, units of two 2 um fingers at l 0.5 um, APAPRPAPA, one dummy unit at each end | G REF OUT REP VSS |
 
 Each folder under `cells/` holds the xschem schematic and symbol and the layout script. The schematic is the LVS reference.
 
 ## Results
 
-The figures below come from `make test` at commit b8ab17b, which ends with `signoff run signoff/equalizer.toml`, on the netlists extracted from the layouts. The HBT pair's rows are stretch rows and gate nothing. The specification names these figures but sets no limit on them, so the bounds in the table are the project's own. The 6 mV bound is 1.6 times the sigma of about 3.7 mV that the kit's mismatch model predicts for this size, and a pair with one unit per device reads 6.25 mV. The 27 mS bound lies 12% under the slow-corner value, and a device that has lost one of its two units reads 22.9 mS there. The ±0.5 mV bound on the systematic difference is met at about 1e-13 mV, while a lost or miswired unit gives 28.6 mV.
+The figures below come from `make test` at commit ac1f9a8, run by `.ci/run` on a clean clone, which ends with `signoff run signoff/equalizer.toml` on the netlists extracted from the layouts. Every row of the primitives is a stretch row and gates nothing. The specification names these figures but sets no limit on them, so the bounds in the tables are the project's own, and the reason for each is given with its table. A bound is set where a broken cell (a lost unit, a lost switch, a switch stuck on) reads outside it and the kit's model reads inside it with margin.
+
+| Cell | Area | Wiring capacitance | Wire resistors extracted |
+|---|---|---|---|
+| `guard_ring` | 12.6 µm² | 0.51 fF | none ("c") |
+| `hbt_pair` | 809.5 µm² | 35.73 fF | none ("c", see the limitations of the pair) |
+| `resistor_array` | 355.9 µm² | 26.91 fF | 66 |
+| `mim_bank` | 1086.6 µm² | 48.81 fF | 491 |
+| `mirror` | 248.8 µm² | 22.48 fF | 281 |
+
+### HBT pair
+
+The 6 mV bound is 1.6 times the sigma of about 3.7 mV that the kit's mismatch model predicts for this size, and a pair with one unit per device reads 6.25 mV. The 27 mS bound lies 12% under the slow-corner value, and a device that has lost one of its two units reads 22.9 mS there. The ±0.5 mV bound on the systematic difference is met at about 1e-13 mV, while a lost or miswired unit gives 28.6 mV.
 
 | Figure | Project bound | tt | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | Sigma of VBE(A) − VBE(B) at 1.5 mA each, 30 mismatch samples | at most 6 mV | 3.16 mV | | | | |
 | VBE(A) − VBE(B) without mismatch | within ±0.5 mV | 0.00 mV | 0.00 mV | 0.00 mV | 0.00 mV | 0.00 mV |
 | gm of device A at 1.5 mA (four emitters), at 1 GHz | at least 27 mS | 36.64 mS | 30.55 mS | 46.94 mS | 39.09 mS | 34.39 mS |
-| Area of `hbt_pair` | | 809.5 µm² | | | | |
-| Area of `guard_ring` | | 12.6 µm² | | | | |
 
 The hand value of gm, 1/(VT/IC + RE) with RE = 7.13 Ω for four emitters, is 41.03 mS at 27 °C. The simulated value at tt lies 10.7% below it, because the hand formula leaves out the high-injection knee of the model (about 12% at 1.5 mA on two emitters per unit), its ideality factor of 1.018 and self-heating. `tests/hbt_gm.test` holds the two within 15%, which catches a factor of 2 or a lost unit (27.5 mS).
 
@@ -101,6 +126,57 @@ The bench measures gm at 1 GHz and not at a low frequency. With the kit's self-h
 - The buses of device B take the outer tracks, so the B nets carry more wiring capacitance to VSS than the A nets (C2 3.59 fF against C1 2.54 fF, B2 3.95 fF against B1 2.10 fF, E2 2.32 fF against E1 2.07 fF), and neighbouring A and B buses couple by about 4.2 fF. This stands on the pending list as `primitive:hbt_pair_balance`.
 - The kit models mismatch as a random area for each device instance, with no gradient, so the common-centroid placement makes no difference in simulation. The sigma above changes by a few percent when the devices are numbered differently.
 - Magic's extraction gives the npn wiring no resistance, so the systematic VBE difference cannot show a layout asymmetry in the emitter wiring.
+
+### Resistor array
+
+The bench drives 50 µA into the upper end of each resistor of the reference cell, with the lower ends at 0.45 V, where the equalizer's emitters sit, and the gate of the C switches 1.05 V above that. The cell is extracted with wire resistance. The switch's on-resistance is read as twice the difference between C and A, which share their unit size and bias, so it has no mismatch row.
+
+| Figure | Project bound | tt | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| R(A)/R(B) without mismatch | 0.995 to 1.005 | 1.0005 | 1.0005 | 1.0006 | 1.0005 | 1.0005 |
+| Sigma of R(A)/R(B) − 1, 30 mismatch samples | at most 1.2% | 0.88% | | | | |
+| R(A), two units in parallel | 470 to 650 Ω | 560.0 Ω | 616.0 Ω | 506.1 Ω | 607.9 Ω | 512.1 Ω |
+| On-resistance of one C switch at VGS 1.05 V | 120 to 250 Ω | 175.3 Ω | 206.6 Ω | 154.5 Ω | 182.0 Ω | 180.5 Ω |
+
+The kit's model gives a ratio of exactly 1, and the routing adds 0.05%, while a resistor that has lost one of its two units reads 0.5 or 2. The rppd mismatch card (`smm_rsh` 1.5%) predicts a sigma of 0.87%, so the 1.2% bound lies about three standard errors of a 30-sample sigma above it. One unit per resistor would predict 1.23%, so that error is caught only narrowly. The kit's corners (234 to 286 Ω/sq) give 503 to 617 Ω, and the value bound adds about 5% on each side, while a lost unit reads about 1100 Ω and an extra one about 370 Ω. The switch bound lies 21% above the slow corner, and a bypassed switch would read near 0.
+
+The hand value of R(A), (260 Ω/sq · l/w + 2 · 35 Ω·µm/w) / 2 = 555.0 Ω, lies 1.1% above the bench on the schematic (548.8 Ω at tt), because the kit's model widens the body by 12 nm. `tests/resistor_array_value.test` holds the two within 5%. Extraction adds about 11 Ω for each resistor, part of which is Magic's poly-contact resistance, which the kit's rppd model already holds, so the extracted R(A) reads about 1% high.
+
+### MiM bank
+
+The bench drives the top plate of the reference bank with a unit AC voltage at 30 GHz for each of the 16 codes and reads its admittance. A switch that is on has its gate at 1.2 V, the rating of the lv nmos, and not at the 1.5 V supply. `benches/mim_bank_post.tcl` prints the capacitance of every code, the smallest, the mean step (the LSB), the least and largest step, and the Q of code 15. The cell is extracted with wire resistance.
+
+| Figure | Project bound | tt | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| Capacitance with every switch off (code 0) | at most 55 fF | 46.15 fF | 48.14 fF | 44.16 fF | 47.78 fF | 44.39 fF |
+| Mean step from code 0 to code 15 | 2.8 to 4.6 fF | 3.31 fF | 3.47 fF | 3.04 fF | 3.72 fF | 2.87 fF |
+| Least step between adjacent codes | at least 1.8 fF | 2.30 fF | 2.44 fF | 2.07 fF | 2.62 fF | 1.96 fF |
+| Largest step between adjacent codes | at most 7.5 fF | 5.22 fF | 5.39 fF | 4.86 fF | 5.75 fF | 4.62 fF |
+| Q of code 15 | at least 5 | **4.64** | **3.81** | 5.55 | **4.41** | **4.73** |
+
+The Q row is missed at four corners and stands on the pending list as `primitive:mim_bank_q`. The switches set it: switches of 6 µm for each unit in place of 4 µm give a Q of 5.42 at slow, but they raise the off capacitance to 56.95 fF and bring the mean step down to 2.60 fF at fast_hot, outside those rows. Which of the three gives way depends on the trim node of the block, so the unit and switch sizes are left to the block's sizing. A first layout had single via cuts on the bottom-plate drops and risers (22 Ω on bit 3, against 2.4 Ω now), which held Q at 2.5 to 3.4.
+
+The bounds are set as follows. The bound on the smallest capacitance lies 14% above the slow-corner value, while the largest bit's switch stuck on reads 77.9 fF. The kit's card gives 6.32 fF for a unit, with ±10% at the corners, and units of half the area read 1.50 fF. A least step of 1.8 fF, about half the typical LSB, keeps the bank monotonic with a DNL no worse than −0.5 LSB, while a lost LSB unit reads 0.01 fF and half-area units 0.94 fF. The largest step of 7.5 fF, about 2.3 LSB at tt, catches a lost LSB unit (8.6 fF). The hand value of code 15, 15 units of 6.32 fF (1.5 fF/µm² and 0.04 fF/µm of perimeter), is 94.8 fF, and `tests/mim_bank_cap.test` holds the bench on the schematic within 10% of it.
+
+### Mirror
+
+The bench sources 100 µA into REF, holds OUT and REP at the tail's drain voltage `vd`, and drives G from an ideal amplifier that holds REF at the replica's drain voltage, as design review R8 asks for the block's tails. It runs at the slow corner with the supply at 1.35 V. The cell is extracted with wire resistance. A second copy with a plain diode reference is printed for comparison and judged by no row.
+
+| Figure | Project bound | vd = 0.2 V | vd = 0.25 V |
+|---|---|---|---|
+| Output against four times the reference | within ±1% | −0.20% | −0.17% |
+| Its sigma, 30 mismatch samples | at most 2.5% | 1.22% | 1.40% |
+| The same with a diode reference (printed only) | | −21.0% | −14.7% |
+
+The kit's model gives −0.016% on the schematic, and the rest is the drop on the source wiring, while a lost output finger reads −12.5%. A 300-sample run gave a sigma of 1.27% and 1.46%, so the 2.5% bound lies 1.7 times above it, and a reference unit at a quarter of its area would read about 2.7%. `tests/mirror_ratio.test` holds the output on the schematic within 2% of the drawn ratio (16 µm against 4 µm), where a cell with half its output reads 2.
+
+### Known limitations of the primitives
+
+- The kit models mismatch for each device instance with no gradient, so the interleaving of the resistor array and the mirror and the common centroid of the pair make no difference in simulation.
+- The resistor array joins the units of a letter in parallel only, every letter has the same count, and switches are chosen for a whole letter.
+- The MiM bank's bits take whole columns in order and share no common centroid.
+- The drawings take some offsets from what the kit's generators draw (pads, strips and gate lines). The mirror and the MiM bank stop if a generated cell differs, and the parameter sweep shows whether the other offsets still hold.
+- The mirror bench holds REP with a source and drives G from an ideal amplifier. An amplifier offset of 10 mV between REF and REP costs about 1.3% of output current at 0.2 V.
 
 ## Verification
 
@@ -123,6 +199,10 @@ Note that the npn13G2 PCell draws its own p+ ring around each device, without co
 ### Faults
 
 Each primitive has a fault in `tests/faults/`, a patch that removes its guard ring in a copy of the project. `signoff` plants each one, rebuilds the layout and expects `make check-rings` to fail with the check's message.
+
+### Parameter sweep
+
+`make sweep SEED=n COUNT=k` draws k random parameter sets of each primitive within its allowed ranges, builds each as a cell with the library and the EXTBlock step, and runs the kit's DRC and LVS on them with `signoff run build/sweep/sweep.toml --only drc,lvs`, a configuration that the sweep writes. The sets take the seeds n, n + 1 and so on, and `PRIMITIVES="mirror"` narrows the sweep to one primitive. It prints each failing set with its seed and the command that repeats it, and ends with the count of sets that passed. The sweep is a score for reviews and not a gate, so CI does not run it, but `tests/sweep.test` runs it with COUNT=1. The guard ring alone holds no device, which LVS refuses, so its sets draw the ring's reference cell at random sizes. `make sweep SEED=1 COUNT=5` at commit ac1f9a8 passed 25 of 25 sets.
 
 ## Open items
 
