@@ -145,7 +145,24 @@ proc read_results {report cells} {
                 error "a $check item of the report has no name or status"
             }
             set text [expr {[dict exists $item text] ? [dict get $item text] : ""}]
-            dict set results [dict get $item name] $check [list [dict get $item status] $text]
+            set status [dict get $item status]
+
+            # A failed rule comes as its own item, CELL/RULE, and fails the cell
+            set name [dict get $item name]
+            set cell [lindex [split $name /] 0]
+            if {$cell ne $name} {
+                set text "[string range $name [string length $cell]+1 end]: $text"
+            }
+            if {[dict exists $results $cell $check]} {
+                lassign [dict get $results $cell $check] known_status known_text
+                if {$status eq "pass"} {
+                    set status $known_status
+                    set text $known_text
+                } elseif {$known_status ne "pass"} {
+                    set text "$known_text; $text"
+                }
+            }
+            dict set results $cell $check [list $status $text]
         }
     }
     foreach cell $cells {

@@ -125,6 +125,17 @@ test sweep-report-read {each cell's drc and lvs results are read} -body {
     list [dict get $results a drc] [dict get $results b drc] [dict get $results a lvs]
 } -result {{pass seen} {fail seen} {fail seen}}
 
+test sweep-report-rule-items {a drc item named CELL/RULE fails its cell, with the rule in the text} -body {
+    write_file [file join $scratch report.json] {{"checks": {"drc": {"items": [{"name": "a", "status": "pass", "text": "no violation"}, {"name": "b/M1.d", "status": "fail", "text": "2 of 'Min. Metal1 area'"}, {"name": "b/M2.a", "status": "fail", "text": "1 of 'Min. Metal2 width'"}]}, "lvs": {"items": [{"name": "a", "status": "pass"}, {"name": "b", "status": "pass"}]}}}}
+    set results [read_results [file join $scratch report.json] {a b}]
+    list [dict get $results a drc] [dict get $results b drc] [dict get $results b lvs]
+} -result {{pass {no violation}} {fail {M1.d: 2 of 'Min. Metal1 area'; M2.a: 1 of 'Min. Metal2 width'}} {pass {}}}
+
+test sweep-report-rule-after-pass {a failing CELL/RULE item after a passing CELL item still fails the cell} -body {
+    write_file [file join $scratch report.json] {{"checks": {"drc": {"items": [{"name": "b", "status": "pass"}, {"name": "b/M1.d", "status": "fail", "text": "seen"}]}, "lvs": {"items": [{"name": "b", "status": "pass"}]}}}}
+    lindex [dict get [read_results [file join $scratch report.json] {b}] b drc] 0
+} -result fail
+
 test sweep-report-missing {a missing report stops} -body {
     read_results [file join $scratch none.json] {a}
 } -returnCodes error -match glob -result {no report at *}
