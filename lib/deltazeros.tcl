@@ -32,6 +32,17 @@ proc dz::require_grid {procname name value} {
     }
 }
 
+# Draw a length on the 0.01 um grid, both ends included, for the parameter sweep
+proc dz::random_step {low high} {
+    set steps [expr {round(($high - $low) * 100)}]
+    format %.2f [expr {$low + int(rand() * ($steps + 1)) / 100.0}]
+}
+
+# Draw a whole number, both ends included
+proc dz::random_integer {low high} {
+    expr {$low + int(rand() * ($high - $low + 1))}
+}
+
 # Merge options over defaults, refusing unknown names
 proc dz::options {procname defaults arguments} {
     if {[llength $arguments] % 2} {

@@ -241,21 +241,21 @@ proc dz::hbt_pair_netlist {name options} {
 # Draw a valid pair at random, for the parameter sweep
 proc dz::hbt_pair_random {} {
     # Mirror a half of equal A and B counts, so the centroids meet
-    set half [expr {1 + int(rand() * 4)}]
+    set half [dz::random_integer 1 4]
     set letters [concat [lrepeat $half A] [lrepeat $half B]]
     set shuffled {}
     while {[llength $letters]} {
-        set pick [expr {int(rand() * [llength $letters])}]
+        set pick [dz::random_integer 0 [expr {[llength $letters] - 1}]]
         lappend shuffled [lindex $letters $pick]
         set letters [lreplace $letters $pick $pick]
     }
     set pattern [join [concat $shuffled [lreverse $shuffled]] ""]
 
     return [dict create \
-        nx [expr {1 + int(rand() * 10)}] \
+        nx [dz::random_integer 1 10] \
         pattern $pattern \
-        dummies [expr {int(rand() * 3)}] \
-        width [format %.2f [expr {0.36 + rand() * (5.0 - 0.36)}]] \
-        x [format %.2f [expr {-50 + rand() * 100}]] \
-        y [format %.2f [expr {-50 + rand() * 100}]]]
+        dummies [dz::random_integer 0 2] \
+        width [dz::random_step 0.36 5.0] \
+        x [dz::random_step -50 50] \
+        y [dz::random_step -50 50]]
 }

@@ -151,18 +151,16 @@ proc dz::mim_bank_netlist {name options} {
 
 # Random valid options, kept small enough for Magic to build in seconds
 proc dz::mim_bank_random {} {
-    set pick_step {{low high} {expr {($low * 100 + int(rand() * (($high - $low) * 100 + 1))) / 100.0}}}
-    set pick_integer {{low high} {expr {$low + int(rand() * ($high - $low + 1))}}}
     return [dict create \
-        w [apply $pick_step 2.0 6.0] \
-        l [apply $pick_step 2.0 6.0] \
-        bits [apply $pick_integer 1 5] \
-        switch_w [apply $pick_step 0.5 3.0] \
-        switch_nf [apply $pick_integer 1 4] \
-        dummies [apply $pick_integer 0 2] \
-        width [apply $pick_step 0.36 2.0] \
-        x [apply $pick_integer -100 100] \
-        y [apply $pick_integer -100 100] \
+        w [dz::random_step 2.0 20.0] \
+        l [dz::random_step 2.0 20.0] \
+        bits [dz::random_integer 1 6] \
+        switch_w [dz::random_step 0.5 5.0] \
+        switch_nf [dz::random_integer 1 4] \
+        dummies [dz::random_integer 0 2] \
+        width [dz::random_step 0.36 5.0] \
+        x [dz::random_integer -100 100] \
+        y [dz::random_integer -100 100] \
         top TOP gate P vss VSS]
 }
 

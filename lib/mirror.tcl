@@ -226,7 +226,7 @@ proc dz::mirror_pattern {ratio outputs replica references} {
     append half [string repeat R [expr {$references / 2}]]
     set units [split $half {}]
     for {set i [llength $units]} {$i > 1} {incr i -1} {
-        set j [expr {int(rand() * $i)}]
+        set j [dz::random_integer 0 [expr {$i - 1}]]
         set swap [lindex $units $j]
         lset units $j [lindex $units [expr {$i - 1}]]
         lset units [expr {$i - 1}] $swap
@@ -243,32 +243,45 @@ proc dz::mirror_pattern {ratio outputs replica references} {
 
 # Random valid parameters, kept to rows that Magic builds in seconds
 proc dz::mirror_random {} {
-    set ratio [expr {1 + int(rand() * 4)}]
-    set outputs [expr {1 + int(rand() * 4)}]
-    set replica [expr {int(rand() * 2)}]
+    set ratio [dz::random_integer 1 8]
+    set replica [dz::random_integer 0 1]
 
     # An odd count of reference units needs an even ratio, so that only R sits in the middle
-    set references [expr {1 + int(rand() * 2)}]
+    set references [dz::random_integer 1 2]
     if {$ratio % 2} {
         set references 2
     }
+
+    # Take as many outputs as the row of 48 units holds, up to four
+    set most [expr {min(4, (48 / $references - 1) / $ratio - $replica)}]
+    set outputs [dz::random_integer 1 $most]
 
     set out {}
     foreach letter [lrange {A B C D} 0 [expr {$outputs - 1}]] {
         lappend out OUT$letter
     }
-    return [dict create \
-        width [format %.2f [expr {0.5 + 0.01 * int(rand() * 251)}]] \
-        length [format %.2f [expr {0.13 + 0.01 * int(rand() * 88)}]] \
-        fingers [expr {1 + int(rand() * 4)}] \
+    set options [dict create \
+        width [dz::random_step 0.5 10.0] \
+        length [dz::random_step 0.13 5.0] \
+        fingers [dz::random_integer 1 8] \
         ratio $ratio \
         pattern [dz::mirror_pattern $ratio $outputs $replica $references] \
         replica $replica \
-        dummies [expr {int(rand() * 3)}] \
-        ring [format %.2f [expr {0.36 + 0.01 * int(rand() * 65)}]] \
-        x [format %.2f [expr {-20 + 0.01 * int(rand() * 4001)}]] \
-        y [format %.2f [expr {-20 + 0.01 * int(rand() * 4001)}]] \
+        dummies [dz::random_integer 0 2] \
+        ring [dz::random_step 0.36 5.0] \
+        x 0 y 0 \
         g G ref REF out $out rep REP vss VSS]
+
+    # Place the corner so that even a row near 1 mm long stays inside the allowed range
+    lassign [dict get [dz::mirror_plan $options] inner] x1 y1 x2 y2
+    set ring [dict get $options ring]
+    set room_x [expr {floor(1000 - ($x2 - $x1) - 2 * $ring - 0.01)}]
+    set room_y [expr {floor(1000 - ($y2 - $y1) - 2 * $ring - 0.01)}]
+    foreach axis {x y} room [list $room_x $room_y] {
+        set high [expr {min(20, $room)}]
+        dict set options $axis [dz::random_step [expr {min(-20, $high)}] $high]
+    }
+    return $options
 }
 
 # Lay out the row, straps and tracks in cell coordinates, before the shift to x y

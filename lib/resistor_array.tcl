@@ -268,12 +268,15 @@ proc dz::resistor_array_random {} {
         3 {ABC ABCCBA ACBBCA}
         4 {ABCD ABCDDCBA}
     }
-    set letter_count [expr {1 + int(rand() * 4)}]
+    set letter_count [dz::random_integer 1 4]
     set choices [dict get $patterns $letter_count]
-    set pattern [lindex $choices [expr {int(rand() * [llength $choices])}]]
+    set pattern [lindex $choices [dz::random_integer 0 [expr {[llength $choices] - 1}]]]
+
+    # Repeat the pattern as often as the row of 32 units and 16 units a resistor allow
+    set dummies [dz::random_integer 0 2]
     set per_repeat [expr {[string length $pattern] / $letter_count}]
-    set repeats [expr {1 + int(rand() * max(1, 8 / [string length $pattern]))}]
-    set units [expr {$per_repeat * $repeats}]
+    set most [expr {min((32 - 2 * $dummies) / [string length $pattern], 16 / $per_repeat)}]
+    set units [expr {$per_repeat * [dz::random_integer 1 $most]}]
     set letters [dz::resistor_array_letters $pattern]
 
     set switched {}
@@ -283,13 +286,11 @@ proc dz::resistor_array_random {} {
         }
     }
 
-    # Lengths on the 0.01 um grid
-    set pick {{low high} {expr {(round($low * 100) + int(rand() * (round(($high - $low) * 100) + 1))) / 100.0}}}
     return [dict create \
-        w [apply $pick 0.5 3.0] l [apply $pick 0.5 10.0] \
-        units $units pattern $pattern dummies [expr {int(rand() * 3)}] \
-        switched $switched switch_w [apply $pick 0.5 8.0] switch_l [apply $pick 0.13 0.5] \
-        width [apply $pick 0.36 1.5] x [apply $pick -50.0 50.0] y [apply $pick -50.0 50.0] \
+        w [dz::random_step 0.5 10.0] l [dz::random_step 0.5 50.0] \
+        units $units pattern $pattern dummies $dummies \
+        switched $switched switch_w [dz::random_step 0.5 10.0] switch_l [dz::random_step 0.13 1.0] \
+        width [dz::random_step 0.36 5.0] x [dz::random_step -50 50] y [dz::random_step -50 50] \
         vss VSS nets {}]
 }
 

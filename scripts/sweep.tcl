@@ -26,9 +26,9 @@ proc load_library {} {
 proc guard_ring_set {} {
     global root
     set options [dict create \
-        device_w [format %.2f [expr {0.3 + rand() * 4.7}]] \
-        margin [format %.2f [expr {0.3 + rand() * 2.0}]] \
-        ring_width [format %.2f [expr {0.36 + rand() * (5.0 - 0.36)}]]]
+        device_w [dz::random_step 0.3 5.0] \
+        margin [dz::random_step 0.3 2.3] \
+        ring_width [dz::random_step 0.36 5.0]]
     set script ""
     dict for {name value} $options {
         append script [list set $name $value] \n

@@ -382,7 +382,7 @@ test random-draws-pass {200 random draws all pass the check} -body {
     set failures
 } -result {}
 
-test random-draws-vary {random draws cover every bit count and dummy count allowed for them} -body {
+test random-draws-vary {random draws cover every allowed bit count and dummy count} -body {
     expr {srand(5)}
     set bits {}
     set dummies {}
@@ -392,7 +392,7 @@ test random-draws-vary {random draws cover every bit count and dummy count allow
         dict set dummies [dict get $options dummies] 1
     }
     list [lsort -integer [dict keys $bits]] [lsort -integer [dict keys $dummies]]
-} -result {{1 2 3 4 5} {0 1 2}}
+} -result {{1 2 3 4 5 6} {0 1 2}}
 
 test random-draws-draw {random draws draw without error} -body {
     expr {srand(3)}

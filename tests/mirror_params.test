@@ -557,7 +557,7 @@ test mirror-random-spread {200 draws reach every ratio, output count, replica an
         dict set seen fingers [dict get $options fingers] 1
     }
     lmap key {ratio outputs replica dummies fingers} {lsort [dict keys [dict get $seen $key]]}
-} -result {{1 2 3 4} {1 2 3 4} {0 1} {0 1 2} {1 2 3 4}}
+} -result {{1 2 3 4 5 6 7 8} {1 2 3 4} {0 1} {0 1 2} {1 2 3 4 5 6 7 8}}
 
 test mirror-random-seeded {the same seed gives the same draw} -body {
     expr {srand(5)}

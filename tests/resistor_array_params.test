@@ -517,18 +517,27 @@ test array-random-valid {200 random parameter sets all pass the check} -body {
     set failures
 } -result {}
 
-test array-random-small {random rows hold at most 12 units of at most 10 um} -body {
+test array-random-span {random draws reach both ends of the row, w, l and switch ranges} -body {
     expr {srand(99)}
-    set largest 0
-    set longest 0
+    set rows {}
+    foreach name {w l switch_w switch_l width} {
+        set least($name) 1e9
+        set most($name) -1e9
+    }
     for {set draw 0} {$draw < 200} {incr draw} {
         set options [dz::resistor_array_random]
-        set row [dict get [dz::resistor_array_geometry $options] row]
-        set largest [expr {max($largest, [string length $row])}]
-        set longest [expr {max($longest, [dict get $options l])}]
+        lappend rows [string length [dict get [dz::resistor_array_geometry $options] row]]
+        foreach name {w l switch_w switch_l width} {
+            set least($name) [expr {min($least($name), [dict get $options $name])}]
+            set most($name) [expr {max($most($name), [dict get $options $name])}]
+        }
     }
-    list [expr {$largest <= 12}] [expr {$longest <= 10.0}]
-} -result {1 1}
+    list [expr {[tcl::mathfunc::min {*}$rows] <= 4}] [expr {[tcl::mathfunc::max {*}$rows] >= 28}] \
+        [expr {$least(w) < 1.0 && $most(w) > 9.0}] [expr {$least(l) < 3.0 && $most(l) > 45.0}] \
+        [expr {$least(switch_w) < 1.0 && $most(switch_w) > 9.0}] \
+        [expr {$least(switch_l) < 0.2 && $most(switch_l) > 0.9}] \
+        [expr {$least(width) < 0.6 && $most(width) > 4.5}]
+} -result {1 1 1 1 1 1 1}
 
 test array-random-covers {random draws reach switches, dummies and several patterns} -body {
     expr {srand(5)}

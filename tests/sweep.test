@@ -53,6 +53,33 @@ test sweep-seeds-repeat {one seed gives one set} -body {
     expr {$first eq [dz::hbt_pair_random]}
 } -result 1
 
+# Random values
+test sweep-step-ends {random lengths reach both ends and stay on the 0.01 um grid} -body {
+    expr {srand(3)}
+    set values {}
+    for {set index 0} {$index < 500} {incr index} {
+        lappend values [dz::random_step 0.36 0.40]
+    }
+    set off_grid [llength [lmap value $values {
+        if {abs($value * 100 - round($value * 100)) < 1e-9} continue
+        set value
+    }]]
+    list [lsort -real -unique $values] $off_grid
+} -result {{0.36 0.37 0.38 0.39 0.40} 0}
+
+test sweep-integer-ends {random whole numbers reach both ends and nothing beyond} -body {
+    expr {srand(4)}
+    set values {}
+    for {set index 0} {$index < 200} {incr index} {
+        lappend values [dz::random_integer -1 2]
+    }
+    lsort -integer -unique $values
+} -result {-1 0 1 2}
+
+test sweep-step-single {a range of one value gives that value} -body {
+    dz::random_step -34 -34
+} -result -34.00
+
 # Random sets
 test sweep-pairs-valid {200 random pairs pass the pair's own check} -body {
     expr {srand(5)}
