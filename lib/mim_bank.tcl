@@ -149,7 +149,7 @@ proc dz::mim_bank_netlist {name options} {
     return "[join $lines \n]\n"
 }
 
-# Random valid options, kept small enough for Magic to build in seconds
+# Draw a random valid parameter set over the allowed ranges, for the sweep
 proc dz::mim_bank_random {} {
     return [dict create \
         w [dz::random_step 2.0 20.0] \

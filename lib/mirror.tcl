@@ -241,7 +241,7 @@ proc dz::mirror_pattern {ratio outputs replica references} {
     return "$half$middle[string reverse $half]"
 }
 
-# Random valid parameters, kept to rows that Magic builds in seconds
+# Draw a random valid parameter set over the allowed ranges, for the sweep
 proc dz::mirror_random {} {
     set ratio [dz::random_integer 1 8]
     set replica [dz::random_integer 0 1]

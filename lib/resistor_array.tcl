@@ -260,7 +260,7 @@ proc dz::resistor_array_netlist {name options} {
     return "[join $lines \n]\n"
 }
 
-# Draw a random valid parameter set, small enough for Magic to build in seconds
+# Draw a random valid parameter set over the allowed ranges, for the sweep
 proc dz::resistor_array_random {} {
     set patterns {
         1 {A AA}
