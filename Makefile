@@ -16,7 +16,7 @@ LIBRARY := $(wildcard lib/*.tcl)
 export DZ_ROOT := $(CURDIR)
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all setup devices layouts netlists test unit study signoff check-rings sweep clean
+.PHONY: all setup devices layouts netlists test unit study signoff check-rings check-wiring sweep clean
 .DELETE_ON_ERROR:
 
 all: setup devices layouts netlists
@@ -45,6 +45,9 @@ build/gds/%.gds: cells/%/layout.tcl $(LIBRARY) $(DEVICES) scripts/add_extblock.p
 	DZ_CELL=$* DZ_GDS=build/gds/$*.magic.gds $(MAGIC) lib/build_cell.tcl </dev/null
 	$(PYTHON_EXE) scripts/add_extblock.py build/gds/$*.magic.gds $@
 
+# A reference cell whose sizes live in their own file, read by its layout script
+build/gds/hbt_pair.gds: cells/hbt_pair/params.tcl
+
 # Netlists from xschem; it needs a ~/.xschem folder to exist
 .SECONDEXPANSION:
 build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
@@ -57,6 +60,10 @@ check-rings: $(PRIMITIVES:%=build/gds/%.gds)
 	@for cell in $(PRIMITIVES); do \
 	  $(PYTHON_EXE) checks/guard_ring.py build/gds/$$cell.gds || exit 1; \
 	done
+
+# Wiring resistance of the HBT pair from its drawing, in place of extraction (README)
+check-wiring: setup
+	tclsh checks/hbt_wiring.tcl
 
 # Random parameter sets through DRC and LVS, a score for reviews that CI does not run
 sweep: setup
@@ -73,6 +80,7 @@ study: setup
 test:
 	$(MAKE) all
 	$(MAKE) unit
+	$(MAKE) check-wiring
 	signoff run signoff/equalizer.toml
 
 signoff: all

@@ -7,6 +7,7 @@ import klayout.db as db
 NX_LOW = 1
 NX_HIGH = 10
 EMITTER_WINDOW = (33, 0)
+METAL2 = (10, 0)
 
 
 def fail(message):
@@ -58,6 +59,13 @@ def main():
     expected = db.DBox(-3.35, -3.33, stretch + 3.35, 3.78).to_itype(layout.dbu)
     if top.bbox() != expected:
         fail(f"cell frame {top.dbbox()} differs from {expected.to_dtype(layout.dbu)} that lib/hbt_pair.tcl expects")
+
+    # Check the Metal2 plate over the emitters, which lib/hbt_pair.tcl takes the emitters up from
+    metal2 = layout.find_layer(*METAL2)
+    plate = db.DBox(-0.925, -0.785, stretch + 0.925, 0.77).to_itype(layout.dbu)
+    plates = [] if metal2 is None else [shape.bbox() for shape in top.shapes(metal2).each()]
+    if plates != [plate]:
+        fail(f"Metal2 of the emitters is {plates}, where lib/hbt_pair.tcl expects the one plate {plate}")
 
     # Write without PCell context, so readers see plain geometry
     options = db.SaveLayoutOptions()

@@ -89,13 +89,17 @@ proc dz::grid_box {box} {
     return [lmap value $box {format %.3f [dz::on_grid $value]}]
 }
 
-# Paint a via over the overlap of two boxes, inset to keep the metal enclosure
-proc dz::paint_via {layer box1 box2 {inset 0.06}} {
+# The overlap of two boxes, inset to keep the metal enclosure of a via
+proc dz::via_box {box1 box2 {inset 0.06}} {
     lassign $box1 ax1 ay1 ax2 ay2
     lassign $box2 bx1 by1 bx2 by2
-    dz::paint_box $layer \
-        [expr {max($ax1, $bx1) + $inset}] [expr {max($ay1, $by1) + $inset}] \
+    list [expr {max($ax1, $bx1) + $inset}] [expr {max($ay1, $by1) + $inset}] \
         [expr {min($ax2, $bx2) - $inset}] [expr {min($ay2, $by2) - $inset}]
+}
+
+# Paint a via over the overlap of two boxes
+proc dz::paint_via {layer box1 box2 {inset 0.06}} {
+    dz::paint_box $layer {*}[dz::via_box $box1 $box2 $inset]
 }
 
 # Stop unless a ring of this width around the inner box stays within -1000 to 1000 um at x y

@@ -10,6 +10,11 @@ namespace eval dz {
     variable hbt_track 0.6
     variable hbt_space 0.4
     variable hbt_gap 0.4
+
+    # Crossover of the buses: half its span, and the width of each jog,
+    # which takes four via cuts on a track and keeps 0.4 um to the base plates
+    variable hbt_cross_half 2.0
+    variable hbt_cross_jog 1.8
 }
 
 # Device file for a size, as written by devices/npn13g2.py
@@ -19,7 +24,8 @@ proc dz::npn13g2_file {folder nx} {
 
 # Metal of one npn13G2 PCell in its own coordinates, origin at the first emitter.
 # The numbers follow the kit's npn13G2_code.py (emitter pitch 1.85 um), and
-# devices/npn13g2.py stops if the cell frame it writes no longer matches them.
+# devices/npn13g2.py stops if the cell frame or the Metal2 plate that joins the
+# emitters, which it writes, no longer match them.
 proc dz::npn13g2_geometry {nx} {
     set stretch [expr {1.85 * ($nx - 1)}]
     if {$nx == 1} {
@@ -33,6 +39,7 @@ proc dz::npn13g2_geometry {nx} {
     }
     return [dict create \
         bbox [list -3.35 -3.33 [expr {$stretch + 3.35}] 3.78] \
+        emitter_plate [list -0.925 -0.785 [expr {$stretch + 0.925}] 0.77] \
         collector $collector \
         base [list -0.975 -1.26 [expr {$stretch + 0.975}] -1.02] \
         emitters $emitters]
@@ -109,14 +116,74 @@ proc dz::read_npn13g2 {folder nx} {
 }
 
 
-# Draw two npn13G2 devices A and B as a common centroid row inside a guard ring
-proc dz::hbt_pair {args} {
-    variable hbt_pair_defaults
+# Crossover of two tracks of one layer at x0. The first net comes in on the
+# inner track left of x0 and leaves on the outer track right of it, the second
+# the reverse. Each jogs over the same L shape, mirrored about x0: the first on
+# the layer above the tracks, the second on the layer below, so both pass two
+# via arrays of one size and the same lengths. The result holds, for each net,
+# the shapes to paint, its path as elements (wire LAYER LENGTH WIDTH, via LAYER
+# BOX) and the x of its two vias, and where the track pieces stop and start.
+proc dz::hbt_crossover {x0 inner outer layers} {
+    variable hbt_cross_half
+    variable hbt_cross_jog
+    lassign $layers below via_below - via_above above
+    lassign $inner - i1 - i2
+    lassign $outer - o1 - o2
+    set y1 [expr {min($i1, $o1)}]
+    set y2 [expr {max($i2, $o2)}]
+    set left [expr {$x0 - $hbt_cross_half}]
+    set right [expr {$x0 + $hbt_cross_half}]
+    set jog $hbt_cross_jog
+    set run [expr {$right - $left - $jog}]
+    set rise [expr {abs(($o1 + $o2) - ($i1 + $i2)) / 2.0}]
+    set track [expr {$i2 - $i1}]
+
+    # The first net rises at the right end, the second at the left
+    set result [dict create stop [expr {$left + $jog}] start [expr {$right - $jog}]]
+    foreach role {first second} layer [list $above $below] via [list $via_above $via_below] \
+            start_box [list [list $left $i1 [expr {$left + $jog}] $i2] [list $left $o1 [expr {$left + $jog}] $o2]] \
+            end_box [list [list [expr {$right - $jog}] $o1 $right $o2] [list [expr {$right - $jog}] $i1 $right $i2]] \
+            riser [list [list [expr {$right - $jog}] $y1 $right $y2] [list $left $y1 [expr {$left + $jog}] $y2]] {
+        set start_via [dz::via_box $start_box $start_box]
+        set end_via [dz::via_box $end_box $end_box]
+        set shapes [list \
+            [list $layer $left $i1 $right $i2] \
+            [list $layer {*}$riser] \
+            [list $via {*}$start_via] \
+            [list $via {*}$end_via]]
+        if {$role eq "first"} {
+            set path [list [list via $via {*}$start_via] [list wire $layer $run $track] \
+                [list wire $layer $rise $jog] [list via $via {*}$end_via]]
+        } else {
+            set path [list [list via $via {*}$start_via] [list wire $layer $rise $jog] \
+                [list wire $layer $run $track] [list via $via {*}$end_via]]
+        }
+        dict set result $role [dict create shapes $shapes path $path \
+            joins [list [expr {$left + $jog / 2.0}] [expr {$right - $jog / 2.0}]]]
+    }
+    return $result
+}
+
+# Distance in y from the middle of a span to the middle of a track's box
+proc dz::hbt_between {y1 y2 box} {
+    lassign $box - b1 - b2
+    expr {abs(($y1 + $y2) - ($b1 + $b2)) / 2.0}
+}
+
+# Record a unit's tap on a net: its side of the crossover, its x and its path to the track
+proc dz::hbt_add_tap {wiring_name net side x path} {
+    upvar 1 $wiring_name wiring
+    set taps [dict get $wiring $net taps]
+    lappend taps [list $side [dz::on_grid $x] $path]
+    dict set wiring $net taps $taps
+}
+
+# Where everything of a pair goes, without drawing: device origins, painted
+# shapes, labels, and each net's wiring as elements for checks/hbt_wiring.tcl
+proc dz::hbt_pair_plan {options} {
     variable hbt_track
     variable hbt_space
     variable hbt_gap
-    set options [dz::options dz::hbt_pair $hbt_pair_defaults $args]
-    dz::hbt_pair_check $options
     dict with options {}
 
     # Lay out the row: dummies, pattern, dummies
@@ -127,16 +194,16 @@ proc dz::hbt_pair {args} {
     set count [string length $units]
     lassign [dict get $geometry base] base_left - base_right
 
-    # Place tracks: collectors then emitters above the row, bases below
+    # Tracks: collectors then emitters above the row, bases below, each an inner and an outer one
     set tracks {}
     set level [expr {$dy2 + $hbt_gap}]
-    foreach name {CA CB EA EB} {
+    foreach name {C.in C.out E.in E.out} {
         dict set tracks $name [list $level [expr {$level + $hbt_track}]]
         set level [expr {$level + $hbt_track + $hbt_space}]
     }
     set top [expr {$level - $hbt_space + $hbt_gap}]
     set level [expr {$dy1 - $hbt_gap}]
-    foreach name {BA BB} {
+    foreach name {B.in B.out} {
         dict set tracks $name [list [expr {$level - $hbt_track}] $level]
         set level [expr {$level - $hbt_track - $hbt_space}]
     }
@@ -151,69 +218,137 @@ proc dz::hbt_pair {args} {
     set inner [dz::grid_box [dz::shift_box $inner $shift_x $shift_y]]
     lassign $inner ix1 iy1 ix2 iy2
 
-    # Span the buses over the active units only
+    # The buses span the active units and cross over between the middle two,
+    # so that A and B each take the inner track on one half and the outer on the other
+    set stretch [expr {1.85 * ($nx - 1)}]
+    set middle [expr {$dummies + [string length $pattern] / 2 - 1}]
+    set x0 [dz::on_grid [expr {$middle * $pitch + ($stretch + $pitch) / 2.0 + $shift_x}]]
     set bus_x1 [expr {$dummies * $pitch + $base_left + $shift_x}]
     set bus_x2 [expr {($dummies + [string length $pattern] - 1) * $pitch + $base_right + $shift_x}]
-    set buses {}
-    dict for {name span} $tracks {
-        lassign $span t1 t2
-        dict set buses $name [dz::grid_box [list $bus_x1 [expr {$t1 + $shift_y}] $bus_x2 [expr {$t2 + $shift_y}]]]
+    set layers {C {metal1 via1 metal2 via2 metal3} B {metal1 via1 metal2 via2 metal3} E {metal3 via3 metal4 via4 metal5}}
+    set shapes {}
+    set wiring {}
+    foreach terminal {C B E} {
+        set track_layer [lindex [dict get $layers $terminal] 2]
+        set in [dict get $tracks $terminal.in]
+        set out [dict get $tracks $terminal.out]
+        set in [dz::grid_box [list 0 [expr {[lindex $in 0] + $shift_y}] 0 [expr {[lindex $in 1] + $shift_y}]]]
+        set out [dz::grid_box [list 0 [expr {[lindex $out 0] + $shift_y}] 0 [expr {[lindex $out 1] + $shift_y}]]]
+        set cross [dz::hbt_crossover $x0 $in $out [dict get $layers $terminal]]
+        set stop [dict get $cross stop]
+        set start [dict get $cross start]
+
+        # A: inner on the left, outer on the right; B: the reverse
+        foreach letter {A B} role {first second} left_track [list $in $out] right_track [list $out $in] {
+            lassign $left_track - l1 - l2
+            lassign $right_track - r1 - r2
+            set left_piece [dz::grid_box [list $bus_x1 $l1 $stop $l2]]
+            set right_piece [dz::grid_box [list $start $r1 $bus_x2 $r2]]
+            set crossing [dict get $cross $role]
+            dict set wiring $terminal$letter [dict create layer $track_layer width $hbt_track \
+                pieces [list $left_piece $right_piece] joins [dict get $crossing joins] \
+                cross [dict get $crossing path] taps {}]
+            lappend shapes [list $track_layer {*}$left_piece] [list $track_layer {*}$right_piece]
+            foreach shape [dict get $crossing shapes] {
+                lappend shapes [list [lindex $shape 0] {*}[dz::grid_box [lrange $shape 1 4]]]
+            }
+        }
     }
 
-    set cell [dz::read_npn13g2 $devices $nx]
-
+    # Devices, dummy ties and taps
+    set origins {}
     for {set k 0} {$k < $count} {incr k} {
         set unit [string index $units $k]
         set ox [expr {$k * $pitch + $shift_x}]
         set oy $shift_y
-        getcell $cell child 0 0 parent [dz::um $ox] [dz::um $oy]
+        lappend origins [list $ox $oy]
 
         # Tie a dummy to the ring through every emitter column
         if {$unit eq "D"} {
             foreach emitter [dict get $geometry emitters] {
-                dz::paint_box metal1 [expr {$ox + $emitter - 0.35}] [expr {$iy1 - 0.1}] \
-                    [expr {$ox + $emitter + 0.35}] [expr {$iy2 + 0.1}]
+                lappend shapes [list metal1 [expr {$ox + $emitter - 0.35}] [expr {$iy1 - 0.1}] \
+                    [expr {$ox + $emitter + 0.35}] [expr {$iy2 + 0.1}]]
             }
             continue
         }
 
-        # Run the collector up to its bus
-        set collector_bus [dict get $buses C$unit]
-        lassign [dz::shift_box [dict get $geometry collector] $ox $oy] cx1 cy1 cx2
-        set plate [list $cx1 $cy1 $cx2 [lindex $collector_bus 3]]
-        dz::paint_box metal1 {*}$plate
-        dz::paint_via via1 $plate $collector_bus
-
-        # Run the base down to its bus
-        set base_bus [dict get $buses B$unit]
-        lassign [dz::shift_box [dict get $geometry base] $ox $oy] bx1 - bx2 by2
-        set plate [list $bx1 [lindex $base_bus 1] $bx2 $by2]
-        dz::paint_box metal1 {*}$plate
-        dz::paint_via via1 $plate $base_bus
-
-        # Join every emitter to its bus on its own strap
-        set emitter_bus [dict get $buses E$unit]
-        foreach emitter [dict get $geometry emitters] {
-            set center [expr {$ox + $emitter}]
-            set strap [list [expr {$center - 0.3}] [expr {$oy - 0.36}] [expr {$center + 0.3}] [lindex $emitter_bus 3]]
-            dz::paint_box metal3 {*}$strap
-            dz::paint_box via2 [expr {$center - 0.24}] [expr {$oy - 0.3}] [expr {$center + 0.24}] [expr {$oy + 0.3}]
-            dz::paint_via via3 $strap $emitter_bus
+        # Each unit taps the piece of its own net on its side of the crossover
+        set side [expr {$ox < $x0 ? 0 : 1}]
+        foreach terminal {C B E} {
+            dict set bus $terminal [lindex [dict get $wiring $terminal$unit pieces] $side]
         }
+
+        # Run the collector up to its track
+        set collector_bus [dict get $bus C]
+        lassign [dz::shift_box [dict get $geometry collector] $ox $oy] cx1 cy1 cx2 cy2
+        set plate [list $cx1 $cy1 $cx2 [lindex $collector_bus 3]]
+        set via [dz::via_box $plate $collector_bus]
+        lappend shapes [list metal1 {*}$plate] [list via1 {*}$via]
+        dz::hbt_add_tap wiring C$unit $side [expr {($cx1 + $cx2) / 2.0}] [list \
+            [list wire metal1 [dz::hbt_between $cy1 $cy2 $collector_bus] [expr {$cx2 - $cx1}]] \
+            [list via via1 {*}$via]]
+
+        # Run the base down to its track
+        set base_bus [dict get $bus B]
+        lassign [dz::shift_box [dict get $geometry base] $ox $oy] bx1 by1 bx2 by2
+        set plate [list $bx1 [lindex $base_bus 1] $bx2 $by2]
+        set via [dz::via_box $plate $base_bus]
+        lappend shapes [list metal1 {*}$plate] [list via1 {*}$via]
+        dz::hbt_add_tap wiring B$unit $side [expr {($bx1 + $bx2) / 2.0}] [list \
+            [list wire metal1 [dz::hbt_between $by1 $by2 $base_bus] [expr {$bx2 - $bx1}]] \
+            [list via via1 {*}$via]]
+
+        # Take the emitters up from the PCell's Metal2 plate through one via array and one strap
+        # as wide as the plate, since single cuts would add about 9 ohm each
+        set emitter_bus [dict get $bus E]
+        set emitter_plate [dz::shift_box [dict get $geometry emitter_plate] $ox $oy]
+        lassign $emitter_plate ex1 ey1 ex2 ey2
+        set strap [list $ex1 $ey1 $ex2 [lindex $emitter_bus 3]]
+        set landing [dz::via_box $emitter_plate $emitter_plate]
+        set via [dz::via_box $strap $emitter_bus]
+        lappend shapes [list metal3 {*}$strap] [list via2 {*}$landing] [list via3 {*}$via]
+        dz::hbt_add_tap wiring E$unit $side [expr {($ex1 + $ex2) / 2.0}] [list \
+            [list via via2 {*}$landing] \
+            [list wire metal3 [dz::hbt_between $ey1 $ey2 $emitter_bus] [expr {$ex2 - $ex1}]] \
+            [list via via3 {*}$via]]
     }
 
-    # Paint and label the buses
+    # Ports in the order of the netlist, each labelled on the left piece of its bus
+    set labels {}
+    foreach {key net} {c1 CA b1 BA e1 EA c2 CB b2 BB e2 EB} {
+        lappend labels [list [dict get $options $key] [dict get $wiring $net layer] [lindex [dict get $wiring $net pieces] 0]]
+    }
+    return [dict create units $units inner $inner x0 $x0 origins $origins \
+        shapes $shapes labels $labels wiring $wiring]
+}
+
+# Draw two npn13G2 devices A and B as a common centroid row inside a guard ring
+proc dz::hbt_pair {args} {
+    variable hbt_pair_defaults
+    set options [dz::options dz::hbt_pair $hbt_pair_defaults $args]
+    dz::hbt_pair_check $options
+    set plan [dz::hbt_pair_plan $options]
+
+    set cell [dz::read_npn13g2 [dict get $options devices] [dict get $options nx]]
+    foreach origin [dict get $plan origins] {
+        lassign $origin ox oy
+        getcell $cell child 0 0 parent [dz::um $ox] [dz::um $oy]
+    }
+    foreach shape [dict get $plan shapes] {
+        dz::paint_box {*}$shape
+    }
+
+    # Label the buses
     set ports {}
-    foreach {key bus layer} {c1 CA metal2 b1 BA metal2 e1 EA metal4 c2 CB metal2 b2 BB metal2 e2 EB metal4} {
-        set box [dict get $buses $bus]
-        dz::paint_box $layer {*}$box
-        dz::label_port [dict get $options $key] $layer {*}$box
-        dict set ports [dict get $options $key] $box
+    foreach label [dict get $plan labels] {
+        lassign $label net layer box
+        dz::label_port $net $layer {*}$box
+        dict set ports $net $box
     }
 
     # Close the ring around the row and the buses
-    set result [dz::close_ring $inner $width $vss $ports]
-    return [dict merge $result [dict create units $units]]
+    set result [dz::close_ring [dict get $plan inner] [dict get $options width] [dict get $options vss] $ports]
+    return [dict merge $result [dict create units [dict get $plan units]]]
 }
 
 # LVS netlist of a pair, one npn13G2 for each unit, dummies tied to the ring net

@@ -27,7 +27,7 @@ proc drawn_calls {command} {
 test pair-draws-default {a valid pair paints every routing layer and the ring} -body {
     try_pair
     painted_layers
-} -result {metal1 metal2 metal3 metal4 psubdiff psubdiffcont via1 via2 via3}
+} -result {metal1 metal2 metal3 metal4 metal5 psubdiff psubdiffcont via1 via2 via3 via4}
 
 test pair-places-units {ABBA with one dummy at each end places six units} -body {
     try_pair nx 2
@@ -64,10 +64,43 @@ test pair-moves-to-origin {x and y set the outer corner of the ring} -body {
     lrange [dict get [dz::hbt_pair devices $scratch x 5 y -3] bbox] 0 1
 } -result {5.000 -3.000}
 
-test pair-joins-every-emitter {each emitter of each active unit gets its own via2} -body {
-    try_pair nx 2
-    llength [lsearch -all -index 1 [drawn_calls paint] via2]
-} -result 8
+test pair-joins-every-emitter {each active unit takes its emitters up through one via2 array over the PCell's Metal2 plate} -body {
+    set options [dz::options test $dz::hbt_pair_defaults [list devices $scratch nx 2]]
+    set wiring [dict get [dz::hbt_pair_plan $options] wiring]
+    lmap net {EA EB} {
+        lmap tap [dict get $wiring $net taps] {
+            lassign [lindex $tap 2 0] kind layer x1 y1 x2 y2
+            format "%s %s %.3f %.3f" $kind $layer [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+        }
+    }
+} -result {{{via via2 3.580 1.435} {via via2 3.580 1.435}} {{via via2 3.580 1.435} {via via2 3.580 1.435}}}
+
+test pair-crossover-splits-taps {on each side of the crossover, A and B tap as many units on the inner track} -body {
+    set options [dz::options test $dz::hbt_pair_defaults [list devices $scratch pattern ABBABAAB]]
+    set wiring [dict get [dz::hbt_pair_plan $options] wiring]
+    lmap net {CA CB BA BB} {
+        set count {0 0}
+        foreach tap [dict get $wiring $net taps] {
+            lset count [lindex $tap 0] [expr {[lindex $count [lindex $tap 0]] + 1}]
+        }
+        set count
+    }
+} -result {{2 2} {2 2} {2 2} {2 2}}
+
+test pair-crossover-mirrors-paths {the crossover gives A and B the same lengths and vias, on mirrored layers} -body {
+    set options [dz::options test $dz::hbt_pair_defaults [list devices $scratch]]
+    set wiring [dict get [dz::hbt_pair_plan $options] wiring]
+    lmap net {CA CB EA EB} {
+        lmap element [dict get $wiring $net cross] {
+            if {[lindex $element 0] eq "wire"} {
+                format "%s %.2f %.2f" [lindex $element 1] [lindex $element 2] [lindex $element 3]
+            } else {
+                lassign $element - layer x1 y1 x2 y2
+                format "%s %.2f %.2f" $layer [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+            }
+        }
+    }
+} -result {{{via2 1.68 0.48} {metal3 2.20 0.60} {metal3 1.00 1.80} {via2 1.68 0.48}} {{via1 1.68 0.48} {metal1 1.00 1.80} {metal1 2.20 0.60} {via1 1.68 0.48}} {{via4 1.68 0.48} {metal5 2.20 0.60} {metal5 1.00 1.80} {via4 1.68 0.48}} {{via3 1.68 0.48} {metal3 1.00 1.80} {metal3 2.20 0.60} {via3 1.68 0.48}}}
 
 # nx limits
 test pair-nx-at-minimum {nx 1 is allowed} -body {

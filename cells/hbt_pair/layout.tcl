@@ -1,4 +1,4 @@
 # HBT pair reference cell
 
-# Draw ABBA with two emitters per unit, as the high-pass pair uses
-dz::hbt_pair nx 2 pattern ABBA dummies 1
+source [file join [file dirname [file normalize [info script]]] params.tcl]
+dz::hbt_pair {*}$hbt_pair_params

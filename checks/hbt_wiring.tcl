@@ -1,0 +1,308 @@
+# Wiring resistance of the HBT pair, from its drawing and the kit's sheet resistances
+#
+#   tclsh checks/hbt_wiring.tcl ?PARAMS? ?EXTRACT_TECH CIFOUT_TECH?
+#
+# PARAMS is a Tcl file that sets hbt_pair_params (default cells/hbt_pair/params.tcl);
+# the two tech files default to the kit's Magic files under $PDK_ROOT. Magic's
+# resistance extraction gives the pair's nets no resistance (signoff/pending,
+# primitive:hbt_pair_resistance), so this check stands in for it. It walks the
+# wiring that dz::hbt_pair_plan lays out, the same plan that dz::hbt_pair paints.
+# A path runs from a device terminal (an emitter, a base or a collector contact)
+# up its tap and along its bus to the left end of the net's labelled piece. For
+# C, B and E of A and of B the check prints the mean path in ohm with the
+# typical sheet and via resistances, the spread between the least and greatest
+# path, and the difference of the means in percent of the smaller; r_imbalance_pct
+# is the largest of the three. The paths are added one by one, so the current
+# that several taps share on a bus is not weighted. The check fails where
+# r_imbalance_pct exceeds the project's bound of 10%, the bound that
+# signoff/equalizer.toml sets on the capacitance of the same nets.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root lib]
+
+namespace eval wiring {
+    # Largest difference between A and B, in percent: the project's bound (README)
+    variable bound 10.0
+}
+
+proc wiring::stop {message} {
+    return -code error -errorcode {WIRING INPUT} "hbt_wiring: $message"
+}
+
+proc wiring::read_text {path what} {
+    if {[catch {open $path} handle]} {
+        wiring::stop "cannot read the $what $path"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Typical sheet resistances (ohm/sq) of metal1 to metal5 and via resistances
+# (ohm/cut) of via1 to via4, from the block of a Magic extract section whose
+# variants include the default one, (), and which gives metal resistances
+proc wiring::sheet_resistances {text} {
+    set values [dict create]
+    set typical 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^variants\s+(.*)$} $line -> names]} {
+            set typical [expr {"()" in [split [string map {" " ""} $names] ,]}]
+            continue
+        }
+        if {!$typical} continue
+        if {[regexp {^resist\s+\(allm([1-5])\)/metal[1-5]\s+(\S+)} $line -> level value]} {
+            set key metal$level
+        } elseif {[regexp {^contact\s+(via[1-4])\s+(\S+)} $line -> key value]} {
+        } else {
+            continue
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            wiring::stop "the value of $key is '$value', which is not a resistance in milliohms"
+        }
+        if {[dict exists $values $key]} {
+            wiring::stop "$key is given twice in the typical block"
+        }
+        dict set values $key [expr {$value / 1000.0}]
+    }
+    foreach key {metal1 metal2 metal3 metal4 metal5 via1 via2 via3 via4} {
+        if {![dict exists $values $key]} {
+            wiring::stop "the typical block has no resistance for $key"
+        }
+    }
+    return $values
+}
+
+# Cut rules of VIA1 to VIA4 from Magic's GDS output rules, in um: border, cut
+# size, space, the space in a large via, and the least width in both directions
+# that makes a via large (Magic's viaNlarge layer: shrink by a half, grow back)
+proc wiring::cut_rules {text} {
+    set rules [dict create]
+    set found [dict create]
+    set layer ""
+    set kind ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^layer\s+(via[1-4])large\s} $line -> name]} {
+            set layer $name
+            set kind threshold
+            continue
+        }
+        if {[regexp {^layer\s+VIA([1-4])\s} $line -> level]} {
+            set layer via$level
+            set kind ""
+            continue
+        }
+        if {[regexp {^layer\s} $line]} {
+            set layer ""
+            continue
+        }
+        if {$layer eq ""} continue
+        if {$kind eq "threshold" && [regexp {^shrink\s+(\S+)$} $line -> half]} {
+            if {![string is integer -strict $half] || $half <= 0} {
+                wiring::stop "the large-via rule of $layer is '$line', which is not a length in nm"
+            }
+            if {![dict exists $found $layer,threshold]} {
+                dict set found $layer,threshold [expr {2 * $half / 1000.0}]
+            }
+            continue
+        }
+        if {[regexp {^and-not\s+via[1-4]large} $line]} {
+            set kind normal
+        } elseif {[regexp {^and\s+via[1-4]large} $line]} {
+            set kind large
+        }
+        if {$kind in {normal large} && [regexp {^squares-grid\s+(\S+)\s+(\S+)\s+(\S+)} $line -> border size space]} {
+            foreach value [list $border $size $space] {
+                if {![string is integer -strict $value] || $value < 0} {
+                    wiring::stop "the cut rule of $layer is '$line', which is not three lengths in nm"
+                }
+            }
+            if {![dict exists $found $layer,$kind]} {
+                dict set found $layer,$kind [list [expr {$border / 1000.0}] [expr {$size / 1000.0}] [expr {$space / 1000.0}]]
+            }
+        }
+    }
+    foreach layer {via1 via2 via3 via4} {
+        foreach kind {normal large threshold} {
+            if {![dict exists $found $layer,$kind]} {
+                wiring::stop "the GDS output rules have no $kind cut rule for $layer"
+            }
+        }
+        lassign [dict get $found $layer,normal] border size space
+        lassign [dict get $found $layer,large] large_border large_size large_space
+        if {$large_border != $border || $large_size != $size} {
+            wiring::stop "the large cuts of $layer differ from the others in border or size"
+        }
+        dict set rules $layer [list $border $size $space $large_space [dict get $found $layer,threshold]]
+    }
+    return $rules
+}
+
+# Cuts in a via box: as many as fit in each direction after the border, at the
+# large space where the box is wider than the threshold both ways
+proc wiring::cuts {rule x1 y1 x2 y2} {
+    lassign $rule border size space large_space threshold
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    if {$width > $threshold + 1e-9 && $height > $threshold + 1e-9} {
+        set space $large_space
+    }
+    set count 1
+    foreach length [list $width $height] {
+        set fit [expr {int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-9))}]
+        set count [expr {$count * $fit}]
+    }
+    return $count
+}
+
+# Resistance of a path of elements: wire LAYER LENGTH WIDTH, via LAYER X1 Y1 X2 Y2
+proc wiring::path {elements sheet rules} {
+    set total 0.0
+    foreach element $elements {
+        switch [lindex $element 0] {
+            wire {
+                lassign $element - layer length width
+                if {$width <= 0} {
+                    wiring::stop "a wire on $layer has width $width"
+                }
+                set total [expr {$total + [dict get $sheet $layer] * $length / $width}]
+            }
+            via {
+                lassign $element - layer x1 y1 x2 y2
+                set cuts [wiring::cuts [dict get $rules $layer] $x1 $y1 $x2 $y2]
+                if {$cuts < 1} {
+                    wiring::stop "a $layer box $x1 $y1 $x2 $y2 holds no cut"
+                }
+                set total [expr {$total + [dict get $sheet $layer] / $cuts}]
+            }
+            default {
+                wiring::stop "unknown wiring element '$element'"
+            }
+        }
+    }
+    return $total
+}
+
+# Resistance of each tap's path of one net of the plan, in the order of its taps:
+# from the device terminal up its tap, then along the bus to the left end of the
+# net's labelled piece, through the crossover for a tap on the right
+proc wiring::paths {net sheet rules} {
+    set taps [dict get $net taps]
+    if {![llength $taps]} {
+        wiring::stop "a net has no tap"
+    }
+    set layer [dict get $net layer]
+    set width [dict get $net width]
+    set port [lindex [dict get $net pieces] 0 0]
+    lassign [dict get $net joins] join_left join_right
+    set cross [wiring::path [dict get $net cross] $sheet $rules]
+    set paths {}
+    foreach tap $taps {
+        lassign $tap side x elements
+        if {$side == 0} {
+            set run [expr {$x - $port}]
+            set extra 0.0
+        } else {
+            set run [expr {($x - $join_right) + ($join_left - $port)}]
+            set extra $cross
+        }
+        if {$run < 0} {
+            wiring::stop "a tap at x $x lies outside its bus"
+        }
+        lappend elements [list wire $layer $run $width]
+        lappend paths [expr {[wiring::path $elements $sheet $rules] + $extra}]
+    }
+    return $paths
+}
+
+# Mean, least and greatest path of one net
+proc wiring::net {net sheet rules} {
+    set paths [wiring::paths $net $sheet $rules]
+    set mean [expr {[tcl::mathop::+ {*}$paths] / [llength $paths]}]
+    return [list $mean [tcl::mathfunc::min {*}$paths] [tcl::mathfunc::max {*}$paths]]
+}
+
+# Figures of a plan as name value pairs
+proc wiring::figures {plan sheet rules} {
+    set wiring [dict get $plan wiring]
+    set figures {}
+    set worst ""
+    foreach terminal {C B E} {
+        set t [string tolower $terminal]
+        lassign [wiring::net [dict get $wiring ${terminal}A] $sheet $rules] a a_least a_greatest
+        lassign [wiring::net [dict get $wiring ${terminal}B] $sheet $rules] b b_least b_greatest
+        if {min($a, $b) <= 0} {
+            wiring::stop "net $terminal of A or B has no resistance"
+        }
+        set difference [expr {100.0 * abs($a - $b) / min($a, $b)}]
+        lappend figures r${t}_a_ohm $a r${t}_b_ohm $b r${t}_diff_pct $difference \
+            r${t}_a_range_ohm [expr {$a_greatest - $a_least}] r${t}_b_range_ohm [expr {$b_greatest - $b_least}]
+        if {$worst eq "" || $difference > $worst} {
+            set worst $difference
+        }
+    }
+    lappend figures r_imbalance_pct $worst
+    return $figures
+}
+
+proc wiring::main {argv} {
+    global env root
+    if {[llength $argv] ni {0 1 3}} {
+        wiring::stop "usage: tclsh checks/hbt_wiring.tcl ?PARAMS? ?EXTRACT_TECH CIFOUT_TECH?"
+    }
+    set params [file join $root cells hbt_pair params.tcl]
+    if {[llength $argv] >= 1} {
+        set params [lindex $argv 0]
+    }
+    if {[llength $argv] == 3} {
+        lassign $argv - extract cifout
+    } else {
+        if {![info exists env(PDK_ROOT)]} {
+            wiring::stop "PDK_ROOT is not set, and no tech files are named"
+        }
+        set magic [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic]
+        set extract [file join $magic ihp-sg13g2-extract.tech]
+        set cifout [file join $magic ihp-sg13g2-cifout.tech]
+    }
+    set sheet [wiring::sheet_resistances [wiring::read_text $extract "extraction rules"]]
+    set rules [wiring::cut_rules [wiring::read_text $cifout "GDS output rules"]]
+
+    # The pair's sizes, as the layout script reads them
+    if {![file readable $params]} {
+        wiring::stop "cannot read the parameter file $params"
+    }
+    if {[catch {namespace eval ::params [list source $params]} message]} {
+        wiring::stop "the parameter file $params fails: $message"
+    }
+    if {![info exists ::params::hbt_pair_params]} {
+        wiring::stop "the parameter file $params does not set hbt_pair_params"
+    }
+    package require deltazeros
+    set options [dz::options dz::hbt_pair $dz::hbt_pair_defaults $::params::hbt_pair_params]
+    set plan [dz::hbt_pair_plan $options]
+    puts "read [dict get $plan units] from $params"
+    set figures [wiring::figures $plan $sheet $rules]
+    foreach {name value} $figures {
+        puts [format "%s = %.4f" $name $value]
+    }
+    return [wiring::verdict [dict get $figures r_imbalance_pct]]
+}
+
+# The last line: PASS within the bound, FAIL past it
+proc wiring::verdict {imbalance} {
+    variable bound
+    if {$imbalance > $bound} {
+        return -code error -errorcode {WIRING FAIL} [format "hbt_wiring: FAIL: A and B differ by %.2f%%, more than %.0f%%" $imbalance $bound]
+    }
+    return [format "hbt_wiring: PASS: A and B differ by %.2f%%, at most %.0f%%" $imbalance $bound]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {wiring::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+    puts $message
+}
