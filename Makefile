@@ -61,7 +61,7 @@ check-rings: $(PRIMITIVES:%=build/gds/%.gds)
 	  $(PYTHON_EXE) checks/guard_ring.py build/gds/$$cell.gds || exit 1; \
 	done
 
-# Wiring resistance of the HBT pair from its drawing, in place of extraction (README)
+# Wiring resistance of the HBT pair from its drawing, in place of extraction (README); it prints figures and judges none
 check-wiring: setup
 	tclsh checks/hbt_wiring.tcl
 

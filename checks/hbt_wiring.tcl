@@ -6,25 +6,27 @@
 # the two tech files default to the kit's Magic files under $PDK_ROOT. Magic's
 # resistance extraction gives the pair's nets no resistance (signoff/pending,
 # primitive:hbt_pair_resistance), so this check stands in for it. It walks the
-# wiring that dz::hbt_pair_plan lays out, the same plan that dz::hbt_pair paints.
-# A path runs from a device terminal (an emitter, a base or a collector contact)
-# up its tap and along its bus to the left end of the net's labelled piece. For
-# C, B and E of A and of B the check prints the mean path in ohm with the
-# typical sheet and via resistances, the spread between the least and greatest
-# path, and the difference of the means in percent of the smaller; r_imbalance_pct
-# is the largest of the three. The paths are added one by one, so the current
-# that several taps share on a bus is not weighted. The check fails where
-# r_imbalance_pct exceeds the project's bound of 10%, the bound that
-# signoff/equalizer.toml sets on the capacitance of the same nets.
+# wiring that dz::hbt_pair_plan lays out, the same plan that dz::hbt_pair paints,
+# with the typical sheet and via resistances.
+#
+# A unit's path runs from its device terminal (the emitter plate, the base or the
+# collector contact) up its tap and along the bus to the left end of the net's
+# labelled piece, through the crossover for a unit on the right. With the same
+# current in every unit and the net joined at that end, the mean voltage of the
+# units is I times the net's effective resistance
+#
+#     R = (sum of the taps + sum over pairs of units j, k of their shared bus) / N^2
+#
+# to first order, where a unit's bus is shared with itself in full. For C, B and
+# E of A and of B the check prints R in ohm and the difference between A and B
+# in percent of the smaller; r_imbalance_pct is the largest of the three. It
+# judges nothing: it fails only where it cannot read its inputs.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root lib]
 
-namespace eval wiring {
-    # Largest difference between A and B, in percent: the project's bound (README)
-    variable bound 10.0
-}
+namespace eval wiring {}
 
 proc wiring::stop {message} {
     return -code error -errorcode {WIRING INPUT} "hbt_wiring: $message"
@@ -185,10 +187,10 @@ proc wiring::path {elements sheet rules} {
     return $total
 }
 
-# Resistance of each tap's path of one net of the plan, in the order of its taps:
-# from the device terminal up its tap, then along the bus to the left end of the
-# net's labelled piece, through the crossover for a tap on the right
-proc wiring::paths {net sheet rules} {
+# Each unit's tap resistance, and the bus resistance from the port to its tap:
+# along the net's left piece from its left end, and for a unit on the right also
+# through the crossover and along the right piece. Lists in the order of the taps.
+proc wiring::units {net sheet rules} {
     set taps [dict get $net taps]
     if {![llength $taps]} {
         wiring::stop "a net has no tap"
@@ -198,7 +200,8 @@ proc wiring::paths {net sheet rules} {
     set port [lindex [dict get $net pieces] 0 0]
     lassign [dict get $net joins] join_left join_right
     set cross [wiring::path [dict get $net cross] $sheet $rules]
-    set paths {}
+    set tap_resistances {}
+    set bus_resistances {}
     foreach tap $taps {
         lassign $tap side x elements
         if {$side == 0} {
@@ -211,17 +214,30 @@ proc wiring::paths {net sheet rules} {
         if {$run < 0} {
             wiring::stop "a tap at x $x lies outside its bus"
         }
-        lappend elements [list wire $layer $run $width]
-        lappend paths [expr {[wiring::path $elements $sheet $rules] + $extra}]
+        lappend tap_resistances [wiring::path $elements $sheet $rules]
+        lappend bus_resistances [expr {[wiring::path [list [list wire $layer $run $width]] $sheet $rules] + $extra}]
     }
-    return $paths
+    return [list $tap_resistances $bus_resistances]
 }
 
-# Mean, least and greatest path of one net
-proc wiring::net {net sheet rules} {
-    set paths [wiring::paths $net $sheet $rules]
-    set mean [expr {[tcl::mathop::+ {*}$paths] / [llength $paths]}]
-    return [list $mean [tcl::mathfunc::min {*}$paths] [tcl::mathfunc::max {*}$paths]]
+# Each unit's whole path, tap and bus, in the order of the taps
+proc wiring::paths {net sheet rules} {
+    lassign [wiring::units $net $sheet $rules] taps buses
+    lmap tap $taps bus $buses {expr {$tap + $bus}}
+}
+
+# The net's effective resistance for equal unit currents. All buses run along one
+# line from the port, so two units share the bus up to the nearer of them.
+proc wiring::effective {net sheet rules} {
+    lassign [wiring::units $net $sheet $rules] taps buses
+    set count [llength $taps]
+    set sum [tcl::mathop::+ 0.0 {*}$taps]
+    foreach j $buses {
+        foreach k $buses {
+            set sum [expr {$sum + min($j, $k)}]
+        }
+    }
+    expr {$sum / ($count * $count)}
 }
 
 # Figures of a plan as name value pairs
@@ -231,14 +247,13 @@ proc wiring::figures {plan sheet rules} {
     set worst ""
     foreach terminal {C B E} {
         set t [string tolower $terminal]
-        lassign [wiring::net [dict get $wiring ${terminal}A] $sheet $rules] a a_least a_greatest
-        lassign [wiring::net [dict get $wiring ${terminal}B] $sheet $rules] b b_least b_greatest
+        set a [wiring::effective [dict get $wiring ${terminal}A] $sheet $rules]
+        set b [wiring::effective [dict get $wiring ${terminal}B] $sheet $rules]
         if {min($a, $b) <= 0} {
             wiring::stop "net $terminal of A or B has no resistance"
         }
         set difference [expr {100.0 * abs($a - $b) / min($a, $b)}]
-        lappend figures r${t}_a_ohm $a r${t}_b_ohm $b r${t}_diff_pct $difference \
-            r${t}_a_range_ohm [expr {$a_greatest - $a_least}] r${t}_b_range_ohm [expr {$b_greatest - $b_least}]
+        lappend figures r${t}_a_ohm $a r${t}_b_ohm $b r${t}_diff_pct $difference
         if {$worst eq "" || $difference > $worst} {
             set worst $difference
         }
@@ -287,16 +302,6 @@ proc wiring::main {argv} {
     foreach {name value} $figures {
         puts [format "%s = %.4f" $name $value]
     }
-    return [wiring::verdict [dict get $figures r_imbalance_pct]]
-}
-
-# The last line: PASS within the bound, FAIL past it
-proc wiring::verdict {imbalance} {
-    variable bound
-    if {$imbalance > $bound} {
-        return -code error -errorcode {WIRING FAIL} [format "hbt_wiring: FAIL: A and B differ by %.2f%%, more than %.0f%%" $imbalance $bound]
-    }
-    return [format "hbt_wiring: PASS: A and B differ by %.2f%%, at most %.0f%%" $imbalance $bound]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -304,5 +309,4 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr $message
         exit 1
     }
-    puts $message
 }
