@@ -99,7 +99,11 @@ First review
        ``tests/hbt_gm.test`` holds it to the hand value. The resistor array's bench (rows
        ``res_value`` and ``res_switch_on``) gives the rppd value over corners and the
        on-resistance of a degeneration switch, and the mirror's output tracks are spaced for
-       low drain capacitance. The sizing study is not built yet (``block:equalizer``).
+       low drain capacitance. The extracted pair carries no wiring resistance
+       (``primitive:hbt_pair_resistance``); ``make check-wiring`` at commit 112cc6a gives its
+       emitter wiring 3.1 to 3.8 ohm, which by the same hand formula lowers gm_eff by about 10
+       to 12%, so the sizing study has to take it in. The sizing study is not built yet
+       (``block:equalizer``).
    * - R8
      - The headroom table used VBE at 1 mA on typical models. At 1.5 mA with hbt_wcs the
        high-pass emitter sits at 0.22 V at the Monte Carlo condition, where a tail set at

@@ -278,25 +278,17 @@ proc dz::hbt_pair_plan {options} {
             dict set bus $terminal [lindex [dict get $wiring $terminal$unit pieces] $side]
         }
 
-        # Run the collector up to its track
-        set collector_bus [dict get $bus C]
-        lassign [dz::shift_box [dict get $geometry collector] $ox $oy] cx1 cy1 cx2 cy2
-        set plate [list $cx1 $cy1 $cx2 [lindex $collector_bus 3]]
-        set via [dz::via_box $plate $collector_bus]
-        lappend shapes [list metal1 {*}$plate] [list via1 {*}$via]
-        dz::hbt_add_tap wiring C$unit $side [expr {($cx1 + $cx2) / 2.0}] [list \
-            [list wire metal1 [dz::hbt_between $cy1 $cy2 $collector_bus] [expr {$cx2 - $cx1}]] \
-            [list via via1 {*}$via]]
-
-        # Run the base down to its track
-        set base_bus [dict get $bus B]
-        lassign [dz::shift_box [dict get $geometry base] $ox $oy] bx1 by1 bx2 by2
-        set plate [list $bx1 [lindex $base_bus 1] $bx2 $by2]
-        set via [dz::via_box $plate $base_bus]
-        lappend shapes [list metal1 {*}$plate] [list via1 {*}$via]
-        dz::hbt_add_tap wiring B$unit $side [expr {($bx1 + $bx2) / 2.0}] [list \
-            [list wire metal1 [dz::hbt_between $by1 $by2 $base_bus] [expr {$bx2 - $bx1}]] \
-            [list via via1 {*}$via]]
+        # Run the collector up and the base down to their tracks on Metal1 plates
+        foreach terminal {C B} contact {collector base} {
+            set track [dict get $bus $terminal]
+            lassign [dz::shift_box [dict get $geometry $contact] $ox $oy] px1 py1 px2 py2
+            set plate [list $px1 [expr {min($py1, [lindex $track 1])}] $px2 [expr {max($py2, [lindex $track 3])}]]
+            set via [dz::via_box $plate $track]
+            lappend shapes [list metal1 {*}$plate] [list via1 {*}$via]
+            dz::hbt_add_tap wiring $terminal$unit $side [expr {($px1 + $px2) / 2.0}] [list \
+                [list wire metal1 [dz::hbt_between $py1 $py2 $track] [expr {$px2 - $px1}]] \
+                [list via via1 {*}$via]]
+        }
 
         # Take the emitters up from the PCell's Metal2 plate through one via array and one strap
         # as wide as the plate, since single cuts would add about 9 ohm each

@@ -9,7 +9,7 @@ This release holds the five primitives of the library (the guard ring, the commo
 You need a machine with the tools listed under [Tools](#tools). From a fresh clone, two commands do everything, including the installation of missing packages:
 
     make          # builds every view: devices, layouts (GDS) and netlists, into build/
-    make test     # builds, runs the unit tests, then the whole sign-off
+    make test     # builds, runs the unit tests and the HBT pair's wiring check, then the whole sign-off
 
 `make test` ends with the verdict of `signoff run signoff/equalizer.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the present release ends there.
 
@@ -23,6 +23,7 @@ Other targets:
 | `make unit` | runs the unit tests (`tests/run.tcl`) |
 | `make study` | recomputes the example of Fig. 4 and the corner study of the pole budget ([doc/equations.md](doc/equations.md)) |
 | `make check-rings` | runs the guard-ring check on every built primitive |
+| `make check-wiring` | runs the HBT pair's wiring resistance check (see [Wiring of the HBT pair](#wiring-of-the-hbt-pair)); `make test` runs it too |
 | `make sweep SEED=n COUNT=k` | draws k random parameter sets of each primitive and runs DRC and LVS on them (see [Parameter sweep](#parameter-sweep)) |
 | `make signoff` | builds, then runs the sign-off alone |
 | `make clean` | removes `build/` |
@@ -36,7 +37,7 @@ Other targets:
 | KLayout 0.30 | npn13G2 device cells from the kit's PCell | installed on the machine |
 | xschem 3.4 | schematics and their netlists | installed on the machine |
 | ngspice 45, netgen | benches and LVS, called by `signoff`; ngspice also runs the second simulations of the unit tests | installed on the machine |
-| tcl, tcllib | tests, the test runner | Debian packages, installed by `scripts/install.sh` |
+| tcl, tcllib | tests, the test runner, the HBT pair's wiring scripts | Debian packages, installed by `scripts/install.sh` |
 | klayout (Python module) | the guard-ring check, run with `$PYTHON_EXE` | PyPI, installed by `scripts/install.sh` if missing |
 
 The kit is IHP SG13G2 0.3.0 under `$PDK_ROOT/ihp-sg13g2`. `scripts/install.sh` runs once per build folder. It installs what a registry serves and stops with a message when a tool that no registry serves is missing. xschem needs a `~/.xschem` folder, which the script and the Makefile create.
@@ -54,10 +55,12 @@ Every primitive draws into the current edit cell, in microns, labels its ports o
 | Procedure | Draws | Parameters (default) |
 |---|---|---|
 | `dz::guard_ring x1 y1 x2 y2` | a closed p+ substrate ring (active, contacts, Metal1) whose inner edge is the given box, its Metal1 labelled as a port | `width` 0.36 to 5 um (0.6), `net` (VSS) |
-| `dz::hbt_pair` | two npn13G2 devices A and B in a common-centroid row, dummies at both ends, wired in metal, in a guard ring | `nx` emitters per unit 1 to 10 (1), `pattern` of A and B with equal counts and one centroid, 4 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), net names `c1` `b1` `e1` `c2` `b2` `e2` `vss` (C1 B1 E1 C2 B2 E2 VSS), `devices` folder of the device GDS (build/devices) |
+| `dz::hbt_pair` | two npn13G2 devices A and B in a common-centroid row, dummies at both ends, on C, B and E buses that cross over between the middle two units, in a guard ring | `nx` emitters per unit 1 to 10 (1), `pattern` of A and B with equal counts and one centroid, 4 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), net names `c1` `b1` `e1` `c2` `b2` `e2` `vss` (C1 B1 E1 C2 B2 E2 VSS), `devices` folder of the device GDS (build/devices) |
 | `dz::resistor_array` | rppd units in one row, interleaved by a pattern and joined in parallel for each letter, dummies at both ends tied to the ring net, optional sg13_lv_nmos switches in series with every unit of chosen resistors, in a guard ring | `w` 0.5 to 10 um (1.0) and `l` 0.5 to 50 um (4.0) of a unit, on the 0.01 um grid, `units` per resistor 1 to 16, a whole number of pattern repeats (2), `pattern` of the letters A to F, consecutive from A, each used equally often, 1 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), at most 32 units in the row, `switched` letters (none), `switch_w` 0.5 to 10 um (5.0), `switch_l` 0.13 to 1 um (0.13), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), `vss` (VSS), `nets` to rename ports (none) |
 | `dz::mim_bank` | binary-weighted cap_cmim units on one grid (bit k has 2^k units) inside rings of dummy units, an sg13_lv_nmos switch from each bit's bottom plates to the ring net, in a guard ring | `w` `l` of a unit 2 to 20 um on the 0.01 um grid (2, 2), `bits` 1 to 6 (4), `switch_w` finger width 0.5 to 5 um on the 0.01 um grid (2), `switch_nf` fingers of the bit-0 switch, doubled for each bit, 1 to 4 (2), `dummies` rings of dummy units 0 to 2 (1), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), nets `top` `gate` (prefix of the gate ports) `vss` (TOP P VSS) |
 | `dz::mirror` | sg13_lv_nmos units in one common-centroid row, dummies at both ends, an optional replica, sources to the ring in Metal1, drains and gate on Metal3 tracks, in a guard ring | `width` of a finger 0.5 to 10 um (2.0) and `length` 0.13 to 5 um (0.5), both on the 0.01 um grid, `fingers` per unit 1 to 8 (2), `ratio` of output to reference units 1 to 8 (4), `pattern` of R (reference), A to D (outputs) and P (replica), 3 to 48 units, every device centred on the row (APAPRPAPA), `replica` 0 or 1 (1), `dummies` units at each end 0 to 2 (1), `ring` width 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), nets `g` `ref` `out` (one for each output letter) `rep` `vss` (G REF OUT REP VSS) |
+
+The HBT pair runs an inner and an outer track for each of C, B and E, and the buses cross over between the middle two units, so that A takes the inner track on the left half and the outer one on the right, and B the reverse. The two jogs of a crossover are the same L shape mirrored, one on the layer above the tracks and one on the layer below, with via arrays of one size, so both nets pass the same lengths and cuts. Each unit's emitters are taken up from the PCell's Metal2 plate through one via2 array and a Metal3 strap as wide as the plate. A port's box in the result is the left piece of its bus, and the level above may join a net on either piece. `dz::hbt_pair_plan` returns the same drawing as shapes and wiring without Magic, and `checks/hbt_wiring.tcl` reads it.
 
 In a mirror, each output and the replica must have exactly `ratio` times as many units as the reference, and every device must be centred on the row. Ratio 3, for example, needs two reference units (AAARRAAA), because a single R cannot share one centroid with three A units.
 
@@ -97,12 +100,12 @@ Each folder under `cells/` holds the xschem schematic and symbol and the layout 
 
 ## Results
 
-The figures below come from `make test` at commit ac1f9a8, run by `.ci/run` on a clean clone, which ends with `signoff run signoff/equalizer.toml` on the netlists extracted from the layouts. Every row of the primitives is a stretch row and gates nothing. The specification names these figures but sets no limit on them, so the bounds in the tables are the project's own, and the reason for each is given with its table. A bound is set where a broken cell (a lost unit, a lost switch, a switch stuck on) reads outside it and the kit's model reads inside it with margin.
+The figures below come from `make test` at commit 112cc6a, run by `.ci/run` on a clean clone, which ends with `signoff run signoff/equalizer.toml` on the netlists extracted from the layouts. The figures of the resistor array, the MiM bank and the mirror, and the HBT pair's bench figures, are the same as at commit ac1f9a8, before the pair was redrawn. Every row of the primitives is a stretch row and gates nothing, except the pair's wiring balance. The specification names these figures but sets no limit on them, so the bounds in the tables are the project's own, and the reason for each is given with its table. A bound is set where a broken cell (a lost unit, a lost switch, a switch stuck on) reads outside it and the kit's model reads inside it with margin.
 
 | Cell | Area | Wiring capacitance | Wire resistors extracted |
 |---|---|---|---|
-| `guard_ring` | 12.6 µm² | 0.51 fF | none ("c") |
-| `hbt_pair` | 809.5 µm² | 35.73 fF | none ("c", see the limitations of the pair) |
+| `guard_ring` | 12.6 µm² | 0.51 fF | 4 |
+| `hbt_pair` | 809.5 µm² | 41.70 fF | none ("c": Magic loses the emitter nodes, see [Wiring of the HBT pair](#wiring-of-the-hbt-pair)) |
 | `resistor_array` | 355.9 µm² | 26.91 fF | 66 |
 | `mim_bank` | 1086.6 µm² | 48.81 fF | 491 |
 | `mirror` | 248.8 µm² | 22.48 fF | 281 |
@@ -121,11 +124,35 @@ The hand value of gm, 1/(VT/IC + RE) with RE = 7.13 Ω for four emitters, is 41.
 
 The bench measures gm at 1 GHz and not at a low frequency. With the kit's self-heating on, ngspice's AC result below the thermal pole (about 30 MHz) disagrees with the slope of the DC characteristic: at tt the AC analysis gives 33.4 mS from 1 kHz to 1 MHz, while the DC slope is 40.8 mS, and both agree at 37.0 mS with self-heating off. Above the thermal pole the AC result (36.6 mS) is the isothermal value that the equalizer works with. Any bench that reads an HBT's gain below about 100 MHz must allow for this.
 
+### Wiring of the HBT pair
+
+The buses cross over between the middle two units (see [Using the library](#using-the-library)), so that A and B pass the same lengths, layers, vias and neighbours. `benches/hbt_balance.tcl` reads the extracted netlist that `signoff` hands it (`$SIGNOFF_NETLIST`) and adds, for each net of A and of B, every wiring capacitor with one end on it (to VSS and to other nets). The row `hbt_wiring_balance` holds the largest difference between an A net and its B net to 10% of the smaller. It is a row of the project's own, not a stretch row, so a change that loads one side of the pair more than the other fails CI. The bound is the project's: the pair drawn with B on the outer tracks read 21%, the crossed buses read about 2%, and 10% sits between them, about five times the present figure. The capacitance on the collectors sets the poles of the high-pass path, and a difference there turns a differential signal partly into a common-mode one.
+
+| Net | A before | B before | Difference | A now | B now | Difference |
+|---|---|---|---|---|---|---|
+| C (C1, C2) | 9.11 fF | 10.15 fF | 11.41% | 11.29 fF | 11.09 fF | 1.84% |
+| B (B1, B2) | 7.43 fF | 9.00 fF | 21.14% | 9.00 fF | 9.18 fF | 2.07% |
+| E (E1, E2) | 9.60 fF | 9.60 fF | 0.02% | 11.97 fF | 12.20 fF | 1.90% |
+
+"Before" is the netlist that `signoff run ... --only pex` extracted from the pair at commit 7254755, read with the same script; "now" is `make test` at commit 112cc6a. The totals grew by 0.2 to 2.6 fF a net, from the crossovers and, on E, from the wide emitter straps. The split between VSS and the other nets still differs. E1 has 2.86 fF to VSS against 2.49 fF on E2; with the roles of A and B in the crossovers exchanged (a build for this test only) the difference stays with E1, so it most likely comes from the units' places: the A units stand next to the dummies, which are tied to VSS, and the B units next to the A units. C1 to E2 couples by 1.29 fF against 0.76 fF for C2 to E1, and this one follows the crossovers: with the roles exchanged, C2 to E1 is the larger. The A and B buses couple to each other by 4.5 to 5.2 fF on each terminal.
+
+Magic's resistance extraction cannot give the pair's nets their resistance: it loses each emitter node ("Error in extracting node") because in the kit's Magic tech the emitter contact of the npn13G2 is joined to no metal, and `signoff` keeps the pair at "c". This stands on the pending list as `primitive:hbt_pair_resistance`, and `checks/hbt_wiring.tcl` (`make check-wiring`, which `make test` runs) stands in for it. The check walks the same plan that `dz::hbt_pair` paints (`dz::hbt_pair_plan`), counts each via's cuts by Magic's output rules, takes the typical sheet and via resistances from the kit's Magic extraction rules, and prints for C, B and E of A and of B the effective resistance of the wiring: the mean voltage of the units divided by the current, with the same current in every unit and each net joined at the left end of its labelled piece. It judges nothing. `tests/hbt_wiring.test` works one emitter path out by hand (1.808 Ω), works out the effective resistance of a small case by hand, and compares every via box and metal box of the plan with the drawn GDS.
+
+| Net (joined at the left end) | A | B | Difference |
+|---|---|---|---|
+| C | 2.91 Ω | 3.56 Ω | 22.33% |
+| B | 2.91 Ω | 3.56 Ω | 22.38% |
+| E | 3.13 Ω | 3.75 Ω | 20.05% |
+
+These figures come from `make check-wiring` at commit 112cc6a. The crossed buses give A and B the same wiring, but in ABBA the B units stand one pitch further along the bus from its end than the A units. Joined anywhere between the first B unit and the last, A reads more instead, since its units then stand at the two ends of the line; by the same model the two agree only where a net is joined about 6 µm from the left end of its piece, which the label does not mark. At 1.5 mA a device, 0.63 Ω more on E2 is about 0.9 mV of systematic VBE difference, which the extracted netlist cannot show and which would fail the stretch row `hbt_vbe_systematic` (±0.5 mV) if it could. The case `reference-resistance-balanced` holds this as a listed miss. The pattern ABBABAAB, whose A and B units stand equally far along the bus, reads within 0.57% (with nx 1, four emitters a device, as ABBA with nx 2), at the cost of buses about 1.6 times as long. Which pattern the high-pass pair uses is left to the block's sizing.
+
+Each unit's emitters are taken up from the PCell's Metal2 plate through one via2 array (24 cuts with nx 2) and a Metal3 strap as wide as the plate; the pair drawn before took each emitter up on single cuts, about 19 Ω a strap by the same sheet and via resistances. The extracted netlist carries no wiring resistance, so the gm above leaves out the 3.1 to 3.8 Ω that the check gives the emitter wiring; by 1/(1/gm + R) that is about 10 to 12% less gm at 1.5 mA.
+
 ### Known limitations of the pair
 
-- The buses of device B take the outer tracks, so the B nets carry more wiring capacitance to VSS than the A nets (C2 3.59 fF against C1 2.54 fF, B2 3.95 fF against B1 2.10 fF, E2 2.32 fF against E1 2.07 fF), and neighbouring A and B buses couple by about 4.2 fF. This stands on the pending list as `primitive:hbt_pair_balance`.
 - The kit models mismatch as a random area for each device instance, with no gradient, so the common-centroid placement makes no difference in simulation. The sigma above changes by a few percent when the devices are numbered differently.
-- Magic's extraction gives the npn wiring no resistance, so the systematic VBE difference cannot show a layout asymmetry in the emitter wiring.
+- Magic's extraction gives the npn wiring no resistance (above), so the systematic VBE difference cannot show a layout asymmetry, and the resistance check stands in with a first-order model: it takes the current of every unit as equal and the net as joined at one end.
+- The crossover sits between the middle two units. A pattern whose left half holds more A than B units (BBAAAABBBAAB, for example) gives A and B the same counts on each track but sends different numbers of units through the crossover; the sweep draws only mirrored patterns, which never do.
 
 ### Resistor array
 
