@@ -13,11 +13,12 @@
 # collector contact) up its tap and along the bus to the left end of the net's
 # labelled piece, through the crossover for a unit on the right. With the same
 # current in every unit and the net joined at that end, the mean voltage of the
-# units is I times the net's effective resistance
+# units is, to first order, the total current times the net's effective resistance
 #
-#     R = (sum of the taps + sum over pairs of units j, k of their shared bus) / N^2
+#     R = (sum of the taps + sum over every ordered pair j, k of units of the bus
+#          resistance that their paths share) / N^2
 #
-# to first order, where a unit's bus is shared with itself in full. For C, B and
+# where j = k counts too, and a unit shares its whole bus with itself. For C, B and
 # E of A and of B the check prints R in ohm and the difference between A and B
 # in percent of the smaller; r_imbalance_pct is the largest of the three. It
 # judges nothing: it fails only where it cannot read its inputs.
