@@ -220,7 +220,7 @@ proc dz::hbt_pair_plan {options} {
 
     # The buses span the active units and cross over between the middle two,
     # so that A and B each take the inner track on one half and the outer on the other
-    set stretch [expr {1.85 * ($nx - 1)}]
+    set stretch [lindex [dict get $geometry emitters] end]
     set middle [expr {$dummies + [string length $pattern] / 2 - 1}]
     set x0 [dz::on_grid [expr {$middle * $pitch + ($stretch + $pitch) / 2.0 + $shift_x}]]
     set bus_x1 [expr {$dummies * $pitch + $base_left + $shift_x}]
