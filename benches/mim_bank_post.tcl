@@ -6,8 +6,9 @@ proc stop {message} {
     exit 1
 }
 
+# Take plain decimal numbers only, so that inf, hex and garbled digits are refused
 proc is_number {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] && abs($value) < 1e300}
 }
 
 if {[llength $argv] == 1} {
@@ -36,6 +37,16 @@ foreach line [split $text \n] {
     }
     if {![is_number $capacitance]} {
         stop "the capacitance of code $code is '$capacitance', which is not a number"
+    }
+
+    # Let nan through as a Q without a value. A negative Q means a negative real
+    # part, power flowing out of a passive bank, so the deck or the model is wrong.
+    if {[regexp -nocase {^[-+]?nan$} $quality]} {
+        set quality nan
+    } elseif {![is_number $quality]} {
+        stop "the Q of code $code is '$quality', which is not a number"
+    } elseif {$quality < 0} {
+        stop "the Q of code $code is $quality: the admittance has a negative real part, which a passive bank cannot have"
     }
     dict set codes $code [dict create c_ff $capacitance q $quality]
 }
@@ -68,9 +79,9 @@ puts [format "lsb_ff = %.4f" [expr {([lindex $values end] - [lindex $values 0]) 
 puts [format "step_min_ff = %.4f" [tcl::mathfunc::min {*}$steps]]
 puts [format "step_max_ff = %.4f" [tcl::mathfunc::max {*}$steps]]
 set quality [dict get $codes $last q]
-if {[is_number $quality]} {
-    puts [format "q_max_code = %.3f" $quality]
+if {$quality eq "nan"} {
+    puts "q_max_code has no value: ngspice gave nan for the Q of code $last"
 } else {
-    puts "q_max_code has no value: ngspice gave '$quality' for code $last, whose admittance has no real part"
+    puts [format "q_max_code = %.3f" $quality]
 }
 exit 0

@@ -106,12 +106,16 @@ proc bench_deck {bench_file netlist_file cell header} {
     join [list [lindex $lines 0] {*}$header ".include $netlist_file" {*}[lrange $lines 1 end]] \n
 }
 
-# Build a cell's schematic netlist, or say why it cannot be built
-proc build_netlist {cell} {
-    set target build/netlist/$cell.spice
+# Build one file of build/ with make, or say why it cannot be built
+proc build_target {target} {
     if {[catch {exec make -C $::root -s $target 2>@1} output]} {
         error "cannot build $target: [string trim $output]"
     }
+}
+
+# Build a cell's schematic netlist
+proc build_netlist {cell} {
+    build_target build/netlist/$cell.spice
 }
 
 # Load the kit's compiled device models in a run folder, as the kit's own .spiceinit does

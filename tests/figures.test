@@ -277,6 +277,27 @@ test figures-choose-least-peaking-either-order {with none allowed, the least pea
          [dict get [dz::figures::choose [list $low $high]] z_code]
 } -result {2 2}
 
+test figures-choose-tie-no-crossing {of two allowed settings without a -3 dB crossing, the less peaking wins whichever comes first} -body {
+    set more {z_code 1 itune_ua 10 peaking_db 1.2 reason {the response stays above -3 dB up to 40 GHz}}
+    set less {z_code 2 itune_ua 20 peaking_db 0.3 reason {the response stays above -3 dB up to 40 GHz}}
+    list [dict get [dz::figures::choose [list $more $less]] z_code] \
+         [dict get [dz::figures::choose [list $less $more]] z_code]
+} -result {2 2}
+
+test figures-choose-tie-same-bandwidth {of two allowed settings with one bandwidth, the less peaking wins whichever comes first} -body {
+    set more {z_code 1 itune_ua 10 bw_ghz 18.0 peaking_db 1.4}
+    set less {z_code 2 itune_ua 20 bw_ghz 18.0 peaking_db 0.1}
+    list [dict get [dz::figures::choose [list $more $less]] z_code] \
+         [dict get [dz::figures::choose [list $less $more]] z_code]
+} -result {2 2}
+
+test figures-choose-tie-same-peaking {with none allowed and equal peaking, the wider wins whichever comes first} -body {
+    set narrow {z_code 1 itune_ua 10 bw_ghz 10.0 peaking_db 2.0}
+    set wide {z_code 2 itune_ua 20 bw_ghz 14.0 peaking_db 2.0}
+    list [dict get [dz::figures::choose [list $narrow $wide]] z_code] \
+         [dict get [dz::figures::choose [list $wide $narrow]] z_code]
+} -result {2 2}
+
 test figures-choose-other-limit {a given peaking limit replaces 1.5 dB} -body {
     dict get [dz::figures::choose {
         {z_code 1 itune_ua 10 bw_ghz 20.0 peaking_db 1.2}

@@ -53,6 +53,44 @@ test ring-inner-at-minimum {an inner box of exactly 0.5 um by 0.5 um is allowed}
     lrange [try_ring 0 0 0.5 0.5] 0 1
 } -result {0 1}
 
+# Corner limits, each corner at its end of the range and just past it
+test ring-corners-at-limits {inner corners at -1000 and 1000 um are allowed} -body {
+    list [lrange [try_ring -1000 0 2 2] 0 1] [lrange [try_ring 0 -1000 2 2] 0 1] \
+        [lrange [try_ring 0 0 1000 2] 0 1] [lrange [try_ring 0 0 2 1000] 0 1]
+} -result {{0 1} {0 1} {0 1} {0 1}}
+
+test ring-x1-below-minimum {x1 just under -1000 stops and draws nothing} -body {
+    try_ring -1000.005 0 2 2
+} -match glob -result {1 0 {*x1 is -1000.005, outside the allowed range -1000 to 1000 um}}
+
+test ring-y1-below-minimum {y1 just under -1000 stops and draws nothing} -body {
+    try_ring 0 -1000.005 2 2
+} -match glob -result {1 0 {*y1 is -1000.005, outside the allowed range -1000 to 1000 um}}
+
+test ring-x2-above-maximum {x2 just over 1000 stops and draws nothing} -body {
+    try_ring 0 0 1000.005 2
+} -match glob -result {1 0 {*x2 is 1000.005, outside the allowed range -1000 to 1000 um}}
+
+test ring-y2-above-maximum {y2 just over 1000 stops and draws nothing} -body {
+    try_ring 0 0 2 1000.005
+} -match glob -result {1 0 {*y2 is 1000.005, outside the allowed range -1000 to 1000 um}}
+
+test ring-x2-below-minimum {x2 just under -1000 stops, before the box size is judged} -body {
+    try_ring -1000 0 -1000.005 2
+} -match glob -result {1 0 {*x2 is -1000.005, outside the allowed range -1000 to 1000 um}}
+
+test ring-y1-above-maximum {y1 just over 1000 stops, before the box size is judged} -body {
+    try_ring 0 1000.005 2 1001
+} -match glob -result {1 0 {*y1 is 1000.005, outside the allowed range -1000 to 1000 um}}
+
+test ring-x1-above-maximum {x1 just over 1000 stops, before the box size is judged} -body {
+    try_ring 1000.005 0 1001 2
+} -match glob -result {1 0 {*x1 is 1000.005, outside the allowed range -1000 to 1000 um}}
+
+test ring-y2-below-minimum {y2 just under -1000 stops, before the box size is judged} -body {
+    try_ring 0 -1000 2 -1000.005
+} -match glob -result {1 0 {*y2 is -1000.005, outside the allowed range -1000 to 1000 um}}
+
 test ring-net-garbled {a net name with a space stops} -body {
     try_ring 0 0 2 2 net {V SS}
 } -match glob -result {1 0 {*net 'V SS' is not a plain net name*}}

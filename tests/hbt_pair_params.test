@@ -190,6 +190,22 @@ test pair-x-above-maximum {x that puts the ring past 1000 um stops and draws not
     try_pair x 957.805
 } -match glob -result {1 0 {*x is 957.805, outside the allowed range -1000 to 957.800 um}}
 
+test pair-y-at-minimum {y -1000 is allowed} -body {
+    lrange [try_pair y -1000] 0 1
+} -result {0 1}
+
+test pair-y-below-minimum {y just under -1000 stops and draws nothing} -body {
+    try_pair y -1000.005
+} -match glob -result {1 0 {*y is -1000.005, outside the allowed range -1000 to 1000 um}}
+
+test pair-x-past-range {x just over 1000 stops at the range check, before the ring's fit is worked out} -body {
+    try_pair x 1000.005
+} -match glob -result {1 0 {*x is 1000.005, outside the allowed range -1000 to 1000 um}}
+
+test pair-y-past-range {y just over 1000 stops at the range check, before the ring's fit is worked out} -body {
+    try_pair y 1000.005
+} -match glob -result {1 0 {*y is 1000.005, outside the allowed range -1000 to 1000 um}}
+
 test pair-y-above-maximum {y that puts the ring past 1000 um stops and draws nothing} -body {
     try_pair y 984.895
 } -match glob -result {1 0 {*y is 984.895, outside the allowed range -1000 to 984.890 um}}

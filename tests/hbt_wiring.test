@@ -141,6 +141,7 @@ proc plan_vias {plan} {
 }
 
 test gds-via-cuts {the drawn cell holds the cuts that the check counts in each via box} -body {
+    build_target build/gds/hbt_pair.gds
     set vias [plan_vias $plan]
     set lines [lmap via $vias {
         lassign $via layer x1 y1 x2 y2
@@ -159,6 +160,7 @@ test gds-via-cuts {the drawn cell holds the cuts that the check counts in each v
 } -result {28 {}}
 
 test gds-wires-drawn {every metal box of the plan is covered by its layer in the drawn cell} -body {
+    build_target build/gds/hbt_pair.gds
     set boxes [lmap shape [dict get $plan shapes] {
         if {![string match metal* [lindex $shape 0]]} continue
         set shape

@@ -86,6 +86,27 @@ test post-q-nan {a Q that is no number is left out with its reason, exit 0} -bod
         [string match {*q_max_code = *} [lindex $result 1]]
 } -result {0 1 0}
 
+test post-q-garbled {a Q that does not parse stops the script} -body {
+    run_post [write_log garbled_q {0 10.0 200 1 12.0 5.2e+0l}]
+} -match glob -result {1 {*the Q of code 1 is '5.2e+0l', which is not a number}}
+
+test post-q-garbled-lower-code {a garbled Q below the largest code stops the script too} -body {
+    run_post [write_log garbled_low_q {0 10.0 2o0 1 12.0 40}]
+} -match glob -result {1 {*the Q of code 0 is '2o0', which is not a number}}
+
+test post-q-infinite {an infinite Q stops the script} -body {
+    run_post [write_log infinite_q {0 10.0 200 1 12.0 inf}]
+} -match glob -result {1 {*the Q of code 1 is 'inf', which is not a number}}
+
+test post-q-negative {a negative Q stops the script and says why} -body {
+    run_post [write_log negative_q {0 10.0 200 1 12.0 -4.6}]
+} -match glob -result {1 {*the Q of code 1 is -4.6: the admittance has a negative real part, which a passive bank cannot have}}
+
+test post-q-nan-sign {a nan with a sign is left out like nan} -body {
+    set result [run_post [write_log signed_nan {0 10.0 200 1 12.0 -nan}]]
+    list [lindex $result 0] [string match {*q_max_code has no value*} [lindex $result 1]]
+} -result {0 1}
+
 test post-missing-code {three codes, no power of two, stop the script} -body {
     run_post [write_log gap {0 10.0 200 1 12.0 40 2 15.0 9}]
 } -match glob -result {1 {*holds 3 codes, where a power of two from 2 up is expected}}
@@ -133,9 +154,7 @@ test deck-netlist-without-cell {a netlist without .subckt mim_bank stops} -body 
 # and a lost bit above bit 0 (13% or more).
 puts "building the mim_bank schematic netlist"
 test c-max-hand-value {code 15 at tt is within 10% of 15 units by the kit's card} -body {
-    if {[catch {exec make -C $root -s build/netlist/mim_bank.spice 2>@1} output]} {
-        error "cannot build build/netlist/mim_bank.spice: [string trim $output]"
-    }
+    build_netlist mim_bank
     puts "running benches/mim_bank.spice at tt, 27 C"
     set folder [file join $runs tt]
     run_ngspice [plain_deck $bench $netlist 27 1.5] $folder
@@ -147,6 +166,40 @@ test c-max-hand-value {code 15 at tt is within 10% of 15 units by the kit's card
     set hand [expr {15 * [hand_unit_ff 2.0 2.0]}]
     set verdict [expr {[within $c_max $hand 0.10] ? "within" : "outside"}]
     format "%s: %.2f fF against %.2f fF from the hand formula" $verdict $c_max $hand
+} -match glob -result {within: *}
+
+# Q of code 15 against one switch and one unit. Every bit has 4 um of switch
+# per unit, so each bit's RC is that of one unit with one 4 um switch, and Q of
+# the whole bank is 1/(2 pi f R C) at 30 GHz. The hand value leaves out the
+# switch's junction and overlap capacitance, which shunts its channel and
+# raises the bench's Q by about 4%, and the 55 mohm in series with each unit.
+# 10% catches a factor of 2 either way.
+test q-max-hand-value {Q of code 15 at tt is within 10% of 1/(2 pi f R C) from one switch and one unit} -body {
+    build_netlist mim_bank
+    puts "running benches/mim_bank.spice at tt, 27 C"
+    set folder [file join $runs q_tt]
+    run_ngspice [plain_deck $bench $netlist 27 1.5] $folder
+    lassign [run_post $folder] code output
+    if {$code} {
+        error "the post script failed: $output"
+    }
+    set quality [read_figure $output q_max_code]
+
+    puts "running one 4 um bank switch alone at tt, 27 C, gate 1.2 V"
+    set switch [list "Bank switch at its on bias" \
+        ".control" "pre_osdi [file join $osdi psp103.osdi]" "pre_osdi [file join $osdi psp103_nqs.osdi]" ".endc" \
+        ".temp 27" ".lib [file join $models cornerMOSlv.lib] mos_tt" \
+        "Vgate gate 0 1.2" \
+        "Vdrain drain 0 dc 0 ac 1" \
+        "XM drain gate 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1" \
+        ".control" "ac lin 1 1meg 1meg" "let ron_ohm = 1/real(-vdrain#branch)" "print ron_ohm" ".endc" ".end"]
+    set resistance [read_figure [run_ngspice [join $switch \n] [file join $runs switch_tt]] ron_ohm]
+    set unit [hand_unit_ff 2.0 2.0]
+    set hand [expr {1.0 / (2 * acos(-1) * 30e9 * $resistance * $unit * 1e-15)}]
+    set verdict [expr {[within $quality $hand 0.10] ? "within" : "outside"}]
+    set line [format "%s: %.3f against %.3f from %.1f ohm and %.2f fF" $verdict $quality $hand $resistance $unit]
+    puts $line
+    return $line
 } -match glob -result {within: *}
 
 cleanupTests

@@ -359,9 +359,7 @@ test netlist-bad-option {the netlist refuses what the drawing refuses} -body {
 } -returnCodes error -result {dz::mim_bank: bits is 9, outside the allowed range 1 to 6}
 
 test netlist-matches-schematic {the reference schematic's netlist has the same device lines} -body {
-    if {[catch {exec make -C $root -s build/netlist/mim_bank.spice 2>@1} output]} {
-        error "cannot build build/netlist/mim_bank.spice: [string trim $output]"
-    }
+    build_netlist mim_bank
     set handle [open [file join $root build netlist mim_bank.spice]]
     set lines [lsearch -all -inline -regexp [split [read $handle] \n] {^[X.]}]
     close $handle

@@ -215,12 +215,42 @@ test sweep-args-primitive {an unknown primitive stops} -body {
     run_sweep 1 1 nokit_cell
 } -result {2 {sweep: 'nokit_cell' is no primitive, the primitives are guard_ring, hbt_pair, resistor_array, mim_bank, mirror}}
 
-# One whole sweep, one set for each primitive
-test sweep-runs {make sweep SEED=1 COUNT=1 builds, judges and scores one set of each primitive} -body {
+# Read the sweep's last line and tell whether every set passed
+proc every_set_passed {summary count} {
+    if {![regexp {^sweep: (\d+) of (\d+) sets passed drc and lvs \(seed \d+, count \d+\)$} $summary -> passed total]} {
+        error "the sweep's last line is '$summary'"
+    }
+    if {$total != $count} {
+        error "the sweep judged $total sets, where $count were drawn"
+    }
+    expr {$passed == $total}
+}
+
+test sweep-summary-none {a sweep in which no set passed is not a pass} -body {
+    every_set_passed "sweep: 0 of 5 sets passed drc and lvs (seed 1, count 1)" 5
+} -result 0
+
+test sweep-summary-one-short {a sweep with one failing set is not a pass} -body {
+    every_set_passed "sweep: 4 of 5 sets passed drc and lvs (seed 1, count 1)" 5
+} -result 0
+
+test sweep-summary-all {a sweep in which every set passed is a pass} -body {
+    every_set_passed "sweep: 5 of 5 sets passed drc and lvs (seed 1, count 1)" 5
+} -result 1
+
+test sweep-summary-fewer-sets {a sweep that judged fewer sets than drawn stops} -body {
+    every_set_passed "sweep: 4 of 4 sets passed drc and lvs (seed 1, count 1)" 5
+} -returnCodes error -result {the sweep judged 4 sets, where 5 were drawn}
+
+test sweep-summary-garbled {a last line that is no summary stops} -body {
+    every_set_passed "sweep: the report has no drc result for a" 5
+} -returnCodes error -result {the sweep's last line is 'sweep: the report has no drc result for a'}
+
+# Run one whole sweep, one set of each primitive, every one of which must pass
+test sweep-runs {make sweep SEED=1 COUNT=1 builds, judges and scores one set of each primitive, and all five pass} -body {
     set output [exec make -C $root -s sweep SEED=1 COUNT=1 2>@1]
     puts $output
-    set summary [lindex [split [string trim $output] \n] end]
-    regexp {^sweep: \d+ of 5 sets passed drc and lvs \(seed 1, count 1\)$} $summary
+    every_set_passed [lindex [split [string trim $output] \n] end] 5
 } -result 1
 
 cleanupTests
