@@ -171,7 +171,7 @@ The hand value of R(A), (260 Ω/sq · l/w + 2 · 35 Ω·µm/w) / 2 = 555.0 Ω, l
 
 ### MiM bank
 
-The bench drives the top plate of the reference bank with a unit AC voltage at 30 GHz for each of the 16 codes and reads its admittance. A switch that is on has its gate at 1.2 V, the rating of the lv nmos, and not at the 1.5 V supply. `benches/mim_bank_post.tcl` prints the capacitance of every code, the smallest, the mean step (the LSB), the least and largest step, and the Q of code 15. The cell is extracted with wire resistance.
+The bench drives the top plate of the reference bank with a unit AC voltage at 30 GHz for each of the 16 codes and reads its admittance. A switch that is on has its gate at 1.2 V, the rating of the lv nmos, and not at the 1.5 V supply. `benches/mim_bank_post.tcl` prints the capacitance of every code, the smallest, the mean step (the LSB), the least and largest step, and the Q of code 15. It stops on a capacitance or a Q that does not parse as a number (inf included), and on a negative Q, which would mean that the admittance has a negative real part, so power flows out of a passive bank and the deck or the model is wrong. Only a Q of nan is printed without a value, with its reason. The cell is extracted with wire resistance.
 
 | Figure | Project bound | tt | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -213,7 +213,23 @@ The kit's model gives −0.016% on the schematic, and the rest is the drop on th
 
 ### Unit tests
 
-`tests/run.tcl` runs every `tests/*.test` file (tcltest) in its own interpreter, prints each result as it goes and ends with the line `N passed, N failed`. A test that fails and is listed in `tests/misses` with its reason is reported as a miss and does not fail the run, but a listed miss that passes does. Test inputs written for the project are in `tests/cases/`, and files taken from elsewhere in `tests/fixtures/`.
+`tests/run.tcl` runs every `tests/*.test` file (tcltest) in its own interpreter, prints each result as it goes and ends with the line `N passed, N failed`. A test that fails by a wrong result and is listed in `tests/misses` with its reason is reported as a miss and does not fail the run. A listed test that passes fails the run, and so does one that raises an error (a crash, an unknown command, a missing file, a failed set-up), because a miss must be a wrong answer and not a check that could not run. `tests/runner.test` runs the runner on `tests/cases/runner_probe.test` with its own misses file (`tclsh tests/run.tcl -misses FILE TEST...`). One gap is left and listed: a listed case that expects a refusal (`-returnCodes error`) and crashes instead still counts as a miss, because tcltest reports the crash's message as the wrong result. Test inputs written for the project are in `tests/cases/`, and files taken from elsewhere in `tests/fixtures/`.
+
+`make unit` builds what its tests read (netlists and the HBT pair's layout), so it runs alone on a fresh clone.
+
+### Bench formulas
+
+Each figure that a bench works out with its own formula is held by a unit test to a value that does not share the formula, tightly enough that a factor of 2 or a swapped sign fails. The test runs the bench's own deck, unchanged, on the schematic or on a stand-in cell of known value. The values below were printed by `tclsh tests/run.tcl bench_formulas.test mim_bank_cap.test` at commit 85ae073, at tt and 27 °C.
+
+| Figure | Bench | Independent value | Tolerance | Test |
+|---|---|---|---|---|
+| Q of the MiM bank at code 15 | 5.278 | 5.082, from 1/(ωRC) with one 4 µm switch alone (165.2 Ω) and one unit by the kit's card (6.32 fF) | 10% | `q-max-hand-value` |
+| `vbe_diff_mv` of the HBT pair bench | 4.980 mV | 5 mV, a source in series with the base of A in a stand-in pair | 2% | `vbe-diff-known-offset` |
+| `mismatch_pct` of the resistor array bench | 1.000% | 1.0%, ideal resistors of 1010 Ω and 1000 Ω in a stand-in array | 0.1% | `mismatch-known-ratio` |
+| `ratio_error_pct` of the mirror bench | 2.496% | 2.5%, a stand-in mirror of 41 units against 10 | 2% | `mirror-error-known-ratio` |
+| `ron_ohm` of the resistor array bench | 173.5 Ω | 173.5 Ω, one 5 µm switch alone at 25 µA with its source at 0.45 V | 2% | `ron-single-switch` |
+
+The bank's Q on the schematic lies 3.9% above the hand value, because the switch's own junction and overlap capacitance shunts its channel. Note that the schematic meets the Q row at tt (5.28) and the extracted cell does not (4.64), so the extracted wiring costs about 12% of Q.
 
 ### Guard-ring check
 
@@ -229,7 +245,7 @@ Each primitive has a fault in `tests/faults/`, a patch that removes its guard ri
 
 ### Parameter sweep
 
-`make sweep SEED=n COUNT=k` draws k random parameter sets of each primitive within its allowed ranges, builds each as a cell with the library and the EXTBlock step, and runs the kit's DRC and LVS on them with `signoff run build/sweep/sweep.toml --only drc,lvs`, a configuration that the sweep writes. The sets take the seeds n, n + 1 and so on, and `PRIMITIVES="mirror"` narrows the sweep to one primitive. It prints each failing set with its seed and the command that repeats it, and ends with the count of sets that passed. The sweep is a score for reviews and not a gate, so CI does not run it, but `tests/sweep.test` runs it with COUNT=1. The guard ring alone holds no device, which LVS refuses, so its sets draw the ring's reference cell at random sizes. At commit 3352530, where the sets span each primitive's whole allowed range, `make sweep SEED=1 COUNT=5` passed 25 of 25 sets and `make sweep SEED=100 COUNT=20` passed 100 of 100. An earlier run had found that the ring's reference cell broke the Metal1 area rule with an nmos of w 0.35 um, which is mended. With the HBT pair's buses crossed, `make sweep SEED=100 COUNT=40 PRIMITIVES=hbt_pair` at commit 0f5dbf8 passed 40 of 40 sets, with nx up to 9 and patterns up to 16 units.
+`make sweep SEED=n COUNT=k` draws k random parameter sets of each primitive within its allowed ranges, builds each as a cell with the library and the EXTBlock step, and runs the kit's DRC and LVS on them with `signoff run build/sweep/sweep.toml --only drc,lvs`, a configuration that the sweep writes. The sets take the seeds n, n + 1 and so on, and `PRIMITIVES="mirror"` narrows the sweep to one primitive. It prints each failing set with its seed and the command that repeats it, and ends with the count of sets that passed. The sweep is a score for reviews and not a gate, so CI does not run it, but `tests/sweep.test` runs it with COUNT=1 and fails unless all five sets pass. The guard ring alone holds no device, which LVS refuses, so its sets draw the ring's reference cell at random sizes. At commit 3352530, where the sets span each primitive's whole allowed range, `make sweep SEED=1 COUNT=5` passed 25 of 25 sets and `make sweep SEED=100 COUNT=20` passed 100 of 100. An earlier run had found that the ring's reference cell broke the Metal1 area rule with an nmos of w 0.35 um, which is mended. With the HBT pair's buses crossed, `make sweep SEED=100 COUNT=40 PRIMITIVES=hbt_pair` at commit 0f5dbf8 passed 40 of 40 sets, with nx up to 9 and patterns up to 16 units.
 
 ## Open items
 
