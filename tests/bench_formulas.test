@@ -22,14 +22,6 @@ proc run_deck {deck name} {
     run_ngspice $deck $folder
 }
 
-# Say whether a figure lies within its tolerance, with both numbers
-proc verdict {value reference tolerance text} {
-    set word [expr {[within $value $reference $tolerance] ? "within" : "outside"}]
-    set line [format "%s: %.4g against %.4g %s" $word $value $reference $text]
-    puts $line
-    return $line
-}
-
 file delete -force $runs
 file mkdir $runs
 

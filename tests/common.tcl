@@ -30,6 +30,14 @@ proc within {value reference tolerance} {
     expr {abs($value - $reference) <= $tolerance * abs($reference)}
 }
 
+# Say whether a figure lies within its tolerance of a reference, with both numbers
+proc verdict {value reference tolerance text} {
+    set word [expr {[within $value $reference $tolerance] ? "within" : "outside"}]
+    set line [format "%s: %.4g against %.4g %s" $word $value $reference $text]
+    puts $line
+    return $line
+}
+
 # Read the one value printed as "name = number"
 proc read_figure {text name} {
     set values {}

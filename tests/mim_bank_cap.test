@@ -148,24 +148,30 @@ test deck-netlist-without-cell {a netlist without .subckt mim_bank stops} -body 
     plain_deck $bench $path 27 1.5
 } -returnCodes error -match glob -result {*has no .subckt mim_bank}
 
+# Run the bench once at tt and keep what the post script printed
+proc tt_figures {} {
+    global bench netlist runs tt_output
+    if {![info exists tt_output]} {
+        build_netlist mim_bank
+        puts "running benches/mim_bank.spice at tt, 27 C"
+        set folder [file join $runs tt]
+        run_ngspice [plain_deck $bench $netlist 27 1.5] $folder
+        lassign [run_post $folder] code output
+        if {$code} {
+            error "the post script failed: $output"
+        }
+        set tt_output $output
+    }
+    return $tt_output
+}
+
 # The largest code against the hand value. With every switch on, the bank is
 # 15 units in series with the switches, so the bench reads the units' sum
-# reduced by 1/(1 + 1/Q^2), about 2% at Q = 6.7. 10% catches a factor of 2,
+# reduced by 1/(1 + 1/Q^2), about 3.5% at the Q of 5.3. 10% catches a factor of 2,
 # and a lost bit above bit 0 (13% or more).
-puts "building the mim_bank schematic netlist"
 test c-max-hand-value {code 15 at tt is within 10% of 15 units by the kit's card} -body {
-    build_netlist mim_bank
-    puts "running benches/mim_bank.spice at tt, 27 C"
-    set folder [file join $runs tt]
-    run_ngspice [plain_deck $bench $netlist 27 1.5] $folder
-    lassign [run_post $folder] code output
-    if {$code} {
-        error "the post script failed: $output"
-    }
-    set c_max [read_figure $output c_max_ff]
-    set hand [expr {15 * [hand_unit_ff 2.0 2.0]}]
-    set verdict [expr {[within $c_max $hand 0.10] ? "within" : "outside"}]
-    format "%s: %.2f fF against %.2f fF from the hand formula" $verdict $c_max $hand
+    set c_max [read_figure [tt_figures] c_max_ff]
+    verdict $c_max [expr {15 * [hand_unit_ff 2.0 2.0]}] 0.10 "fF from the hand formula"
 } -match glob -result {within: *}
 
 # Q of code 15 against one switch and one unit. Every bit has 4 um of switch
@@ -175,15 +181,7 @@ test c-max-hand-value {code 15 at tt is within 10% of 15 units by the kit's card
 # raises the bench's Q by about 4%, and the 55 mohm in series with each unit.
 # 10% catches a factor of 2 either way.
 test q-max-hand-value {Q of code 15 at tt is within 10% of 1/(2 pi f R C) from one switch and one unit} -body {
-    build_netlist mim_bank
-    puts "running benches/mim_bank.spice at tt, 27 C"
-    set folder [file join $runs q_tt]
-    run_ngspice [plain_deck $bench $netlist 27 1.5] $folder
-    lassign [run_post $folder] code output
-    if {$code} {
-        error "the post script failed: $output"
-    }
-    set quality [read_figure $output q_max_code]
+    set quality [read_figure [tt_figures] q_max_code]
 
     puts "running one 4 um bank switch alone at tt, 27 C, gate 1.2 V"
     set switch [list "Bank switch at its on bias" \
@@ -196,10 +194,7 @@ test q-max-hand-value {Q of code 15 at tt is within 10% of 1/(2 pi f R C) from o
     set resistance [read_figure [run_ngspice [join $switch \n] [file join $runs switch_tt]] ron_ohm]
     set unit [hand_unit_ff 2.0 2.0]
     set hand [expr {1.0 / (2 * acos(-1) * 30e9 * $resistance * $unit * 1e-15)}]
-    set verdict [expr {[within $quality $hand 0.10] ? "within" : "outside"}]
-    set line [format "%s: %.3f against %.3f from %.1f ohm and %.2f fF" $verdict $quality $hand $resistance $unit]
-    puts $line
-    return $line
+    verdict $quality $hand 0.10 [format "from %.1f ohm and %.2f fF" $resistance $unit]
 } -match glob -result {within: *}
 
 cleanupTests
