@@ -16,10 +16,10 @@ LIBRARY := $(wildcard lib/*.tcl)
 export DZ_ROOT := $(CURDIR)
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all setup devices layouts netlists test unit study signoff check-rings check-wiring sweep clean
+.PHONY: all setup devices layouts netlists benches test unit study sizing signoff check-rings check-wiring sweep clean
 .DELETE_ON_ERROR:
 
-all: setup devices layouts netlists
+all: setup devices layouts netlists benches
 
 # Install once per build folder
 setup: build/.installed
@@ -32,7 +32,7 @@ devices: $(DEVICES)
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/equalizer.spice
 
 # Kit PCell devices
 build/devices/npn13g2_nx%.gds: devices/npn13g2.py
@@ -54,6 +54,35 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(CURDIR)/$(@D) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# Equalizer netlist from its four sheets, sized by params.tcl
+EQUALIZER_SHEETS := $(foreach sheet,equalizer eq_highpass eq_lowpass eq_bias,cells/equalizer/$(sheet).sch cells/equalizer/$(sheet).sym)
+
+# A second --tcl would replace the one in XSCHEM, so the sizes are sourced with --preinit.
+# The kit's xschemrc appends XSCHEM_USER_LIBRARY_PATH to the symbol path, where the top sheet finds equalizer/*.sym.
+build/netlist/equalizer.spice: cells/equalizer/equalizer.sch cells/equalizer/params.tcl $(EQUALIZER_SHEETS)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells $(XSCHEM) --preinit 'source $(CURDIR)/cells/equalizer/params.tcl' -o $(CURDIR)/$(@D) $<
+	@for cell in equalizer eq_bias eq_highpass eq_lowpass; do \
+	  grep -q "^\.subckt $$cell " $@ || { echo "netlist $@ has no .subckt $$cell"; rm -f $@; exit 1; }; \
+	done
+
+# Testbench decks, netlisted with the top level left open
+BENCHES := tuning cascade supply
+XSCHEM_BENCH := xschem -q -x -n -s --rcfile $(KIT)/xschem/xschemrc --tcl 'set top_is_subckt 0; set undo_type memory'
+
+benches: $(BENCHES:%=build/benches/%.spice)
+
+# The benches find equalizer/*.sym under cells and vcsel.sym under benches.
+build/benches/%.spice: benches/%.sch cells/equalizer/params.tcl $(EQUALIZER_SHEETS)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells:$(CURDIR)/benches $(XSCHEM_BENCH) --preinit 'source $(CURDIR)/cells/equalizer/params.tcl' -o $(CURDIR)/$(@D) $<
+	@for cell in equalizer eq_bias eq_highpass eq_lowpass; do \
+	  grep -q "^\.subckt $$cell " $@ || { echo "deck $@ has no .subckt $$cell"; rm -f $@; exit 1; }; \
+	done
+	@test "$$(tail -n 1 $@)" = ".end" || { echo "deck $@ does not end with .end"; rm -f $@; exit 1; }
+
+build/benches/cascade.spice: benches/vcsel.sym
 
 # Ring check on every primitive
 check-rings: $(PRIMITIVES:%=build/gds/%.gds)
@@ -82,6 +111,10 @@ test:
 	$(MAKE) unit
 	$(MAKE) check-wiring
 	signoff run signoff/equalizer.toml
+
+# Device figures, poles and operating points of the sized block at tt, slow and slow_cold
+sizing: setup build/netlist/equalizer.spice build/benches/tuning.spice build/benches/supply.spice
+	tclsh benches/sizing.tcl
 
 signoff: all
 	signoff run signoff/equalizer.toml

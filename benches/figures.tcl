@@ -8,6 +8,12 @@ namespace eval dz::figures {
     variable xi_held 0.45
     variable wn_held_ghz 8.0
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # The block's response carries more poles in the band than order 4 over 5
+    # follows: at Z code 16 and ITUNE 60 uA at tt it left 1.1% error, order 5
+    # over 6 left 0.0003% with the same wn and xi as a fit up to 30 GHz.
+    variable fit_options {-numerator 5 -denominator 6}
+    variable pole_band {2.0 40.0}
 }
 
 # Read the points.txt of a run folder
@@ -82,10 +88,11 @@ proc dz::figures::read_responses {folder} {
 # Fit each response, keeping the fit's reason where it finds no zero pair.
 # A fit that cannot run (too few samples in the band) is broken input.
 proc dz::figures::fit_points {responses} {
+    variable fit_options
     set points {}
     foreach response $responses {
         set point [dict remove $response samples]
-        if {[catch {dz::fit::response [dict get $response samples]} fit]} {
+        if {[catch {dz::fit::response [dict get $response samples] {*}$fit_options} fit]} {
             error "[dict get $response where]: $fit"
         }
         if {[dict get $fit status] eq "ok"} {
@@ -250,6 +257,19 @@ proc dz::figures::tuning_figures {points} {
     return $figures
 }
 
+# Find the xi range along wn/2pi = 6 and 10 GHz, the edges of the (wn, xi) box
+proc dz::figures::box_figures {points} {
+    set codes [dz::figures::group_points $points]
+    set figures [dict create]
+    foreach wn {6 10} {
+        set found [dz::figures::contour $codes wn [expr {double($wn)}] xi]
+        set reason "no $wn GHz wn contour on any Z code"
+        dict set figures box_xi_low_${wn}ghz [dz::figures::extreme $found min $reason]
+        dict set figures box_xi_high_${wn}ghz [dz::figures::extreme $found max $reason]
+    }
+    return $figures
+}
+
 # Measure a Z and ITUNE grid, then bisect the bracket of each tuning end
 proc dz::figures::tuning_search {measure zcodes itunes steps {report puts}} {
     variable xi_held
@@ -360,6 +380,116 @@ proc dz::figures::bisect {measure measured known_name name key target code low h
     {*}$report [format "%s refined on Z code %d to ITUNE %.6g to %.6g uA in %d of %d steps" \
         $name $code $low $high $taken $steps]
     return $measured
+}
+
+# Fit (a0 + a1 s)/(1 + s/p) to samples {f_ghz re im} in a band, return p in GHz
+proc dz::figures::real_pole {samples {band {}}} {
+    dict get [dz::figures::first_order $samples $band] pole
+}
+
+# Fit (a0 + a1 s)/(1 + s/p) with s = j f/GHz, return pole, zero (a0/a1, or Inf
+# without a zero in the left half plane), a0 and a1
+proc dz::figures::first_order {samples {band {}}} {
+    variable pole_band
+    if {$band eq ""} {
+        set band $pole_band
+    }
+    lassign $band low high
+    set rows {}
+    set right {}
+    foreach sample $samples {
+        if {[llength $sample] != 3} {
+            error "real_pole: sample '$sample' is not {f_ghz re im}"
+        }
+        foreach value $sample {
+            if {![dz::figures::is_number $value]} {
+                error "real_pole: sample '$sample' holds '$value', which is not a number"
+            }
+        }
+        lassign $sample f re im
+        if {$f < $low * (1 - 1e-9) || $f > $high * (1 + 1e-9)} continue
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude == 0.0} {
+            error "real_pole: the response is zero at $f GHz"
+        }
+
+        # Weight each row by 1/|H|, so the error is relative
+        set weight [expr {1.0 / $magnitude}]
+        lappend rows [list $weight 0.0 [expr {$weight * $f * $im}]]
+        lappend right [expr {$weight * $re}]
+        lappend rows [list 0.0 [expr {$weight * $f}] [expr {-$weight * $f * $re}]]
+        lappend right [expr {$weight * $im}]
+    }
+    if {[llength $rows] < 6} {
+        error "real_pole: [expr {[llength $rows] / 2}] samples between $low and $high GHz, at least 3 are needed"
+    }
+    lassign [dz::fit::least_squares $rows $right] a0 a1 b1
+    if {$b1 <= 0.0} {
+        error "real_pole: the fit finds no pole in the left half plane (1/p = $b1 per GHz)"
+    }
+    set zero Inf
+    if {$a1 != 0.0 && $a0 / $a1 > 0.0} {
+        set zero [expr {$a0 / $a1}]
+    }
+    dict create pole [expr {1.0 / $b1}] zero $zero a0 $a0 a1 $a1
+}
+
+# Find the trim code whose pole lies nearest the target, by bisection over
+# codes low to high, the pole falling as the code rises
+proc dz::figures::trim_code {measure target low high {report puts}} {
+    foreach {name value} [list target $target] {
+        if {![dz::figures::is_number $value] || $value <= 0.0} {
+            error "trim_code: the $name '$value' is not a positive number"
+        }
+    }
+    foreach {name value} [list "lowest code" $low "highest code" $high] {
+        if {![string is integer -strict $value]} {
+            error "trim_code: the $name '$value' is not a whole number"
+        }
+    }
+    if {$low >= $high} {
+        error "trim_code: the lowest code $low is not below the highest $high"
+    }
+    set poles [dict create]
+    set pole_of [list apply {{measure poles_name code} {
+        upvar 1 $poles_name poles
+        if {![dict exists $poles $code]} {
+            set pole [{*}$measure $code]
+            if {![dz::figures::is_number $pole] || $pole <= 0.0} {
+                error "trim_code: the pole at code $code is '$pole', which is not a positive number"
+            }
+            dict set poles $code $pole
+        }
+        dict get $poles $code
+    }} $measure poles]
+
+    # Keep the end codes where the target lies beyond them
+    set lower $low
+    set upper $high
+    if {[{*}$pole_of $lower] <= $target} {
+        set upper $lower
+    } elseif {[{*}$pole_of $upper] >= $target} {
+        set lower $upper
+    } else {
+        while {$upper - $lower > 1} {
+            set middle [expr {($lower + $upper) / 2}]
+            if {[{*}$pole_of $middle] > $target} {
+                set lower $middle
+            } else {
+                set upper $middle
+            }
+        }
+    }
+
+    # Take the nearer of the two codes, the lower one on a tie
+    set chosen $lower
+    if {abs([{*}$pole_of $upper] - $target) < abs([{*}$pole_of $lower] - $target)} {
+        set chosen $upper
+    }
+    foreach code [lsort -integer [dict keys $poles]] {
+        {*}$report [format "trim code %d: pole %.4g GHz" $code [dict get $poles $code]]
+    }
+    dict create code $chosen pole [dict get $poles $chosen] runs [dict size $poles]
 }
 
 # Format figures as "name = number", or "no name: reason" without a value

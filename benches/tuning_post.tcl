@@ -44,4 +44,7 @@ puts "fitted $fitted of [llength $points] responses"
 
 # Print the tuning range
 puts [dz::figures::format_figures [dz::figures::tuning_figures $points]]
+
+# Print the edges of the (wn, xi) box from the same points
+puts [dz::figures::format_figures [dz::figures::box_figures $points]]
 exit 0

@@ -666,7 +666,7 @@ test figures-tuning-post-short-sweep {a response with too few samples between 0.
     write_file [file join $folder points.txt] "4 40 short.txt\n"
     set run [run_post tuning_post.tcl $folder]
     list [dict get $run code] [dict get $run errors]
-} -match glob -result {1 {tuning_post: */points.txt line 1: response: 3 samples between 0.1 and 40.0 GHz, at least 10 are needed}}
+} -match glob -result {1 {tuning_post: */points.txt line 1: response: 3 samples between 0.1 and 40.0 GHz, at least 12 are needed}}
 
 # Broken input for both scripts
 puts "checking broken input"

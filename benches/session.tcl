@@ -1,0 +1,242 @@
+# Equalizer bench session
+
+package require Tcl 8.6
+package require deltazeros::model
+package require deltazeros::figures
+
+namespace eval dz::session {
+    variable channel {}
+    variable runs 0
+    variable limit 100
+    variable folder {}
+    variable vdd 1.5
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable osdi {psp103 psp103_nqs r3_cmc mosvar}
+    variable sweep {ac dec 40 100meg 60g}
+    variable trim_sweep {ac dec 20 1g 60g}
+    variable probes {
+        stage1 {(v(xdut.xlp.s1p)-v(xdut.xlp.s1n))/(v(inp)-v(inn))}
+        base {(v(xdut.xhp.bp)-v(xdut.xhp.bn))/(v(inp)-v(inn))}
+    }
+}
+
+# Read a whole file or stop with its name
+proc dz::session::read_text {path} {
+    if {[catch {open $path} handle]} {
+        error "cannot read $path"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Take one value of the environment that signoff sets
+proc dz::session::environment {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set; run the bench under signoff, or set it as signoff would"
+    }
+    return $env($name)
+}
+
+# Names of the subcircuits that a netlist defines
+proc dz::session::subcircuits {text} {
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            lappend names [string tolower $name]
+        }
+    }
+    return $names
+}
+
+# Build the run's deck: signoff's header and netlist, then the bench's own
+# lines, without its copies of the cells and without its control block
+proc dz::session::deck {bench_file header_file netlist_file {extra {}}} {
+    set netlist [dz::session::read_text $netlist_file]
+    set bench [dz::session::read_text $bench_file]
+    set defined [dz::session::subcircuits $netlist]
+    if {"equalizer" ni $defined} {
+        error "$netlist_file has no .subckt equalizer"
+    }
+
+    set lines [split $bench \n]
+    set title [string trim [lindex $lines 0]]
+    if {$title eq "" || [string index $title 0] eq "."} {
+        error "$bench_file does not begin with a title line"
+    }
+    set body {}
+    set skipping 0
+    foreach line [lrange $lines 1 end] {
+        set word [string tolower [lindex [regexp -inline {^\s*(\S*)} $line] 1]]
+        if {$skipping} {
+            if {$word eq ".ends" || $word eq ".endc"} {
+                set skipping 0
+            }
+            continue
+        }
+        if {$word eq ".subckt"} {
+            set name [string tolower [lindex $line 1]]
+            if {$name in $defined} {
+                set skipping 1
+                continue
+            }
+        }
+        if {$word eq ".control"} {
+            set skipping 1
+            continue
+        }
+        if {$word eq ".end"} continue
+        lappend body $line
+    }
+    if {![llength [lsearch -all -regexp $body {(?i)^\s*xdut\s}]]} {
+        error "$bench_file has no instance xdut"
+    }
+    join [list $title ".include $header_file" ".include $netlist_file" {*}$body {*}$extra ".end"] \n
+}
+
+# Start ngspice on a deck in a run folder, reading commands from a pipe
+proc dz::session::start {deck_text run_folder} {
+    variable channel
+    variable folder
+    variable osdi
+    variable runs
+    global env
+    file mkdir $run_folder
+    set folder [file normalize $run_folder]
+    set pdk_root /opt/pdk
+    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+        set pdk_root $env(PDK_ROOT)
+    }
+    set kit [file join $pdk_root ihp-sg13g2 libs.tech ngspice osdi]
+    foreach model $osdi {
+        if {![file readable [file join $kit $model.osdi]]} {
+            error "cannot read the kit's model [file join $kit $model.osdi]"
+        }
+    }
+    set handle [open [file join $folder .spiceinit] w]
+    foreach model $osdi {
+        puts $handle "osdi '[file join $kit $model.osdi]'"
+    }
+    close $handle
+    set handle [open [file join $folder run.spice] w]
+    puts $handle $deck_text
+    close $handle
+
+    set here [pwd]
+    cd $folder
+    set env(OMP_NUM_THREADS) 1
+    set channel [open "|stdbuf -oL ngspice -p run.spice 2>@1" r+]
+    cd $here
+    fconfigure $channel -buffering line
+    set runs 0
+
+    # Load and check the circuit with one operating point
+    dz::session::command op
+    return $folder
+}
+
+# Send one command and return its output. An error line stops the bench,
+# because a run that ngspice refused has no figures.
+proc dz::session::command {text} {
+    variable channel
+    variable folder
+    puts $channel $text
+    puts $channel "echo @@done"
+    set output {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            set log [file join $folder ngspice.log]
+            dz::session::save_log $log [join $output \n]
+            error "ngspice ended during '$text' (see $log)"
+        }
+        if {$line eq "@@done"} break
+        lappend output $line
+    }
+    set bad [lsearch -all -inline -regexp $output {(?i)^\s*error|aborted}]
+    if {[llength $bad]} {
+        error "ngspice failed on '$text': [string trim [lindex $bad 0]]"
+    }
+    join $output \n
+}
+
+proc dz::session::save_log {path text} {
+    set handle [open $path a]
+    puts $handle $text
+    close $handle
+}
+
+proc dz::session::stop {} {
+    variable channel
+    if {$channel eq ""} return
+    catch {puts $channel quit}
+    catch {close $channel}
+    set channel {}
+}
+
+# Drive the code inputs of one word at CMOS levels
+proc dz::session::set_code {prefix bits code} {
+    variable vdd
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
+        error "set_code: $prefix code '$code' is outside 0 to [expr {(1 << $bits) - 1}]"
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dz::session::command [format "alter v%s%d dc=%g" $prefix $bit [expr {(($code >> $bit) & 1) * $vdd}]]
+    }
+}
+
+proc dz::session::set_itune {itune} {
+    dz::session::command [format "alter iitune dc=%gu" $itune]
+}
+
+# Run one AC sweep and write each named expression to its file
+proc dz::session::ac {outputs {analysis {}}} {
+    variable sweep
+    variable runs
+    variable limit
+    if {$runs >= $limit} {
+        error "the bench has used its $limit AC runs"
+    }
+    if {$analysis eq ""} {
+        set analysis $sweep
+    }
+    dz::session::command $analysis
+    incr runs
+    foreach {file expression} $outputs {
+        dz::session::command "let dz_out = $expression"
+        dz::session::command "wrdata $file dz_out"
+    }
+}
+
+# Read a wrdata file into samples {f_ghz re im}
+proc dz::session::samples {file} {
+    variable folder
+    set samples {}
+    foreach sample [dz::fit::read_response [file join $folder $file]] {
+        lappend samples $sample
+    }
+    return $samples
+}
+
+# Measure the stage-1 pole at one P code
+proc dz::session::stage1_pole {code} {
+    variable probes
+    dz::session::set_code p 4 $code
+    variable trim_sweep
+    dz::session::ac [list trim_stage1_p$code.dat [dict get $probes stage1]] $trim_sweep
+    dz::figures::real_pole [dz::session::samples trim_stage1_p$code.dat]
+}
+
+# Trim P onto the passive network's pole, probing both nodes
+proc dz::session::trim {} {
+    variable probes
+    variable trim_sweep
+    dz::session::ac [list trim_base.dat [dict get $probes base]] $trim_sweep
+    set target [dz::figures::real_pole [dz::session::samples trim_base.dat]]
+    set result [dz::figures::trim_code dz::session::stage1_pole $target 0 15]
+    dz::session::set_code p 4 [dict get $result code]
+    dict set result target $target
+    return $result
+}
+
+package provide deltazeros::session 0.1
