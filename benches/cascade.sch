@@ -165,3 +165,7 @@ C {vcsel.sym} 1960 240 0 0 {name=Xvcsel wv_ghz=8 xi=0.45}
 C {lab_pin.sym} 1870 230 0 0 {name=l58 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1870 250 0 0 {name=l59 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2050 240 2 0 {name=l60 sig_type=std_logic lab=light}
+C {code.sym} 1900 420 0 0 {name=nodeset only_toplevel=true value="* Start the bias lines near their operating point. A current source into a gate
+* line that is still off sends the first iterations far off, and the operating
+* point then needs gmin stepping or fails.
+.nodeset v(IBIAS)=0.65 v(ITUNE)=0.5"}

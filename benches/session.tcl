@@ -115,6 +115,10 @@ proc dz::session::start {deck_text run_folder} {
         }
     }
     set handle [open [file join $folder .spiceinit] w]
+
+    # Keep ngspice to one thread. It ignores OMP_NUM_THREADS and runs two by
+    # default, whose spinning made a run 30 times slower when two shared two cores.
+    puts $handle "set num_threads=1"
     foreach model $osdi {
         puts $handle "osdi '[file join $kit $model.osdi]'"
     }
@@ -125,7 +129,6 @@ proc dz::session::start {deck_text run_folder} {
 
     set here [pwd]
     cd $folder
-    set env(OMP_NUM_THREADS) 1
     set channel [open "|stdbuf -oL ngspice -p run.spice 2>@1" r+]
     cd $here
     fconfigure $channel -buffering line

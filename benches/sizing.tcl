@@ -142,7 +142,7 @@ proc block_figures {name header} {
     dz::session::set_itune 0
     dz::session::command "alter vin ac=0"
     dz::session::command "alter iout ac=1"
-    dz::session::ac [list zout.dat {v(outp)-v(outn)}]
+    dz::session::ac [list zout.dat {v(outn)-v(outp)}]
     set impedance [dz::session::samples zout.dat]
     dict set result p3_ghz [dz::figures::real_pole $impedance {2.0 60.0}]
     dict set result rl_ohm [expr {[lindex $impedance 0 1] / 2.0}]
@@ -153,7 +153,7 @@ proc block_figures {name header} {
     dz::session::command "alter vin ac=0.5"
     foreach code {0 16 31} {
         dz::session::set_code z 5 $code
-        dz::session::ac [list gain_z$code.dat {(v(outn)-v(outp))/(v(xdut.xhp.bp)-v(xdut.xhp.bn))}]
+        dz::session::ac [list gain_z$code.dat {(v(outp)-v(outn))/(v(xdut.xhp.bp)-v(xdut.xhp.bn))}]
         set transconductance [divide [dz::session::samples gain_z$code.dat] $impedance]
         set fit [dz::figures::first_order $transconductance {0.5 40.0}]
         dict set result z2_$code [dict get $fit zero]
@@ -172,7 +172,7 @@ proc supply_figures {name header} {
     dz::session::start $deck [file join $runs $name.supply]
     set result [dict create]
     foreach {figure expression} {
-        idd_ma {-1000*(i(vdd)+i(vbias)+i(vtune))}
+        idd_ma {-1000*i(vdd)}
         out_v {v(outp)}
         hp_emitter_v {v(xdut.xhp.ep)}
         hp_base_v {v(xdut.xhp.bp)}
@@ -182,6 +182,9 @@ proc supply_figures {name header} {
         lp2_emitter_b_v {v(xdut.xlp.eb)}
         vb_v {v(xdut.vb)}
         reference_drain_v {v(xdut.xbias.dref)}
+        hp_tail_margin_v {v(xdut.xhp.ep)-@n.xdut.xhp.xmtp.nsg13_lv_nmos[vdss]}
+        lp1_tail_margin_v {v(xdut.xlp.e1p)-@n.xdut.xlp.xm1p.nsg13_lv_nmos[vdss]}
+        lp2_tail_margin_v {v(xdut.xlp.ea)-@n.xdut.xlp.xma.nsg13_lv_nmos[vdss]}
     } {
         dz::session::command "let dz_value = $expression"
         dict set result $figure [printed [dz::session::command "print dz_value"] dz_value]

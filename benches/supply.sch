@@ -155,8 +155,9 @@ C {lab_pin.sym} 2020 -160 3 0 {name=l54 sig_type=std_logic lab=OUTN}
 C {gnd.sym} 2020 -40 0 0 {name=l55 lab=0}
 C {code.sym} 1900 120 0 0 {name=control only_toplevel=true value=".control
 op
-let idd_ma = -1000*(i(vdd) + i(vbias) + i(vtune))
-print idd_ma
+let idd_ma = -1000*i(vdd)
+let vdd_pin_ma = -1000*(i(vdd) + i(vbias) + i(vtune))
+print idd_ma vdd_pin_ma
 let vce_hp_p = v(outn) - v(xdut.xhp.ep)
 let vce_hp_n = v(outp) - v(xdut.xhp.en)
 let vce_lp1_p = v(xdut.xlp.s1n) - v(xdut.xlp.e1p)
@@ -216,3 +217,7 @@ if vd_lp2_b_v < tail_vd_min_v
 end
 print tail_vd_min_v
 .endc"}
+C {code.sym} 1900 420 0 0 {name=nodeset only_toplevel=true value="* Start the bias lines near their operating point. A current source into a gate
+* line that is still off sends the first iterations far off, and the operating
+* point then needs gmin stepping or fails.
+.nodeset v(IBIAS)=0.65 v(ITUNE)=0.5"}

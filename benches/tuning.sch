@@ -157,3 +157,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 2020 -160 3 0 {name=l56 sig_type=std_logic lab=OUTN}
 C {gnd.sym} 2020 -40 0 0 {name=l57 lab=0}
+C {code.sym} 1900 420 0 0 {name=nodeset only_toplevel=true value="* Start the bias lines near their operating point. A current source into a gate
+* line that is still off sends the first iterations far off, and the operating
+* point then needs gmin stepping or fails.
+.nodeset v(IBIAS)=0.65 v(ITUNE)=0.5"}

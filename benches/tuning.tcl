@@ -7,7 +7,7 @@ package require deltazeros::session
 
 # Grid and refinement of the search, at most 100 AC runs with the trim
 set zcodes {0 5 10 16 21 26 31}
-set itunes {0 3 6 12 25 50 100}
+set itunes {2 5 10 20 45 100}
 set steps 4
 
 proc stop {message} {

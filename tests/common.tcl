@@ -68,9 +68,13 @@ proc write_file {path text} {
     return $path
 }
 
-# Run a deck in batch on one thread, in its own folder, and return what ngspice printed
+# Run a deck in batch on one thread, in its own folder, and return what ngspice printed.
+# ngspice ignores OMP_NUM_THREADS, so one thread is asked for in .spiceinit.
 proc run_ngspice {deck folder} {
     file mkdir $folder
+    if {![file exists [file join $folder .spiceinit]]} {
+        write_file [file join $folder .spiceinit] "set num_threads=1\n"
+    }
     set deck_file [file join $folder run.spice]
     set handle [open $deck_file w]
     puts $handle $deck
@@ -129,7 +133,7 @@ proc build_netlist {cell} {
 # Load the kit's compiled device models in a run folder, as the kit's own .spiceinit does
 proc write_spiceinit {folder models} {
     set osdi [file join $::pdk_root ihp-sg13g2 libs.tech ngspice osdi]
-    set lines [lmap model $models {format "osdi '%s'" [file join $osdi $model.osdi]}]
+    set lines [list "set num_threads=1" {*}[lmap model $models {format "osdi '%s'" [file join $osdi $model.osdi]}]]
     file mkdir $folder
     write_file [file join $folder .spiceinit] "[join $lines \n]\n"
 }
