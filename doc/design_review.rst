@@ -35,8 +35,10 @@ First review
        of delay.
      - ``tests/fit.test``: ``fit-review-response`` (the response of this row fits to 8 GHz
        and 0.45 within 0.01%), ``fit-limit-margin`` (its error lies more than 100 times under
-       the limit of 1%) and ``fit-limit-just-past``. Not built yet: the tuning bench at tt on
-       the extracted block (``block:equalizer``).
+       the limit of 1%) and ``fit-limit-just-past``. The tuning bench fits every response of
+       the schematic at the five corners (``signoff run signoff/equalizer.toml`` at commit 86af24c); it fits with order 5 over 6, because the
+       block's response left 1.1% error at order 4 over 5 (``doc/sizing.md``). Not built yet:
+       the tuning bench on the extracted block (``block:equalizer``).
    * - R2
      - Choosing the P trim by least fit error cannot see the low-pass pole. Moving it from 27
        to 45 GHz changes the error by under 0.0004% without parasitics, and with them the
@@ -44,9 +46,11 @@ First review
      - high
      - Probe the low-pass stage-1 output and the high-pass base node, fit one real pole to
        each ratio, and choose the code whose pole lies nearest p1.
-     - The MiM bank's bench (rows ``mim_c_min`` to ``mim_q``) gives the trim bank's smallest
-       capacitance, its steps and its Q at 30 GHz on the extracted cell. Not built yet: a bench
-       case with the low-pass pole drawn off p1 on purpose (``block:equalizer``).
+     - ``tests/bench_trim.test``: ``trim-brings-pole-back`` shortens the stage-1 loads by a
+       fifth, and the trim at tt moves from code 8 to 11 and lands at 45.24 GHz against a p1
+       of 45.63 GHz; ``pole-rc-simulated`` holds the pole fit to two simulated RC networks.
+       ``tests/bench_search.test`` holds the choice of code. The tuning and cascade benches
+       trim at every corner and sample (``signoff run signoff/equalizer.toml`` at commit 86af24c).
    * - R3
      - The fault that flips the low-pass sign is caught only by a crash. With real zeros
        nothing fits, no setting is chosen and no cascade figure prints, which is a void run.
@@ -78,7 +82,10 @@ First review
      - high
      - Size z2 and A over every corner and the whole (wn, xi) box (Z[4:0] 2.7 to 12.5 GHz,
        A 0.08 to 0.80), and bias the tails PTAT.
-     - Not built yet: the tuning bench at all five corners (``block:equalizer``).
+     - The tuning bench at all five corners on the schematic (``signoff run signoff/equalizer.toml`` at commit 86af24c): fn_high at least
+       13.56 GHz and xi_high at least 0.775. The tails are not PTAT: they follow IBIAS, which
+       the benches hold at 100 µA (row Z6 below). Not built yet: the same on the extracted
+       block (``block:equalizer``).
    * - R6
      - The 25% parasitic allowance on the cascade bandwidth held at tt only. The slow-corner
        model gives 15.5 GHz, and 11.5 GHz after the allowance, below both the 14 GHz row and
@@ -86,8 +93,10 @@ First review
      - high
      - Budget the poles at the slow corner, where the model cascade must reach 17.5 GHz.
      - ``make study`` at commit 0c63ea6 (``doc/equations.md``): the model cascade reaches
-       18.39 GHz at the slow corner against the 17.5 GHz of the budget. Not built yet: the
-       cascade bench at every corner (``block:equalizer``).
+       18.39 GHz at the slow corner against the 17.5 GHz of the budget. The cascade bench on
+       the schematic reaches 24.31 GHz at the slow corner and 23.45 GHz on the worst of 40
+       samples at 1.35 V (``signoff run signoff/equalizer.toml`` at commit 86af24c). Not built yet: the same after extraction
+       (``block:equalizer``).
    * - R7
      - p2 was budgeted with ideal tails and gm = IC/VT. With one emitter RE is 28.5 ohm, so
        gm at 1.5 mA is 22 mS and not 58 mS, and a wide tail adds drain capacitance. p2 falls
@@ -102,8 +111,11 @@ First review
        low drain capacitance. The extracted pair carries no wiring resistance
        (``primitive:hbt_pair_resistance``); ``make check-wiring`` at commit 112cc6a gives its
        emitter wiring 3.1 to 3.8 ohm, which by the same hand formula lowers gm_eff by about 10
-       to 12%, so the sizing study has to take it in. The sizing study is not built yet
-       (``block:equalizer``).
+       to 12%, so the sizing study has to take it in. ``make sizing`` at commit 86af24c
+       (``doc/sizing.md``): gm_eff 36.6 mS simulated against 41.0 mS by hand at tt and 30.5
+       against 34.5 mS at the slow corner, Cpi + Cmu 27.0 against 24.5 fF, and the 45 µm
+       tail's drain capacitance 34.0 against 32.6 fF; p2 lies at 30.7 to 53.3 GHz at tt over
+       the Z codes.
    * - R8
      - The headroom table used VBE at 1 mA on typical models. At 1.5 mA with hbt_wcs the
        high-pass emitter sits at 0.22 V at the Monte Carlo condition, where a tail set at
@@ -114,8 +126,11 @@ First review
      - The mirror's bench (rows ``mirror_error`` and ``mirror_mismatch`` of
        ``signoff/equalizer.toml``) holds the output of a 1:4 mirror with its reference at the
        replica's drain voltage at 0.2 and 0.25 V, slow corner, 1.35 V, on the extracted cell,
-       and ``tests/mirror_ratio.test`` holds it to the drawn ratio. Not built yet: the supply
-       bench (``block:equalizer``).
+       and ``tests/mirror_ratio.test`` holds it to the drawn ratio. The supply bench at the slow
+       corner and 1.35 V prints every tail's drain voltage (row ``tail_headroom``, 0.305 V
+       against 0.25 V, ``signoff run signoff/equalizer.toml`` at commit 86af24c), and ``make sizing`` gives the high-pass tails 35 mV above
+       their saturation voltage there. The reference's drain is shifted by a resistor and not
+       held by an amplifier (``doc/sizing.md``).
    * - R9
      - The response bench could not finish in 60 minutes: a 16-code trim and a 16 by 9 grid at
        0.4 s a run, over five corners, 40 samples and the fault copies, take 61 to 81 minutes
@@ -125,8 +140,9 @@ First review
        corner) runs at the corners, and the cascade bench (at most 30 runs) serves the
        cascade rows, the Monte Carlo and the sign-flip fault. The full map runs for the
        datasheet only.
-     - Not built yet: the time of the whole sign-off run with the block
-       (``block:equalizer``). The run time without the block is in the README.
+     - ``signoff run signoff/equalizer.toml`` at commit 86af24c, held to two cores with ``taskset -c 0,1``, took 5 min 29 s; the tuning bench
+       used 65 AC runs at each corner and the cascade bench 25 at each corner and sample, and
+       both stop with an error past 100 and 30.
    * - R10
      - Picking the nearest grid point uses up the bandwidth margin. At the slow corner the
        cascade loses 0.58 GHz for each 1% that wn lies off 8 GHz, and half a step of a
@@ -139,16 +155,16 @@ First review
        ``figures-search-two-itune-values`` (every Z code at two ITUNE values, then bisection)
        and ``figures-search-count`` (the grid plus a fixed count of midpoints). Two cases stand
        in ``tests/misses``: an end on a Z code that is not on the grid, and coarse brackets that
-       all read beyond their refined values. Not built yet: the
-       cascade bench and its calibration search (``block:equalizer``).
+       all read beyond their refined values. The tuning bench bisects 4 steps at each end, and
+       the cascade bench 4 steps in ITUNE on each of its three Z codes (``signoff run signoff/equalizer.toml`` at commit 86af24c).
    * - R11
      - IBIAS was specified as sunk from the block. An nmos reference can only take current
        into its drain, so a bench written to the port table pulls the pin below VSS and
        every tail turns off.
      - medium
      - IBIAS and ITUNE are sourced into the block.
-     - Not built yet: the supply bench, with idd_ma and the tails' operating points
-       (``block:equalizer``).
+     - The supply bench sources IBIAS and ITUNE into the block and prints idd_ma (5.45 mA at
+       tt, 5.82 mA at most, ``signoff run signoff/equalizer.toml`` at commit 86af24c) and every tail's drain voltage.
 
 Second review
 -------------
@@ -175,3 +191,79 @@ Second review
        second Z code far from the reference setting.
      - Not built yet: the rule stands in the pending row ``model:verilog_a``, which the
        model's bench must meet.
+
+Review of the sizing
+--------------------
+
+The sizing departs from the plan in the places that ``doc/sizing.md`` lists, so it was reviewed
+once by one reviewer who had no part in it and read the requirements, the plan, the sizing study
+and the sized netlist with its testbenches. The reviewer worked cases with ngspice on the kit's
+models and with ``signoff sim`` on copies of the design, and reported the rows Z1 to Z5. Z6 to Z8
+are the departures themselves, for which the reviewer found no failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The trim units were 0.8 µm squares, under the kit's least MIM width of 1.14 µm (MIM.a)
+       and area of 1.30 µm² (MIM.f), and under the 2.0 µm that ``dz::mim_bank`` accepts. At
+       1.14 µm with the first stage-1 load the trim landed on code 1 or 2 in steps of 3 to
+       4 GHz, and at 2.0 µm it stuck at code 0 and could not reach p1 at the fast corner.
+     - high
+     - Units of 1.14 µm, the stage-1 load shortened so that the trim lands near the middle
+       code (8 at tt, 9 at the slow corner). The primitive's floor stays to be lowered.
+     - ``make sizing`` at commit 86af24c; the trim at every corner and sample (``signoff run signoff/equalizer.toml`` at commit 86af24c). Open:
+       ``primitive:mim_bank_unit_floor``.
+   * - Z2
+     - The high-pass tails sat 8 mV inside saturation at the slow corner and 1.35 V (drain
+       0.302 V, vdss 0.310 V) and lost 10% of their current; with a PTAT IBIAS of 119 µA
+       at 85 °C the drain fell to 0.233 V.
+     - medium
+     - Unit nmos widened from 2 to 3 µm and VB raised by about 30 mV: 35 mV above vdss at that
+       condition.
+     - ``make sizing`` at commit 86af24c (tail margins); row ``tail_headroom``.
+   * - Z3
+     - The operating point failed ("Transient op failed, timestep too small") at the slow
+       corner and 1.35 V with IBIAS at 119 µA, Z code 6 and ITUNE 22.5 µA, and most points
+       needed gmin stepping; one such failure voids a sample.
+     - medium
+     - The testbenches set a nodeset on IBIAS and ITUNE, after which the failing case
+       converges directly.
+     - The benches on 5 corners and 40 samples without a failed run (``signoff run signoff/equalizer.toml`` at commit 86af24c).
+   * - Z4
+     - ``idd_ma`` subtracted IBIAS and ITUNE instead of counting them: 4.76 mA printed where
+       the supply with both is 4.96 mA.
+     - low
+     - ``idd_ma`` is the whole current of VDD; the pin alone is printed as ``vdd_pin_ma``.
+     - The supply bench; the hand sum of the mirrors in ``doc/sizing.md``.
+   * - Z5
+     - The high-pass tails are 15 units against a reference of one, beyond the ratio of 1 to 8
+       that ``dz::mirror`` accepts, so they cannot be drawn as one mirror.
+     - low
+     - Extend the primitive or split the tail when the high-pass path is drawn.
+     - Not built yet (``primitive:mirror_ratio``).
+   * - Z6
+     - The plan biases the tails PTAT; the block mirrors IBIAS, which the benches hold
+       constant, so gm falls at 85 °C.
+     - low
+     - None: every binding row holds at 85 °C with a constant IBIAS, the harder case.
+     - ``signoff run signoff/equalizer.toml`` at commit 86af24c (slow and fast_hot corners).
+   * - Z7
+     - The plan keeps the stage-2 current constant; ITUNE adds up to 0.5 mA, and the output
+       common mode falls by about 22 mV, since an nmos mirror cannot take the same current out
+       of the anti-phase tail without a second sourced current.
+     - low
+     - None in this block; a complementary output of the tuning DAC would give it.
+     - ``make sizing`` (operating points).
+   * - Z8
+     - The plan holds the reference at the tails' drain voltage with an amplifier; a resistor
+       shifts it instead, so it follows VGS over the corners (0.30 to 0.34 V).
+     - low
+     - None: the margins of Z2 hold at the Monte Carlo condition.
+     - ``make sizing`` at commit 86af24c.

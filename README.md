@@ -2,7 +2,7 @@
 
 delta-zeros is a Tcl library of Magic layout primitives for the IHP SG13G2 process, and one block drawn with it: the continuous-time complex-zero equalizer of "A 40-Gbps 0.5-pJ/bit VCSEL Driver in 28nm CMOS with Complex Zero Equalizer" (Section II), moved to SiGe. The equalizer sums a high-pass path with poles p1 and p2 and zeros z1 and z2, and a low-pass path with gain A and a pole at p1, so that its complex zeros cancel the poles of a VCSEL.
 
-This release holds the five primitives of the library (the guard ring, the common-centroid HBT pair, the resistor array, the MiM bank and the current mirror), each with a reference cell that is signed off for DRC, LVS and extraction and measured by its own bench. It also holds equations 2 to 4 of the paper as Tcl, the rational fit and the figure extraction that the block's benches will use, and the reference VCSEL model. The other primitives, the block and its views are open items (see [Open items](#open-items)).
+This release holds the five primitives of the library (the guard ring, the common-centroid HBT pair, the resistor array, the MiM bank and the current mirror), each with a reference cell that is signed off for DRC, LVS and extraction and measured by its own bench. It also holds equations 2 to 4 of the paper as Tcl, the rational fit and the figure extraction of the block's benches, the reference VCSEL model, and the equalizer sized at 1.5 V as an xschem schematic with its three testbenches, which meets every binding row on the schematic at the five corners and over mismatch. The block's layout and its views are open items (see [Open items](#open-items)).
 
 ## Getting started
 
@@ -19,7 +19,9 @@ Other targets:
 |---|---|
 | `make devices` | writes the npn13G2 device cells from the kit's KLayout PCell |
 | `make layouts` | builds every reference cell's GDS from its layout script |
-| `make netlists` | netlists every schematic with xschem |
+| `make netlists` | netlists every schematic with xschem, the equalizer's with the sizes of `cells/equalizer/params.tcl` |
+| `make benches` | netlists the equalizer's testbenches (`benches/*.sch`) into `build/benches/` |
+| `make sizing` | prints the equalizer's device figures, poles and operating points at tt, slow and slow_cold ([doc/sizing.md](doc/sizing.md)) |
 | `make unit` | runs the unit tests (`tests/run.tcl`) |
 | `make study` | recomputes the example of Fig. 4 and the corner study of the pole budget ([doc/equations.md](doc/equations.md)) |
 | `make check-rings` | runs the guard-ring check on every built primitive |
@@ -97,6 +99,39 @@ Equations 2 to 4 of the paper, the SiGe extension of the model (the common pole 
 | `mirror` | 1:4 sg13_lv_nmos mirror with a replica, units of two 2 um fingers at l 0.5 um, APAPRPAPA, one dummy unit at each end | G REF OUT REP VSS |
 
 Each folder under `cells/` holds the xschem schematic and symbol and the layout script. The schematic is the LVS reference.
+
+## The equalizer
+
+The block is drawn in `cells/equalizer/` as the top sheet and one sheet each for the high-pass path, the low-pass path and the bias. Every size is a variable of `cells/equalizer/params.tcl`, which xschem sources before it netlists, so a change there moves the netlist (and, later, the layout). [doc/sizing.md](doc/sizing.md) gives the circuit, its ports, the sizing figures against the hand values and the plan's budget, and where the sizing departs from the plan.
+
+Three testbenches in `benches/` hold it to the specification. Each drives the input from 50 Ω on each side at a common mode of VDD − 0.2 V, loads each output with 20 fF, and sources IBIAS (100 µA) and ITUNE into the block.
+
+| Bench | Run by | Does | Prints |
+|---|---|---|---|
+| `tuning` | `tclsh benches/tuning.tcl` | P trim, a grid of 7 Z codes by 6 ITUNE values, then 4 bisection steps in ITUNE at each end of the contours; at most 100 AC runs | fn_low_ghz, fn_high_ghz, xi_low, xi_high, the box edges at 6 and 10 GHz, ac_runs, p_code |
+| `cascade` | `tclsh benches/cascade.tcl` | P trim, then from a fixed start (Z codes 3, 0 and 6, ITUNE 30 µA) 4 bisection steps in ITUNE on each code for the least ITUNE within 1.5 dB of peaking; at most 30 AC runs | bw_ghz, peaking_db, the chosen z_code and itune_ua, bw_pass where the row gives a floor, ac_runs, p_code |
+| `supply` | the deck `build/benches/supply.spice` | operating point at ITUNE 100 µA with every code bit set | idd_ma (VDD with IBIAS and ITUNE), vce_max_v, the drain voltage of every tail |
+
+`tuning` and `cascade` are commands of `signoff`: each builds its deck from the bench's netlist (without its copies of the cells), signoff's header and `$SIGNOFF_NETLIST`, drives one ngspice session through a pipe (`benches/session.tcl`), writes every response and `points.txt` to its run folder, and prints the figures with `benches/tuning_post.tcl` or `benches/cascade_post.tcl`. The P trim fits one real pole to the probed ratio of the high-pass base node and to that of the low-pass stage-1 output, and bisects over the P codes for the stage-1 pole nearest the network's (design review R2). An analysis that ngspice refuses stops the bench with an error, so the run fails and is never read as a figure.
+
+Note that ngspice ignores `OMP_NUM_THREADS` and runs two threads by default. Two such runs sharing two cores ran 30 times slower than one alone, so every run folder that the project writes gets a `.spiceinit` with `set num_threads=1`.
+
+### Results on the schematic
+
+`signoff run signoff/equalizer.toml` at commit 86af24c meets every binding row on the schematic (the items ROW/schematic) at the five corners, and the Monte Carlo row on 40 of 40 samples at the slow corner and 1.35 V (least 23.45 GHz). The rows on the extracted block stay in `signoff/pending` until the block is laid out. The whole run took 5 min 29 s with its processes held to two cores (`taskset -c 0,1 signoff run signoff/equalizer.toml`); the tuning bench used 65 AC runs at each corner and the cascade bench 25 at each corner and sample.
+
+| Row | Limit | Worst on the schematic | Where |
+|---|---|---|---|
+| fn_low | at most 6 GHz | 4.41 GHz | fast |
+| fn_high | at least 10 GHz | 13.56 GHz | fast |
+| xi_low | at most 0.4 | 0.329 | fast_hot |
+| xi_high | at least 0.7 | 0.775 | tt |
+| cascade bandwidth | at least 14 GHz | 24.31 GHz | slow |
+| cascade peaking | at most 1.5 dB | 1.05 dB | slow_cold |
+| supply current | at most 10 mA | 5.82 mA | fast_hot |
+| bandwidth yield | at least 38 of 40 at 12 GHz | 40 of 40 | slow, 1.35 V |
+
+The project's stretch rows of the block (the four edges of the (wn, xi) box, 18 GHz of cascade bandwidth at the slow corner, VCE at most 1.5 V, the tails' drain voltage at the Monte Carlo condition) are met except the upper box edge at 10 GHz at the slow corner (0.660 against 0.7), which stands in `signoff/pending`.
 
 ## Results
 
@@ -228,6 +263,9 @@ Each figure that a bench works out with its own formula is held by a unit test t
 | `mismatch_pct` of the resistor array bench | 1.000% | 1.0%, ideal resistors of 1010 Ω and 1000 Ω in a stand-in array | 0.1% | `mismatch-known-ratio` |
 | `ratio_error_pct` of the mirror bench | 2.496% | 2.5%, a stand-in mirror of 41 units against 10 | 2% | `mirror-error-known-ratio` |
 | `ron_ohm` of the resistor array bench | 173.5 Ω | 173.5 Ω, one 5 µm switch alone at 25 µA with its source at 0.45 V | 2% | `ron-single-switch` |
+| pole of the P trim (`dz::figures::real_pole`) | 40.0 and 41.0 GHz | 1/(2πRC) of two RC networks simulated by ngspice, one behind a 1 GHz zero | 1% | `pole-rc-simulated` in `bench_trim.test` |
+
+`tests/bench_trim.test` also holds the P trim itself to design review R2: with the stage-1 loads of the low-pass path shortened by a fifth, which puts its pole about 25% above p1, the trim at tt moves from code 8 to code 11 and lands at 45.24 GHz against a p1 of 45.63 GHz, as the design lands at 45.28 GHz (`trim-brings-pole-back`, `tclsh tests/run.tcl bench_trim.test` at commit 86af24c; the test allows 5%, about one code step).
 
 The bank's Q on the schematic lies 3.9% above the hand value, because the switch's own junction and overlap capacitance shunts its channel. Note that the schematic meets the Q row at tt (5.28) and the extracted cell does not (4.64), so the extracted wiring costs about 12% of Q.
 
