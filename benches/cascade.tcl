@@ -23,16 +23,9 @@ proc say {text} {
     flush stdout
 }
 
-if {[catch {
-    set bench [file join $root build benches cascade.spice]
-    set folder [dz::session::environment SIGNOFF_DIR]
-    set dz::session::vdd [dz::session::environment SIGNOFF_VDD]
-    set deck [dz::session::deck $bench [dz::session::environment SIGNOFF_HEADER] \
-        [dz::session::environment SIGNOFF_NETLIST] \
-        [list ".include [file join $here vcsel.spice]"]]
-    dz::session::start $deck $folder
-} message]} {
-    stop $message
+if {[catch {dz::session::begin [file join $root build benches cascade.spice] \
+        [list ".include [file join $here vcsel.spice]"]} folder]} {
+    stop $folder
 }
 set dz::session::sweep {ac dec 60 100meg 60g}
 set dz::session::limit 30
@@ -41,20 +34,11 @@ set dz::session::limit 30
 if {[catch {dz::session::trim} trim]} {
     stop $trim
 }
-say [format "trimmed P to code %d: stage-1 pole %.4g GHz against %.4g GHz" \
-    [dict get $trim code] [dict get $trim pole] [dict get $trim target]]
+say [dz::session::describe_trim $trim]
 
 # Measure the cascade at one setting
-set points_file [open [file join $folder points.txt] w]
-puts $points_file "# z_code itune_ua file"
 proc measure {code itune} {
-    global points_file
-    set file [format "cascade_z%02d_i%.4f.dat" $code $itune]
-    dz::session::set_code z 5 $code
-    dz::session::set_itune $itune
-    dz::session::ac [list $file {v(light)}]
-    puts $points_file "$code $itune $file"
-    flush $points_file
+    set file [dz::session::run_point cascade {v(light)} $code $itune]
     dz::figures::bandwidth [dz::session::samples $file]
 }
 
@@ -96,7 +80,6 @@ if {[catch {
 } message]} {
     stop $message
 }
-close $points_file
 dz::session::stop
 say "ac_runs = $dz::session::runs"
 say "p_code = [dict get $trim code]"

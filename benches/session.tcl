@@ -9,6 +9,7 @@ namespace eval dz::session {
     variable runs 0
     variable limit 100
     variable folder {}
+    variable points {}
     variable vdd 1.5
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable osdi {psp103 psp103_nqs r3_cmc mosvar}
@@ -171,6 +172,11 @@ proc dz::session::save_log {path text} {
 
 proc dz::session::stop {} {
     variable channel
+    variable points
+    if {$points ne ""} {
+        catch {close $points}
+        set points {}
+    }
     if {$channel eq ""} return
     catch {puts $channel quit}
     catch {close $channel}
@@ -219,6 +225,39 @@ proc dz::session::samples {file} {
         lappend samples $sample
     }
     return $samples
+}
+
+# Open the run that signoff asked for: its deck, its folder and its supply
+proc dz::session::begin {bench_file {extra {}}} {
+    variable vdd
+    set run_folder [dz::session::environment SIGNOFF_DIR]
+    set vdd [dz::session::environment SIGNOFF_VDD]
+    set deck [dz::session::deck $bench_file [dz::session::environment SIGNOFF_HEADER] \
+        [dz::session::environment SIGNOFF_NETLIST] $extra]
+    dz::session::start $deck $run_folder
+}
+
+# Run one setting of Z and ITUNE, write its response and list it in points.txt
+proc dz::session::run_point {stem expression code itune} {
+    variable folder
+    variable points
+    if {$points eq ""} {
+        set points [open [file join $folder points.txt] w]
+        puts $points "# z_code itune_ua file"
+    }
+    set file [format "%s_z%02d_i%.4f.dat" $stem $code $itune]
+    dz::session::set_code z 5 $code
+    dz::session::set_itune $itune
+    dz::session::ac [list $file $expression]
+    puts $points "$code $itune $file"
+    flush $points
+    return $file
+}
+
+# Say where the trim landed
+proc dz::session::describe_trim {trim} {
+    format "trimmed P to code %d: stage-1 pole %.4g GHz against %.4g GHz" \
+        [dict get $trim code] [dict get $trim pole] [dict get $trim target]
 }
 
 # Measure the stage-1 pole at one P code
