@@ -427,8 +427,10 @@ proc dz::figures::first_order {samples {band {}}} {
     if {$b1 <= 0.0} {
         error "real_pole: the fit finds no pole in the left half plane (1/p = $b1 per GHz)"
     }
+    # Take a zero beyond a billion times the band as none, since rounding
+    # leaves a1 a little off zero where the response has no zero
     set zero Inf
-    if {$a1 != 0.0 && $a0 / $a1 > 0.0} {
+    if {abs($a1) * $high > 1e-9 * abs($a0) && $a0 / $a1 > 0.0} {
         set zero [expr {$a0 / $a1}]
     }
     dict create pole [expr {1.0 / $b1}] zero $zero a0 $a0 a1 $a1

@@ -29,6 +29,19 @@ test pole-with-zero {a pole of 36 GHz behind a zero at 1 GHz is found} -body {
     verdict [dz::figures::real_pole [first_order 0.01 0.01 36.0]] 36.0 1e-6 pole
 } -match glob -result {within: *}
 
+test pole-zero {the zero of a first-order response lies at a0/a1, 1 GHz here} -body {
+    set fit [dz::figures::first_order [first_order 0.01 0.01 36.0]]
+    list [verdict [dict get $fit zero] 1.0 1e-6 "GHz, zero"] [verdict [dict get $fit pole] 36.0 1e-6 "GHz, pole"]
+} -match glob -result {{within: *} {within: *}}
+
+test pole-no-zero {a response without a zero gives an infinite zero} -body {
+    dict get [dz::figures::first_order [first_order 0.3 0.0 40.0]] zero
+} -result Inf
+
+test pole-far-zero {a zero far above the band, at 1000 GHz, is still found} -body {
+    verdict [dict get [dz::figures::first_order [first_order 0.3 0.0003 40.0]] zero] 1000.0 1e-4 "GHz, zero"
+} -match glob -result {within: *}
+
 test pole-band-edge {a sample just outside the band is left out} -body {
     set samples [first_order 0.3 0.0 40.0]
     lappend samples {40.0001 100.0 0.0}
