@@ -96,20 +96,42 @@ proc dz::session::deck {bench_file header_file netlist_file {extra {}}} {
     join [list $title ".include $header_file" ".include $netlist_file" {*}$body {*}$extra ".end"] \n
 }
 
+# Find the kit's ngspice folder, as the Makefile does
+proc dz::session::kit {folder} {
+    global env
+    set pdk_root /opt/pdk
+    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+        set pdk_root $env(PDK_ROOT)
+    }
+    file join $pdk_root ihp-sg13g2 libs.tech ngspice $folder
+}
+
+# Write a header for a run outside signoff, with the corner's libraries
+proc dz::session::corner_header {path corner vdd} {
+    set models [dz::session::kit models]
+    dict with corner {}
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "* [file rootname [file tail $path]]"
+    puts $handle ".lib $models/cornerMOSlv.lib mos_$mos"
+    puts $handle ".lib $models/cornerRES.lib res_$res"
+    puts $handle ".lib $models/cornerCAP.lib cap_$cap"
+    puts $handle ".lib $models/cornerHBT.lib hbt_$hbt"
+    puts $handle ".temp $temp"
+    puts $handle ".param vdd=$vdd"
+    close $handle
+    return $path
+}
+
 # Start ngspice on a deck in a run folder, reading commands from a pipe
 proc dz::session::start {deck_text run_folder} {
     variable channel
     variable folder
     variable osdi
     variable runs
-    global env
     file mkdir $run_folder
     set folder [file normalize $run_folder]
-    set pdk_root /opt/pdk
-    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
-        set pdk_root $env(PDK_ROOT)
-    }
-    set kit [file join $pdk_root ihp-sg13g2 libs.tech ngspice osdi]
+    set kit [dz::session::kit osdi]
     foreach model $osdi {
         if {![file readable [file join $kit $model.osdi]]} {
             error "cannot read the kit's model [file join $kit $model.osdi]"

@@ -5,11 +5,6 @@ set root [file dirname $here]
 lappend auto_path [file join $root model] $here
 package require deltazeros::session
 
-set pdk_root /opt/pdk
-if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
-    set pdk_root $env(PDK_ROOT)
-}
-set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
 set netlist [file join $root build netlist equalizer.spice]
 set runs [file join $root build sizing]
 source [file join $root cells equalizer params.tcl]
@@ -28,20 +23,8 @@ proc stop {message} {
 }
 
 proc header {name corner vdd} {
-    global models runs
-    dict with corner {}
-    set path [file join $runs $name.header.spice]
-    file mkdir $runs
-    set handle [open $path w]
-    puts $handle "* $name"
-    puts $handle ".lib $models/cornerMOSlv.lib mos_$mos"
-    puts $handle ".lib $models/cornerRES.lib res_$res"
-    puts $handle ".lib $models/cornerCAP.lib cap_$cap"
-    puts $handle ".lib $models/cornerHBT.lib hbt_$hbt"
-    puts $handle ".temp $temp"
-    puts $handle ".param vdd=$vdd"
-    close $handle
-    return $path
+    global runs
+    dz::session::corner_header [file join $runs $name.header.spice] $corner $vdd
 }
 
 # Convert a size such as 2u to metres

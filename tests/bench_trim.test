@@ -9,15 +9,8 @@ set runs [file join $root build tests bench_trim]
 file delete -force $runs
 file mkdir $runs
 
-set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
-set tt_header [write_file [file join $runs header_tt.spice] [join [list \
-    "* tt" \
-    ".lib $models/cornerMOSlv.lib mos_tt" \
-    ".lib $models/cornerRES.lib res_typ" \
-    ".lib $models/cornerCAP.lib cap_typ" \
-    ".lib $models/cornerHBT.lib hbt_typ" \
-    ".temp 27" \
-    ".param vdd=1.5"] \n]]
+set tt_header [dz::session::corner_header [file join $runs header_tt.spice] \
+    {mos tt res typ cap typ hbt typ temp 27} 1.5]
 
 # Pole fit against a second simulation: an RC low-pass of 100 ohm and 39.79 fF
 # (40.0 GHz), and the same behind a 1 GHz zero (R1 4 kohm with C1 39.79 fF
@@ -66,7 +59,7 @@ proc trim_on {name netlist} {
 # Shorten the stage-1 loads by a fifth, which puts the low-pass pole about
 # 25% above the network's pole at every code
 proc pole_drawn_off {netlist} {
-    set text [read_text $netlist]
+    set text [dz::session::read_text $netlist]
     set lines {}
     set inside 0
     set changed 0
@@ -86,13 +79,6 @@ proc pole_drawn_off {netlist} {
         error "found $changed stage-1 loads in $netlist, not 2"
     }
     write_file [file join $::runs pole_drawn_off.spice] [join $lines \n]
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 test trim-brings-pole-back {a low-pass pole drawn off p1 on purpose is trimmed back onto it} -setup {
