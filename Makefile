@@ -16,7 +16,7 @@ LIBRARY := $(wildcard lib/*.tcl)
 export DZ_ROOT := $(CURDIR)
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all setup devices layouts netlists benches test unit study sizing signoff check-rings check-wiring sweep clean
+.PHONY: all setup devices layouts netlists benches test unit study sizing fault-model signoff check-rings check-wiring sweep clean
 .DELETE_ON_ERROR:
 
 all: setup devices layouts netlists benches
@@ -115,6 +115,10 @@ test:
 # Device figures, poles and operating points of the sized block at tt, slow and slow_cold
 sizing: setup build/netlist/equalizer.spice build/benches/tuning.spice build/benches/supply.spice
 	tclsh benches/sizing.tcl
+
+# The block's two faults in the model of the equations, from the block measured at tt
+fault-model: setup build/netlist/equalizer.spice build/benches/tuning.spice
+	tclsh benches/fault_model.tcl
 
 signoff: all
 	signoff run signoff/equalizer.toml

@@ -494,6 +494,60 @@ proc dz::figures::trim_code {measure target low high {report puts}} {
     dict create code $chosen pole [dict get $poles $chosen] runs [dict size $poles]
 }
 
+# Divide two lists of samples {f_ghz re im} point by point
+proc dz::figures::divide {numerator denominator} {
+    if {[llength $numerator] != [llength $denominator]} {
+        error "divide: the sweeps have [llength $numerator] and [llength $denominator] samples"
+    }
+    lmap top $numerator bottom $denominator {
+        dz::figures::check_sample $top
+        dz::figures::check_sample $bottom
+        lassign $top f re im
+        lassign $bottom g bottom_re bottom_im
+        if {$f != $g} {
+            error "divide: the two sweeps differ at $f and $g GHz"
+        }
+        if {$bottom_re == 0.0 && $bottom_im == 0.0} {
+            error "divide: the denominator is zero at $f GHz"
+        }
+        list $f {*}[dz::cx::div [list $re $im] [list $bottom_re $bottom_im]]
+    }
+}
+
+# Interpolate y at x, linear between points {x y} in rising x
+proc dz::figures::interpolate {points x} {
+    variable number
+    if {![regexp $number $x]} {
+        error "interpolate: '$x' is not a number"
+    }
+    if {[llength $points] < 2} {
+        error "interpolate: at least two points are needed"
+    }
+
+    # Check every point before using any
+    set previous {}
+    foreach point $points {
+        lassign $point at value
+        if {[llength $point] != 2 || ![regexp $number $at] || ![regexp $number $value]} {
+            error "interpolate: the point '$point' is not two numbers"
+        }
+        if {$previous ne "" && $at <= $previous} {
+            error "interpolate: the points are not in rising x ($at follows $previous)"
+        }
+        set previous $at
+    }
+
+    # Find the bracket
+    for {set k 1} {$k < [llength $points]} {incr k} {
+        lassign [lindex $points [expr {$k - 1}]] low low_value
+        lassign [lindex $points $k] high high_value
+        if {$x >= $low && $x <= $high} {
+            return [expr {$low_value + ($x - $low) / double($high - $low) * ($high_value - $low_value)}]
+        }
+    }
+    error "interpolate: $x lies outside [lindex $points 0 0] to [lindex $points end 0]"
+}
+
 # Format figures as "name = number", or "no name: reason" without a value
 proc dz::figures::format_figures {figures} {
     set lines {}

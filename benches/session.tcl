@@ -303,4 +303,17 @@ proc dz::session::trim {} {
     return $result
 }
 
+# Impedance of the summing node to a differential current at ITUNE 0, the
+# input held quiet; the deck needs "Iout OUTP OUTN dc 0 ac 0". Leaves the
+# input driven again and the current source off.
+proc dz::session::output_impedance {} {
+    dz::session::set_itune 0
+    dz::session::command "alter vin ac=0"
+    dz::session::command "alter iout ac=1"
+    dz::session::ac [list zout.dat {v(outn)-v(outp)}]
+    dz::session::command "alter iout ac=0"
+    dz::session::command "alter vin ac=0.5"
+    dz::session::samples zout.dat
+}
+
 package provide deltazeros::session 0.1

@@ -95,18 +95,6 @@ proc hand_figures {corner} {
         re_ohm $re width_um $width
 }
 
-# Divide two lists of samples {f_ghz re im} point by point
-proc divide {numerator denominator} {
-    lmap top $numerator bottom $denominator {
-        lassign $top f re im
-        lassign $bottom g bottom_re bottom_im
-        if {$f != $g} {
-            error "the two sweeps differ at $f and $g GHz"
-        }
-        list $f {*}[dz::cx::div [list $re $im] [list $bottom_re $bottom_im]]
-    }
-}
-
 # Poles of the block: p1 and the trimmed stage-1 pole from the probes, z2 and p2
 # of the high-pass transconductor, p3 of the summing node
 proc block_figures {name header} {
@@ -122,22 +110,16 @@ proc block_figures {name header} {
     dict set result p_code [dict get $trim code]
 
     # Summing node: the output's impedance to a current, the input held quiet
-    dz::session::set_itune 0
-    dz::session::command "alter vin ac=0"
-    dz::session::command "alter iout ac=1"
-    dz::session::ac [list zout.dat {v(outn)-v(outp)}]
-    set impedance [dz::session::samples zout.dat]
+    set impedance [dz::session::output_impedance]
     dict set result p3_ghz [dz::figures::real_pole $impedance {2.0 60.0}]
     dict set result rl_ohm [expr {[lindex $impedance 0 1] / 2.0}]
 
     # Transconductor: output over base voltage, over the output's impedance.
     # At ITUNE 0 both stage-2 pairs carry one unit, so the low-pass path is off.
-    dz::session::command "alter iout ac=0"
-    dz::session::command "alter vin ac=0.5"
     foreach code {0 16 31} {
         dz::session::set_code z 5 $code
         dz::session::ac [list gain_z$code.dat {(v(outp)-v(outn))/(v(xdut.xhp.bp)-v(xdut.xhp.bn))}]
-        set transconductance [divide [dz::session::samples gain_z$code.dat] $impedance]
+        set transconductance [dz::figures::divide [dz::session::samples gain_z$code.dat] $impedance]
         set fit [dz::figures::first_order $transconductance {0.5 40.0}]
         dict set result z2_$code [dict get $fit zero]
         dict set result p2_$code [dict get $fit pole]

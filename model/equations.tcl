@@ -61,6 +61,31 @@ proc dz::eq::inverse_tracking {wn xi p1 offset z1} {
     return [dict create z2 $z2 A $A p2 [dz::eq::p2_of_z2 $z2 $offset]]
 }
 
+# The same parameters with the degeneration resistor Rs halved: z2 = 1/(Rs Cs)
+# doubles, p2 keeps its offset gm_eff/(2 Cs + Cpi + C_tail) above z2, and the
+# high-pass stage's gain at DC, gm_eff z2/p2, rises, so that A, which is taken
+# relative to it, falls by the same factor
+proc dz::eq::halve_degeneration {params} {
+    dict with params {}
+    dz::eq::require_positive halve_degeneration z2 $z2 p2 $p2
+    if {$p2 <= $z2} {
+        error "halve_degeneration: p2 = $p2 GHz must lie above z2 = $z2 GHz"
+    }
+    set halved_z2 [expr {2.0 * $z2}]
+    set halved_p2 [expr {$halved_z2 + ($p2 - $z2)}]
+    set gain_ratio [expr {($halved_z2 / $halved_p2) / (double($z2) / $p2)}]
+    dict set params z2 $halved_z2
+    dict set params p2 $halved_p2
+    dict set params A [expr {$A / $gain_ratio}]
+    return $params
+}
+
+# The same parameters with the low-pass path's sign flipped at the summer
+proc dz::eq::flip_lowpass {params} {
+    dict set params A [expr {-double([dict get $params A])}]
+    return $params
+}
+
 # Low-pass path, A/(1 + s/p1)
 proc dz::eq::lowpass {params f} {
     dict with params {}

@@ -163,4 +163,39 @@ test eq-zero-pole {a pole of zero is refused} -body {
     dz::eq::natural 0 30 1 3 2
 } -returnCodes error -result {natural: p1 is 0, which must be above zero}
 
+# Faults of the block in the model
+test eq-halve-hand {Rs halved at z2 2 GHz, p2 30 GHz: z2 4, p2 32, and A over (4/32)/(2/30) = 1.875} -body {
+    set faulted [dz::eq::halve_degeneration {p1 45 p2 30 z1 1 z2 2 A 0.3}]
+    list [dict get $faulted z2] [dict get $faulted p2] [format %.6f [dict get $faulted A]] \
+        [dict get $faulted p1] [dict get $faulted z1]
+} -result {4.0 32.0 0.160000 45 1}
+
+test eq-halve-degeneration-factor {p2/z2 = 1 + gm Rs/2 falls from 1 + 14 to 1 + 7 when Rs halves} -body {
+    set faulted [dz::eq::halve_degeneration {p1 45 p2 30 z1 1 z2 2 A 0.3}]
+    format %.6f [expr {[dict get $faulted p2] / [dict get $faulted z2]}]
+} -result 8.000000
+
+test eq-halve-p2-under-z2 {p2 at or under z2 is refused} -body {
+    dz::eq::halve_degeneration {p1 45 p2 2 z1 1 z2 2 A 0.3}
+} -returnCodes error -result {halve_degeneration: p2 = 2 GHz must lie above z2 = 2 GHz}
+
+test eq-halve-garbled {a z2 that is no number is refused with its name} -body {
+    dz::eq::halve_degeneration {p1 45 p2 30 z1 1 z2 two A 0.3}
+} -returnCodes error -result {halve_degeneration: z2 is 'two', which is not a number}
+
+test eq-halve-missing {parameters without z2 are refused} -body {
+    dz::eq::halve_degeneration {p1 45 p2 30 z1 1 A 0.3}
+} -returnCodes error -match glob -result {*z2*}
+
+test eq-flip-sign {the flip negates A alone, and the DC gain becomes z1/p1 - A} -body {
+    set params {p1 25 p2 30 z1 1 z2 3 A 2}
+    set flipped [dz::eq::flip_lowpass $params]
+    list [dict get $flipped A] [dict get $flipped z2] \
+        [format %.6f [lindex [dz::eq::equalizer $flipped 1e-9] 0]]
+} -result {-2.0 3 -1.960000}
+
+test eq-flip-garbled {an A that is no number is refused} -body {
+    dz::eq::flip_lowpass {p1 25 p2 30 z1 1 z2 3 A two}
+} -returnCodes error -match glob -result {*two*}
+
 cleanupTests

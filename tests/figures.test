@@ -726,4 +726,57 @@ test figures-post-usage {a script without a folder stops} -body {
     list $code $output
 } -match glob -result {1 {tuning_post: usage: *}}
 
+# Sample division and interpolation of the fault model
+test figures-divide-hand {(2 + 2j)/(1 + 1j) = 2 and (0 + 1j)/(0 + 2j) = 0.5} -body {
+    dz::figures::divide {{0.1 2.0 2.0} {1.0 0.0 1.0}} {{0.1 1.0 1.0} {1.0 0.0 2.0}}
+} -result {{0.1 2.0 0.0} {1.0 0.5 0.0}}
+
+test figures-divide-other-sweep {sweeps at different frequencies are refused} -body {
+    dz::figures::divide {{0.1 1 0} {1.0 1 0}} {{0.1 1 0} {2.0 1 0}}
+} -returnCodes error -result {divide: the two sweeps differ at 1.0 and 2.0 GHz}
+
+test figures-divide-lengths {sweeps of different lengths are refused} -body {
+    dz::figures::divide {{0.1 1 0} {1.0 1 0}} {{0.1 1 0}}
+} -returnCodes error -result {divide: the sweeps have 2 and 1 samples}
+
+test figures-divide-zero {a zero denominator is refused} -body {
+    dz::figures::divide {{0.1 1 0}} {{0.1 0.0 0.0}}
+} -returnCodes error -result {divide: the denominator is zero at 0.1 GHz}
+
+test figures-divide-garbled {a garbled sample is refused} -body {
+    dz::figures::divide {{0.1 1x 0}} {{0.1 1 0}}
+} -returnCodes error -match glob -result {*1x*}
+
+test figures-interpolate-hand {halfway between (10, 1) and (20, 3) is 2, and the ends are their values} -body {
+    set points {{0 0} {10 1} {20 3}}
+    list [dz::figures::interpolate $points 15] [dz::figures::interpolate $points 0] \
+        [dz::figures::interpolate $points 20] [dz::figures::interpolate $points 10]
+} -result {2.0 0.0 3.0 1.0}
+
+test figures-interpolate-falling {a falling series is interpolated as well} -body {
+    dz::figures::interpolate {{0 4} {10 2}} 2.5
+} -result 3.5
+
+test figures-interpolate-just-outside {a value just past either end is refused} -body {
+    set points {{0 0} {100 1}}
+    list [catch {dz::figures::interpolate $points 100.001} above] $above \
+        [catch {dz::figures::interpolate $points -0.001} below] $below
+} -result {1 {interpolate: 100.001 lies outside 0 to 100} 1 {interpolate: -0.001 lies outside 0 to 100}}
+
+test figures-interpolate-unsorted {points out of order are refused} -body {
+    dz::figures::interpolate {{0 0} {20 1} {10 2}} 5
+} -returnCodes error -result {interpolate: the points are not in rising x (10 follows 20)}
+
+test figures-interpolate-garbled {a garbled point is refused, even past the bracket} -body {
+    dz::figures::interpolate {{0 0} {10 1} {20 x}} 5
+} -returnCodes error -result {interpolate: the point '20 x' is not two numbers}
+
+test figures-interpolate-one-point {a single point is refused} -body {
+    dz::figures::interpolate {{0 0}} 0
+} -returnCodes error -result {interpolate: at least two points are needed}
+
+test figures-interpolate-garbled-x {an x that is no number is refused} -body {
+    dz::figures::interpolate {{0 0} {10 1}} ten
+} -returnCodes error -result {interpolate: 'ten' is not a number}
+
 cleanupTests

@@ -1,0 +1,214 @@
+# The equalizer's faults in the model
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root model] $here
+package require deltazeros::session
+
+set netlist [file join $root build netlist equalizer.spice]
+set runs [file join $root build fault_model]
+set corner {mos tt res typ cap typ hbt typ temp 27}
+set faults {none halved_degeneration lowpass_sign_flip}
+
+# The tuning bench's grid and refinement, and the cascade bench's Z codes
+set zcodes {0 5 10 16 21 26 31}
+set itunes {2 5 10 20 45 100}
+set steps 4
+set cascade_zcodes {3 0 6}
+set peaking_limit 1.5
+
+# ITUNE values at which A is measured, and between which it is interpolated
+set a_itunes {0 2 5 10 15 20 30 45 60 80 100}
+
+proc stop {message} {
+    dz::session::stop
+    puts stderr "fault_model: $message"
+    exit 1
+}
+
+# Take the options: another netlist, such as a faulted copy's, and settings
+# FAULT Z ITUNE at which to print the model's cascade as well
+if {[lindex $argv 0] eq "-netlist"} {
+    set netlist [file normalize [lindex $argv 1]]
+    set argv [lrange $argv 2 end]
+    if {![file readable $netlist]} {
+        stop "cannot read the netlist '$netlist'"
+    }
+}
+if {[llength $argv] % 3 != 0} {
+    stop "usage: tclsh benches/fault_model.tcl ?-netlist FILE? ?FAULT Z ITUNE ...?"
+}
+foreach {fault code itune} $argv {
+    if {$fault ni $faults} {
+        stop "unknown fault '$fault'; the faults are $faults"
+    }
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        stop "Z code '$code' is outside 0 to 31"
+    }
+    if {![string is double -strict $itune] || $itune < 0 || $itune > 100} {
+        stop "ITUNE '$itune' is outside 0 to 100 uA"
+    }
+}
+
+# Value at 100 MHz, the sweep's first sample, of a response that is real there
+proc low_frequency {samples} {
+    lassign [lindex $samples 0] f re im
+    if {abs($f - 0.1) > 1e-6} {
+        error "the sweep starts at $f GHz, not at 0.1 GHz"
+    }
+    return $re
+}
+
+# Measure the block at tt
+proc measure_block {} {
+    global netlist runs corner a_itunes
+    set header [dz::session::corner_header [file join $runs tt.header.spice] $corner 1.5]
+    set bench [file join $::root build benches tuning.spice]
+    set deck [dz::session::deck $bench $header $netlist [list "Iout OUTP OUTN dc 0 ac 0"]]
+    dz::session::start $deck [file join $runs tt]
+    set measured [dict create]
+
+    set trim [dz::session::trim]
+    dict set measured p_code [dict get $trim code]
+
+    # The summing node's impedance, for p3 and to turn the output over the
+    # base voltage into a transconductance
+    set impedance [dz::session::output_impedance]
+    dict set measured p3 [dz::figures::real_pole $impedance {2.0 60.0}]
+
+    # Every Z code at ITUNE 0, where the low-pass path is off: the passive
+    # network (base over input, one zero z1 and one pole p1) at code 0, and at
+    # each code z2 and p2 of the transconductance and the gain at 100 MHz
+    set z2 {}
+    set p2 {}
+    set gain {}
+    for {set code 0} {$code < 32} {incr code} {
+        dz::session::set_code z 5 $code
+        dz::session::ac [list \
+            base_z$code.dat {(v(xdut.xhp.bp)-v(xdut.xhp.bn))/(v(inp)-v(inn))} \
+            gm_z$code.dat {(v(outp)-v(outn))/(v(xdut.xhp.bp)-v(xdut.xhp.bn))} \
+            h_z$code.dat {(v(outp)-v(outn))/(v(inp)-v(inn))}]
+        if {$code == 0} {
+            set network [dz::figures::first_order [dz::session::samples base_z0.dat]]
+            dict set measured z1 [dict get $network zero]
+            dict set measured p1 [dict get $network pole]
+        }
+        set transconductance [dz::figures::divide [dz::session::samples gm_z$code.dat] $impedance]
+        set fit [dz::figures::first_order $transconductance {0.5 40.0}]
+        lappend z2 [dict get $fit zero]
+        lappend p2 [dict get $fit pole]
+        lappend gain [low_frequency [dz::session::samples h_z$code.dat]]
+    }
+    dict set measured z2 $z2
+    dict set measured p2 $p2
+    dict set measured hp_gain $gain
+
+    # The low-pass gain in volts: the whole gain at 100 MHz less the
+    # high-pass part, at Z code 0
+    dz::session::set_code z 5 0
+    set a_volts {}
+    foreach itune $a_itunes {
+        dz::session::set_itune $itune
+        dz::session::ac [list h_i$itune.dat {(v(outp)-v(outn))/(v(inp)-v(inn))}]
+        lappend a_volts [expr {[low_frequency [dz::session::samples h_i$itune.dat]] - [lindex $gain 0]}]
+    }
+    dict set measured a_points [lmap itune $a_itunes value $a_volts {list $itune $value}]
+    dict set measured ac_runs $dz::session::runs
+    dz::session::stop
+    return $measured
+}
+
+# Parameters of equations 3 and 4 at one setting, with a fault or none. A is
+# taken relative to the high-pass gain at DC of the same Z code, as the
+# equations take it: the whole DC gain is (A + z1/p1) times one scale.
+proc parameters {fault code itune} {
+    global block
+    dict with block {}
+    set params [dict create p1 $p1 z1 $z1 p3 $p3 \
+        z2 [lindex $z2 $code] p2 [lindex $p2 $code]]
+    set high_pass [lindex $hp_gain $code]
+    set a_volts [dz::figures::interpolate $a_points $itune]
+    dict set params A [expr {$a_volts / $high_pass * $z1 / $p1}]
+    switch -- $fault {
+        none {}
+        halved_degeneration {set params [dz::eq::halve_degeneration $params]}
+        lowpass_sign_flip {set params [dz::eq::flip_lowpass $params]}
+    }
+    return $params
+}
+
+# The tuning search's measurement, from equations 3 and 4
+proc model_point {fault code itune} {
+    set params [parameters $fault $code $itune]
+    dict with params {}
+    if {[catch {dz::eq::natural $p1 $p2 $z1 $z2 $A} zeros]} {
+        return [dict create reason $zeros]
+    }
+    return $zeros
+}
+
+# The cascade with the reference VCSEL at one setting, sampled as the cascade
+# bench samples it (60 points a decade from 100 MHz to 60 GHz)
+proc model_cascade {fault code itune} {
+    set params [parameters $fault $code $itune]
+    set vcsel [dz::eq::reference_vcsel]
+    set samples {}
+    for {set k 0} {$k <= 180 + 60 * log10(6.0)} {incr k} {
+        set f [expr {0.1 * pow(10.0, $k / 60.0)}]
+        lappend samples [list $f {*}[dz::eq::cascade $params $vcsel $f]]
+    }
+    dict merge [dict create z_code $code itune_ua $itune] [dz::figures::bandwidth $samples]
+}
+
+proc quiet {text} {}
+
+proc figure_text {figure} {
+    if {[dict exists $figure value]} {
+        return [format %.4g [dict get $figure value]]
+    }
+    return "none ([dict get $figure reason])"
+}
+
+if {[catch {measure_block} block]} {
+    stop $block
+}
+set commit unknown
+catch {set commit [exec git -C $root rev-parse --short HEAD]}
+puts "fault model from $netlist at commit $commit, tt, 1.5 V ([dict get $block ac_runs] AC runs)"
+puts [format "p1 %.2f GHz, z1 %.3f GHz, p3 %.2f GHz, P code %d" \
+    [dict get $block p1] [dict get $block z1] [dict get $block p3] [dict get $block p_code]]
+foreach code {0 6 16 31} {
+    set params [parameters none $code 100]
+    puts [format "Z code %2d: z2 %.3f GHz, p2 %.2f GHz, A at ITUNE 100 uA %.4f" \
+        $code [dict get $params z2] [dict get $params p2] [dict get $params A]]
+}
+
+foreach fault $faults {
+    # Tuning rows
+    if {[catch {dz::figures::tuning_search [list model_point $fault] $zcodes $itunes $steps quiet} points]} {
+        stop $points
+    }
+    set line "$fault tuning:"
+    dict for {name figure} [dz::figures::tuning_figures $points] {
+        append line " $name [figure_text $figure]"
+    }
+    puts $line
+
+    # Cascade rows, the setting chosen over a grid of ITUNE on the bench's codes
+    set settings {}
+    foreach code $cascade_zcodes {
+        for {set itune 0.0} {$itune <= 100.0} {set itune [expr {$itune + 1.25}]} {
+            lappend settings [model_cascade $fault $code $itune]
+        }
+    }
+    set chosen [dz::figures::choose $settings $peaking_limit]
+    puts [format "%s cascade: chose Z code %d, ITUNE %g uA: bw_ghz %.4g peaking_db %.3f" $fault \
+        [dict get $chosen z_code] [dict get $chosen itune_ua] [dict get $chosen bw_ghz] [dict get $chosen peaking_db]]
+}
+
+foreach {fault code itune} $argv {
+    set figures [model_cascade $fault $code $itune]
+    puts [format "%s cascade at Z code %d, ITUNE %g uA: bw_ghz %.4g peaking_db %.3f" \
+        $fault $code $itune [dict get $figures bw_ghz] [dict get $figures peaking_db]]
+}
+exit 0
