@@ -60,8 +60,12 @@ First review
      - ``tests/figures.test``: ``figures-choose-*`` hold the calibration rule, which uses no
        fit, and ``figures-cascade-post-*`` show that the cascade script prints bw_ghz and
        peaking_db from the responses alone. ``tests/fit.test``: ``fit-sign-flipped`` gives no
-       pair and no error. Not built yet: the sign-flip fault in the sign-off run
-       (``fault:lowpass_sign_flip``).
+       pair and no error. The fault entries ``lowpass_sign_flip_peaking`` and
+       ``lowpass_sign_flip_bandwidth`` in ``signoff/equalizer.toml``: on the schematic with
+       the flip, the cascade bench chooses Z code 6 at ITUNE 100 µA at every corner and
+       prints 2.89 dB and 12.38 GHz at tt (``signoff run signoff/equalizer.toml`` at commit
+       b1942d1, faults check). Not built yet: the fault on the extracted block, which needs the
+       crossover of L3.
    * - R4
      - Halving Rs fails only the lowest xi (xi runs 0.525 to 1.23 along 8 GHz), and no
        xi = 0.45 contour remains, so a post script that stops on a missing contour voids the
@@ -73,8 +77,13 @@ First review
      - ``tests/figures.test``: ``figures-tuning-no-contour``, ``figures-search-no-contour``
        and ``figures-tuning-post-no-contour`` (no xi = 0.45 contour, the fn figures are left
        out with their reason, the xi figures print and the script exits with 0), and the
-       broken-input cases of both scripts, which exit with 1. Not built yet: the halved-Rs
-       fault (``fault:halved_degeneration``).
+       broken-input cases of both scripts, which exit with 1. The fault entries
+       ``halved_degeneration_fn_low`` and ``halved_degeneration_xi_low`` in
+       ``signoff/equalizer.toml``. On the sized block the fault fails ``fn_low`` at the fast
+       and fast_hot corners (6.71 and 6.87 GHz) and ``xi_low`` at fast_hot only (0.408), and
+       every xi = 0.45 contour remains, because the range of A reaches further than the
+       plan's (``signoff run signoff/equalizer.toml`` at commit b1942d1, faults check).
+       ``tests/fault_patches.test`` holds the patch to half of Rs at all 32 codes.
    * - R5
      - The range of A was sized at tt only. At the slow corner p1 falls to 24.6 GHz and gm to
        0.84 of its tt value, so wn = 10 GHz at xi = 0.45 needs A = 0.77 against a top of
@@ -267,3 +276,65 @@ are the departures themselves, for which the reviewer found no failing case.
      - low
      - None: the margins of Z2 hold at the Monte Carlo condition.
      - ``make sizing`` at commit 86af24c.
+
+Review of the layout plan
+-------------------------
+
+The layout part of the plan was reviewed once, before any layout of the block was drawn, by one
+reviewer who had no part in it and read the requirements, the plan, the first review and the
+draft work items. The reviewer worked cases at the largest current, at the slow corner and
+1.35 V, on the fault copies and on the extracted netlist, with the project's own procedures,
+the kit's tech LEF and ngspice on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The primitives cannot carry the block's currents. ``dz::hbt_pair`` draws each bus
+       0.6 µm wide from a fixed variable, and a high-pass device at 85 °C puts 1.79 mA
+       through it before the first tap, 2.98 mA/µm against the 2 mA/µm of the kit's tech
+       LEF. ``dz::mirror`` gives each drain strip one via2 cut, so a 1.5 mA tail of four
+       strips puts 0.45 mA through a cut against 0.4 mA. The summing load carries 2.68 mA at
+       85 °C. Neither the kit's DRC deck nor ``signoff`` judges current density.
+     - high
+     - Track widths and via cuts become parameters of every primitive that carries a DC
+       branch, sized from the currents at 85 °C, and ``make check-current`` checks every bus
+       segment and via of the drawn plans against the tech LEF with the supply bench's
+       branch currents.
+     - Not built yet: ``make check-current`` and its tests, and the primitives' widths and
+       cuts as parameters (``block:equalizer``).
+   * - L2
+     - The stand-in for the wiring resistance of the HBT nets adds only 1/N of it when the
+       effective resistance of a whole device from ``make check-wiring`` (3.13 Ω for E of A)
+       is put behind each of its N units. On the reference pair (two units of Nx = 2 at
+       1.5 mA) at 85 °C with hbt_wcs, gm reads 29.16 mS with 3.13 Ω behind each unit,
+       27.88 mS with it behind each device and 30.55 mS without any, so half of the loss is
+       missed. The stand-in was also only reported, so the binding rows were held on a
+       netlist without any of it.
+     - medium
+     - Join each unit through N times the device's effective resistance, hold the reference
+       pair's copy to a netlist with the resistance per device written by hand (gm at the
+       slow corner within 2%), and make the cascade and Monte Carlo rows on that copy binding
+       rows of the project's own.
+     - Not built yet: the stand-in and its test, and the block's rows on it
+       (``block:equalizer``).
+   * - L3
+     - The sign-flip fault shorts the outputs in the layout instead of flipping the sign. The
+       low-pass outputs leave their cell side by side on one layer (the pair's C tracks lie
+       0.4 µm apart on Metal2), so exchanging their destinations in the layout script crosses
+       the two routes on that layer. The faulted copy then fails LVS or is extracted with
+       OUTP shorted to OUTN, and neither is a catch.
+     - medium
+     - The patch draws the exchange as a crossover, one jog on the layer above the tracks and
+       one on the layer below, and exchanges the same wires in the schematic. The faulted
+       copy must pass LVS against the faulted schematic, and the product holds no switch for
+       the fault.
+     - The schematic half: ``tests/faults/lowpass_sign_flip.patch`` exchanges the two labels
+       at the low-pass outputs in the top sheet. Not built yet: the crossover in the top's
+       layout script and the LVS of the faulted copy (``block:equalizer``).

@@ -22,6 +22,7 @@ Other targets:
 | `make netlists` | netlists every schematic with xschem, the equalizer's with the sizes of `cells/equalizer/params.tcl` |
 | `make benches` | netlists the equalizer's testbenches (`benches/*.sch`) into `build/benches/` |
 | `make sizing` | prints the equalizer's device figures, poles and operating points at tt, slow and slow_cold ([doc/sizing.md](doc/sizing.md)) |
+| `make fault-model` | works out the rows that the equalizer's two faults should fail from the equations, with the block measured at tt (see [Faults](#faults)) |
 | `make unit` | runs the unit tests (`tests/run.tcl`) |
 | `make study` | recomputes the example of Fig. 4 and the corner study of the pole budget ([doc/equations.md](doc/equations.md)) |
 | `make check-rings` | runs the guard-ring check on every built primitive |
@@ -131,7 +132,7 @@ Note that ngspice ignores `OMP_NUM_THREADS` and runs two threads by default. Two
 | supply current | at most 10 mA | 5.82 mA | fast_hot |
 | bandwidth yield | at least 38 of 40 at 12 GHz | 40 of 40 | slow, 1.35 V |
 
-The project's stretch rows of the block (the four edges of the (wn, xi) box, 18 GHz of cascade bandwidth at the slow corner, VCE at most 1.5 V, the tails' drain voltage at the Monte Carlo condition) are met except the upper box edge at 10 GHz at the slow corner (0.660 against 0.7), which stands in `signoff/pending`.
+The project's stretch rows of the block (the four edges of the (wn, xi) box, 18 GHz of cascade bandwidth at the slow corner, VCE at most 1.5 V, the tails' drain voltage at the Monte Carlo condition) are met except the upper box edge at 10 GHz at the slow corner (0.660 against 0.7) and at slow_cold (0.672), which stands in `signoff/pending`.
 
 ## Results
 
@@ -280,6 +281,42 @@ Note that the npn13G2 PCell draws its own p+ ring around each device, without co
 ### Faults
 
 Each primitive has a fault in `tests/faults/`, a patch that removes its guard ring in a copy of the project. `signoff` plants each one, rebuilds the layout and expects `make check-rings` to fail with the check's message.
+
+The equalizer has the two faults of the requirements, each a patch that `signoff` applies to a copy before it netlists the schematic again and runs the benches of one row. A fault counts as caught only when that row fails by value, and each row that a fault fails has its own entry in `signoff/equalizer.toml`.
+
+- `tests/faults/halved_degeneration.patch` halves Rs of the high-pass pair at every Z code. It shortens the fixed rppd and the rppd of every switched segment (the segments by enough more that each halves with its unchanged switch), so Rs between the emitters falls from 1663 to 831 Ω at code 0 and from 242 to 121 Ω at code 31 at tt. `tests/fault_patches.test` simulates Rs at all 32 codes with and without the patch and holds it to half within 1%.
+- `tests/faults/lowpass_sign_flip.patch` exchanges the two labels at the low-pass outputs where they join the summing node in the top sheet, so the low-pass path adds with the opposite sign.
+
+The figures below come from `signoff run signoff/equalizer.toml` at commit b1942d1 (faults check, and the spec check for the figures without a fault).
+
+| Fault | Row | Limit | Corner | Without the fault | With the fault |
+|---|---|---|---|---|---|
+| halved degeneration | fn_low | at most 6 GHz | tt | 3.80 | 5.85 |
+| | | | slow | 3.31 | 5.12 |
+| | | | fast | 4.41 | 6.71 (fails) |
+| | | | fast_hot | 4.40 | 6.87 (fails) |
+| halved degeneration | xi_low | at most 0.4 | tt | 0.303 | 0.366 |
+| | | | slow | 0.293 | 0.340 |
+| | | | fast_hot | 0.329 | 0.408 (fails) |
+| low-pass sign flip | cascade_peaking | at most 1.5 dB | tt | 1.01 | 2.89 (fails) |
+| | | | slow | 1.02 | 3.45 (fails) |
+| low-pass sign flip | cascade_bandwidth | at least 14 GHz | tt | 27.63 | 12.38 (fails) |
+| | | | slow | 24.31 | 13.46 (fails) |
+
+Note that the halved degeneration is caught at the fast corners only. An xi = 0.45 contour remains under it at every corner (design review R4 expected none), and the fault moves the low ends of the tuning range up without leaving the (wn, xi) box at tt or at the slow corner. With the sign flipped, the cascade bench finds no setting within the peaking limit at any corner and takes the least peaking one (Z code 6, ITUNE 100 µA). The Monte Carlo row still holds under the flip (40 of 40 samples at or above 12 GHz, least 13.12 GHz), so it has no entry. That figure comes from `signoff sim signoff/equalizer.toml cascade --schematic --corner slow --samples 40 --at vdd=1.35 --at bw_floor_ghz=12` on a copy of commit 0f01cf3 with the patch applied, whose cells equal those of b1942d1.
+
+`make fault-model` (`benches/fault_model.tcl`) works out the same rows from equations 3 and 4 of `model/equations.tcl`. It measures z1, p1, p3, z2 and p2 at every Z code and the low-pass gain A against ITUNE on the block without a fault at tt, applies each fault to these values (`dz::eq::halve_degeneration` doubles z2, keeps p2's offset above it and lowers A by the rise of the high-pass gain at DC, and `dz::eq::flip_lowpass` negates A), and runs the tuning bench's search and the cascade bench's choice on the model. A setting can be given to see the model's cascade there. The table sets the model at tt (`make fault-model` at commit b1942d1) beside the benches at tt (the signoff run above).
+
+| Fault | Figure | Model, no fault | Bench, no fault | Model, fault | Bench, fault |
+|---|---|---|---|---|---|
+| halved degeneration | fn_low | 3.81 GHz | 3.80 GHz | 7.49 GHz | 5.85 GHz |
+| | xi_low | 0.315 | 0.303 | 0.436 | 0.366 |
+| | fn_high | 13.8 GHz | 17.29 GHz | 7.49 GHz | 15.66 GHz |
+| | xi_high | 0.920 | 0.775 | 1.70 | 0.712 |
+| low-pass sign flip, at Z code 6 and ITUNE 100 µA | cascade peaking | | | 2.93 dB | 2.89 dB |
+| | cascade bandwidth | | | 12.49 GHz | 12.38 GHz |
+
+The flip agrees within 1.4% in peaking and 0.9% in bandwidth. For the halved degeneration, the model moves fn_low and xi_low the same way as the bench but about 1.8 to 1.9 times as far, and it would fail xi_low at tt, where the bench does not. The difference lies in z2: the fault doubles z2 in the model, while the first-order fit of the faulted block's transconductance gives 1.71 times z2 at code 0 and 1.88 times at code 31. Measured on the faulted copy's own netlist (`tclsh benches/fault_model.tcl -netlist FILE` at commit b1942d1, with FILE the netlist of a copy with the patch applied), the model gives fn_low 6.03 GHz and xi_low 0.386, 3.1% and 5.5% above the bench. The model's upper ends (fn_high and xi_high) lie far from the bench even without a fault (fn_high 13.8 against 17.29 GHz), so they are not used to judge a fault. Their cause has not been looked into.
 
 ### Parameter sweep
 

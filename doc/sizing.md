@@ -111,7 +111,7 @@ The supply bench (`benches/supply.sch`) runs at the highest-current setting and 
 
 At the slow corner and 1.35 V, 40 of 40 samples keep the cascade bandwidth at or above 12 GHz. The least of them reads 23.45 GHz. The tightest binding margin is xi_high at tt, 11% above its limit.
 
-Of the project's stretch rows, the edges of the (wn, xi) box at 6 GHz and the lower edge at 10 GHz are met at every corner. The upper edge at 10 GHz is missed at the slow corner (0.660 against 0.7), where the highest Z code reaches z2 = 10.5 GHz. That figure is read from the coarse grid without bisection. The cascade bandwidth at the slow corner (24.31 GHz against 18), the largest VCE (1.054 V) and the tails' drain voltage at the Monte Carlo condition (0.305 V against 0.25) are met.
+Of the project's stretch rows, the edges of the (wn, xi) box at 6 GHz and the lower edge at 10 GHz are met at every corner. The upper edge at 10 GHz is missed at the slow corner (0.660 against 0.7), where the highest Z code reaches z2 = 10.5 GHz, and at slow_cold (0.672). The first version of this page named the slow corner alone; `signoff sim` of the tuning bench at slow_cold on commit 86af24c reads the same 0.672. That figure is read from the coarse grid without bisection. The cascade bandwidth at the slow corner (24.31 GHz against 18), the largest VCE (1.054 V) and the tails' drain voltage at the Monte Carlo condition (0.305 V against 0.25) are met.
 
 ## What the layout must carry
 
