@@ -153,7 +153,7 @@ proc model_cascade {fault code itune} {
     set params [parameters $fault $code $itune]
     set vcsel [dz::eq::reference_vcsel]
     set samples {}
-    for {set k 0} {$k <= 180 + 60 * log10(6.0)} {incr k} {
+    for {set k 0} {$k <= 60 * log10(600.0)} {incr k} {
         set f [expr {0.1 * pow(10.0, $k / 60.0)}]
         lappend samples [list $f {*}[dz::eq::cascade $params $vcsel $f]]
     }
@@ -161,6 +161,16 @@ proc model_cascade {fault code itune} {
 }
 
 proc quiet {text} {}
+
+# Bandwidth and peaking of a setting, or why it has no bandwidth
+proc cascade_text {setting} {
+    if {[dict exists $setting bw_ghz]} {
+        set bandwidth [format %.4g [dict get $setting bw_ghz]]
+    } else {
+        set bandwidth "none ([dict get $setting reason])"
+    }
+    format "bw_ghz %s peaking_db %.3f" $bandwidth [dict get $setting peaking_db]
+}
 
 proc figure_text {figure} {
     if {[dict exists $figure value]} {
@@ -202,13 +212,12 @@ foreach fault $faults {
         }
     }
     set chosen [dz::figures::choose $settings $peaking_limit]
-    puts [format "%s cascade: chose Z code %d, ITUNE %g uA: bw_ghz %.4g peaking_db %.3f" $fault \
-        [dict get $chosen z_code] [dict get $chosen itune_ua] [dict get $chosen bw_ghz] [dict get $chosen peaking_db]]
+    puts [format "%s cascade: chose Z code %d, ITUNE %g uA: %s" $fault \
+        [dict get $chosen z_code] [dict get $chosen itune_ua] [cascade_text $chosen]]
 }
 
 foreach {fault code itune} $argv {
     set figures [model_cascade $fault $code $itune]
-    puts [format "%s cascade at Z code %d, ITUNE %g uA: bw_ghz %.4g peaking_db %.3f" \
-        $fault $code $itune [dict get $figures bw_ghz] [dict get $figures peaking_db]]
+    puts [format "%s cascade at Z code %d, ITUNE %g uA: %s" $fault $code $itune [cascade_text $figures]]
 }
 exit 0

@@ -68,7 +68,9 @@ test fault-halved-rs-every-code {the halved-Rs patch halves Rs at all 32 Z codes
     puts [format "Rs at code 0: %.1f against %.1f ohm, at code 31: %.1f against %.1f ohm" \
         [lindex $after 0] [lindex $before 0] [lindex $after 31] [lindex $before 31]]
     set outside {}
-    foreach value $after reference $before code [lsearch -all $before *] {
+    for {set code 0} {$code < 32} {incr code} {
+        set value [lindex $after $code]
+        set reference [lindex $before $code]
         if {![within $value [expr {$reference / 2.0}] 0.01]} {
             lappend outside [format "code %d: %.1f against %.1f ohm" $code $value $reference]
         }
