@@ -19,99 +19,205 @@ if {[lindex $argv 0] eq "-misses"} {
     }
 }
 
-# Read the listed misses
-set misses [dict create]
-if {[file exists $misses_file]} {
-    set handle [open $misses_file]
-    foreach line [split [read $handle] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![regexp {^(\S+)\s+(.+)$} $line -> name reason]} {
-            puts "misses: line without a reason: $line"
-            exit 1
-        }
-        dict set misses $name $reason
-    }
-    close $handle
-}
-
 set passed 0
 set failed 0
 set missed 0
 set seen [dict create]
 
-# Tell whether a failure's block says that the case raised an error, or that
-# its set-up or clean-up failed
-proc is_error {block} {
-    regexp -line {^---- (Test generated error|Test setup failed|Test cleanup failed|errorInfo)} $block
+# Read the listed misses
+# A line without a reason fails the run, but its name stays listed, so that its
+# case is still judged as a miss and not reported twice.
+set misses [dict create]
+if {[file exists $misses_file]} {
+    set handle [open $misses_file]
+    set lines [split [read $handle] \n]
+    close $handle
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\S+)\s+(.+)$} $line -> name reason]} {
+            set name $line
+            set reason "no reason given"
+            puts "  FAIL $name: listed in tests/misses without a reason"
+            incr failed
+        }
+        dict set misses $name $reason
+    }
 }
 
-# Run one test file in its own interpreter and read its results
-proc run_file {file} {
-    global passed failed missed misses seen
-    puts "running [file tail $file]"
-    set command [list [info nameofexecutable] $file -verbose pe]
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] 0]
-    } else {
-        set status OK
+# Name the kind of a failure from its block: a wrong result, or an error in
+# the body, the set-up or the clean-up
+proc failure_kind {block} {
+    if {[regexp -line {^---- Test setup failed} $block]} {
+        return setup
     }
+    if {[regexp -line {^---- (Test generated|errorInfo:|Error testing)} $block]} {
+        return error
+    }
+    if {[regexp -line {^---- Test cleanup failed} $block]} {
+        return cleanup
+    }
+    return fail
+}
 
-    # Tell a failure by a wrong result from one by an error, which tcltest
-    # reports inside the failure's block
-    set results [dict create]
+# Read tcltest's lines into a list of name, result and detail
+# A failure's block opens with "==== NAME DESCRIPTION FAILED" and closes with
+# "==== NAME FAILED". Both can hold spaces, so the name is taken from the
+# closing line, which must begin the opening one.
+proc read_results {output} {
+    set results {}
+    set header ""
     set block ""
     foreach line [split $output \n] {
-        if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
-            dict set results $name pass
-        } elseif {[regexp {^==== (\S+) FAILED$} $line -> name]} {
-            dict set results $name [expr {[is_error $block] ? "error" : "fail"}]
+        if {$header ne ""} {
+            if {[regexp {^==== (.+) FAILED$} $line -> name] && [string first "$name " $header] == 0} {
+                lappend results $name [failure_kind $block] ""
+                set header ""
+            } else {
+                append block $line \n
+            }
+        } elseif {[regexp {^==== (.+) FAILED$} $line -> header]} {
             set block ""
-        } elseif {[regexp {^==== \S+ .* FAILED$} $line]} {
-            set block ""
-        } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED} $line -> name]} {
-            dict set results $name skip
-        } else {
-            append block $line \n
+        } elseif {[regexp {^\+\+\+\+ (.+) PASSED$} $line -> name]} {
+            lappend results $name pass ""
+        } elseif {[regexp {^\+\+\+\+ (.+?) SKIPPED: (.*)$} $line -> name reason]} {
+            lappend results $name skip $reason
         }
     }
+    return $results
+}
 
-    # A file that did not finish counts as one failure
-    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total npass nskip nfail]} {
-        puts "  FAIL [file tail $file]: the file did not finish ($status)"
-        puts [join [lrange [split $output \n] end-15 end] \n]
+# Print the lines of a file's output, indented apart from the runner's own
+proc print_output {lines} {
+    foreach line $lines {
+        puts "    $line"
+    }
+}
+
+# Run one test file in its own interpreter and judge its results
+proc run_file {file} {
+    global passed failed missed misses seen
+    set tail [file tail $file]
+    puts "running $tail"
+    set command [list [info nameofexecutable] $file -verbose pes]
+    set status "exit code 0"
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status "exit code [lindex $code 2]"
+        } else {
+            set status $code
+        }
+    }
+    set results [read_results $output]
+
+    # Judge each case
+    set count [dict create pass 0 fail 0 skip 0]
+    foreach {name result detail} $results {
+        dict set seen $name 1
+        dict incr count [expr {$result in {pass skip} ? $result : "fail"}]
+        set listed [dict exists $misses $name]
+        switch -- $result,$listed {
+            pass,0 {
+                puts "  pass $name"
+                incr passed
+                continue
+            }
+            fail,1 {
+                puts "  miss $name: [dict get $misses $name]"
+                incr missed
+                continue
+            }
+            pass,1 {
+                set why "passes but is listed in tests/misses"
+            }
+            fail,0 {
+                set why "gave a wrong result"
+            }
+            skip,0 - skip,1 {
+                set why "was skipped ($detail)"
+            }
+            error,0 {
+                set why "raised an error"
+            }
+            setup,0 {
+                set why "its set-up failed"
+            }
+            cleanup,0 {
+                set why "its clean-up failed"
+            }
+            default {
+                set why "listed in tests/misses, but it raised an error instead of giving a wrong result"
+            }
+        }
+        puts "  FAIL $name: $why"
+        incr failed
+    }
+
+    # Fail a file that stopped before tcltest's summary
+    set totals [regexp -all -inline -line {:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} $output]
+    if {![llength $totals]} {
+        puts "  FAIL $tail: the file stopped before its summary ($status)"
+        print_output [lrange [split $output \n] end-15 end]
         incr failed
         return
     }
-    if {$nskip > 0} {
-        puts "  FAIL [file tail $file]: $nskip tests were skipped"
-        incr failed $nskip
-    }
 
-    set reasons {
-        "pass 1" ": passes but is listed in tests/misses"
-        "fail 0" ""
-        "error 1" ": listed in tests/misses, but it raised an error instead of giving a wrong result"
-        "error 0" ": raised an error"
+    # Compare the cases read with tcltest's own tally
+    # Every case tcltest counted but the runner did not read counts as one failure.
+    lassign [lrange $totals end-2 end] npass nskip nfail
+    set unread 0
+    foreach {result number} [list pass $npass skip $nskip fail $nfail] {
+        incr unread [expr {max(0, $number - [dict get $count $result])}]
     }
-    dict for {name result} $results {
-        dict set seen $name 1
-        set listed [dict exists $misses $name]
-        if {$result eq "pass" && !$listed} {
-            puts "  pass $name"
-            incr passed
-        } elseif {$result eq "fail" && $listed} {
-            puts "  miss $name: [dict get $misses $name]"
-            incr missed
-        } elseif {$result ne "skip"} {
-            puts "  FAIL $name[dict get $reasons "$result $listed"]"
-            incr failed
+    if {$npass != [dict get $count pass] || $nskip != [dict get $count skip] || $nfail != [dict get $count fail]} {
+        puts "  FAIL $tail: tcltest counted $npass passed, $nskip skipped and $nfail failed,\
+            but the runner read [dict get $count pass], [dict get $count skip] and [dict get $count fail]"
+        print_output [lrange [split $output \n] 0 40]
+        incr failed [expr {max(1, $unread)}]
+    }
+}
+
+# Take the first word of a test command, with its brackets and braces whole
+proc first_word {text} {
+    if {[string index $text 0] eq "\""} {
+        return [string range $text 0 [string first "\"" $text 1]]
+    }
+    set depth 0
+    set word ""
+    foreach char [split $text ""] {
+        if {$depth == 0 && [string is space $char]} break
+        switch -- $char {
+            "\[" - "\{" {incr depth}
+            "\]" - "\}" {incr depth -1}
         }
+        append word $char
     }
-    set counted [llength [lsearch -all -regexp [dict values $results] {^(fail|error)$}]]
-    if {$nfail > 0 && $nfail > $counted} {
-        puts [join [lrange [split $output \n] 0 40] \n]
+    return $word
+}
+
+# Collect the test names that a file defines, as glob patterns
+# A name built from variables or commands matches any text in their place.
+proc defined_names {file} {
+    set patterns {}
+    if {![file readable $file]} {
+        return $patterns
     }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    foreach {- rest} [regexp -all -inline -line {^\s*test\s+(.*)$} $text] {
+        set word [first_word $rest]
+        if {[string index $word 0] eq "\{"} {
+            lappend patterns [string range $word 1 end-1]
+            continue
+        }
+        set word [string trim $word \"]
+        while {[regsub -all {\[[^][]*\]} $word * word]} {}
+        regsub -all {\$(\{[^\}]*\}|[\w:]+(\([^)]*\))?)} $word * word
+        lappend patterns $word
+    }
+    return $patterns
 }
 
 set files [lsort [glob -nocomplain -directory $here *.test]]
@@ -123,9 +229,25 @@ foreach file $files {
     flush stdout
 }
 
-# A listed miss that no file ran is stale
+# Fail a listed miss that no test ran
+# With file arguments the other files did not run, so a name is stale there only
+# when neither they nor the files given define a test of that name.
+set defined {}
+if {[llength $argv]} {
+    foreach file [lsort -unique [concat [glob -nocomplain -directory $here *.test] $files]] {
+        lappend defined {*}[defined_names $file]
+    }
+}
 dict for {name reason} $misses {
-    if {![dict exists $seen $name] && ![llength $argv]} {
+    if {[dict exists $seen $name]} continue
+    set known 0
+    foreach pattern $defined {
+        if {[string match $pattern $name]} {
+            set known 1
+            break
+        }
+    }
+    if {!$known} {
         puts "  FAIL $name: listed in tests/misses but no test has that name"
         incr failed
     }
