@@ -179,7 +179,7 @@ proc dz::session::command {text} {
         if {$line eq "@@done"} break
         lappend output $line
     }
-    set bad [lsearch -all -inline -regexp $output {(?i)^\s*error|aborted}]
+    set bad [lsearch -all -inline -regexp $output {(?i)^\s*error|aborted|assumes default}]
     if {[llength $bad]} {
         error "ngspice failed on '$text': [string trim [lindex $bad 0]]"
     }
@@ -220,6 +220,69 @@ proc dz::session::set_itune {itune} {
     dz::session::command [format "alter iitune dc=%gu" $itune]
 }
 
+# Read the band of an AC analysis line: start and stop in Hz, and the least
+# last frequency that still covers the band, one step under the stop. ngspice
+# runs a garbled line with default values and only a warning, so the line is
+# checked here first.
+proc dz::session::analysis_band {text} {
+    set value {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?(meg|[fpnumkgt])?$}
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    set fields [regexp -all -inline {\S+} $text]
+    if {[llength $fields] != 5 || [string tolower [lindex $fields 0]] ne "ac"} {
+        error "'$text' is not an AC analysis of the form 'ac dec|oct|lin POINTS START STOP'"
+    }
+    lassign $fields - kind points start stop
+    set kind [string tolower $kind]
+    if {$kind ni {dec oct lin}} {
+        error "'$text' has the sweep type '$kind', not dec, oct or lin"
+    }
+    if {![regexp {^[0-9]+$} $points] || [scan $points %d] < 1} {
+        error "'$text' asks for '$points' points, not a whole number of at least 1"
+    }
+    set points [scan $points %d]
+    set band [dict create]
+    foreach {name field} [list start $start stop $stop] {
+        if {![regexp -nocase $value $field -> mantissa exponent suffix]} {
+            error "'$text' has the $name frequency '$field', which is not a number"
+        }
+        set hertz [expr {double("$mantissa$exponent")}]
+        if {$suffix ne ""} {
+            set hertz [expr {$hertz * [dict get $scales [string tolower $suffix]]}]
+        }
+        if {$hertz <= 0.0} {
+            error "'$text' has the $name frequency '$field', which is not above zero"
+        }
+        dict set band $name $hertz
+    }
+    dict with band {}
+
+    # Take one point at one frequency, else a rising band
+    if {$kind eq "lin" && $points == 1} {
+        if {$start != $stop} {
+            error "'$text' asks for one point between two frequencies"
+        }
+    } elseif {$start >= $stop} {
+        error "'$text' starts at or above its stop frequency"
+    }
+    switch -- $kind {
+        dec {dict set band last_from [expr {$stop / pow(10.0, 1.0 / $points)}]}
+        oct {dict set band last_from [expr {$stop / pow(2.0, 1.0 / $points)}]}
+        lin {dict set band last_from $stop}
+    }
+    return $band
+}
+
+# Check that a sweep ran from its start frequency to within one step of its stop
+proc dz::session::check_band {text band first last} {
+    dict with band {}
+    set tolerance 1e-6
+    if {![string is double -strict $first] || ![string is double -strict $last] ||
+        abs($first - $start) > $tolerance * $start ||
+        $last < $last_from * (1 - $tolerance) || $last > $stop * (1 + $tolerance)} {
+        error [format "'%s' ran from %s to %s Hz, not from %g to %g Hz" $text $first $last $start $stop]
+    }
+}
+
 # Run one AC sweep and write each named expression to its file
 proc dz::session::ac {outputs {analysis {}}} {
     variable sweep
@@ -231,8 +294,21 @@ proc dz::session::ac {outputs {analysis {}}} {
     if {$analysis eq ""} {
         set analysis $sweep
     }
+    set band [dz::session::analysis_band $analysis]
     dz::session::command $analysis
     incr runs
+
+    # Read the sweep's lowest and highest frequency
+    dz::session::command "let dz_first = vecmin(real(frequency))"
+    dz::session::command "let dz_last = vecmax(real(frequency))"
+    set output [dz::session::command "print dz_first dz_last"]
+    set first {}
+    set last {}
+    regexp -line {^\s*dz_first\s*=\s*(\S+)} $output -> first
+    regexp -line {^\s*dz_last\s*=\s*(\S+)} $output -> last
+    dz::session::check_band $analysis $band $first $last
+
+    # Write each output
     foreach {file expression} $outputs {
         dz::session::command "let dz_out = $expression"
         dz::session::command "wrdata $file dz_out"
@@ -299,8 +375,24 @@ proc dz::session::trim {} {
     set target [dz::figures::real_pole [dz::session::samples trim_base.dat]]
     set result [dz::figures::trim_code dz::session::stage1_pole $target 0 15]
     dz::session::set_code p 4 [dict get $result code]
+    dz::session::confirm_trim $result
     dict set result target $target
     return $result
+}
+
+# Probe stage 1 again at the P code that is set, and hold its pole to the
+# trim's within 0.1%, so that a bench never runs on a code it did not report
+proc dz::session::confirm_trim {result} {
+    variable probes
+    variable trim_sweep
+    dz::session::ac [list trim_stage1_final.dat [dict get $probes stage1]] $trim_sweep
+    set pole [dz::figures::real_pole [dz::session::samples trim_stage1_final.dat]]
+    set reported [dict get $result pole]
+    if {abs($pole - $reported) > 1e-3 * $reported} {
+        error [format "the stage-1 pole reads %.4g GHz after the trim, not the %.4g GHz of P code %d" \
+            $pole $reported [dict get $result code]]
+    }
+    return $pole
 }
 
 # Impedance of the summing node to a differential current at ITUNE 0, the

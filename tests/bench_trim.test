@@ -96,4 +96,23 @@ test trim-brings-pole-back {a low-pass pole drawn off p1 on purpose is trimmed b
         [verdict [dict get $off pole] [dict get $off target] $step "GHz, drawn off"]
 } -match glob -result {1 {within: *} {within: *}}
 
+test trim-final-code-held {after the trim, stage 1 left on another P code than the one reported is refused} -setup {
+    build_netlist equalizer
+    build_target build/benches/tuning.spice
+    set netlist [file join $root build netlist equalizer.spice]
+} -body {
+    set deck [dz::session::deck [file join $root build benches tuning.spice] $tt_header [pole_drawn_off $netlist]]
+    set dz::session::vdd 1.5
+    puts "trimming the drawn-off design at tt, then moving P one code down"
+    dz::session::start $deck [file join $runs final_code]
+    set failed [catch {
+        set trim [dz::session::trim]
+        set runs_after_trim $dz::session::runs
+        dz::session::set_code p 4 [expr {[dict get $trim code] - 1}]
+        dz::session::confirm_trim $trim
+    } message]
+    dz::session::stop
+    list [dict get $trim code] [expr {$runs_after_trim == [dict get $trim runs] + 2}] $failed $message
+} -match glob -result {11 1 1 {the stage-1 pole reads 47.4* GHz after the trim, not the 45.2* GHz of P code 11}}
+
 cleanupTests

@@ -1,0 +1,168 @@
+# Bench session on a small RC deck
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require deltazeros::session
+
+set runs [file join $root build tests bench_session]
+file delete -force $runs
+file mkdir $runs
+
+# Start a session on a first-order RC low-pass of 1 kohm and 1 pF (159.2 MHz)
+proc rc_session {name} {
+    set deck [join {
+        "RC low-pass"
+        "Vin in 0 dc 0 ac 1"
+        "R1 in out 1k"
+        "C1 out 0 1p"
+        ".end"
+    } \n]
+    set dz::session::limit 100
+    dz::session::start $deck [file join $::runs $name]
+}
+
+# Run one analysis on a fresh session and return its error, or ok
+proc try_analysis {name analysis} {
+    rc_session $name
+    set failed [catch {dz::session::ac [list out.dat v(out)] $analysis} message]
+    dz::session::stop
+    expr {$failed ? $message : "ok"}
+}
+
+puts "running ngspice on an RC deck"
+
+# Analyses that ngspice would run with default values
+test session-ac-good {a whole analysis runs and writes its samples over the band asked for} -body {
+    rc_session good
+    dz::session::ac [list out.dat v(out)] {ac dec 10 100meg 60g}
+    set samples [dz::session::samples out.dat]
+    dz::session::stop
+    list [llength $samples] [format %.4g [lindex $samples 0 0]] [format %.4g [lindex $samples end 0]]
+} -result {28 0.1 60}
+
+test session-ac-reversed {a start above the stop is refused} -body {
+    try_analysis reversed {ac dec 10 10g 1g}
+} -result {'ac dec 10 10g 1g' starts at or above its stop frequency}
+
+test session-ac-reversed-wide {60 GHz down to 100 MHz is refused, which ngspice runs from 60 GHz to 60 THz} -body {
+    try_analysis reversed_wide {ac dec 60 60g 100meg}
+} -result {'ac dec 60 60g 100meg' starts at or above its stop frequency}
+
+test session-ac-no-points {a linear sweep of no points is refused} -body {
+    try_analysis no_points {ac lin 0 1g 1g}
+} -result {'ac lin 0 1g 1g' asks for '0' points, not a whole number of at least 1}
+
+test session-ac-one-point {one point at one frequency runs} -body {
+    try_analysis one_point {ac lin 1 1meg 1meg}
+} -result ok
+
+test session-ac-one-point-two-frequencies {one point between two frequencies is refused} -body {
+    try_analysis one_point_band {ac lin 1 1meg 2meg}
+} -result {'ac lin 1 1meg 2meg' asks for one point between two frequencies}
+
+test session-ac-no-stop {an analysis without its stop frequency is refused} -body {
+    try_analysis no_stop {ac dec 10 1g}
+} -result {'ac dec 10 1g' is not an AC analysis of the form 'ac dec|oct|lin POINTS START STOP'}
+
+test session-ac-no-stop-wide {100 MHz without a stop is refused, which ngspice runs to 100 GHz} -body {
+    try_analysis no_stop_wide {ac dec 60 100meg}
+} -result {'ac dec 60 100meg' is not an AC analysis of the form 'ac dec|oct|lin POINTS START STOP'}
+
+test session-ac-garbled-frequency {a frequency with an unknown suffix is refused, which ngspice reads as 1 Hz} -body {
+    try_analysis garbled {ac dec 10 1x 2g}
+} -result {'ac dec 10 1x 2g' has the start frequency '1x', which is not a number}
+
+test session-ac-garbled-kind {a sweep type other than dec, oct or lin is refused} -body {
+    try_analysis kind {ac log 10 1g 2g}
+} -result {'ac log 10 1g 2g' has the sweep type 'log', not dec, oct or lin}
+
+# What ngspice itself says
+test session-warning-default {ngspice's warning that it assumes default values stops the session} -body {
+    rc_session warning
+    set failed [catch {dz::session::command {ac dec 10 10g 1g}} message]
+    dz::session::stop
+    list $failed $message
+} -result {1 {ngspice failed on 'ac dec 10 10g 1g': Warning, ngspice assumes default parameter(s) for ac simulation}}
+
+test session-alter-unknown {a source that the deck does not hold stops the session} -body {
+    rc_session unknown
+    set failed [catch {dz::session::command {alter vnothere dc=1}} message]
+    dz::session::stop
+    list $failed $message
+} -result {1 {ngspice failed on 'alter vnothere dc=1': Error: no such device or model name vnothere}}
+
+# Band that a sweep covered
+set one_decade [dz::session::analysis_band {ac dec 10 1g 10g}]
+
+test session-band-covered {a sweep from its start to its stop passes} -body {
+    dz::session::check_band {ac dec 10 1g 10g} $one_decade 1.000000e+09 1.000000e+10
+} -result {}
+
+test session-band-last-step {a sweep that ends one step under its stop covers the band} -body {
+    dz::session::check_band {ac dec 10 1g 10g} $one_decade 1.000000e+09 7.943283e+09
+} -result {}
+
+test session-band-short {a sweep that ends just over one step under its stop is refused} -body {
+    dz::session::check_band {ac dec 10 1g 10g} $one_decade 1.000000e+09 7.9432e+09
+} -returnCodes error -result {'ac dec 10 1g 10g' ran from 1.000000e+09 to 7.9432e+09 Hz, not from 1e+09 to 1e+10 Hz}
+
+test session-band-long {a sweep that runs past its stop is refused} -body {
+    dz::session::check_band {ac dec 10 1g 10g} $one_decade 1.000000e+09 1.0001e+10
+} -returnCodes error -result {'ac dec 10 1g 10g' ran from 1.000000e+09 to 1.0001e+10 Hz, not from 1e+09 to 1e+10 Hz}
+
+test session-band-late-start {a sweep that starts above its start is refused} -body {
+    dz::session::check_band {ac dec 10 1g 10g} $one_decade 1.0001e+09 1.000000e+10
+} -returnCodes error -result {'ac dec 10 1g 10g' ran from 1.0001e+09 to 1.000000e+10 Hz, not from 1e+09 to 1e+10 Hz}
+
+test session-band-unread {a sweep whose frequencies could not be read is refused} -body {
+    dz::session::check_band {ac dec 10 1g 10g} $one_decade {} {}
+} -returnCodes error -result {'ac dec 10 1g 10g' ran from  to  Hz, not from 1e+09 to 1e+10 Hz}
+
+test session-band-suffixes {the band is read in Hz with SPICE suffixes, with the least last frequency of each sweep type} -body {
+    lmap text {{ac dec 10 100meg 60g} {ac oct 4 1k 1MEG} {ac lin 2 500m 2t} {ac lin 1 1g 1g}} {
+        set band [dz::session::analysis_band $text]
+        lmap name {start stop last_from} {format %.5g [dict get $band $name]}
+    }
+} -result {{1e+08 6e+10 4.766e+10} {1000 1e+06 8.409e+05} {0.5 2e+12 2e+12} {1e+09 1e+09 1e+09}}
+
+# Budget of AC runs
+test session-limit {with a limit of 2, a third AC run is refused} -body {
+    rc_session limit
+    set dz::session::limit 2
+    set results {}
+    foreach run {1 2 3} {
+        lappend results [catch {dz::session::ac [list out$run.dat v(out)] {ac dec 10 1g 10g}} message] $message
+    }
+    dz::session::stop
+    set results
+} -result {0 {} 0 {} 1 {the bench has used its 2 AC runs}}
+
+# Corner header written for runs outside signoff
+test session-header-slow {the header of the slow corner at 85 C and 1.35 V names each library line by line} -body {
+    set path [dz::session::corner_header [file join $runs slow.header.spice] \
+        {mos ss res wcs cap wcs hbt wcs temp 85} 1.35]
+    set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
+    set expected [list \
+        "* slow.header" \
+        ".lib $models/cornerMOSlv.lib mos_ss" \
+        ".lib $models/cornerRES.lib res_wcs" \
+        ".lib $models/cornerCAP.lib cap_wcs" \
+        ".lib $models/cornerHBT.lib hbt_wcs" \
+        ".temp 85" \
+        ".param vdd=1.35"]
+    set lines [split [string trimright [dz::session::read_text $path] \n] \n]
+    set differences {}
+    foreach line $lines wanted $expected {
+        if {$line ne $wanted} {
+            lappend differences "'$line' where '$wanted' is expected"
+        }
+    }
+    set differences
+} -result {}
+
+test session-header-fast {the header of the fast corner at -40 C names its own libraries} -body {
+    set path [dz::session::corner_header [file join $runs fast.header.spice] \
+        {mos ff res bcs cap bcs hbt bcs temp -40} 1.5]
+    lrange [split [string trimright [dz::session::read_text $path] \n] \n] 1 end
+} -match glob -result {{.lib */cornerMOSlv.lib mos_ff} {.lib */cornerRES.lib res_bcs} {.lib */cornerCAP.lib cap_bcs} {.lib */cornerHBT.lib hbt_bcs} {.temp -40} {.param vdd=1.5}}
+
+cleanupTests
