@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root model] $here
 package require deltazeros::session
+package require deltazeros::block
 
 set netlist [file join $root build netlist equalizer.spice]
 set runs [file join $root build fault_model]
@@ -15,7 +16,6 @@ set zcodes {0 5 10 16 21 26 31}
 set itunes {2 5 10 20 45 100}
 set steps 4
 set cascade_zcodes {3 0 6}
-set peaking_limit 1.5
 
 # ITUNE values at which A is measured, and between which it is interpolated
 set a_itunes {0 2 5 10 15 20 30 45 60 80 100}
@@ -50,77 +50,50 @@ foreach {fault code itune} $argv {
     }
 }
 
-# Value at 100 MHz, the sweep's first sample, of a response that is real there
-proc low_frequency {samples} {
-    lassign [lindex $samples 0] f re im
-    if {abs($f - 0.1) > 1e-6} {
-        error "the sweep starts at $f GHz, not at 0.1 GHz"
-    }
-    return $re
-}
-
 # Measure the block at tt
 proc measure_block {} {
     global netlist runs corner a_itunes
     set header [dz::session::corner_header [file join $runs tt.header.spice] $corner 1.5]
     set bench [file join $::root build benches tuning.spice]
-    set deck [dz::session::deck $bench $header $netlist [list "Iout OUTP OUTN dc 0 ac 0"]]
+    set deck [dz::session::deck $bench $header $netlist [list $dz::block::impedance_source]]
     dz::session::start $deck [file join $runs tt]
     set measured [dict create]
 
     set trim [dz::session::trim]
     dict set measured p_code [dict get $trim code]
 
-    # The summing node's impedance, for p3 and to turn the output over the
-    # base voltage into a transconductance
-    set impedance [dz::session::output_impedance]
-    dict set measured p3 [dz::figures::real_pole $impedance {2.0 60.0}]
+    # Measure the summing node for p3, and its impedance to turn the output
+    # over the base voltage into a transconductance
+    set summing [dz::block::summing_node]
+    dict set measured p3 [dict get $summing p3]
 
-    # Every Z code at ITUNE 0, where the low-pass path is off: the passive
-    # network (base over input, one zero z1 and one pole p1) at code 0, and at
-    # each code z2 and p2 of the transconductance and the gain at 100 MHz
+    # Measure every Z code at ITUNE 0, and the passive network at code 0
     set z2 {}
     set p2 {}
     set gain {}
     for {set code 0} {$code < 32} {incr code} {
-        dz::session::set_code z 5 $code
-        dz::session::ac [list \
-            base_z$code.dat {(v(xdut.xhp.bp)-v(xdut.xhp.bn))/(v(inp)-v(inn))} \
-            gm_z$code.dat {(v(outp)-v(outn))/(v(xdut.xhp.bp)-v(xdut.xhp.bn))} \
-            h_z$code.dat {(v(outp)-v(outn))/(v(inp)-v(inn))}]
+        set stage [dz::block::transconductor $code [dict get $summing impedance]]
         if {$code == 0} {
-            set network [dz::figures::first_order [dz::session::samples base_z0.dat]]
-            dict set measured z1 [dict get $network zero]
-            dict set measured p1 [dict get $network pole]
+            set network [dz::block::network [dict get $stage base]]
+            dict set measured z1 [dict get $network z1]
+            dict set measured p1 [dict get $network p1]
         }
-        set transconductance [dz::figures::divide [dz::session::samples gm_z$code.dat] $impedance]
-        set fit [dz::figures::first_order $transconductance {0.5 40.0}]
-        lappend z2 [dict get $fit zero]
-        lappend p2 [dict get $fit pole]
-        lappend gain [low_frequency [dz::session::samples h_z$code.dat]]
+        lappend z2 [dict get $stage z2]
+        lappend p2 [dict get $stage p2]
+        lappend gain [dict get $stage gain]
     }
     dict set measured z2 $z2
     dict set measured p2 $p2
     dict set measured hp_gain $gain
 
-    # The low-pass gain in volts: the whole gain at 100 MHz less the
-    # high-pass part, at Z code 0
-    dz::session::set_code z 5 0
-    set a_volts {}
-    foreach itune $a_itunes {
-        dz::session::set_itune $itune
-        dz::session::ac [list h_i$itune.dat {(v(outp)-v(outn))/(v(inp)-v(inn))}]
-        lappend a_volts [expr {[low_frequency [dz::session::samples h_i$itune.dat]] - [lindex $gain 0]}]
-    }
-    dict set measured a_points [lmap itune $a_itunes value $a_volts {list $itune $value}]
+    # Measure the low-pass gain in volts at Z code 0
+    dict set measured a_points [dz::block::lowpass_volts 0 [lindex $gain 0] $a_itunes]
     dict set measured ac_runs $dz::session::runs
     dz::session::stop
     return $measured
 }
 
-# Parameters of equations 3 and 4 at one setting, with a fault or none. A is
-# taken relative to the high-pass gain at DC of the same Z code, as the
-# equations take it: the whole DC gain is (A + z1/p1) times one scale.
+# Parameters of equations 3 and 4 at one setting, with a fault or none
 proc parameters {fault code itune} {
     global block
     dict with block {}
@@ -128,7 +101,7 @@ proc parameters {fault code itune} {
         z2 [lindex $z2 $code] p2 [lindex $p2 $code]]
     set high_pass [lindex $hp_gain $code]
     set a_volts [dz::figures::interpolate $a_points $itune]
-    dict set params A [expr {$a_volts / $high_pass * $z1 / $p1}]
+    dict set params A [dz::block::lowpass_gain $a_volts $high_pass $z1 $p1]
     switch -- $fault {
         none {}
         halved_degeneration {set params [dz::eq::halve_degeneration $params]}
@@ -211,7 +184,7 @@ foreach fault $faults {
             lappend settings [model_cascade $fault $code $itune]
         }
     }
-    set chosen [dz::figures::choose $settings $peaking_limit]
+    set chosen [dz::figures::choose $settings]
     puts [format "%s cascade: chose Z code %d, ITUNE %g uA: %s" $fault \
         [dict get $chosen z_code] [dict get $chosen itune_ua] [cascade_text $chosen]]
 }

@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root model] $here
 package require deltazeros::session
+package require deltazeros::block
 
 set netlist [file join $root build netlist equalizer.spice]
 set runs [file join $root build sizing]
@@ -100,7 +101,7 @@ proc hand_figures {corner} {
 proc block_figures {name header} {
     global runs netlist
     set bench [file join $::root build benches tuning.spice]
-    set deck [dz::session::deck $bench $header $netlist [list "Iout OUTP OUTN dc 0 ac 0"]]
+    set deck [dz::session::deck $bench $header $netlist [list $dz::block::impedance_source]]
     dz::session::start $deck [file join $runs $name.block]
     set result [dict create]
 
@@ -109,21 +110,16 @@ proc block_figures {name header} {
     dict set result lp_pole_ghz [dict get $trim pole]
     dict set result p_code [dict get $trim code]
 
-    # Summing node: the output's impedance to a current, the input held quiet
-    set impedance [dz::session::output_impedance]
-    dict set result p3_ghz [dz::figures::real_pole $impedance {2.0 60.0}]
-    dict set result rl_ohm [expr {[lindex $impedance 0 1] / 2.0}]
+    # Measure the summing node, then the transconductor
+    set summing [dz::block::summing_node]
+    dict set result p3_ghz [dict get $summing p3]
+    dict set result rl_ohm [dict get $summing rl]
 
-    # Transconductor: output over base voltage, over the output's impedance.
-    # At ITUNE 0 both stage-2 pairs carry one unit, so the low-pass path is off.
     foreach code {0 16 31} {
-        dz::session::set_code z 5 $code
-        dz::session::ac [list gain_z$code.dat {(v(outp)-v(outn))/(v(xdut.xhp.bp)-v(xdut.xhp.bn))}]
-        set transconductance [dz::figures::divide [dz::session::samples gain_z$code.dat] $impedance]
-        set fit [dz::figures::first_order $transconductance {0.5 40.0}]
-        dict set result z2_$code [dict get $fit zero]
-        dict set result p2_$code [dict get $fit pole]
-        dict set result gm_dc_$code [expr {1e3 * [lindex $transconductance 0 1]}]
+        set stage [dz::block::transconductor $code [dict get $summing impedance]]
+        dict set result z2_$code [dict get $stage z2]
+        dict set result p2_$code [dict get $stage p2]
+        dict set result gm_dc_$code [dict get $stage gm_dc]
     }
     dz::session::stop
     return $result

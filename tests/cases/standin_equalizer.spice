@@ -1,0 +1,43 @@
+* Stand-in equalizer of known poles and gains for tests/block_figures.test
+.subckt equalizer VDD VSS INP INN OUTP OUTN IBIAS ITUNE Z0 Z1 Z2 Z3 Z4 P0 P1 P2 P3
+Xbias VDD VSS IBIAS ITUNE VB eq_bias
+Xhp INP INN VB OUTP OUTN IBIAS Z0 Z1 Z2 Z3 Z4 VSS eq_highpass
+Xlp INP INN OUTP OUTN VDD IBIAS ITUNE P0 P1 P2 P3 VSS eq_lowpass
+RLP VDD OUTP 100
+RLN VDD OUTN 100
+COP OUTP VSS 30f
+CON OUTN VSS 30f
+.ends
+
+* Bias lines and the base voltage
+.subckt eq_bias VDD VSS IBIAS ITUNE VB
+RIBIAS IBIAS VSS 6.5k
+RITUNE ITUNE VSS 5k
+EVB VB VSS VDD VSS 0.8
+.ends
+
+* Passive network into a transconductor of one zero and one pole. The
+* degeneration conductance rises with the Z code and is twice as large at 31.
+.subckt eq_highpass INP INN VB OUTP OUTN G Z0 Z1 Z2 Z3 Z4 VSS
+R1P INP BP 1k
+C1P INP BP 79.6f
+R2P BP VB 100
+R1N INN BN 1k
+C1N INN BN 79.6f
+R2N BN VB 100
+ECOPY COPY VSS BP BN 1
+BRS COPY TAP I=v(COPY,TAP)*(1+(v(Z0)+2*v(Z1)+4*v(Z2)+8*v(Z3)+16*v(Z4))/(31*1.5))/1000
+CS COPY TAP 39.8f
+RE TAP VSS 100
+GOUT OUTN OUTP TAP VSS 10m
+.ends
+
+* Stage 1 into s1p and s1n, then a gain in proportion to v(GT)
+.subckt eq_lowpass INP INN OUTP OUTN VDD G GT P0 P1 P2 P3 VSS
+GS1 S1N S1P INP INN 5m
+RS1P VDD S1P 200
+RS1N VDD S1N 200
+CS1P S1P VSS 20f
+CS1N S1N VSS 20f
+BOUT OUTN OUTP I=2m*v(GT,VSS)*v(S1P,S1N)
+.ends
