@@ -10,7 +10,7 @@ set zcodes {3 0 6}
 set itune_start 30.0
 set itune_top 100.0
 set steps 4
-set peaking_limit 1.5
+set peaking_limit $dz::figures::peaking_limit_db
 
 proc stop {message} {
     dz::session::stop

@@ -42,7 +42,7 @@ foreach response $responses {
 puts "measured the bandwidth of [llength $settings] settings"
 
 # Choose the setting by the calibration rule
-set limit 1.5
+set limit $dz::figures::peaking_limit_db
 set chosen [dz::figures::choose $settings $limit]
 if {[dict get $chosen peaking_db] > $limit} {
     puts "every setting peaks more than $limit dB, so the least peaking one is taken"

@@ -7,11 +7,12 @@ namespace eval dz::figures {
     variable reference_ghz 0.1
     variable xi_held 0.45
     variable wn_held_ghz 8.0
+    variable peaking_limit_db 1.5
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    # The block's response carries more poles in the band than order 4 over 5
-    # follows: at Z code 16 and ITUNE 60 uA at tt it left 1.1% error, order 5
-    # over 6 left 0.0003% with the same wn and xi as a fit up to 30 GHz.
+    # Fit one order above 4 over 5. The block of commit 1ea83c5 left 1.1% at
+    # order 4 (Z code 16, ITUNE 60 uA, tt); the block sized since 86af24c
+    # leaves 0.011% there and 0.0003% at order 5 over 6.
     variable fit_options {-numerator 5 -denominator 6}
     variable pole_band {2.0 40.0}
 }
@@ -175,8 +176,12 @@ proc dz::figures::bandwidth {samples} {
 }
 
 # Pick the widest setting within the peaking limit, else the least peaking
-proc dz::figures::choose {settings {peaking_limit 1.5}} {
+proc dz::figures::choose {settings {peaking_limit {}}} {
     variable number
+    variable peaking_limit_db
+    if {$peaking_limit eq ""} {
+        set peaking_limit $peaking_limit_db
+    }
     if {![llength $settings]} {
         error "choose: there are no settings"
     }

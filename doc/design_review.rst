@@ -37,7 +37,9 @@ First review
        and 0.45 within 0.01%), ``fit-limit-margin`` (its error lies more than 100 times under
        the limit of 1%) and ``fit-limit-just-past``. The tuning bench fits every response of
        the schematic at the five corners (``signoff run signoff/equalizer.toml`` at commit 86af24c); it fits with order 5 over 6, because the
-       block's response left 1.1% error at order 4 over 5 (``doc/sizing.md``). Not built yet:
+       block of commit 1ea83c5 left 1.1% error at order 4 over 5 (``doc/sizing.md``), and
+       ``figures-fit-order-block`` in ``tests/figures.test`` holds that order with a stored
+       response of the block. Not built yet:
        the tuning bench on the extracted block (``block:equalizer``).
    * - R2
      - Choosing the P trim by least fit error cannot see the low-pass pole. Moving it from 27

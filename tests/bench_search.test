@@ -42,6 +42,31 @@ test pole-far-zero {a zero far above the band, at 1000 GHz, is still found} -bod
     verdict [dict get [dz::figures::first_order [first_order 0.3 0.0003 40.0]] zero] 1000.0 1e-4 "GHz, zero"
 } -match glob -result {within: *}
 
+# A zero beyond a billion times the band's top (40 GHz) is rounding, not a zero
+test pole-zero-threshold-inside {a zero 1% inside the threshold of 4e10 GHz is kept} -body {
+    set zero [expr {0.99 * 4e10}]
+    set fit [dz::figures::first_order [first_order 0.3 [expr {0.3 / $zero}] 40.0]]
+    verdict [dict get $fit zero] $zero 1e-3 "GHz, zero"
+} -match glob -result {within: *}
+
+test pole-zero-threshold-past {a zero 1% past the threshold of 4e10 GHz is taken as none} -body {
+    set zero [expr {1.01 * 4e10}]
+    dict get [dz::figures::first_order [first_order 0.3 [expr {0.3 / $zero}] 40.0]] zero
+} -result Inf
+
+# Samples of one pole at 30 GHz inside 2 to 40 GHz, and of a 10 GHz pole at
+# twice the gain just outside it
+proc banded {f} {
+    set pole [expr {$f >= 2.0 && $f <= 40.0 ? 30.0 : 10.0}]
+    set gain [expr {$f >= 2.0 && $f <= 40.0 ? 1.0 : 2.0}]
+    list $f {*}[dz::cx::div [list $gain 0.0] [list 1.0 [expr {$f / $pole}]]]
+}
+
+test pole-band-default {the pole fit takes 2 to 40 GHz by default, so samples at 1.99 and 40.2 GHz leave it at 30 GHz} -body {
+    set samples [lmap f {0.1 1.0 1.99 2.0 5.0 10.0 20.0 30.0 40.0 40.2 50.0 60.0} {banded $f}]
+    verdict [dz::figures::real_pole $samples] 30.0 1e-9 "GHz, pole"
+} -match glob -result {within: *}
+
 test pole-band-edge {a sample just outside the band is left out} -body {
     set samples [first_order 0.3 0.0 40.0]
     lappend samples {40.0001 100.0 0.0}

@@ -194,6 +194,11 @@ test eq-flip-sign {the flip negates A alone, and the DC gain becomes z1/p1 - A} 
         [format %.6f [lindex [dz::eq::equalizer $flipped 1e-9] 0]]
 } -result {-2.0 3 -1.960000}
 
+test eq-flip-negative {a negative A turns positive, and the DC gain becomes z1/p1 + 0.3} -body {
+    set flipped [dz::eq::flip_lowpass {p1 25 p2 30 z1 1 z2 3 A -0.3}]
+    list [dict get $flipped A] [format %.6f [lindex [dz::eq::equalizer $flipped 1e-9] 0]]
+} -result {0.3 0.340000}
+
 test eq-flip-garbled {an A that is no number is refused} -body {
     dz::eq::flip_lowpass {p1 25 p2 30 z1 1 z2 3 A two}
 } -returnCodes error -match glob -result {*two*}

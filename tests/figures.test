@@ -385,6 +385,69 @@ test figures-tuning-exact-point {a point exactly on the contour counts once, at 
          [dict get $figures fn_low_ghz lower] [dict get $figures fn_low_ghz upper]
 } -result {6.5 6.5 10.0 10.0}
 
+# xi falls from 0.5 to 0.3 and wn rises from 5 to 9 GHz over 20 uA, so
+# xi = 0.45 lies a quarter of the way and wn = 8 GHz three quarters
+set quarter_points {
+    {z_code 1 itune_ua 0 wn 5.0 xi 0.5}
+    {z_code 1 itune_ua 20 wn 9.0 xi 0.3}
+}
+
+# Fit order, held by a stored response of the block at tt (Z code 16,
+# ITUNE 60 uA), written by tests/cases/write_block_response.tcl
+source [file join $root tests cases block_response.tcl]
+
+test figures-fit-order-block {the bench's fit leaves under 1e-5 error on the stored block response, which order 4 over 5 does not} -body {
+    set point [lindex [dz::figures::fit_points [list [dict create samples $block_response where stored]]] 0]
+    set fit [dz::fit::response $block_response {*}$dz::figures::fit_options]
+    set lower [dz::fit::response $block_response -numerator 4 -denominator 5]
+    list [format "%.4f %.4f" [dict get $point wn] [dict get $point xi]] \
+        [expr {[dict get $fit error] < 1e-5}] [expr {[dict get $lower error] > 1e-5}]
+} -result {{14.2805 0.4089} 1 1}
+
+test figures-fit-order-four-refused {the order-4 fit of the stored block response is refused by the 1% acceptance limit} -body {
+    dict get [dz::fit::response $block_response -numerator 4 -denominator 5] status
+} -result above_limit
+
+test figures-tuning-crossing-quarter {a crossing a quarter of the way up the bracket takes its ITUNE and value from the lower end} -body {
+    set figures [dz::figures::tuning_figures $quarter_points]
+    lmap name {fn_low_ghz xi_low} {
+        set figure [dict get $figures $name]
+        format "%.6g@%.6g in %g to %g" [dict get $figure value] [dict get $figure itune_ua] \
+            [dict get $figure lower] [dict get $figure upper]
+    }
+} -result {{6@5 in 0 to 20} {0.35@15 in 0 to 20}}
+
+test figures-tuning-crossing-quarter-reversed {the same crossing with the points in the other order} -body {
+    set figures [dz::figures::tuning_figures [lreverse $quarter_points]]
+    lmap name {fn_low_ghz xi_low} {
+        format "%.6g@%.6g" [dict get $figures $name value] [dict get $figures $name itune_ua]
+    }
+} -result {6@5 0.35@15}
+
+# Ties between contour points on two codes
+set tied {
+    {value 6.0 z_code 1 itune_ua 5.0}
+    {value 6.0 z_code 2 itune_ua 7.0}
+}
+
+test figures-extreme-tie-least {of two equal least values the first found is kept, in either order} -body {
+    list [dict get [dz::figures::extreme $tied min none] z_code] \
+        [dict get [dz::figures::extreme [lreverse $tied] min none] z_code]
+} -result {1 2}
+
+test figures-extreme-tie-greatest {of two equal greatest values the first found is kept, in either order} -body {
+    list [dict get [dz::figures::extreme $tied max none] z_code] \
+        [dict get [dz::figures::extreme [lreverse $tied] max none] z_code]
+} -result {1 2}
+
+test figures-extreme-unequal {the least and greatest of unequal values, in either order} -body {
+    set found {{value 6.0 z_code 1} {value 6.5 z_code 2}}
+    list [dict get [dz::figures::extreme $found min none] z_code] \
+        [dict get [dz::figures::extreme [lreverse $found] min none] z_code] \
+        [dict get [dz::figures::extreme $found max none] z_code] \
+        [dict get [dz::figures::extreme [lreverse $found] max none] z_code]
+} -result {1 1 2 2}
+
 test figures-tuning-failed-fit {a point without values is left out of the bracket} -body {
     set figures [dz::figures::tuning_figures {
         {z_code 1 itune_ua 0 wn 5.0 xi 0.5}
@@ -624,6 +687,37 @@ test figures-cascade-post-model {the cascade script prints the chosen setting of
         [regexp -line {^bw_pass} $output] \
         [regexp -line {^read 54 responses from } $output]
 } -result {0 within 1 1 1 0 1}
+
+# Two settings: a second order of 20 GHz whose peak rises 1.55 dB, with a
+# sample on the peak, and a single pole of 15 GHz
+proc peaking_folder {name order} {
+    set folder [file join $::runs $name]
+    set magnitude [expr {pow(10.0, 1.55 / 20.0)}]
+    set xi [expr {sqrt((1.0 - sqrt(1.0 - 1.0 / ($magnitude * $magnitude))) / 2.0)}]
+    set peak [expr {20.0 * sqrt(1.0 - 2.0 * $xi * $xi)}]
+    set frequencies [lsort -real -unique [list {*}[cases::frequencies 100 0.1 60.0] $peak]]
+    cases::write_wrdata [file join $folder wide.txt] [list second_order 20.0 $xi] $frequencies
+    cases::write_wrdata [file join $folder narrow.txt] [list one_pole 15.0] $frequencies
+    set lines [dict create wide "20 100 wide.txt" narrow "4 30 narrow.txt"]
+    write_file [file join $folder points.txt] "[join [lmap which $order {dict get $lines $which}] \n]\n"
+    return $folder
+}
+
+test figures-cascade-post-limit {of a setting peaking 1.55 dB and a narrower flat one, the narrower is chosen in either order} -body {
+    lmap order {{wide narrow} {narrow wide}} {
+        set run [run_post cascade_post.tcl [peaking_folder peaking_[join $order _] $order]]
+        set output [dict get $run output]
+        list [dict get $run code] [read_figure $output z_code] [compare [read_figure $output bw_ghz] 15.0 0.005]
+    }
+} -result {{0 4.0 within} {0 4.0 within}}
+
+test figures-cascade-post-limit-wide-peak {the wider setting reads its 1.55 dB of peaking, just past the limit} -body {
+    set folder [peaking_folder peaking_wide_alone wide]
+    set run [run_post cascade_post.tcl $folder]
+    set peaking [read_figure [dict get $run output] peaking_db]
+    list [expr {$peaking > 1.549 && $peaking <= 1.55}] [expr {[read_figure [dict get $run output] bw_ghz] > 15.0}] \
+        [regexp -line {^every setting peaks more than 1.5 dB} [dict get $run output]]
+} -result {1 1 1}
 
 test figures-cascade-post-floor-met {bw_pass is 1 where the chosen bandwidth meets the floor} -body {
     set run [run_post cascade_post.tcl $cascade_folder 30]

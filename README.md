@@ -87,7 +87,7 @@ Magic writes an rppd without the EXTBlock layer (111/0), and without it neither 
 
 ## Equations, fit and bench figures
 
-Equations 2 to 4 of the paper, the SiGe extension of the model (the common pole p3 and p2 moving with z2), the reference VCSEL of equation 1 and the cascade's bandwidth and peaking are the Tcl package `deltazeros::model` in `model/`, together with the rational fit that reduces a response to wn and xi. The package `deltazeros::figures` in `benches/` turns the responses that a bench writes into the figures of the specification's rows, and `benches/vcsel.spice` is the reference VCSEL for the benches. [doc/equations.md](doc/equations.md) describes them, with the example of Fig. 4 and the corner study that `make study` prints.
+Equations 2 to 4 of the paper, the SiGe extension of the model (the common pole p3 and p2 moving with z2), the reference VCSEL of equation 1 and the cascade's bandwidth and peaking are the Tcl package `deltazeros::model` in `model/`, together with the rational fit that reduces a response to wn and xi. The package `deltazeros::figures` in `benches/` turns the responses that a bench writes into the figures of the specification's rows, `deltazeros::block` measures the block's poles and gains for `make sizing` and `make fault-model`, and `benches/vcsel.spice` is the reference VCSEL for the benches. [doc/equations.md](doc/equations.md) describes them, with the example of Fig. 4 and the corner study that `make study` prints.
 
 ## Reference cells
 
@@ -113,7 +113,9 @@ Three testbenches in `benches/` hold it to the specification. Each drives the in
 | `cascade` | `tclsh benches/cascade.tcl` | P trim, then from a fixed start (Z codes 3, 0 and 6, ITUNE 30 µA) 4 bisection steps in ITUNE on each code for the least ITUNE within 1.5 dB of peaking; at most 30 AC runs | bw_ghz, peaking_db, the chosen z_code and itune_ua, bw_pass where the row gives a floor, ac_runs, p_code |
 | `supply` | the deck `build/benches/supply.spice` | operating point at ITUNE 100 µA with every code bit set | idd_ma (VDD with IBIAS and ITUNE), vce_max_v, the drain voltage of every tail |
 
-`tuning` and `cascade` are commands of `signoff`: each builds its deck from the bench's netlist (without its copies of the cells), signoff's header and `$SIGNOFF_NETLIST`, drives one ngspice session through a pipe (`benches/session.tcl`), writes every response and `points.txt` to its run folder, and prints the figures with `benches/tuning_post.tcl` or `benches/cascade_post.tcl`. The P trim fits one real pole to the probed ratio of the high-pass base node and to that of the low-pass stage-1 output, and bisects over the P codes for the stage-1 pole nearest the network's (design review R2). An analysis that ngspice refuses stops the bench with an error, so the run fails and is never read as a figure.
+`tuning` and `cascade` are commands of `signoff`: each builds its deck from the bench's netlist (without its copies of the cells), signoff's header and `$SIGNOFF_NETLIST`, drives one ngspice session through a pipe (`benches/session.tcl`), writes every response and `points.txt` to its run folder, and prints the figures with `benches/tuning_post.tcl` or `benches/cascade_post.tcl`. The P trim fits one real pole to the probed ratio of the high-pass base node and to that of the low-pass stage-1 output, and bisects over the P codes for the stage-1 pole nearest the network's (design review R2). It then probes stage 1 once more at the code it has set and stops unless the pole lies within 0.1% of the one it reports, so a bench never runs on another code than the one it prints.
+
+An analysis that ngspice refuses stops the bench with an error, so the run fails and is never read as a figure. ngspice runs a garbled AC line (a start above the stop, no stop, no points, an unknown suffix) with default values and only a warning, so the session reads each AC line itself and refuses any that is not `ac dec|oct|lin POINTS START STOP` with a rising band, stops on the warning "ngspice assumes default parameter(s)", and after each sweep checks that it ran from its start to within one step of its stop. It also stops when a bench reaches its budget of AC runs.
 
 Note that ngspice ignores `OMP_NUM_THREADS` and runs two threads by default. Two such runs sharing two cores ran 30 times slower than one alone, so every run folder that the project writes gets a `.spiceinit` with `set num_threads=1`.
 
@@ -249,7 +251,7 @@ The kit's model gives −0.016% on the schematic, and the rest is the drop on th
 
 ### Unit tests
 
-`tests/run.tcl` runs every `tests/*.test` file (tcltest) in its own interpreter, prints each result as it goes and ends with the line `N passed, N failed`. A test that fails by a wrong result and is listed in `tests/misses` with its reason is reported as a miss and does not fail the run. A listed test that passes fails the run, and so does one that raises an error (a crash, an unknown command, a missing file, a failed set-up), because a miss must be a wrong answer and not a check that could not run. `tests/runner.test` runs the runner on `tests/cases/runner_probe.test` with its own misses file (`tclsh tests/run.tcl -misses FILE TEST...`). One gap is left and listed: a listed case that expects a refusal (`-returnCodes error`) and crashes instead still counts as a miss, because tcltest reports the crash's message as the wrong result. Test inputs written for the project are in `tests/cases/`, and files taken from elsewhere in `tests/fixtures/`.
+`tests/run.tcl` runs every `tests/*.test` file (tcltest) in its own interpreter, prints each result as it goes and ends with the line `N passed, N failed`. A test that fails by a wrong result and is listed in `tests/misses` with its reason is reported as a miss and does not fail the run. Every other outcome fails the run: an unlisted failure, a skipped test, a listed test that passes, a listed test that raises an error (a crash, an unknown command, a missing file, a failed set-up or clean-up), a file that stops before tcltest's summary, and a line of `tests/misses` without a reason, because a miss must be a wrong answer and not a check that could not run. For each file the runner also compares the results it read with tcltest's own count, and a case that tcltest counted but the runner did not read is a failure. A listed name that no test ran is stale and fails the run. When you name test files (`tclsh tests/run.tcl figures.test`), a listed name is stale only where no file in `tests/` and none of the files given defines a test of that name, so the misses of other files stay valid. `tests/runner.test` runs the runner (`tclsh tests/run.tcl -misses FILE TEST...`) on the probe files `tests/cases/runner_*.test`, each with its own misses file: every fault probe must fail with its own line and a non-zero exit, and the clean probe must pass. One gap is left and listed: a listed case that expects a refusal (`-returnCodes error`) and crashes instead still counts as a miss, because tcltest reports the crash's message as the wrong result. Test inputs written for the project are in `tests/cases/`, and files taken from elsewhere in `tests/fixtures/`.
 
 `make unit` builds what its tests read (netlists and the HBT pair's layout), so it runs alone on a fresh clone.
 
@@ -265,6 +267,19 @@ Each figure that a bench works out with its own formula is held by a unit test t
 | `ratio_error_pct` of the mirror bench | 2.496% | 2.5%, a stand-in mirror of 41 units against 10 | 2% | `mirror-error-known-ratio` |
 | `ron_ohm` of the resistor array bench | 173.5 Ω | 173.5 Ω, one 5 µm switch alone at 25 µA with its source at 0.45 V | 2% | `ron-single-switch` |
 | pole of the P trim (`dz::figures::real_pole`) | 40.0 and 41.0 GHz | 1/(2πRC) of two RC networks simulated by ngspice, one behind a 1 GHz zero | 1% | `pole-rc-simulated` in `bench_trim.test` |
+
+The poles and gains that `make sizing` and `make fault-model` print are measured by the procedures of `benches/block.tcl`. `tests/block_figures.test` runs them, in the order the two scripts use, on the tuning bench with a stand-in cell of known values in place of the block (`tests/cases/standin_equalizer.spice`, resistors, capacitors and controlled sources with the block's ports and probe nodes), and holds each figure within 1% of its hand value. The values below were printed by `tclsh tests/block_figures.test -verbose p` on the working tree of this change, whose cells equal those of commit 010568d.
+
+| Figure | Procedure | Stand-in | Hand value |
+|---|---|---|---|
+| RL | `summing_node` | 100.0 Ω | 100 Ω, the load resistor |
+| p3 | `summing_node` | 31.83 GHz | 1/(2π · 100 Ω · (30 + 20) fF), the bench's own 20 fF included |
+| z1, p1 | `network` | 1.999, 21.99 GHz | 1/(2π R1 C1) and (R1 + R2)/(2π R1 R2 C1) |
+| z2, p2 at Z code 0, 16, 31 | `transconductor` | 3.999, 6.063, 7.998 GHz and 43.99, 46.05, 47.99 GHz | 1/(2π Rs C) and (Rs + RE)/(2π Rs RE C), Rs falling with the code |
+| DC transconductance at Z code 0, 16, 31 | `transconductor` | 0.9091, 1.317, 1.667 mS | G · RE/(Rs + RE), with its sign |
+| A at ITUNE 50 and 100 µA | `lowpass_volts`, `lowpass_gain` | 1.101, 2.201 | the low-pass transconductance over the high-pass one at code 0 |
+
+The impedance measurement leaves its current source off again, and a source left on (`alter iout ac=1`) turns the z2, p2, transconductance and A cases red, because every later measurement then sees the current as well as the input.
 
 `tests/bench_trim.test` also holds the P trim itself to design review R2: with the stage-1 loads of the low-pass path shortened by a fifth, which puts its pole about 25% above p1, the trim at tt moves from code 8 to code 11 and lands at 45.24 GHz against a p1 of 45.63 GHz, as the design lands at 45.28 GHz (`trim-brings-pole-back`, `tclsh tests/run.tcl bench_trim.test` at commit 86af24c; the test allows 5%, about one code step).
 

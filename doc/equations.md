@@ -103,11 +103,11 @@ Two scripts read such a folder and print each figure as `name = number`:
 
 A figure without a value (no contour, no fit, a cascade that never falls 3 dB within the sweep) is left out, and a line such as `no fn_low_ghz: no xi 0.45 contour on any Z code` says why. The script still exits with 0, so the row fails by its missing value (design review R4). A missing folder or file, a `points.txt` without points, a line that does not parse, a response file that cannot be read and a response that the fit cannot take (fewer than ten samples between 0.1 and 40 GHz) are broken input: the script prints the file and line on stderr and exits with 1.
 
-**Tuning.** Every response is fitted as above, but with one more spare pole and zero (order 5 over 6, `dz::figures::fit_options`), because the sized block's response left 1.1% error at order 4 over 5 ([sizing.md](sizing.md)). For each Z code the points are taken in order of ITUNE, and where xi − 0.45 changes sign between two neighbours, ITUNE and wn are interpolated linearly to the crossing. fn_low_ghz and fn_high_ghz are the least and the greatest wn over these crossings on every code. xi_low and xi_high come the same way from the crossings of wn/2π = 8 GHz. `dz::figures::tuning_search` runs a grid of Z codes and ITUNE values through a measurement command and then refines each of the four ends by bisection in ITUNE, a fixed count of midpoints per end (design review R10). A coarse bracket on another Z code can read beyond the refined value, so after each bisection the end is looked up again and, where it has moved to an unrefined code, bisected there too, on at most three codes. The search therefore takes the grid plus 4 to 12 times the count of midpoints, and it says so when an end is left on a coarse bracket. A live bench calls it with a command that runs one AC analysis and fits the result, and writes every point to `points.txt`, so the post script reads the refined points back.
+**Tuning.** Every response is fitted as above, but with one more spare pole and zero (order 5 over 6, `dz::figures::fit_options`), because the first sized block's response left 1.1% error at order 4 over 5 ([sizing.md](sizing.md) says how much the present block leaves). For each Z code the points are taken in order of ITUNE, and where xi − 0.45 changes sign between two neighbours, ITUNE and wn are interpolated linearly to the crossing. fn_low_ghz and fn_high_ghz are the least and the greatest wn over these crossings on every code. xi_low and xi_high come the same way from the crossings of wn/2π = 8 GHz. `dz::figures::tuning_search` runs a grid of Z codes and ITUNE values through a measurement command and then refines each of the four ends by bisection in ITUNE, a fixed count of midpoints per end (design review R10). A coarse bracket on another Z code can read beyond the refined value, so after each bisection the end is looked up again and, where it has moved to an unrefined code, bisected there too, on at most three codes. The search therefore takes the grid plus 4 to 12 times the count of midpoints, and it says so when an end is left on a coarse bracket. A live bench calls it with a command that runs one AC analysis and fits the result, and writes every point to `points.txt`, so the post script reads the refined points back.
 
 The search bisects in ITUNE only, so every Z code must be on the grid. On the test model of `tests/figures.test` (p1 = 36, p2 = 48, z1 = 1 GHz, Z codes spread geometrically over 2.7 to 12.5 GHz, A from 0.08 to 0.80), every code at ITUNE 0 and 100 µA with 8 midpoints lands within 1e-4 of the closed form in 112 runs. With only the codes 0, 8, 16, 24 and 31 it misses fn_high_ghz, which lies on code 22 (15.12 GHz), and reads 9.82 GHz. That case and a second one, where every coarse bracket reads beyond its refined value, stand in `tests/misses`.
 
-**Cascade.** bw_ghz is the first frequency at which the response falls 3 dB below its value at 0.1 GHz, interpolated between samples in log f and dB, and peaking_db is the largest rise above that value among the samples. Since the peak is not interpolated, it reads low between samples: at 20 points a decade a second order reads 0.018 dB low at xi = 0.3 and 0.005 dB low at xi = 0.45 (`tclsh tests/run.tcl figures.test` at commit a95eaeb, test `figures-peaking-sampled`), so a cascade bench must sample its peak densely. `dz::figures::choose` applies the calibration rule of the plan: the setting with the largest bandwidth whose peaking is at most 1.5 dB, or the one with the least peaking where none is. It needs no fit, so a cascade with real zeros (the low-pass sign flipped) still gets both figures (design review R3). bw_pass is 1 where bw_ghz is at or above the floor and 0 below it.
+**Cascade.** bw_ghz is the first frequency at which the response falls 3 dB below its value at 0.1 GHz, interpolated between samples in log f and dB, and peaking_db is the largest rise above that value among the samples. Since the peak is not interpolated, it reads low between samples: at 20 points a decade a second order reads 0.018 dB low at xi = 0.3 and 0.005 dB low at xi = 0.45 (`tclsh tests/run.tcl figures.test` at commit a95eaeb, test `figures-peaking-sampled`), so a cascade bench must sample its peak densely. `dz::figures::choose` applies the calibration rule of the plan: the setting with the largest bandwidth whose peaking is at most 1.5 dB, or the one with the least peaking where none is. The 1.5 dB stands once, as `dz::figures::peaking_limit_db`, which the cascade bench, its post script and `make fault-model` all read. It needs no fit, so a cascade with real zeros (the low-pass sign flipped) still gets both figures (design review R3). bw_pass is 1 where bw_ghz is at or above the floor and 0 below it.
 
 ## Reference VCSEL
 

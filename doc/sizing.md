@@ -38,7 +38,7 @@ The plan asks for three things that this sizing does not do. The review of the s
 - **Constant stage-2 current.** ITUNE is sourced into the block and adds to the in-phase tail. An nmos mirror cannot take the same current out of the anti-phase tail without a second sourced current, so the total of stage 2 rises by 0.5 mA from ITUNE = 0 to 100 µA, and the output common mode falls by about 22 mV.
 - **Replica amplifier.** The reference's drain is shifted down by a resistor, as above, and not held by an amplifier. Its drain voltage follows VGS over the corners, from 0.30 to 0.34 V.
 
-The figures of the benches are also taken with a fit of order 5 over 6 (`benches/figures.tcl`), one order above the plan's 4 over 5. At Z code 16 and ITUNE 60 µA at tt the order-4 fit left 1.1% error, above its 1% limit, while order 5 over 6 left 0.0003% and the same wn and xi as a fit cut off at 30 GHz.
+The figures of the benches are also taken with a fit of order 5 over 6 (`benches/figures.tcl`), one order above the plan's 4 over 5. On the block of commit 1ea83c5, at Z code 16 and ITUNE 60 µA at tt, the order-4 fit left 1.1% error, above its 1% limit. On the block as sized since commit 86af24c the same setting leaves 0.0106% at order 4 and 0.0003% at order 5 over 6, and over 9 Z codes by 5 ITUNE values the order-4 fit leaves at most 0.014% at tt and 0.49% at the slow corner, so order 4 over 5 would no longer be refused anywhere. The higher order is kept, and `tests/figures.test` holds it with a stored response of that setting (`figures-fit-order-block`). The case that expected the order-4 fit to be refused there stands in `tests/misses`.
 
 ## Devices against the hand values
 
