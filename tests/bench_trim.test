@@ -105,13 +105,14 @@ test trim-final-code-held {after the trim, stage 1 left on another P code than t
     set dz::session::vdd 1.5
     puts "trimming the drawn-off design at tt, then moving P one code down"
     dz::session::start $deck [file join $runs final_code]
-    set failed [catch {
+    try {
         set trim [dz::session::trim]
         set runs_after_trim $dz::session::runs
         dz::session::set_code p 4 [expr {[dict get $trim code] - 1}]
-        dz::session::confirm_trim $trim
-    } message]
-    dz::session::stop
+        set failed [catch {dz::session::confirm_trim $trim} message]
+    } finally {
+        dz::session::stop
+    }
     list [dict get $trim code] [expr {$runs_after_trim == [dict get $trim runs] + 2}] $failed $message
 } -match glob -result {11 1 1 {the stage-1 pole reads 47.4* GHz after the trim, not the 45.2* GHz of P code 11}}
 

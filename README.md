@@ -121,7 +121,7 @@ Note that ngspice ignores `OMP_NUM_THREADS` and runs two threads by default. Two
 
 ### Results on the schematic
 
-`signoff run signoff/equalizer.toml` at commit 86af24c meets every binding row on the schematic (the items ROW/schematic) at the five corners, and the Monte Carlo row on 40 of 40 samples at the slow corner and 1.35 V (least 23.45 GHz). The rows on the extracted block stay in `signoff/pending` until the block is laid out. The whole run took 5 min 29 s with its processes held to two cores (`taskset -c 0,1 signoff run signoff/equalizer.toml`); the tuning bench used 65 AC runs at each corner and the cascade bench 25 at each corner and sample.
+`signoff run signoff/equalizer.toml` at commit 86af24c meets every binding row on the schematic (the items ROW/schematic) at the five corners, and the Monte Carlo row on 40 of 40 samples at the slow corner and 1.35 V (least 23.45 GHz). The rows on the extracted block stay in `signoff/pending` until the block is laid out. The whole run took 5 min 29 s with its processes held to two cores (`taskset -c 0,1 signoff run signoff/equalizer.toml`); the tuning bench used 65 AC runs at each corner and the cascade bench 25 at each corner and sample. Since the trim probes stage 1 once more at its chosen code, each bench takes one run more: 66 and 26 in `.ci/run` at commit 509106b, held to two cores (`taskset -c 0,1`), which took 687 s in all with the same figures.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
