@@ -96,7 +96,7 @@ test trim-brings-pole-back {a low-pass pole drawn off p1 on purpose is trimmed b
         [verdict [dict get $off pole] [dict get $off target] $step "GHz, drawn off"]
 } -match glob -result {1 {within: *} {within: *}}
 
-test trim-final-code-held {after the trim, stage 1 left on another P code than the one reported is refused} -setup {
+test trim-final-code-held {after the trim, stage 1 left on another P code than the one reported is refused, and a pole 0.11% off the one measured} -setup {
     build_netlist equalizer
     build_target build/benches/tuning.spice
     set netlist [file join $root build netlist equalizer.spice]
@@ -108,12 +108,18 @@ test trim-final-code-held {after the trim, stage 1 left on another P code than t
     try {
         set trim [dz::session::trim]
         set runs_after_trim $dz::session::runs
+
+        # Hold the same code to a pole 0.09% and 0.11% off the one measured
+        set pole [dict get $trim pole]
+        set inside [catch {dz::session::confirm_trim [dict replace $trim pole [expr {$pole * 1.0009}]]}]
+        set past [catch {dz::session::confirm_trim [dict replace $trim pole [expr {$pole * 1.0011}]]}]
+
         dz::session::set_code p 4 [expr {[dict get $trim code] - 1}]
         set failed [catch {dz::session::confirm_trim $trim} message]
     } finally {
         dz::session::stop
     }
-    list [dict get $trim code] [expr {$runs_after_trim == [dict get $trim runs] + 2}] $failed $message
-} -match glob -result {11 1 1 {the stage-1 pole reads 47.4* GHz after the trim, not the 45.2* GHz of P code 11}}
+    list [dict get $trim code] [expr {$runs_after_trim == [dict get $trim runs] + 2}] $inside $past $failed $message
+} -match glob -result {11 1 0 1 1 {the stage-1 pole reads 47.4* GHz after the trim, not the 45.2* GHz of P code 11}}
 
 cleanupTests
