@@ -358,13 +358,18 @@ proc dz::session::describe_trim {trim} {
         [dict get $trim code] [dict get $trim pole] [dict get $trim target]
 }
 
+# Measure the stage-1 pole at the P code that is set, into one file
+proc dz::session::stage1_measure {file} {
+    variable probes
+    variable trim_sweep
+    dz::session::ac [list $file [dict get $probes stage1]] $trim_sweep
+    dz::figures::real_pole [dz::session::samples $file]
+}
+
 # Measure the stage-1 pole at one P code
 proc dz::session::stage1_pole {code} {
-    variable probes
     dz::session::set_code p 4 $code
-    variable trim_sweep
-    dz::session::ac [list trim_stage1_p$code.dat [dict get $probes stage1]] $trim_sweep
-    dz::figures::real_pole [dz::session::samples trim_stage1_p$code.dat]
+    dz::session::stage1_measure trim_stage1_p$code.dat
 }
 
 # Trim P onto the passive network's pole, probing both nodes
@@ -383,10 +388,7 @@ proc dz::session::trim {} {
 # Probe stage 1 again at the P code that is set, and hold its pole to the
 # trim's within 0.1%, so that a bench never runs on a code it did not report
 proc dz::session::confirm_trim {result} {
-    variable probes
-    variable trim_sweep
-    dz::session::ac [list trim_stage1_final.dat [dict get $probes stage1]] $trim_sweep
-    set pole [dz::figures::real_pole [dz::session::samples trim_stage1_final.dat]]
+    set pole [dz::session::stage1_measure trim_stage1_final.dat]
     set reported [dict get $result pole]
     if {abs($pole - $reported) > 1e-3 * $reported} {
         error [format "the stage-1 pole reads %.4g GHz after the trim, not the %.4g GHz of P code %d" \

@@ -108,7 +108,7 @@ test standin-transconductor-poles {z2 and p2 of the stand-in follow its degenera
     return $lines
 } -match glob -result [lrepeat 6 {within: *}]
 
-test standin-transconductance {the DC transconductance of the stand-in is positive and reads 1/(Ra + Rb) at Z codes 0, 16 and 31 within 1%} -body {
+test standin-transconductance {the DC transconductance of the stand-in is positive and reads G Rb/(Ra + Rb) at Z codes 0, 16 and 31 within 1%} -body {
     lmap code {0 16 31} {
         verdict [dict get [standin_figures] stage $code gm_dc] [dict get [hand_transconductor $code] gm_dc] 0.01 \
             "mS at Z code $code"
