@@ -161,7 +161,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 2020 -160 3 0 {name=l56 sig_type=std_logic lab=OUTN}
 C {gnd.sym} 2020 -40 0 0 {name=l57 lab=0}
-C {vcsel.sym} 1960 240 0 0 {name=Xvcsel wv_ghz=8 xi=0.45}
+C {vcsel.sym} 1960 240 0 0 {name=Xvcsel wv_ghz=\{vcsel_wn_ghz\} xi=\{vcsel_xi\}}
 C {lab_pin.sym} 1870 230 0 0 {name=l58 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1870 250 0 0 {name=l59 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2050 240 2 0 {name=l60 sig_type=std_logic lab=light}
@@ -169,3 +169,7 @@ C {code.sym} 1900 420 0 0 {name=nodeset only_toplevel=true value="* Start the bi
 * line that is still off sends the first iterations far off, and the operating
 * point then needs gmin stepping or fails.
 .nodeset v(IBIAS)=0.65 v(ITUNE)=0.5"}
+C {code.sym} 1900 600 0 0 {name=vcsel_params only_toplevel=true value="* The VCSEL of the bench, the reference by default. benches/cascade.tcl sets
+* these lines from SIGNOFF_VCSEL_WN_GHZ and SIGNOFF_VCSEL_XI where signoff sets them.
+.param vcsel_wn_ghz=8
+.param vcsel_xi=0.45"}

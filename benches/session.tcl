@@ -10,6 +10,7 @@ namespace eval dz::session {
     variable limit 100
     variable folder {}
     variable points {}
+    variable bench_parameters {}
     variable vdd 1.5
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable osdi {psp103 psp103_nqs r3_cmc mosvar}
@@ -325,13 +326,64 @@ proc dz::session::samples {file} {
     return $samples
 }
 
-# Open the run that signoff asked for: its deck, its folder and its supply
-proc dz::session::begin {bench_file {extra {}}} {
+# Take a parameter of the bench that signoff may set (a row's "at"): the
+# value of SIGNOFF_<NAME>, which must be a positive number, or "" where it is
+# not set
+proc dz::session::parameter {name} {
+    global env
+    set variable SIGNOFF_[string toupper $name]
+    if {![info exists env($variable)]} {
+        return {}
+    }
+    set value $env($variable)
+    if {![dz::figures::is_number $value] || $value <= 0} {
+        error "$variable is '$value', which is not a positive number"
+    }
+    return [expr {double($value)}]
+}
+
+# Put each value of a dict NAME -> VALUE on the deck's one ".param NAME=..."
+# line; a value "" keeps the line's own. signoff's header defines the same
+# names before the bench, and ngspice takes the last definition, so the
+# bench's own line must carry signoff's value. Returns {deck values}.
+proc dz::session::set_parameters {deck parameters} {
+    set lines [split $deck \n]
+    set values [dict create]
+    dict for {name value} $parameters {
+        set pattern "^\\s*\\.param\\s+[string tolower $name]\\s*=\\s*(\\S+)\\s*$"
+        set found [lsearch -all -regexp [lmap line $lines {string tolower $line}] $pattern]
+        if {[llength $found] != 1} {
+            error "the bench has [llength $found] lines '.param $name=VALUE' where one is expected"
+        }
+        set index [lindex $found 0]
+        regexp -nocase $pattern [lindex $lines $index] -> own
+        if {![dz::figures::is_number $own] || $own <= 0} {
+            error "the bench's '.param $name=$own' is not a positive number"
+        }
+        if {$value eq ""} {
+            set value [expr {double($own)}]
+        }
+        lset lines $index ".param $name=$value"
+        dict set values $name $value
+    }
+    list [join $lines \n] $values
+}
+
+# Open the run that signoff asked for: its deck, its folder and its supply.
+# Each name of parameters is a bench parameter that a row may set; the values
+# taken are kept in dz::session::parameters.
+proc dz::session::begin {bench_file {extra {}} {parameters {}}} {
     variable vdd
+    variable bench_parameters
     set run_folder [dz::session::environment SIGNOFF_DIR]
     set vdd [dz::session::environment SIGNOFF_VDD]
     set deck [dz::session::deck $bench_file [dz::session::environment SIGNOFF_HEADER] \
         [dz::session::environment SIGNOFF_NETLIST] $extra]
+    set wanted [dict create]
+    foreach name $parameters {
+        dict set wanted $name [dz::session::parameter $name]
+    }
+    lassign [dz::session::set_parameters $deck $wanted] deck bench_parameters
     dz::session::start $deck $run_folder
 }
 

@@ -165,4 +165,124 @@ test session-header-fast {the header of the fast corner at -40 C names its own l
     lrange [split [string trimright [dz::session::read_text $path] \n] \n] 1 end
 } -match glob -result {{.lib */cornerMOSlv.lib mos_ff} {.lib */cornerRES.lib res_bcs} {.lib */cornerCAP.lib cap_bcs} {.lib */cornerHBT.lib hbt_bcs} {.temp -40} {.param vdd=1.5}}
 
+# Bench parameters that signoff sets
+puts "checking the VCSEL parameters"
+
+# Run a script with one variable of the environment set, or unset by "-",
+# and put the variable back afterwards
+proc with_environment {name value script} {
+    global env
+    set saved [expr {[info exists env($name)] ? [list $env($name)] : {}}]
+    if {$value eq "-"} {
+        unset -nocomplain env($name)
+    } else {
+        set env($name) $value
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        if {[llength $saved]} {
+            set env($name) [lindex $saved 0]
+        } else {
+            unset -nocomplain env($name)
+        }
+    }
+}
+
+test session-parameter-unset {a parameter that signoff does not set reads as empty} -body {
+    with_environment SIGNOFF_VCSEL_XI - {dz::session::parameter vcsel_xi}
+} -result {}
+
+test session-parameter-garbled {a parameter that is no positive number stops, empty and zero included} -body {
+    lmap value {abc {} 0 -1 0.45x} {
+        with_environment SIGNOFF_VCSEL_XI $value {
+            list [catch {dz::session::parameter vcsel_xi} message] $message
+        }
+    }
+} -result {{1 {SIGNOFF_VCSEL_XI is 'abc', which is not a positive number}} {1 {SIGNOFF_VCSEL_XI is '', which is not a positive number}} {1 {SIGNOFF_VCSEL_XI is '0', which is not a positive number}} {1 {SIGNOFF_VCSEL_XI is '-1', which is not a positive number}} {1 {SIGNOFF_VCSEL_XI is '0.45x', which is not a positive number}}}
+
+test session-parameter-number {a positive number is read as a real, under the upper-case name} -body {
+    list [with_environment SIGNOFF_VCSEL_WN_GHZ 10 {dz::session::parameter vcsel_wn_ghz}] \
+        [with_environment SIGNOFF_VCSEL_XI 0.6 {dz::session::parameter vcsel_xi}]
+} -result {10.0 0.6}
+
+# A bench deck with the VCSEL's own lines
+proc vcsel_deck {args} {
+    join [list "VCSEL parameters" ".include header.spice" {*}$args "I1 0 out dc {vcsel_xi}" "R1 out 0 1"] \n
+}
+
+set vcsel_lines {".param vcsel_wn_ghz=8" ".param vcsel_xi=0.45"}
+
+test session-set-parameters-missing {a parameter without its line in the deck stops} -body {
+    dz::session::set_parameters [vcsel_deck ".param vcsel_wn_ghz=8"] {vcsel_wn_ghz {} vcsel_xi 0.6}
+} -returnCodes error -result {the bench has 0 lines '.param vcsel_xi=VALUE' where one is expected}
+
+test session-set-parameters-doubled {a parameter whose line the deck holds twice stops} -body {
+    dz::session::set_parameters [vcsel_deck {*}$vcsel_lines ".param vcsel_xi=0.5"] {vcsel_xi 0.6}
+} -returnCodes error -result {the bench has 2 lines '.param vcsel_xi=VALUE' where one is expected}
+
+test session-set-parameters-garbled-own {a line whose own value is no number stops where it is kept} -body {
+    dz::session::set_parameters [vcsel_deck ".param vcsel_wn_ghz=8" ".param vcsel_xi=abc"] {vcsel_xi {}}
+} -returnCodes error -result {the bench's '.param vcsel_xi=abc' is not a positive number}
+
+# The bench's own value is the default of every row without "at", so a
+# garbled one is broken input even where signoff's value replaces it
+test session-set-parameters-garbled-own-replaced {a line whose own value is no number stops where signoff gives a value too} -body {
+    dz::session::set_parameters [vcsel_deck ".param vcsel_wn_ghz=8" ".param vcsel_xi=abc"] {vcsel_xi 0.6}
+} -returnCodes error -result {the bench's '.param vcsel_xi=abc' is not a positive number}
+
+test session-set-parameters-zero-own {a line whose own value is zero stops, since no VCSEL has xi 0} -body {
+    dz::session::set_parameters [vcsel_deck ".param vcsel_wn_ghz=8" ".param vcsel_xi=0"] {vcsel_xi {}}
+} -returnCodes error -result {the bench's '.param vcsel_xi=0' is not a positive number}
+
+test session-set-parameters-values {signoff's value replaces the line's own and an empty one keeps it} -body {
+    lassign [dz::session::set_parameters [vcsel_deck {*}$vcsel_lines] {vcsel_wn_ghz {} vcsel_xi 0.6}] deck values
+    list $values [lsearch -all -inline -regexp [split $deck \n] {^\.param}]
+} -result {{vcsel_wn_ghz 8.0 vcsel_xi 0.6} {{.param vcsel_wn_ghz=8.0} {.param vcsel_xi=0.6}}}
+
+test session-set-parameters-case {a line in upper case with spaces round its equals sign is found} -body {
+    lassign [dz::session::set_parameters [vcsel_deck ".PARAM VCSEL_XI = 0.45"] {vcsel_xi 0.6}] deck values
+    list $values [lsearch -all -inline -regexp -nocase [split $deck \n] {^\.param}]
+} -result {{vcsel_xi 0.6} {{.param vcsel_xi=0.6}}}
+
+# signoff's header defines vcsel_xi as 0.3 before the bench's line, and the
+# current source drives vcsel_xi amperes into 1 ohm
+test session-set-parameters-last-definition {ngspice runs the deck on signoff's value, which the last definition carries} -body {
+    set folder [file join $runs last_definition]
+    write_file [file join $folder header.spice] ".param vcsel_xi=0.3\n"
+    lassign [dz::session::set_parameters [vcsel_deck {*}$vcsel_lines] {vcsel_xi 0.6}] deck values
+    set deck [join [list $deck ".control" "op" "print v(out)" ".endc" ".end"] \n]
+    puts "running ngspice on a deck after a header that defines vcsel_xi"
+    set output [run_ngspice $deck $folder]
+    list [lindex [lsearch -all -inline -regexp [split $deck \n] {^\.param vcsel_xi=}] end] \
+        [regexp -line -inline {^v\(out\) = \S+} $output]
+} -result {{.param vcsel_xi=0.6} {{v(out) = 6.000000e-01}}}
+
+# Run the cascade bench with dummy files for signoff's header and netlist,
+# and an ngspice on the path that only leaves a mark where it is started
+test session-cascade-garbled-vcsel {the cascade bench stops on SIGNOFF_VCSEL_XI=abc before any ngspice run} -body {
+    build_target build/benches/cascade.spice
+    set folder [file join $runs cascade_garbled]
+    file delete -force $folder
+    set mark [file join $folder ngspice_started]
+    write_file [file join $folder header.spice] "* dummy header\n"
+    write_file [file join $folder netlist.spice] ".subckt equalizer a b\nR1 a b 1k\n.ends\n"
+    write_file [file join $folder bin ngspice] "#!/bin/sh\ntouch '$mark'\nexit 1\n"
+    file attributes [file join $folder bin ngspice] -permissions 0755
+    set command [list env -u SIGNOFF_VCSEL_WN_GHZ -u SIGNOFF_BW_FLOOR_GHZ \
+        PATH=[file join $folder bin]:$env(PATH) \
+        SIGNOFF_DIR=[file join $folder run] SIGNOFF_VDD=1.5 \
+        SIGNOFF_HEADER=[file join $folder header.spice] SIGNOFF_NETLIST=[file join $folder netlist.spice] \
+        SIGNOFF_VCSEL_XI=abc [info nameofexecutable] [file join $root benches cascade.tcl]]
+    puts "running the cascade bench with SIGNOFF_VCSEL_XI=abc"
+    set code 0
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : $status}]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    list $code [string match *SIGNOFF_VCSEL_XI* $output] [file exists $mark] \
+        [file exists [file join $folder run run.spice]] [string trim $output]
+} -result {1 1 0 0 {cascade: SIGNOFF_VCSEL_XI is 'abc', which is not a positive number}}
+
 cleanupTests
