@@ -1,16 +1,9 @@
-# Cascade bench of the equalizer with the reference VCSEL
+# Cascade bench of the equalizer and a VCSEL
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root model] $here
 package require deltazeros::session
-
-# Calibration from a fixed start, at most 30 AC runs with the trim
-set zcodes {3 0 6}
-set itune_start 30.0
-set itune_top 100.0
-set steps 4
-set peaking_limit $dz::figures::peaking_limit_db
 
 proc stop {message} {
     dz::session::stop
@@ -24,11 +17,18 @@ proc say {text} {
 }
 
 if {[catch {dz::session::begin [file join $root build benches cascade.spice] \
-        [list ".include [file join $here vcsel.spice]"]} folder]} {
+        [list ".include [file join $here vcsel.spice]"] {vcsel_wn_ghz vcsel_xi}} folder]} {
     stop $folder
 }
+
+# Hold the bench to 50 AC runs. The P trim takes 7 and its check one, the
+# coarse pass 27 and the bisection 12, 47 in all.
 set dz::session::sweep {ac dec 60 100meg 60g}
-set dz::session::limit 30
+set dz::session::limit 50
+
+# Name the VCSEL
+say [format "VCSEL: wn/2pi %g GHz, xi %g" [dict get $dz::session::bench_parameters vcsel_wn_ghz] \
+    [dict get $dz::session::bench_parameters vcsel_xi]]
 
 # Trim the low-pass pole onto the network's pole
 if {[catch {dz::session::trim} trim]} {
@@ -42,42 +42,9 @@ proc measure {code itune} {
     dz::figures::bandwidth [dz::session::samples $file]
 }
 
-# Bisect ITUNE on each Z code for the least ITUNE within the peaking limit
-proc calibrate {code} {
-    global itune_start itune_top steps peaking_limit
-    set low 0.0
-    set low_peaking [dict get [measure $code $low] peaking_db]
-    set high $itune_start
-    set high_peaking [dict get [measure $code $high] peaking_db]
-    if {$high_peaking > $peaking_limit} {
-        if {$low_peaking <= $peaking_limit} {
-            say "Z code $code is within the limit at ITUNE 0"
-            return
-        }
-        set low $high
-        set high $itune_top
-        set high_peaking [dict get [measure $code $high] peaking_db]
-        if {$high_peaking > $peaking_limit} {
-            say "Z code $code peaks more than $peaking_limit dB at ITUNE $itune_start and $itune_top uA"
-            return
-        }
-    }
-    for {set step 0} {$step < $steps} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[dict get [measure $code $middle] peaking_db] > $peaking_limit} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    say [format "Z code %d: peaking limit between ITUNE %.4g and %.4g uA" $code $low $high]
-}
-
-if {[catch {
-    foreach code $zcodes {
-        calibrate $code
-    }
-} message]} {
+# Calibrate from a coarse pass over every Z code
+if {[catch {dz::figures::calibrate measure $dz::figures::calibration_codes \
+        $dz::figures::calibration_itunes $dz::figures::calibration_steps say} message]} {
     stop $message
 }
 dz::session::stop

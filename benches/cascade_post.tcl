@@ -42,10 +42,11 @@ foreach response $responses {
 puts "measured the bandwidth of [llength $settings] settings"
 
 # Choose the setting by the calibration rule
-set limit $dz::figures::peaking_limit_db
-set chosen [dz::figures::choose $settings $limit]
-if {[dict get $chosen peaking_db] > $limit} {
-    puts "every setting peaks more than $limit dB, so the least peaking one is taken"
+set chosen [dz::figures::choose $settings]
+if {[dict get $chosen within_db] eq ""} {
+    puts "no setting stays within $dz::figures::peaking_limit_db dB of its 0.1 GHz value, so the least peaking one is taken"
+} elseif {[dict get $chosen within_db] > $dz::figures::flat_limit_db} {
+    puts "no setting stays within $dz::figures::flat_limit_db dB of its 0.1 GHz value, so the limit is $dz::figures::peaking_limit_db dB"
 }
 puts [format "chose Z code %d, ITUNE %g uA" [dict get $chosen z_code] [dict get $chosen itune_ua]]
 
@@ -57,6 +58,7 @@ if {[dict exists $chosen bw_ghz]} {
     dict set figures bw_ghz [dict create reason [dict get $chosen reason]]
 }
 dict set figures peaking_db [dict create value [dict get $chosen peaking_db]]
+dict set figures dip_db [dict create value [dict get $chosen dip_db]]
 dict set figures z_code [dict create value [dict get $chosen z_code]]
 dict set figures itune_ua [dict create value [dict get $chosen itune_ua]]
 if {$floor ne ""} {

@@ -11,11 +11,13 @@ set runs [file join $root build fault_model]
 set corner {mos tt res typ cap typ hbt typ temp 27}
 set faults {none halved_degeneration lowpass_sign_flip}
 
-# The tuning bench's grid and refinement, and the cascade bench's Z codes
-set zcodes {0 5 10 16 21 26 31}
+# The tuning bench's grid and refinement
+set zcodes {}
+for {set code 0} {$code < 32} {incr code} {
+    lappend zcodes $code
+}
 set itunes {2 5 10 20 45 100}
 set steps 4
-set cascade_zcodes {3 0 6}
 
 # ITUNE values at which A is measured, and between which it is interpolated
 set a_itunes {0 2 5 10 15 20 30 45 60 80 100}
@@ -142,7 +144,8 @@ proc cascade_text {setting} {
     } else {
         set bandwidth "none ([dict get $setting reason])"
     }
-    format "bw_ghz %s peaking_db %.3f" $bandwidth [dict get $setting peaking_db]
+    format "bw_ghz %s peaking_db %.3f dip_db %.3f" $bandwidth [dict get $setting peaking_db] \
+        [dict get $setting dip_db]
 }
 
 proc figure_text {figure} {
@@ -177,12 +180,10 @@ foreach fault $faults {
     }
     puts $line
 
-    # Cascade rows, the setting chosen over a grid of ITUNE on the bench's codes
-    set settings {}
-    foreach code $cascade_zcodes {
-        for {set itune 0.0} {$itune <= 100.0} {set itune [expr {$itune + 1.25}]} {
-            lappend settings [model_cascade $fault $code $itune]
-        }
+    # Cascade rows, calibrated as the cascade bench calibrates
+    if {[catch {dz::figures::calibrate [list model_cascade $fault] $dz::figures::calibration_codes \
+            $dz::figures::calibration_itunes $dz::figures::calibration_steps quiet} settings]} {
+        stop $settings
     }
     set chosen [dz::figures::choose $settings]
     puts [format "%s cascade: chose Z code %d, ITUNE %g uA: %s" $fault \

@@ -7,8 +7,19 @@ namespace eval dz::figures {
     variable reference_ghz 0.1
     variable xi_held 0.45
     variable wn_held_ghz 8.0
-    variable peaking_limit_db 1.5
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # The cascade rows allow 1.5 dB of peaking; the calibration aims at a
+    # response within 1 dB of its 0.1 GHz value, leaving 0.5 dB for drift
+    # (the Benches part of the plan)
+    variable peaking_limit_db 1.5
+    variable flat_limit_db 1.0
+
+    # Cascade calibration: every fourth Z code and the top one at three ITUNE
+    # values in uA, then 4 steps of bisection on three codes
+    variable calibration_codes {0 4 8 12 16 20 24 28 31}
+    variable calibration_itunes {2.5 10 50}
+    variable calibration_steps 4
 
     # Fit one order above 4 over 5. The block of commit 1ea83c5 left 1.1% at
     # order 4 (Z code 16, ITUNE 60 uA, tt); the block sized since 86af24c
@@ -156,11 +167,17 @@ proc dz::figures::bandwidth {samples} {
     set peaking 0.0
     set crossing {}
     set previous {}
+    set levels {}
+    set sweep_levels {}
     foreach point $trace {
         lassign $point f magnitude
         set ratio [expr {$magnitude / $reference}]
         set level [dz::figures::decibels $ratio]
         set peaking [expr {max($peaking, $level)}]
+        if {$crossing eq ""} {
+            lappend levels $level
+        }
+        lappend sweep_levels $level
         if {$crossing eq "" && $ratio < $limit} {
             lassign $previous previous_f previous_level
             set fraction [expr {($limit_db - $previous_level) / ($level - $previous_level)}]
@@ -168,25 +185,62 @@ proc dz::figures::bandwidth {samples} {
         }
         set previous [list $f $level]
     }
+    # Take the dip over the whole sweep as well, which a response that falls
+    # 3 dB in a mid-band dip and recovers shows and dip_db does not
+    set figures [dict create peaking_db $peaking dip_db [dz::figures::dip $levels] \
+        sweep_dip_db [dz::figures::dip $sweep_levels]]
     if {$crossing eq ""} {
-        return [dict create peaking_db $peaking \
-            reason "the response stays above -3 dB up to [format %g $previous_f] GHz"]
+        return [dict merge $figures [dict create \
+            reason "the response stays above -3 dB up to [format %g $previous_f] GHz"]]
     }
-    return [dict create bw_ghz $crossing peaking_db $peaking]
+    dict merge [dict create bw_ghz $crossing] $figures
 }
 
-# Pick the widest setting within the peaking limit, else the least peaking
-proc dz::figures::choose {settings {peaking_limit {}}} {
-    variable number
+# Depth of the mid-band dip, from levels in dB against the 0.1 GHz value in
+# rising frequency up to the first sample below -3 dB: the deepest fall below 0 dB at
+# any sample under the last local maximum (a sample above the one before it
+# and not below the one after it), and 0 where there is no local maximum
+proc dz::figures::dip {levels} {
+    foreach level $levels {
+        if {![dz::figures::is_number $level]} {
+            error "dip: the level '$level' is not a number"
+        }
+    }
+    set last {}
+    for {set index 1} {$index < [llength $levels] - 1} {incr index} {
+        set level [lindex $levels $index]
+        if {$level > [lindex $levels $index-1] && $level >= [lindex $levels $index+1]} {
+            set last $index
+        }
+    }
+    if {$last eq ""} {
+        return 0.0
+    }
+    set deepest 0.0
+    foreach level [lrange $levels 0 $last] {
+        set deepest [expr {min($deepest, $level)}]
+    }
+    expr {abs($deepest)}
+}
+
+# Pick the widest setting whose response stays within flat_limit_db of its
+# 0.1 GHz value (peaking and dip both), else the widest within the cascade's
+# peaking limit, else the least peaking. The limits may be given as a list in
+# place of {flat_limit_db peaking_limit_db}. The setting comes back with
+# within_db, the limit that it met, or "" where it met none.
+proc dz::figures::choose {settings {limits {}}} {
+    variable flat_limit_db
     variable peaking_limit_db
-    if {$peaking_limit eq ""} {
-        set peaking_limit $peaking_limit_db
+    if {$limits eq ""} {
+        set limits [list $flat_limit_db $peaking_limit_db]
     }
     if {![llength $settings]} {
         error "choose: there are no settings"
     }
-    if {![regexp $number $peaking_limit]} {
-        error "choose: the peaking limit '$peaking_limit' is not a number"
+    foreach limit $limits {
+        if {![dz::figures::is_number $limit]} {
+            error "choose: the limit '$limit' is not a number"
+        }
     }
 
     # Rank a setting without a bandwidth above every other, because its
@@ -194,8 +248,10 @@ proc dz::figures::choose {settings {peaking_limit {}}} {
     set ranked {}
     set index 0
     foreach setting $settings {
-        if {![dict exists $setting peaking_db] || ![dz::figures::is_number [dict get $setting peaking_db]]} {
-            error "choose: setting $index has no peaking_db number: $setting"
+        foreach key {peaking_db dip_db} {
+            if {![dict exists $setting $key] || ![dz::figures::is_number [dict get $setting $key]]} {
+                error "choose: setting $index has no $key number: $setting"
+            }
         }
         set bandwidth Inf
         if {[dict exists $setting bw_ghz]} {
@@ -204,22 +260,225 @@ proc dz::figures::choose {settings {peaking_limit {}}} {
                 error "choose: setting $index has bw_ghz '$bandwidth', which is not a number"
             }
         }
-        lappend ranked [list $index $bandwidth [dict get $setting peaking_db]]
+        set departure [expr {max([dict get $setting peaking_db], [dict get $setting dip_db])}]
+        lappend ranked [list $index $bandwidth [dict get $setting peaking_db] $departure]
         incr index
     }
 
     # Sort on the second key, then the first, so ties keep their list order
-    set passing [lmap entry $ranked {
-        if {[lindex $entry 2] <= $peaking_limit} {set entry} else continue
-    }]
-    if {[llength $passing]} {
-        set order [lsort -real -increasing -index 2 $passing]
-        set order [lsort -real -decreasing -index 1 $order]
-    } else {
-        set order [lsort -real -decreasing -index 1 $ranked]
-        set order [lsort -real -increasing -index 2 $order]
+    foreach limit $limits {
+        set passing [lmap entry $ranked {
+            if {[lindex $entry 3] <= $limit} {set entry} else continue
+        }]
+        if {[llength $passing]} {
+            set order [lsort -real -increasing -index 2 $passing]
+            set order [lsort -real -decreasing -index 1 $order]
+            return [dict merge [lindex $settings [lindex $order 0 0]] [dict create within_db $limit]]
+        }
     }
-    lindex $settings [lindex $order 0 0]
+    set order [lsort -real -decreasing -index 1 $ranked]
+    set order [lsort -real -increasing -index 2 $order]
+    dict merge [lindex $settings [lindex $order 0 0]] [dict create within_db {}]
+}
+
+# Calibrate a cascade from no knowledge of its VCSEL: measure every code of
+# codes at every ITUNE of itunes, take the best code and its neighbours in
+# codes, and bisect ITUNE on each for the least ITUNE within the flat limit.
+# measure is called with a Z code and an ITUNE and returns the figures of
+# bandwidth. Returns every setting measured, for choose.
+proc dz::figures::calibrate {measure codes itunes steps {report puts}} {
+    variable flat_limit_db
+    if {![string is integer -strict $steps] || $steps < 0} {
+        error "calibrate: steps '$steps' is not a whole number"
+    }
+    if {![llength $codes]} {
+        error "calibrate: there are no Z codes"
+    }
+    foreach code $codes {
+        if {![string is integer -strict $code]} {
+            error "calibrate: Z code '$code' is not a whole number"
+        }
+    }
+    foreach itune $itunes {
+        if {![dz::figures::is_number $itune] || $itune <= 0} {
+            error "calibrate: ITUNE '$itune' is not a positive number"
+        }
+    }
+    if {[llength [lsort -unique -integer $codes]] != [llength $codes] ||
+        [llength [lsort -unique -real $itunes]] != [llength $itunes]} {
+        error "calibrate: a Z code or an ITUNE value is listed twice"
+    }
+    if {[llength $itunes] < 2} {
+        error "calibrate: at least two ITUNE values are needed"
+    }
+    set codes [lsort -integer $codes]
+    set itunes [lsort -real $itunes]
+
+    # Measure the coarse pass
+    set settings {}
+    foreach code $codes {
+        foreach itune $itunes {
+            lappend settings [dz::figures::measure_setting $measure $code $itune]
+        }
+    }
+    {*}$report "measured [llength $settings] coarse settings"
+    set coarse $settings
+
+    # Bisect the best code, then two codes near it. A higher Z code gives a
+    # shallower dip, so the second code lies one coarse step above a code
+    # that dips too far and one below a flat one. The dip falls faster than
+    # linearly with the code, so the third code lies where a line through the
+    # logarithms of the first two dips reaches half the flat limit.
+    set low_code [lindex $codes 0]
+    set high_code [lindex $codes end]
+    set stride [expr {[llength $codes] > 1 ? [lindex $codes 1] - [lindex $codes 0] : 1}]
+    set code [dz::figures::best_code $settings]
+    {*}$report "best coarse Z code $code"
+    set dips [dict create]
+    for {set round 0} {$round < 3} {incr round} {
+        set nearest [dz::figures::nearest_code $coarse $code]
+        set bracket [dz::figures::flat_bracket $coarse $nearest]
+        if {![llength $bracket]} {
+            {*}$report "Z code $nearest has no coarse ITUNE pair across $flat_limit_db dB of peaking, so Z code $code is not bisected"
+            break
+        }
+        lassign $bracket low high
+        for {set step 0} {$step < $steps} {incr step} {
+            set middle [expr {sqrt($low * $high)}]
+            set setting [dz::figures::measure_setting $measure $code $middle]
+            lappend settings $setting
+            if {[dict get $setting peaking_db] > $flat_limit_db} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+
+        # Read the dip where the peaking falls to the flat limit
+        set edge [dz::figures::flat_edge $settings $code]
+        if {![llength $edge]} {
+            {*}$report "Z code $code stays above $flat_limit_db dB of peaking"
+            break
+        }
+        set dip [dict get $edge sweep_dip_db]
+        dict set dips $code $dip
+        {*}$report [format "Z code %d: peaking within %g dB from ITUNE %.4g uA, where the dip over the sweep is %.3g dB" \
+            $code $flat_limit_db [dict get $edge itune_ua] $dip]
+
+        # Take the next code
+        if {[dict size $dips] == 1} {
+            set next [expr {$dip > $flat_limit_db ? $code + $stride : $code - $stride}]
+        } else {
+            lassign [dict keys $dips] first second
+            set first_log [expr {log(max(0.01, [dict get $dips $first]))}]
+            set second_log [expr {log(max(0.01, [dict get $dips $second]))}]
+            set slope [expr {($second_log - $first_log) / double($second - $first)}]
+            if {$slope >= 0.0} break
+            set next [expr {round($second + (log(0.5 * $flat_limit_db) - $second_log) / $slope)}]
+        }
+        set code [expr {min($high_code, max($low_code, $next))}]
+        if {[dict exists $dips $code]} break
+    }
+    return $settings
+}
+
+# The setting of one code with the least ITUNE among those within the flat
+# limit of peaking, or {} where there is none
+proc dz::figures::flat_edge {settings code} {
+    variable flat_limit_db
+    set edge {}
+    foreach setting $settings {
+        if {[dict get $setting z_code] != $code || [dict get $setting peaking_db] > $flat_limit_db} continue
+        if {$edge eq "" || [dict get $setting itune_ua] < [dict get $edge itune_ua]} {
+            set edge $setting
+        }
+    }
+    return $edge
+}
+
+# The code of the coarse pass nearest to a code, the lower of two as near
+proc dz::figures::nearest_code {settings code} {
+    set nearest {}
+    foreach other [lsort -integer -unique [lmap setting $settings {dict get $setting z_code}]] {
+        if {$nearest eq "" || abs($other - $code) < abs($nearest - $code)} {
+            set nearest $other
+        }
+    }
+    return $nearest
+}
+
+# Measure one setting and check the figures that came back
+proc dz::figures::measure_setting {measure code itune} {
+    set figures [{*}$measure $code $itune]
+    foreach key {peaking_db dip_db sweep_dip_db} {
+        if {![dict exists $figures $key] || ![dz::figures::is_number [dict get $figures $key]]} {
+            error "calibrate: the measurement at Z code $code, ITUNE $itune uA has no $key number: $figures"
+        }
+    }
+    if {![dict exists $figures bw_ghz] && ![dict exists $figures reason]} {
+        error "calibrate: the measurement at Z code $code, ITUNE $itune uA has neither bw_ghz nor a reason"
+    }
+    dict merge [dict create z_code $code itune_ua $itune] $figures
+}
+
+# The coarse ITUNE pair of one code where peaking first falls to the flat
+# limit as ITUNE rises. Where every point peaks more, it is the pair that
+# falls onto the least peaking point, because the low-pass path can raise a
+# hump above the flat limit again at high ITUNE and hide a flat valley
+# between two coarse points. Returns {low high dip bandwidth crossing}, the last two
+# of the lower point and crossing 1 where the pair crosses the limit, or {}
+# where neither pair exists.
+proc dz::figures::flat_bracket {settings code} {
+    variable flat_limit_db
+    set series [lsort -real -index 1 [lmap setting $settings {
+        if {[dict get $setting z_code] != $code} continue
+        list [dict get $setting peaking_db] [dict get $setting itune_ua] [dict get $setting dip_db] \
+            [expr {[dict exists $setting bw_ghz] ? [dict get $setting bw_ghz] : "Inf"}]
+    }]]
+    set least {}
+    for {set index 1} {$index < [llength $series]} {incr index} {
+        lassign [lindex $series $index-1] low_peaking low low_dip low_bandwidth
+        lassign [lindex $series $index] high_peaking high
+        if {$low_peaking > $flat_limit_db && $high_peaking <= $flat_limit_db} {
+            return [list $low $high $low_dip $low_bandwidth 1]
+        }
+        if {$high_peaking < $low_peaking &&
+            ($least eq "" || $high_peaking < [lindex $least end])} {
+            set least [list $low $high $low_dip $low_bandwidth 0 $high_peaking]
+        }
+    }
+    if {[llength $series] && [lindex [lsort -real -index 0 $series] 0 0] <= $flat_limit_db} {
+        return {}
+    }
+    lrange $least 0 4
+}
+
+# The best code of a coarse pass. Where the peaking falls to the flat limit
+# between two coarse ITUNE values, the widest flat setting lies close above
+# the lower one, unless the response already dips there. So the best code is
+# the one whose lower point is widest among those that dip no more than the
+# flat limit, taken first from the pairs that cross the limit and then from
+# the others. Where no code has such a pair, it is the code that choose takes.
+proc dz::figures::best_code {settings} {
+    variable flat_limit_db
+    set codes [lsort -integer -unique [lmap setting $settings {dict get $setting z_code}]]
+    foreach crossing {1 0} {
+        set best {}
+        set widest -Inf
+        foreach code $codes {
+            set bracket [dz::figures::flat_bracket $settings $code]
+            if {![llength $bracket]} continue
+            lassign $bracket low high dip bandwidth crosses
+            if {$crosses == $crossing && $dip <= $flat_limit_db && $bandwidth > $widest} {
+                set best $code
+                set widest $bandwidth
+            }
+        }
+        if {$best ne ""} {
+            return $best
+        }
+    }
+    dict get [dz::figures::choose $settings] z_code
 }
 
 # Tell whether a bandwidth meets a floor
@@ -260,6 +519,29 @@ proc dz::figures::tuning_figures {points} {
     dict set figures xi_low [dz::figures::extreme $wn_points min $wn_reason]
     dict set figures xi_high [dz::figures::extreme $wn_points max $wn_reason]
     return $figures
+}
+
+# Say which fits failed, then print the tuning range and the edges of the
+# (wn, xi) box from fitted points
+proc dz::figures::tuning_report {points} {
+    set lines {}
+    set fitted 0
+    foreach point $points {
+        if {[dict exists $point wn]} {
+            incr fitted
+        } else {
+            set where ""
+            if {[dict exists $point file]} {
+                set where " ([file tail [dict get $point file]])"
+            }
+            lappend lines [format "fit failed at Z code %d, ITUNE %g uA%s: %s" \
+                [dict get $point z_code] [dict get $point itune_ua] $where [dict get $point reason]]
+        }
+    }
+    lappend lines "fitted $fitted of [llength $points] responses"
+    lappend lines [dz::figures::format_figures [dz::figures::tuning_figures $points]]
+    lappend lines [dz::figures::format_figures [dz::figures::box_figures $points]]
+    join $lines \n
 }
 
 # Find the xi range along wn/2pi = 6 and 10 GHz, the edges of the (wn, xi) box

@@ -5,10 +5,17 @@ set root [file dirname $here]
 lappend auto_path [file join $root model] $here
 package require deltazeros::session
 
-# Grid and refinement of the search, at most 100 AC runs with the trim
-set zcodes {0 5 10 16 21 26 31}
+# Grid and refinement of the search. Every Z code is on the grid because the
+# search bisects in ITUNE only. The bench takes at most 248 AC runs: the P
+# trim's 7 runs and its check run, 32 codes by 6 ITUNE values (192), and up to
+# 48 for bisection, 4 steps on at most three codes at each of the four ends.
+set zcodes {}
+for {set code 0} {$code < 32} {incr code} {
+    lappend zcodes $code
+}
 set itunes {2 5 10 20 45 100}
 set steps 4
+set dz::session::limit 250
 
 proc stop {message} {
     dz::session::stop
@@ -46,8 +53,9 @@ dz::session::stop
 say "ac_runs = $dz::session::runs"
 say "p_code = [dict get $trim code]"
 
-# Print the figures from the points written
-if {[catch {exec tclsh [file join $here tuning_post.tcl] $folder 2>@1} output]} {
+# Print the figures from the points fitted during the search. They are the
+# points that tuning_post.tcl fits again from the folder.
+if {[catch {dz::figures::tuning_report $measured} output]} {
     stop $output
 }
 say $output

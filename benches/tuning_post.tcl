@@ -23,28 +23,8 @@ puts "read [llength $responses] responses from $folder"
 flush stdout
 
 # Fit the complex zeros of each response
-set points {}
-set fitted 0
-foreach response $responses {
-    if {[catch {dz::figures::fit_points [list $response]} result]} {
-        stop $result
-    }
-    set point [lindex $result 0]
-    if {[dict exists $point wn]} {
-        incr fitted
-    } else {
-        puts [format "fit failed at Z code %d, ITUNE %g uA (%s): %s" \
-            [dict get $point z_code] [dict get $point itune_ua] \
-            [file tail [dict get $point file]] [dict get $point reason]]
-        flush stdout
-    }
-    lappend points $point
+if {[catch {dz::figures::fit_points $responses} points]} {
+    stop $points
 }
-puts "fitted $fitted of [llength $points] responses"
-
-# Print the tuning range
-puts [dz::figures::format_figures [dz::figures::tuning_figures $points]]
-
-# Print the edges of the (wn, xi) box from the same points
-puts [dz::figures::format_figures [dz::figures::box_figures $points]]
+puts [dz::figures::tuning_report $points]
 exit 0
