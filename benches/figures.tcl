@@ -326,9 +326,7 @@ proc dz::figures::calibrate {measure codes itunes steps {report puts}} {
 
     # Bisect the best code, then two codes near it. A higher Z code gives a
     # shallower dip, so the second code lies one coarse step above a code
-    # that dips too far and one below a flat one. The dip falls faster than
-    # linearly with the code, so the third code lies where a line through the
-    # logarithms of the first two dips reaches half the flat limit.
+    # that dips too far and one below a flat one.
     set low_code [lindex $codes 0]
     set high_code [lindex $codes end]
     set stride [expr {[llength $codes] > 1 ? [lindex $codes 1] - [lindex $codes 0] : 1}]
@@ -369,17 +367,47 @@ proc dz::figures::calibrate {measure codes itunes steps {report puts}} {
         if {[dict size $dips] == 1} {
             set next [expr {$dip > $flat_limit_db ? $code + $stride : $code - $stride}]
         } else {
-            lassign [dict keys $dips] first second
-            set first_log [expr {log(max(0.01, [dict get $dips $first]))}]
-            set second_log [expr {log(max(0.01, [dict get $dips $second]))}]
-            set slope [expr {($second_log - $first_log) / double($second - $first)}]
-            if {$slope >= 0.0} break
-            set next [expr {round($second + (log(0.5 * $flat_limit_db) - $second_log) / $slope)}]
+            set next [dz::figures::third_code $dips $stride]
+            if {$next eq ""} break
         }
         set code [expr {min($high_code, max($low_code, $next))}]
         if {[dict exists $dips $code]} break
     }
     return $settings
+}
+
+# The third code of the walk, from the dips of the first two {code dip ...}.
+# The dip falls faster than linearly with the code, so the code is read off
+# a line through the logarithms of the two dips. Between a flat code and one
+# that dips too far, it is the code where the line reaches the flat limit,
+# taken on the flat side. Below two flat codes it is where the line reaches
+# the limit, at most two coarse steps down. Above two codes that dip too far
+# it is where the line reaches half the limit, however far up. That line
+# often runs past the first flat code and costs about 0.3 GHz a code, but a
+# third code that still dips leaves no wide flat setting at all, and the
+# calibration then takes a setting that falls through -3 dB in its dip.
+# Returns "" where the dip does not fall with the code.
+proc dz::figures::third_code {dips stride} {
+    variable flat_limit_db
+    lassign [lsort -integer [dict keys $dips]] low high
+    set low_log [expr {log(max(0.01, [dict get $dips $low]))}]
+    set high_log [expr {log(max(0.01, [dict get $dips $high]))}]
+    set slope [expr {($high_log - $low_log) / double($high - $low)}]
+    if {$slope >= 0.0} {
+        return {}
+    }
+    set low_flat [expr {[dict get $dips $low] <= $flat_limit_db}]
+    set high_flat [expr {[dict get $dips $high] <= $flat_limit_db}]
+    if {!$low_flat && $high_flat} {
+        set code [expr {int(ceil($low + (log($flat_limit_db) - $low_log) / $slope - 1e-9))}]
+        return [expr {min($high, max($low + 1, $code))}]
+    }
+    if {!$low_flat} {
+        set code [expr {int(ceil($high + (log(0.5 * $flat_limit_db) - $high_log) / $slope - 1e-9))}]
+        return [expr {max($high + 1, $code)}]
+    }
+    set code [expr {int(ceil($low + (log($flat_limit_db) - $low_log) / $slope - 1e-9))}]
+    expr {min($low - 1, max($low - 2 * $stride, $code))}
 }
 
 # The setting of one code with the least ITUNE among those within the flat

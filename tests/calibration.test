@@ -96,11 +96,12 @@ proc codes_of {settings} {
 
 puts "calibrating the model cascade"
 
-# Code 12 is the widest with a dip under 1 dB. Code 8 dips 1.10 dB, and the
-# line through the logarithms of the two dips reaches 0.5 dB at code 14.33.
-test calibration-measured-set {the calibration measures the coarse grid, then four midpoints on codes 12, 8 and 14} -body {
+# Code 12 is the widest with a dip under 1 dB. Code 8 dips 1.10 dB and code
+# 12 0.67 dB, and the line through the logarithms of the two dips reaches
+# 1 dB at code 8.79, so code 9 is the third.
+test calibration-measured-set {the calibration measures the coarse grid, then four midpoints on codes 12, 8 and 9} -body {
     set settings [run_calibration $falling_dip]
-    list [llength $settings] $::runs_used [expr {[keys $settings] eq [expected_keys $falling_dip {12 8 14}]}] \
+    list [llength $settings] $::runs_used [expr {[keys $settings] eq [expected_keys $falling_dip {12 8 9}]}] \
         [lsearch -inline -glob $::reports {best coarse*}] \
         [llength [lsort -unique [keys $settings]]]
 } -result {39 39 1 {best coarse Z code 12} 39}
@@ -114,16 +115,16 @@ test calibration-measured-order {the coarse grid comes first and the bisections 
         }
     }
     list [expr {[lsort [keys [lrange $settings 0 26]]] eq [expected_keys $falling_dip {}]}] $order
-} -result {1 {12 8 14}}
+} -result {1 {12 8 9}}
 
-test calibration-chosen {choose takes code 12 at the least ITUNE found within 1 dB} -body {
+test calibration-chosen {choose takes code 9, which dips 0.97 dB, at the least ITUNE found within 1 dB} -body {
     set chosen [dz::figures::choose [run_calibration $falling_dip]]
-    set edge [lindex [lsort -real [lmap itune [midpoints $falling_dip 12 4] {
-        if {[dict get [model $falling_dip 12 $itune] peaking_db] <= 1.0} {set itune} else continue
+    set edge [lindex [lsort -real [lmap itune [midpoints $falling_dip 9 4] {
+        if {[dict get [model $falling_dip 9 $itune] peaking_db] <= 1.0} {set itune} else continue
     }]] 0]
     list [dict get $chosen z_code] [format %.6g [dict get $chosen itune_ua]] [format %.6g $edge] \
         [dict get $chosen within_db]
-} -result {12 27.3436 27.3436 1.0}
+} -result {9 24.727 24.727 1.0}
 
 # The walk from code 31 turns upward, because the sweep dips 1.5 dB there
 test calibration-top-code {a best coarse code at the top of the range measures no code above it and ends} -body {
@@ -133,10 +134,11 @@ test calibration-top-code {a best coarse code at the top of the range measures n
         [lsearch -inline -glob $::reports {best coarse*}] [lindex $::reports end]
 } -result {31 31 1 {best coarse Z code 31} {Z code 31: peaking within 1 dB from ITUNE 36.98 uA, where the dip over the sweep is 1.5 dB}}
 
-test calibration-top-code-walks-down {a flat top code sends the walk down to codes 27 and 14, none above 31} -body {
+# Below two flat codes the walk goes at most two coarse steps down
+test calibration-top-code-walks-down {a flat top code sends the walk down to codes 27 and 19, none above 31} -body {
     set settings [run_calibration $rising_width]
     list [llength $settings] [lindex [codes_of $settings] end] \
-        [expr {[keys $settings] eq [expected_keys $rising_width {31 27 14}]}] \
+        [expr {[keys $settings] eq [expected_keys $rising_width {31 27 19}]}] \
         [dict get [dz::figures::choose $settings] z_code]
 } -result {39 31 1 31}
 
@@ -362,5 +364,40 @@ test calibration-best-no-bracket {without any bracket the best code is the one t
     list [dz::figures::best_code $settings] [dz::figures::best_code [lreverse $settings]] \
         [dict get [dz::figures::choose $settings] z_code]
 } -result {4 4 4}
+
+
+
+# The third code from the dips of the first two
+test calibration-third-between {between a code that dips too far and a flat one, the third is where the line reaches 1 dB, on the flat side, in either order} -body {
+    list [dz::figures::third_code {8 1.104 12 0.669} 4] [dz::figures::third_code {12 0.669 8 1.104} 4] \
+        [dz::figures::third_code {4 1.48 8 0.457} 4] [dz::figures::third_code {4 1.01 8 0.1} 4]
+} -result {9 9 6 5}
+
+test calibration-third-beside-flat {a line that reaches 1 dB at the flat code itself gives that code, which the walk has measured} -body {
+    dz::figures::third_code {4 4.0 8 1.0} 4
+} -result 8
+
+# Slow corner at 1.35 V with the VCSEL of 10 GHz and xi 0.7: codes 8 and 12
+# dip 3.32 and 2.25 dB, code 20 dips 1.01 dB and codes 24 and 28 are flat
+test calibration-third-above {above two codes that dip too far, the third is where the line reaches 0.5 dB, past code 20} -body {
+    list [dz::figures::third_code {8 3.32 12 2.25} 4] [dz::figures::third_code {12 2.25 8 3.32} 4]
+} -result {28 28}
+
+test calibration-third-below {below two flat codes, the third is where the line reaches 1 dB, at most two coarse steps down} -body {
+    list [dz::figures::third_code {27 0.103 31 0.0627} 4] [dz::figures::third_code {8 0.9 12 0.5} 4] \
+        [dz::figures::third_code {8 0.99 12 0.98} 4]
+} -result {19 7 5}
+
+test calibration-third-rising {a dip that does not fall with the code gives no third code} -body {
+    list [dz::figures::third_code {8 0.5 12 0.9} 4] [dz::figures::third_code {8 0.0 12 0.0} 4]
+} -result {{} {}}
+
+# The line runs past the first flat code where the dip shrinks slowly at
+# first: with dips of 2.6, 1.9, 1.2, 0.7 and 0.2 dB at codes 8 to 24, codes
+# 8 and 12 put the third at code 29, where codes 16 to 24 would be flat
+# enough and about 2.5 GHz wider
+test calibration-third-overshoot {above two codes that dip too far, the third lies no further up than the first code within half the flat limit} -body {
+    dz::figures::third_code {8 2.6 12 1.9} 4
+} -result 24
 
 cleanupTests
