@@ -153,7 +153,8 @@ First review
        datasheet only.
      - ``signoff run signoff/equalizer.toml`` at commit 86af24c, held to two cores with ``taskset -c 0,1``, took 5 min 29 s; the tuning bench
        used 65 AC runs at each corner and the cascade bench 25 at each corner and sample, and
-       both stop with an error past 100 and 30.
+       both stop with an error past 100 and 30. The limits are now 250 and 50, since the
+       tuning grid holds every Z code and the cascade calibration scans them (row U2).
    * - R10
      - Picking the nearest grid point uses up the bandwidth margin. At the slow corner the
        cascade loses 0.58 GHz for each 1% that wn lies off 8 GHz, and half a step of a
@@ -340,3 +341,116 @@ the kit's tech LEF and ngspice on the kit's models.
      - The schematic half: ``tests/faults/lowpass_sign_flip.patch`` exchanges the two labels
        at the low-pass outputs in the top sheet. Not built yet: the crossover in the top's
        layout script and the LVS of the faulted copy (``block:equalizer``).
+
+Review of the benches for use
+-----------------------------
+
+The sized schematic was then run as a part is used rather than as its benches set it up: one
+calibration held while the die warms, a CML input of a few hundred millivolts at 40 Gb/s, and
+VCSELs other than the reference. Three faults came out of those runs (C1 to C3), and one
+reviewer who had no part in the changed plan read the requirements and the plan and found four
+more (U1 to U4). The rows below are those that the benches' rework covers. C2, C3 and U1 belong
+to the resizing of the block for its input range and temperature, and stand open under
+``block:equalizer`` until that work is done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The cascade calibration fitted the reference VCSEL alone. It tried Z codes 3, 0 and 6
+       and bisected ITUNE for peaking only, so with a well-damped VCSEL of higher wn every
+       setting it measured dipped below −3 dB in mid band and the bandwidth read less than half
+       of the 14 GHz row, while Z codes 12, 18 and 24 gave 31.8 GHz at 1.20 dB.
+     - high
+     - The VCSEL's wn and xi are parameters of the cascade bench. The calibration measures
+       every fourth Z code and code 31 at three ITUNE values and bisects ITUNE on three codes
+       chosen from the dips it finds, aiming at a response within 1 dB of its 0.1 GHz value.
+       Rows of the project's own hold the cascade rows with the four VCSELs at the corners of
+       the (wn, xi) box at tt and at the slow corner.
+     - Rows ``cascade_bandwidth_box`` and ``cascade_peaking_box`` (``signoff run
+       signoff/equalizer.toml`` at commit 140696b): every VCSEL of the box at 21.31 GHz or
+       more and 0.97 dB or less. ``tests/calibration.test`` holds the search on a model,
+       ``tests/bench_session.test`` the parameters. The rows on the extracted block wait for
+       its layout (``block:equalizer``).
+   * - U2
+     - The run budgets aborted the benches. Every Z code against six ITUNE values needs up to
+       247 runs against a limit of 200, and the cascade's coarse pass and bisection 46 to 50
+       against 40.
+     - high
+     - The tuning bench is held to 250 AC runs and the cascade bench to 50, each sum written
+       out beside its limit.
+     - Both benches print ``ac_runs``: 216 at each corner for the tuning bench and 43 to 47
+       for the cascade bench (``signoff run signoff/equalizer.toml`` at commit 140696b).
+       ``calibration-budget-held`` and ``calibration-budget-short`` in
+       ``tests/calibration.test``, ``session-limit`` in ``tests/bench_session.test``.
+   * - U3
+     - The 30-minute sum of the sign-off left out runs that the plan asks for, about 9,500 AC
+       runs or 32 minutes on 2 cores at 0.4 s a run.
+     - medium
+     - The sum is written out item by item against a budget of 40 minutes on 2 cores, and is
+       worked again from the time of an AC run on the first extracted path cell.
+     - The time of the whole ``signoff run`` held to two cores, given in each closing note
+       (20 min 21 s for ``taskset -c 0,1 signoff run signoff/equalizer.toml`` at commit
+       140696b). Not built yet: the time of an AC run on an extracted
+       path cell (``block:equalizer``).
+   * - U4
+     - The dip as first defined read 0 where the response's highest point lay near 100 MHz:
+       at tt, Z code 1 and ITUNE 15 µA the response peaks 0.007 dB at 0.22 GHz, falls to
+       −2.40 dB at 6 GHz and recovers to −0.33 dB at 12 GHz.
+     - low
+     - dip_db is the deepest fall below the 100 MHz value under the last local maximum before
+       the −3 dB crossing.
+     - ``figures-dip-review-u4`` in ``tests/figures.test`` (reads 2.40 dB), with
+       ``figures-dip-hand-notch`` against a notch worked by hand.
+
+Review of the calibration search
+--------------------------------
+
+The calibration departs from the plan in how it picks the codes that it bisects
+(``doc/equations.md``), so it was reviewed once by one reviewer who had no part in it and read the
+requirements, the plan and that description. The reviewer ran 68 calibrations: the reference
+VCSEL at every corner and at the slow corner and 1.35 V, VCSELs over the whole box at tt, at the
+slow corner and at 1.35 V, the corners of the box at the fast and cold corners, and 40 mismatch
+samples each with the reference VCSEL and with wn/2π 10 GHz and xi 0.4 at 1.35 V. No binding row
+failed and no chosen setting peaked more than 0.999 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The third code overshoots. Above two codes that dip too far, the line through the
+       logarithms of their dips runs far past the first flat code where the dip shrinks
+       slowly at first. At commit f75d3ea, at the slow corner with wn/2π 10 GHz and xi 0.7, the walk went from
+       codes 12 and 16 (2.68 and 1.94 dB) to code 31 and took 26.81 GHz, while code 24 is
+       flat at 29.18 GHz. At 1.35 V with xi 0.6 it took code 28 at 23.43 GHz against 26.19
+       GHz on code 20.
+     - low
+     - Between a flat code and one that dips too far, the third code is where the line
+       reaches 1 dB, on the flat side, and below two flat codes it goes at most two coarse
+       steps down. Above two dipping codes the step stays unbounded, because a bound of two
+       coarse steps stopped on code 20 at 1.35 V with xi 0.7 (1.01 dB) and the calibration
+       took 9.33 GHz there.
+     - ``calibration-third-between``, ``-beside-flat``, ``-above``, ``-below`` and
+       ``-rising`` in ``tests/calibration.test``. The overshoot stays, listed in
+       ``tests/misses`` as ``calibration-third-overshoot``.
+   * - K2
+     - Four geometric steps between coarse values 5 times apart leave a step of about 10% in
+       ITUNE, over which the peaking moves up to 0.7 dB, so the chosen peaking lands anywhere
+       from 0.01 to 0.999 dB. At tt with the reference VCSEL the calibration of commit f75d3ea took 24.91 GHz at
+       0.42 dB on code 8, where 12.7 µA gives 26.30 GHz at 0.97 dB.
+     - low
+     - Not changed. The four steps are the plan's, and the run budget of 50 has three runs to
+       spare.
+     - Open, named here. The bandwidth rows keep more than 6 GHz of margin.

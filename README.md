@@ -109,11 +109,13 @@ Three testbenches in `benches/` hold it to the specification. Each drives the in
 
 | Bench | Run by | Does | Prints |
 |---|---|---|---|
-| `tuning` | `tclsh benches/tuning.tcl` | P trim, a grid of 7 Z codes by 6 ITUNE values, then 4 bisection steps in ITUNE at each end of the contours; at most 100 AC runs | fn_low_ghz, fn_high_ghz, xi_low, xi_high, the box edges at 6 and 10 GHz, ac_runs, p_code |
-| `cascade` | `tclsh benches/cascade.tcl` | P trim, then from a fixed start (Z codes 3, 0 and 6, ITUNE 30 µA) 4 bisection steps in ITUNE on each code for the least ITUNE within 1.5 dB of peaking; at most 30 AC runs | bw_ghz, peaking_db, the chosen z_code and itune_ua, bw_pass where the row gives a floor, ac_runs, p_code |
+| `tuning` | `tclsh benches/tuning.tcl` | P trim, a grid of all 32 Z codes by 6 ITUNE values, then 4 bisection steps in ITUNE at each end of the contours; at most 250 AC runs | fn_low_ghz, fn_high_ghz, xi_low, xi_high, the box edges at 6 and 10 GHz, ac_runs, p_code |
+| `cascade` | `tclsh benches/cascade.tcl` | P trim, a coarse pass of every fourth Z code and code 31 at ITUNE 2.5, 10 and 50 µA, then 4 bisection steps in ITUNE on three codes (below); at most 50 AC runs, 47 used | bw_ghz, peaking_db, dip_db, the chosen z_code and itune_ua, bw_pass where the row gives a floor, ac_runs, p_code |
 | `supply` | the deck `build/benches/supply.spice` | operating point at ITUNE 100 µA with every code bit set | idd_ma (VDD with IBIAS and ITUNE), vce_max_v, the drain voltage of every tail |
 
 `tuning` and `cascade` are commands of `signoff`: each builds its deck from the bench's netlist (without its copies of the cells), signoff's header and `$SIGNOFF_NETLIST`, drives one ngspice session through a pipe (`benches/session.tcl`), writes every response and `points.txt` to its run folder, and prints the figures with `benches/tuning_post.tcl` or `benches/cascade_post.tcl`. The P trim fits one real pole to the probed ratio of the high-pass base node and to that of the low-pass stage-1 output, and bisects over the P codes for the stage-1 pole nearest the network's (design review R2). It then probes stage 1 once more at the code it has set and stops unless the pole lies within 0.1% of the one it reports, so a bench never runs on another code than the one it prints.
+
+The cascade bench's VCSEL is the reference (wn/2π 8 GHz, xi 0.45) unless a row sets `vcsel_wn_ghz` and `vcsel_xi` with `at`. Its calibration knows nothing of the VCSEL. It measures every fourth Z code and code 31 at ITUNE 2.5, 10 and 50 µA, bisects ITUNE in four steps on the best of these codes and on two more codes chosen from the dips it finds, and keeps the widest setting whose response stays within 1 dB of its 0.1 GHz value, so 0.5 dB of the rows' 1.5 dB is left for drift ([doc/equations.md](doc/equations.md) gives the rule and the search). It prints dip_db, the deepest mid-band fall below the 0.1 GHz value, beside bw_ghz and peaking_db.
 
 An analysis that ngspice refuses stops the bench with an error, so the run fails and is never read as a figure. ngspice runs a garbled AC line (a start above the stop, no stop, no points, an unknown suffix) with default values and only a warning, so the session reads each AC line itself and refuses any that is not `ac dec|oct|lin POINTS START STOP` with a rising band, stops on the warning "ngspice assumes default parameter(s)", and after each sweep checks that it ran from its start to within one step of its stop. It also stops when a bench reaches its budget of AC runs.
 
@@ -121,18 +123,20 @@ Note that ngspice ignores `OMP_NUM_THREADS` and runs two threads by default. Two
 
 ### Results on the schematic
 
-`signoff run signoff/equalizer.toml` at commit 86af24c meets every binding row on the schematic (the items ROW/schematic) at the five corners, and the Monte Carlo row on 40 of 40 samples at the slow corner and 1.35 V (least 23.45 GHz). The rows on the extracted block stay in `signoff/pending` until the block is laid out. The whole run took 5 min 29 s with its processes held to two cores (`taskset -c 0,1 signoff run signoff/equalizer.toml`); the tuning bench used 65 AC runs at each corner and the cascade bench 25 at each corner and sample. Since the trim probes stage 1 once more at its chosen code, each bench takes one run more: 66 and 26 in `.ci/run` at commit 509106b, held to two cores (`taskset -c 0,1`), which took 687 s in all with the same figures.
+`signoff run signoff/equalizer.toml` at commit 140696b meets every binding row on the schematic (the items ROW/schematic) at the five corners, the Monte Carlo row on 40 of 40 samples at the slow corner and 1.35 V (least 20.88 GHz), and the project's rows with the four VCSELs of the box corners at tt and at the slow corner. The rows on the extracted block stay in `signoff/pending` until the block is laid out. The tuning bench used 216 AC runs at each corner (limit 250) and the cascade bench 43 to 47 at each corner, VCSEL and sample (limit 50). The whole run took 20 min 21 s with its processes held to two cores (`taskset -c 0,1 signoff run signoff/equalizer.toml`), against the plan's 40 minutes.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
 | fn_low | at most 6 GHz | 4.41 GHz | fast |
-| fn_high | at least 10 GHz | 13.56 GHz | fast |
+| fn_high | at least 10 GHz | 15.05 GHz | slow |
 | xi_low | at most 0.4 | 0.329 | fast_hot |
-| xi_high | at least 0.7 | 0.775 | tt |
-| cascade bandwidth | at least 14 GHz | 24.31 GHz | slow |
-| cascade peaking | at most 1.5 dB | 1.05 dB | slow_cold |
+| xi_high | at least 0.7 | 0.788 | slow |
+| cascade bandwidth | at least 14 GHz | 23.78 GHz | slow |
+| cascade peaking | at most 1.5 dB | 0.99 dB | slow |
 | supply current | at most 10 mA | 5.82 mA | fast_hot |
 | bandwidth yield | at least 38 of 40 at 12 GHz | 40 of 40 | slow, 1.35 V |
+| cascade bandwidth, box VCSELs (own) | at least 14 GHz | 21.31 GHz | slow, wn/2π 6 GHz, xi 0.4 |
+| cascade peaking, box VCSELs (own) | at most 1.5 dB | 0.97 dB | tt, wn/2π 10 GHz, xi 0.7 |
 
 The project's stretch rows of the block (the four edges of the (wn, xi) box, 18 GHz of cascade bandwidth at the slow corner, VCE at most 1.5 V, the tails' drain voltage at the Monte Carlo condition) are met except the upper box edge at 10 GHz at the slow corner (0.660 against 0.7) and at slow_cold (0.672), which stands in `signoff/pending`.
 
@@ -302,25 +306,23 @@ The equalizer has the two faults of the requirements, each a patch that `signoff
 - `tests/faults/halved_degeneration.patch` halves Rs of the high-pass pair at every Z code. It shortens the fixed rppd and the rppd of every switched segment (the segments by enough more that each halves with its unchanged switch), so Rs between the emitters falls from 1663 to 831 Ω at code 0 and from 242 to 121 Ω at code 31 at tt. `tests/fault_patches.test` simulates Rs at all 32 codes with and without the patch and holds it to half within 1%.
 - `tests/faults/lowpass_sign_flip.patch` exchanges the two labels at the low-pass outputs where they join the summing node in the top sheet, so the low-pass path adds with the opposite sign.
 
-The figures below come from `signoff run signoff/equalizer.toml` at commit b1942d1 (faults check, and the spec check for the figures without a fault).
+The figures below come from `signoff run signoff/equalizer.toml` at commit 140696b (faults check, and the spec check for the figures without a fault).
 
 | Fault | Row | Limit | Corner | Without the fault | With the fault |
 |---|---|---|---|---|---|
-| halved degeneration | fn_low | at most 6 GHz | tt | 3.80 | 5.85 |
-| | | | slow | 3.31 | 5.12 |
-| | | | fast | 4.41 | 6.71 (fails) |
+| halved degeneration | fn_low | at most 6 GHz | fast | 4.41 | 6.71 (fails) |
 | | | | fast_hot | 4.40 | 6.87 (fails) |
-| halved degeneration | xi_low | at most 0.4 | tt | 0.303 | 0.366 |
-| | | | slow | 0.293 | 0.340 |
-| | | | fast_hot | 0.329 | 0.408 (fails) |
-| low-pass sign flip | cascade_peaking | at most 1.5 dB | tt | 1.01 | 2.89 (fails) |
-| | | | slow | 1.02 | 3.45 (fails) |
-| low-pass sign flip | cascade_bandwidth | at least 14 GHz | tt | 27.63 | 12.38 (fails) |
-| | | | slow | 24.31 | 13.46 (fails) |
+| halved degeneration | xi_low | at most 0.4 | fast_hot | 0.329 | 0.408 (fails) |
+| low-pass sign flip | cascade_peaking | at most 1.5 dB | every corner | 0.41 to 0.99 | 2.82 to 4.59 (fails) |
+| low-pass sign flip | cascade_bandwidth | at least 14 GHz | fast | 29.42 | 12.29 (fails) |
+| | | | tt | 25.44 | 13.87 (fails) |
+| | | | fast_hot | 27.41 | 13.32 (fails) |
+| low-pass sign flip | cascade_peaking_box | at most 1.5 dB | 5 of 8 VCSEL and corner pairs | 0.38 to 0.97 | up to 6.74 (fails) |
+| low-pass sign flip | cascade_bandwidth_box | at least 14 GHz | 4 of 8 VCSEL and corner pairs | 21.31 to 32.84 | down to 9.60 (fails) |
 
-Note that the halved degeneration is caught at the fast corners only. An xi = 0.45 contour remains under it at every corner (design review R4 expected none), and the fault moves the low ends of the tuning range up without leaving the (wn, xi) box at tt or at the slow corner. With the sign flipped, the cascade bench finds no setting within the peaking limit at any corner and takes the least peaking one (Z code 6, ITUNE 100 µA). The Monte Carlo row still holds under the flip (40 of 40 samples at or above 12 GHz, least 13.12 GHz), so it has no entry. That figure comes from `signoff sim signoff/equalizer.toml cascade --schematic --corner slow --samples 40 --at vdd=1.35 --at bw_floor_ghz=12` on a copy of commit 0f01cf3 with the patch applied, whose cells equal those of b1942d1.
+Note that the halved degeneration is caught at the fast corners only. An xi = 0.45 contour remains under it at every corner (design review R4 expected none), and the fault moves the low ends of the tuning range up without leaving the (wn, xi) box at tt or at the slow corner. It fails none of the cascade rows, with the reference VCSEL or with those of the box: the calibration finds a flat setting of at least 21.3 GHz for each (`signoff sim signoff/equalizer.toml cascade --samples 0`, with and without `--corner tt,slow --at vcsel_wn_ghz=6,10 --at vcsel_xi=0.4,0.7`, on a copy with the patch applied whose benches and cells equal those of commit 140696b). With the sign flipped, the cascade bench finds no setting within 1.5 dB at any corner and takes the least peaking one (Z code 31, ITUNE 50 µA); the bandwidth row then fails at tt, fast and fast_hot, and the peaking row at all five corners. The Monte Carlo row still holds under the flip (40 of 40 samples at or above 12 GHz, least 16.57 GHz), so it has no entry. That figure comes from `signoff sim signoff/equalizer.toml cascade --corner slow --samples 40 --at vdd=1.35 --at bw_floor_ghz=12` on a copy with the patch applied whose benches and cells equal those of commit 140696b.
 
-`make fault-model` (`benches/fault_model.tcl`) works out the same rows from equations 3 and 4 of `model/equations.tcl`. It measures z1, p1, p3, z2 and p2 at every Z code and the low-pass gain A against ITUNE on the block without a fault at tt, applies each fault to these values (`dz::eq::halve_degeneration` doubles z2, keeps p2's offset above it and lowers A by the rise of the high-pass gain at DC, and `dz::eq::flip_lowpass` negates A), and runs the tuning bench's search and the cascade bench's choice on the model. A setting can be given to see the model's cascade there. The table sets the model at tt (`make fault-model` at commit b1942d1) beside the benches at tt (the signoff run above).
+`make fault-model` (`benches/fault_model.tcl`) works out the same rows from equations 3 and 4 of `model/equations.tcl`. It measures z1, p1, p3, z2 and p2 at every Z code and the low-pass gain A against ITUNE on the block without a fault at tt, applies each fault to these values (`dz::eq::halve_degeneration` doubles z2, keeps p2's offset above it and lowers A by the rise of the high-pass gain at DC, and `dz::eq::flip_lowpass` negates A), and runs the tuning bench's search and the cascade bench's calibration on the model. A setting can be given to see the model's cascade there. The table sets the model at tt (`make fault-model` at commit b1942d1, on seven Z codes) beside the benches at tt (the signoff run at commit b1942d1). On every Z code (`make fault-model` at commit 140696b), the model reads fn_high 15.16 GHz without a fault and 14.15 GHz with the halved degeneration, where the bench reads 18.87 GHz without it. The model's cascade, calibrated as the bench calibrates, takes Z code 8 at 14.95 µA (24.37 GHz, 0.47 dB, dip 0.33 dB) without a fault, Z code 0 at 14.95 µA (24.84 GHz, 0.79 dB) with the halved degeneration, and Z code 28 at 50 µA (14.36 GHz, 3.78 dB) with the sign flipped.
 
 | Fault | Figure | Model, no fault | Bench, no fault | Model, fault | Bench, fault |
 |---|---|---|---|---|---|

@@ -99,7 +99,7 @@ Two scripts read such a folder and print each figure as `name = number`:
 | Script | Prints |
 |---|---|
 | `tclsh benches/tuning_post.tcl DIR` | fn_low_ghz, fn_high_ghz, xi_low, xi_high |
-| `tclsh benches/cascade_post.tcl DIR` | bw_ghz, peaking_db, the chosen z_code and itune_ua, and bw_pass where `SIGNOFF_BW_FLOOR_GHZ` is set |
+| `tclsh benches/cascade_post.tcl DIR` | bw_ghz, peaking_db, dip_db, the chosen z_code and itune_ua, and bw_pass where `SIGNOFF_BW_FLOOR_GHZ` is set |
 
 A figure without a value (no contour, no fit, a cascade that never falls 3 dB within the sweep) is left out, and a line such as `no fn_low_ghz: no xi 0.45 contour on any Z code` says why. The script still exits with 0, so the row fails by its missing value (design review R4). A missing folder or file, a `points.txt` without points, a line that does not parse, a response file that cannot be read and a response that the fit cannot take (fewer than ten samples between 0.1 and 40 GHz) are broken input: the script prints the file and line on stderr and exits with 1.
 
@@ -107,11 +107,17 @@ A figure without a value (no contour, no fit, a cascade that never falls 3 dB wi
 
 The search bisects in ITUNE only, so every Z code must be on the grid. On the test model of `tests/figures.test` (p1 = 36, p2 = 48, z1 = 1 GHz, Z codes spread geometrically over 2.7 to 12.5 GHz, A from 0.08 to 0.80), every code at ITUNE 0 and 100 µA with 8 midpoints lands within 1e-4 of the closed form in 112 runs. With only the codes 0, 8, 16, 24 and 31 it misses fn_high_ghz, which lies on code 22 (15.12 GHz), and reads 9.82 GHz. That case and a second one, where every coarse bracket reads beyond its refined value, stand in `tests/misses`.
 
-**Cascade.** bw_ghz is the first frequency at which the response falls 3 dB below its value at 0.1 GHz, interpolated between samples in log f and dB, and peaking_db is the largest rise above that value among the samples. Since the peak is not interpolated, it reads low between samples: at 20 points a decade a second order reads 0.018 dB low at xi = 0.3 and 0.005 dB low at xi = 0.45 (`tclsh tests/run.tcl figures.test` at commit a95eaeb, test `figures-peaking-sampled`), so a cascade bench must sample its peak densely. `dz::figures::choose` applies the calibration rule of the plan: the setting with the largest bandwidth whose peaking is at most 1.5 dB, or the one with the least peaking where none is. The 1.5 dB stands once, as `dz::figures::peaking_limit_db`, which the cascade bench, its post script and `make fault-model` all read. It needs no fit, so a cascade with real zeros (the low-pass sign flipped) still gets both figures (design review R3). bw_pass is 1 where bw_ghz is at or above the floor and 0 below it.
+**Cascade.** bw_ghz is the first frequency at which the response falls 3 dB below its value at 0.1 GHz, interpolated between samples in log f and dB, and peaking_db is the largest rise above that value among the samples. Since the peak is not interpolated, it reads low between samples: at 20 points a decade a second order reads 0.018 dB low at xi = 0.3 and 0.005 dB low at xi = 0.45 (`tclsh tests/run.tcl figures.test` at commit a95eaeb, test `figures-peaking-sampled`), so a cascade bench must sample its peak densely. dip_db is the deepest fall below the 0.1 GHz value at any sample under the last local maximum before the first sample below −3 dB, and 0 where the response has no local maximum there (design review U4). A local maximum is a sample above the one before it and not below the one after it. A response that peaks near 100 MHz, falls 2.4 dB at 6 GHz and recovers to −0.3 dB reads a dip of 2.4 dB, not 0. The bench also takes the same dip over the whole sweep (sweep_dip_db), which sees a dip that falls through −3 dB and recovers. That figure steers the search below and is not printed.
+
+`dz::figures::choose` applies the calibration rule of the plan. It takes the setting with the largest bandwidth whose response stays within 1 dB of its 0.1 GHz value in band (peaking_db and dip_db both at most 1 dB), else the widest within 1.5 dB, else the one with the least peaking. The cascade rows allow 1.5 dB of peaking, so a flat setting leaves 0.5 dB for drift after the calibration. The 1 dB and the 1.5 dB each stand once, as `dz::figures::flat_limit_db` and `dz::figures::peaking_limit_db`, which the cascade bench, its post script and `make fault-model` all read. The rule needs no fit, so a cascade with real zeros (the low-pass sign flipped) still gets every figure (design review R3). bw_pass is 1 where bw_ghz is at or above the floor and 0 below it.
+
+Note that a setting whose response falls through −3 dB inside its dip has no local maximum before its crossing, so its dip_db reads 0 and it counts as flat with a bandwidth of a few GHz. Such settings exist at the highest ITUNE on every code, so the relaxation to 1.5 dB is taken only where no setting at all stays within 1 dB. The search below must therefore find a wide flat setting itself.
+
+`dz::figures::calibrate` finds the setting without knowledge of the VCSEL. It measures every fourth Z code and code 31 at ITUNE 2.5, 10 and 50 µA (`dz::figures::calibration_codes` and `calibration_itunes`). On each code the peaking falls as ITUNE rises, and the widest flat setting lies where it falls to 1 dB, unless the response dips too far there. The best coarse code is the one whose coarse point just below that fall is widest among those that dip no more than 1 dB, or, where no code has such a pair, the code of the setting that `choose` takes. ITUNE is bisected on it in four geometric steps between the two coarse values, for the least ITUNE within 1 dB of peaking. The dip at that ITUNE (over the whole sweep) decides the next code. A higher Z code gives a shallower dip, so the second code lies one coarse step above a code that dips more than 1 dB and one step below a flat one. The third code is read off a straight line through the logarithms of the first two dips, and is bisected in the bracket of the nearest coarse code. Between a flat code and one that dips too far, it is where the line reaches 1 dB, taken on the flat side. Below two flat codes it is where the line reaches 1 dB, at most two coarse steps down. Above two codes that dip too far it is where the line reaches 0.5 dB, with no bound. Where the dip shrinks slowly at first, that line runs past the first flat code and costs about 0.3 GHz a code (2.4 GHz at the slow corner with a VCSEL of 10 GHz and xi 0.7, `calibration-third-overshoot` in `tests/misses`). A bound of two coarse steps stopped on code 20 at the slow corner and 1.35 V with xi 0.7, which dips 1.01 dB, so no wide setting was flat and the calibration took one of 9.33 GHz. Where every coarse point of a code peaks more than 1 dB, its bracket is the pair that falls onto the least peaking point, because the low-pass path can raise a hump above 1 dB again at 50 µA and hide a flat valley between two coarse values. This happens under the halved degeneration at the slow corner with a VCSEL of 6 GHz and xi 0.4, where Z code 0 peaks 2.34 dB at 10 µA and 1.04 dB at 50 µA, and the bisection finds 0.58 dB and 21.3 GHz at 12.2 µA (`signoff sim signoff/equalizer.toml cascade --corner slow --samples 0 --at vcsel_wn_ghz=6 --at vcsel_xi=0.4` on a copy with `tests/faults/halved_degeneration.patch` applied whose benches and cells equal those of commit f75d3ea). Without that bracket the calibration took 7.07 GHz there. With the P trim and its check this takes at most 47 AC runs. The plan bisects the best coarse code and its neighbours; the codes here are chosen from the dips found, because the coarse point below the fall of peaking often lies far below it and dips less than the setting found by bisection, so the best coarse code tends to lie below the best code.
 
 ## Reference VCSEL
 
-`benches/vcsel.spice` holds the reference VCSEL as the subcircuit `vcsel inp inn out`, with the parameters `wv_ghz` (8), `xi` (0.45) and `gain` (1). A VCVS drives a series R-L-C whose capacitor voltage is buffered to the output, so wn = 1/sqrt(LC) and xi = (R/2) sqrt(C/L). It is an ideal element and belongs to the benches only. Instantiate it with other values to model another VCSEL:
+`benches/vcsel.spice` holds the reference VCSEL as the subcircuit `vcsel inp inn out`, with the parameters `wv_ghz` (8), `xi` (0.45) and `gain` (1). A VCVS drives a series R-L-C whose capacitor voltage is buffered to the output, so wn = 1/sqrt(LC) and xi = (R/2) sqrt(C/L). It is an ideal element and belongs to the benches only. The cascade bench sets it from the deck parameters `vcsel_wn_ghz` and `vcsel_xi`, which a row sets with `at`; signoff passes them as `SIGNOFF_VCSEL_WN_GHZ` and `SIGNOFF_VCSEL_XI`. signoff also defines them in its header, and ngspice takes the last definition, so the bench writes the same values on its own `.param` lines. A value that is not a positive number stops the bench. Instantiate the subcircuit with other values to model another VCSEL:
 
     .include benches/vcsel.spice
     Xvcsel outp outn light vcsel wv_ghz=10 xi=0.3
@@ -122,5 +128,6 @@ The search bisects in ITUNE only, so every Z code must be on the grid. On the te
 |---|---|
 | `tests/equations.test` | the example of Fig. 4 against the hand values, the inverse against its closed form, both forms of He(s) against each other, the VCSEL at wv, bandwidth and peaking against closed forms, refused input |
 | `tests/fit.test` | the cases of the fit table above |
-| `tests/figures.test` | bandwidth and peaking against the closed forms of two real poles and of an underdamped second order, the calibration rule at 1.5 dB and just above and with unequal settings in both orders, bw_pass at the floor and just below, least and greatest contour points in both orders, the bisection against closed-form ends, a tuning map without an xi = 0.45 contour, both scripts on model folders and on eleven kinds of broken input |
+| `tests/figures.test` | bandwidth and peaking against the closed forms of two real poles and of an underdamped second order, the dip against a notch worked by hand and the response of design review U4, the calibration rule at 1 dB and 1.5 dB and just above each and with unequal settings in both orders, bw_pass at the floor and just below, least and greatest contour points in both orders, the bisection against closed-form ends, a tuning map without an xi = 0.45 contour, both scripts on model folders and on eleven kinds of broken input |
+| `tests/calibration.test` | the cascade calibration on a model: the settings it measures, a best code at either end of the Z range, the bench's run budget and one run short of it, the choice of bracket, code and edge with unequal values in both orders, and broken input |
 | `tests/vcsel.test` | the subcircuit simulated by ngspice against equation 1 within 0.1% in magnitude and 1 mrad in phase, at the default values and at wv = 10 GHz, xi = 0.3, gain = 2 |

@@ -66,7 +66,7 @@ The simulated gm lies 11% under the hand value at both corners, because the hand
 | p2, Z code 31 | 53.3 GHz | 39.1 GHz | | |
 | p3 | 37.1 GHz | 31.7 GHz | 54 GHz | 46 GHz |
 
-p1 lies well above its budget and p2 and p3 below theirs. The cascade was therefore judged on the cascade bench itself and not on the budget. It reaches 27.6 GHz at tt and 24.3 GHz at the slow corner, against the 17.5 GHz that the plan asks of the model at the slow corner (see [Rows on the schematic](#rows-on-the-schematic)).
+p1 lies well above its budget and p2 and p3 below theirs. The cascade was therefore judged on the cascade bench itself and not on the budget. Calibrated for a flat response, it reaches 25.4 GHz at tt and 23.8 GHz at the slow corner, against the 17.5 GHz that the plan asks of the model at the slow corner (see [Rows on the schematic](#rows-on-the-schematic)).
 
 ## Headroom
 
@@ -97,21 +97,32 @@ The supply bench (`benches/supply.sch`) runs at the highest-current setting and 
 
 ## Rows on the schematic
 
-`signoff run signoff/equalizer.toml` at commit 86af24c holds every binding row on the schematic (the items ROW/schematic) at the five corners, and the Monte Carlo row on 40 samples at the slow corner and 1.35 V. It took 5 min 29 s with its processes held to two cores (`taskset -c 0,1`). The tuning bench used 65 AC runs at each corner (limit 100) and the cascade bench 25 at each corner and sample (limit 30).
+`signoff run signoff/equalizer.toml` at commit 140696b (held to two cores with `taskset -c 0,1`, 20 min 21 s) holds every binding row on the schematic (the items ROW/schematic) at the five corners, and the Monte Carlo row on 40 samples at the slow corner and 1.35 V. The tuning bench reads every Z code and used 216 AC runs at each corner (limit 250). The cascade bench used 43 to 47 at each corner, VCSEL and sample (limit 50). The cells are those of commit 86af24c, and the low ends of the tuning range read as they did there on seven Z codes, because they lie on code 0. The high ends rose by reading every code: fn_high from 17.29 to 18.87 GHz at tt and from 13.56 to 16.62 GHz at fast, xi_high from 0.775 to 0.802 at tt.
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | fn_low | at most 6 GHz | 3.80 | 3.31 | 4.41 | 3.35 | 4.40 |
-| fn_high | at least 10 GHz | 17.29 | 14.19 | 13.56 | 16.80 | 14.11 |
+| fn_high | at least 10 GHz | 18.87 | 15.05 | 16.62 | 16.80 | 16.66 |
 | xi_low | at most 0.4 | 0.303 | 0.293 | 0.318 | 0.284 | 0.329 |
-| xi_high | at least 0.7 | 0.775 | 0.788 | 0.896 | 0.818 | 0.871 |
-| cascade bandwidth | at least 14 GHz | 27.63 | 24.31 | 31.66 | 25.80 | 28.37 |
-| cascade peaking | at most 1.5 dB | 1.01 | 1.02 | 0.97 | 1.05 | 0.51 |
+| xi_high | at least 0.7 | 0.802 | 0.788 | 0.896 | 0.818 | 0.902 |
+| cascade bandwidth | at least 14 GHz | 25.44 | 23.78 | 29.42 | 24.87 | 27.41 |
+| cascade peaking | at most 1.5 dB | 0.41 | 0.99 | 0.46 | 0.88 | 0.42 |
+| cascade dip (printed, no row) | | 0.93 | 0.94 | 0.91 | 0.91 | 0.86 |
 | supply current | at most 10 mA | 5.45 | 5.45 | 5.40 | 5.14 | 5.82 |
 
-At the slow corner and 1.35 V, 40 of 40 samples keep the cascade bandwidth at or above 12 GHz. The least of them reads 23.45 GHz. The tightest binding margin is xi_high at tt, 11% above its limit.
+At the slow corner and 1.35 V, 40 of 40 samples keep the cascade bandwidth at or above 12 GHz. The least of them reads 20.88 GHz, and the largest peaking of any sample is 0.99 dB.
 
-Of the project's stretch rows, the edges of the (wn, xi) box at 6 GHz and the lower edge at 10 GHz are met at every corner. The upper edge at 10 GHz is missed at the slow corner (0.660 against 0.7), where the highest Z code reaches z2 = 10.5 GHz, and at slow_cold (0.672). The first version of this page named the slow corner alone; `signoff sim` of the tuning bench at slow_cold on commit 86af24c reads the same 0.672. That figure is read from the coarse grid without bisection. The cascade bandwidth at the slow corner (24.31 GHz against 18), the largest VCE (1.054 V) and the tails' drain voltage at the Monte Carlo condition (0.305 V against 0.25) are met.
+With a VCSEL at each corner of the (wn, xi) box, the calibration meets the cascade rows at tt and at the slow corner (rows of the project's own). The four VCSELs were chosen as the corners of the box before any of them was run.
+
+| VCSEL | tt: setting | tt: bw, peaking, dip | slow: setting | slow: bw, peaking, dip |
+|---|---|---|---|---|
+| 8 GHz, 0.45 (reference) | Z 6, 13.5 µA | 25.44 GHz, 0.41 dB, 0.93 dB | Z 8, 20.2 µA | 23.78 GHz, 0.99 dB, 0.94 dB |
+| 6 GHz, 0.4 | Z 1, 7.7 µA | 23.78 GHz, 0.66 dB, 0.74 dB | Z 2, 12.2 µA | 21.31 GHz, 0.88 dB, 0.94 dB |
+| 6 GHz, 0.7 | Z 15, 5.0 µA | 26.71 GHz, 0.97 dB, 0 | Z 17, 8.4 µA | 23.15 GHz, 0.58 dB, 0.08 dB |
+| 10 GHz, 0.4 | Z 7, 22.4 µA | 26.59 GHz, 0.66 dB, 0.85 dB | Z 12, 37.0 µA | 22.56 GHz, 0.38 dB, 0.50 dB |
+| 10 GHz, 0.7 | Z 20, 13.5 µA | 32.84 GHz, 0.97 dB, 0.56 dB | Z 31, 22.4 µA | 26.81 GHz, 0.46 dB, 0.02 dB | The tightest binding margin is xi_high at the slow corner, 13% above its limit.
+
+Of the project's stretch rows, the edges of the (wn, xi) box at 6 GHz and the lower edge at 10 GHz are met at every corner. The upper edge at 10 GHz is missed at the slow corner (0.660 against 0.7), where the highest Z code reaches z2 = 10.5 GHz, and at slow_cold (0.672). The box edges come from the same runs on every Z code as the tuning rows. The upper edge at 10 GHz reads as it did on seven codes, because it lies on code 31 at both corners. Each box edge is interpolated between points of the ITUNE grid without bisection (on code 31 between 20 and 45 µA at both corners). The cascade bandwidth at the slow corner (23.78 GHz against 18), the largest VCE (1.054 V) and the tails' drain voltage at the Monte Carlo condition (0.305 V against 0.25) are met.
 
 ## What the layout must carry
 
