@@ -282,34 +282,17 @@ proc dz::figures::choose {settings {limits {}}} {
 }
 
 # Calibrate a cascade from no knowledge of its VCSEL: measure every code of
-# codes at every ITUNE of itunes, take the best code and its neighbours in
-# codes, and bisect ITUNE on each for the least ITUNE within the flat limit.
-# measure is called with a Z code and an ITUNE and returns the figures of
-# bandwidth. Returns every setting measured, for choose.
+# codes at every ITUNE of itunes, then bisect ITUNE on the best code and on
+# two more codes chosen from the dips found, each for the least ITUNE within
+# the flat limit. measure is called with a Z code and an ITUNE and returns
+# the figures of bandwidth. Returns every setting measured, for choose.
 proc dz::figures::calibrate {measure codes itunes steps {report puts}} {
     variable flat_limit_db
-    if {![string is integer -strict $steps] || $steps < 0} {
-        error "calibrate: steps '$steps' is not a whole number"
-    }
-    if {![llength $codes]} {
-        error "calibrate: there are no Z codes"
-    }
-    foreach code $codes {
-        if {![string is integer -strict $code]} {
-            error "calibrate: Z code '$code' is not a whole number"
-        }
-    }
+    dz::figures::check_grid calibrate $codes $itunes $steps
     foreach itune $itunes {
-        if {![dz::figures::is_number $itune] || $itune <= 0} {
+        if {$itune <= 0} {
             error "calibrate: ITUNE '$itune' is not a positive number"
         }
-    }
-    if {[llength [lsort -unique -integer $codes]] != [llength $codes] ||
-        [llength [lsort -unique -real $itunes]] != [llength $itunes]} {
-        error "calibrate: a Z code or an ITUNE value is listed twice"
-    }
-    if {[llength $itunes] < 2} {
-        error "calibrate: at least two ITUNE values are needed"
     }
     set codes [lsort -integer $codes]
     set itunes [lsort -real $itunes]
@@ -453,9 +436,9 @@ proc dz::figures::measure_setting {measure code itune} {
 # limit as ITUNE rises. Where every point peaks more, it is the pair that
 # falls onto the least peaking point, because the low-pass path can raise a
 # hump above the flat limit again at high ITUNE and hide a flat valley
-# between two coarse points. Returns {low high dip bandwidth crossing}, the last two
-# of the lower point and crossing 1 where the pair crosses the limit, or {}
-# where neither pair exists.
+# between two coarse points. Returns {low high dip bandwidth crossing}, with
+# the dip and bandwidth of the lower point and crossing 1 where the pair
+# crosses the limit, or {} where neither pair exists.
 proc dz::figures::flat_bracket {settings code} {
     variable flat_limit_db
     set series [lsort -real -index 1 [lmap setting $settings {
@@ -585,34 +568,38 @@ proc dz::figures::box_figures {points} {
     return $figures
 }
 
+# Refuse a search grid that cannot be run, naming the caller
+proc dz::figures::check_grid {caller codes itunes steps} {
+    if {![string is integer -strict $steps] || $steps < 0} {
+        error "$caller: steps '$steps' is not a whole number"
+    }
+    if {![llength $codes]} {
+        error "$caller: there are no Z codes"
+    }
+    foreach code $codes {
+        if {![string is integer -strict $code]} {
+            error "$caller: Z code '$code' is not a whole number"
+        }
+    }
+    foreach itune $itunes {
+        if {![dz::figures::is_number $itune]} {
+            error "$caller: ITUNE '$itune' is not a number"
+        }
+    }
+    if {[llength [lsort -unique -real $itunes]] < 2} {
+        error "$caller: at least two different ITUNE values are needed"
+    }
+    if {[llength [lsort -unique -integer $codes]] != [llength $codes] ||
+        [llength [lsort -unique -real $itunes]] != [llength $itunes]} {
+        error "$caller: a Z code or an ITUNE value is listed twice"
+    }
+}
+
 # Measure a Z and ITUNE grid, then bisect the bracket of each tuning end
 proc dz::figures::tuning_search {measure zcodes itunes steps {report puts}} {
     variable xi_held
     variable wn_held_ghz
-    variable number
-    if {![string is integer -strict $steps] || $steps < 0} {
-        error "tuning_search: steps '$steps' is not a whole number"
-    }
-    if {![llength $zcodes]} {
-        error "tuning_search: there are no Z codes"
-    }
-    foreach code $zcodes {
-        if {![string is integer -strict $code]} {
-            error "tuning_search: Z code '$code' is not a whole number"
-        }
-    }
-    foreach itune $itunes {
-        if {![regexp $number $itune]} {
-            error "tuning_search: ITUNE '$itune' is not a number"
-        }
-    }
-    if {[llength [lsort -unique -real $itunes]] < 2} {
-        error "tuning_search: at least two different ITUNE values are needed"
-    }
-    if {[llength [lsort -unique -integer $zcodes]] != [llength $zcodes] ||
-        [llength [lsort -unique -real $itunes]] != [llength $itunes]} {
-        error "tuning_search: a Z code or an ITUNE value is listed twice"
-    }
+    dz::figures::check_grid tuning_search $zcodes $itunes $steps
 
     # Measure the grid
     set measured {}

@@ -190,11 +190,11 @@ set broken_inputs {
     code-word {0 four 8} {2.5 10 50} 4 {calibrate: Z code 'four' is not a whole number}
     itune-zero {0 4 8} {0 10 50} 4 {calibrate: ITUNE '0' is not a positive number}
     itune-negative {0 4 8} {-2.5 10 50} 4 {calibrate: ITUNE '-2.5' is not a positive number}
-    itune-word {0 4 8} {2.5 ten 50} 4 {calibrate: ITUNE 'ten' is not a positive number}
+    itune-word {0 4 8} {2.5 ten 50} 4 {calibrate: ITUNE 'ten' is not a number}
     code-twice {0 4 4 8} {2.5 10 50} 4 {calibrate: a Z code or an ITUNE value is listed twice}
     itune-twice {0 4 8} {10 10.0 50} 4 {calibrate: a Z code or an ITUNE value is listed twice}
-    one-itune {0 4 8} {10} 4 {calibrate: at least two ITUNE values are needed}
-    no-itune {0 4 8} {} 4 {calibrate: at least two ITUNE values are needed}
+    one-itune {0 4 8} {10} 4 {calibrate: at least two different ITUNE values are needed}
+    no-itune {0 4 8} {} 4 {calibrate: at least two different ITUNE values are needed}
 }
 
 foreach {name codes itunes steps message} $broken_inputs {
