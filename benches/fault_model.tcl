@@ -11,14 +11,6 @@ set runs [file join $root build fault_model]
 set corner {mos tt res typ cap typ hbt typ temp 27}
 set faults {none halved_degeneration lowpass_sign_flip}
 
-# The tuning bench's grid and refinement
-set zcodes {}
-for {set code 0} {$code < 32} {incr code} {
-    lappend zcodes $code
-}
-set itunes {2 5 10 20 45 100}
-set steps 4
-
 # ITUNE values at which A is measured, and between which it is interpolated
 set a_itunes {0 2 5 10 15 20 30 45 60 80 100}
 
@@ -171,7 +163,8 @@ foreach code {0 6 16 31} {
 
 foreach fault $faults {
     # Tuning rows
-    if {[catch {dz::figures::tuning_search [list model_point $fault] $zcodes $itunes $steps quiet} points]} {
+    if {[catch {dz::figures::tuning_search [list model_point $fault] $dz::figures::tuning_codes \
+            $dz::figures::tuning_itunes $dz::figures::tuning_steps quiet} points]} {
         stop $points
     }
     set line "$fault tuning:"

@@ -15,6 +15,15 @@ namespace eval dz::figures {
     variable peaking_limit_db 1.5
     variable flat_limit_db 1.0
 
+    # Tuning grid: every Z code, because the search bisects in ITUNE only,
+    # at six ITUNE values in uA, then 4 steps of bisection at each end
+    variable tuning_codes {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend tuning_codes $code
+    }
+    variable tuning_itunes {2 5 10 20 45 100}
+    variable tuning_steps 4
+
     # Cascade calibration: every fourth Z code and the top one at three ITUNE
     # values in uA, then 4 steps of bisection on three codes
     variable calibration_codes {0 4 8 12 16 20 24 28 31}

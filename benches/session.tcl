@@ -350,8 +350,8 @@ proc dz::session::set_parameters {deck parameters} {
     set lines [split $deck \n]
     set values [dict create]
     dict for {name value} $parameters {
-        set pattern "^\\s*\\.param\\s+[string tolower $name]\\s*=\\s*(\\S+)\\s*$"
-        set found [lsearch -all -regexp [lmap line $lines {string tolower $line}] $pattern]
+        set pattern "^\\s*\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$"
+        set found [lsearch -all -nocase -regexp $lines $pattern]
         if {[llength $found] != 1} {
             error "the bench has [llength $found] lines '.param $name=VALUE' where one is expected"
         }
@@ -371,7 +371,7 @@ proc dz::session::set_parameters {deck parameters} {
 
 # Open the run that signoff asked for: its deck, its folder and its supply.
 # Each name of parameters is a bench parameter that a row may set; the values
-# taken are kept in dz::session::parameters.
+# taken are kept in dz::session::bench_parameters.
 proc dz::session::begin {bench_file {extra {}} {parameters {}}} {
     variable vdd
     variable bench_parameters

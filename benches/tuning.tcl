@@ -5,16 +5,9 @@ set root [file dirname $here]
 lappend auto_path [file join $root model] $here
 package require deltazeros::session
 
-# Grid and refinement of the search. Every Z code is on the grid because the
-# search bisects in ITUNE only. The bench takes at most 248 AC runs: the P
-# trim's 7 runs and its check run, 32 codes by 6 ITUNE values (192), and up to
-# 48 for bisection, 4 steps on at most three codes at each of the four ends.
-set zcodes {}
-for {set code 0} {$code < 32} {incr code} {
-    lappend zcodes $code
-}
-set itunes {2 5 10 20 45 100}
-set steps 4
+# Hold the bench to 250 AC runs. It takes at most 248: the P trim's 7 runs
+# and its check run, 32 codes by 6 ITUNE values (192), and up to 48 for
+# bisection, 4 steps on at most three codes at each of the four ends.
 set dz::session::limit 250
 
 proc stop {message} {
@@ -46,7 +39,8 @@ proc measure {code itune} {
     dict remove $point where
 }
 
-if {[catch {dz::figures::tuning_search measure $zcodes $itunes $steps say} measured]} {
+if {[catch {dz::figures::tuning_search measure $dz::figures::tuning_codes \
+        $dz::figures::tuning_itunes $dz::figures::tuning_steps say} measured]} {
     stop $measured
 }
 dz::session::stop
