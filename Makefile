@@ -16,7 +16,7 @@ LIBRARY := $(wildcard lib/*.tcl)
 export DZ_ROOT := $(CURDIR)
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all setup devices layouts netlists benches test unit study sizing fault-model signoff check-rings check-wiring sweep clean
+.PHONY: all setup devices layouts netlists benches test unit study sizing compression fault-model signoff check-rings check-wiring sweep clean
 .DELETE_ON_ERROR:
 
 all: setup devices layouts netlists benches
@@ -68,7 +68,7 @@ build/netlist/equalizer.spice: cells/equalizer/equalizer.sch cells/equalizer/par
 	done
 
 # Testbench decks, netlisted with the top level left open
-BENCHES := tuning cascade supply
+BENCHES := tuning cascade supply eye
 XSCHEM_BENCH := xschem -q -x -n -s --rcfile $(KIT)/xschem/xschemrc --tcl 'set top_is_subckt 0; set undo_type memory'
 
 benches: $(BENCHES:%=build/benches/%.spice)
@@ -82,7 +82,7 @@ build/benches/%.spice: benches/%.sch cells/equalizer/params.tcl $(EQUALIZER_SHEE
 	done
 	@test "$$(tail -n 1 $@)" = ".end" || { echo "deck $@ does not end with .end"; rm -f $@; exit 1; }
 
-build/benches/cascade.spice: benches/vcsel.sym
+build/benches/cascade.spice build/benches/eye.spice: benches/vcsel.sym
 
 # Ring check on every primitive
 check-rings: $(PRIMITIVES:%=build/gds/%.gds)
@@ -115,6 +115,10 @@ test:
 # Device figures, poles and operating points of the sized block at tt, slow and slow_cold
 sizing: setup build/netlist/equalizer.spice build/benches/tuning.spice build/benches/supply.spice
 	tclsh benches/sizing.tcl
+
+# Gain compression at 1 and 10 GHz, at tt and slow, at the setting of the cascade calibration
+compression: setup build/netlist/equalizer.spice build/benches/cascade.spice
+	tclsh benches/compression.tcl
 
 # The block's two faults in the model of the equations, from the block measured at tt
 fault-model: setup build/netlist/equalizer.spice build/benches/tuning.spice

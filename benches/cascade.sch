@@ -64,6 +64,8 @@ N 2020 -70 2020 -40 {lab=0}
 N 1900 230 1870 230 {lab=OUTP}
 N 1900 250 1870 250 {lab=OUTN}
 N 2020 240 2050 240 {lab=light}
+N 1020 -230 1020 -260 {lab=itune_set}
+N 1020 -170 1020 -140 {lab=0}
 T {Equalizer cascade testbench} -40 -500 0 0 0.6 0.6 {}
 T {Switch codes} -40 80 0 0 0.3 0.3 {}
 T {Output loads} 1860 -220 0 0 0.3 0.3 {}
@@ -71,7 +73,7 @@ T {Reference VCSEL} 1860 160 0 0 0.3 0.3 {}
 C {vsource.sym} 0 -200 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} 0 -260 3 0 {name=l1 sig_type=std_logic lab=VDD}
 C {gnd.sym} 0 -140 0 0 {name=l2 lab=0}
-C {vsource.sym} 120 -200 0 0 {name=Vcm value="\{vdd-0.2\}" savecurrent=false}
+C {vsource.sym} 120 -200 0 0 {name=Vcm value="\{vdd-cm_drop\}" savecurrent=false}
 C {lab_pin.sym} 120 -260 3 0 {name=l3 sig_type=std_logic lab=cm}
 C {gnd.sym} 120 -140 0 0 {name=l4 lab=0}
 C {vsource.sym} 240 -200 0 0 {name=Vin value="dc 0 ac 0.5" savecurrent=false}
@@ -96,10 +98,10 @@ footprint=1206
 device=resistor}
 C {lab_pin.sym} 660 -260 3 0 {name=l13 sig_type=std_logic lab=inn_s}
 C {lab_pin.sym} 660 -140 1 0 {name=l14 sig_type=std_logic lab=INN}
-C {isource.sym} 780 -200 0 0 {name=Ibias value=100u}
+C {bsource.sym} 780 -200 0 0 {name=Bibias VAR=I FUNC=100u*(temper+273.15)/300.15 m=1}
 C {lab_pin.sym} 780 -260 3 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -140 1 0 {name=l16 sig_type=std_logic lab=IBIAS}
-C {isource.sym} 900 -200 0 0 {name=Iitune value=0}
+C {bsource.sym} 900 -200 0 0 {name=Bitune VAR=I FUNC=1e-6*v(itune_set)*(temper+273.15)/300.15 m=1}
 C {lab_pin.sym} 900 -260 3 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 -140 1 0 {name=l18 sig_type=std_logic lab=ITUNE}
 C {vsource.sym} 0 200 0 0 {name=Vz0 value="0" savecurrent=false}
@@ -172,4 +174,11 @@ C {code.sym} 1900 420 0 0 {name=nodeset only_toplevel=true value="* Start the bi
 C {code.sym} 1900 600 0 0 {name=vcsel_params only_toplevel=true value="* The VCSEL of the bench, the reference by default. benches/cascade.tcl sets
 * these lines from SIGNOFF_VCSEL_WN_GHZ and SIGNOFF_VCSEL_XI where signoff sets them.
 .param vcsel_wn_ghz=8
-.param vcsel_xi=0.45"}
+.param vcsel_xi=0.45
+
+* Input common mode below VDD, 0.2 V nominal, 0.1 and 0.3 V at the ends of its
+* range; benches/cascade.tcl sets it from SIGNOFF_CM_DROP where signoff sets it.
+.param cm_drop=0.2"}
+C {vsource.sym} 1020 -200 0 0 {name=Vitune value=0 savecurrent=false}
+C {lab_pin.sym} 1020 -260 3 0 {name=l90 sig_type=std_logic lab=itune_set}
+C {gnd.sym} 1020 -140 0 0 {name=l91 lab=0}

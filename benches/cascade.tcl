@@ -17,7 +17,7 @@ proc say {text} {
 }
 
 if {[catch {dz::session::begin [file join $root build benches cascade.spice] \
-        [list ".include [file join $here vcsel.spice]"] {vcsel_wn_ghz vcsel_xi}} folder]} {
+        [list ".include [file join $here vcsel.spice]"] {vcsel_wn_ghz vcsel_xi cm_drop}} folder]} {
     stop $folder
 }
 
@@ -26,9 +26,11 @@ if {[catch {dz::session::begin [file join $root build benches cascade.spice] \
 set dz::session::sweep {ac dec 60 100meg 60g}
 set dz::session::limit 50
 
-# Name the VCSEL
-say [format "VCSEL: wn/2pi %g GHz, xi %g" [dict get $dz::session::bench_parameters vcsel_wn_ghz] \
-    [dict get $dz::session::bench_parameters vcsel_xi]]
+# Name the VCSEL and the input common mode
+dict with dz::session::bench_parameters {
+    say [format "VCSEL: wn/2pi %g GHz, xi %g; input common mode VDD - %g V" \
+        $vcsel_wn_ghz $vcsel_xi $cm_drop]
+}
 
 # Trim the low-pass pole onto the network's pole
 if {[catch {dz::session::trim} trim]} {

@@ -1,3 +1,5 @@
 package ifneeded deltazeros::figures 0.1 [list source [file join $dir figures.tcl]]
 package ifneeded deltazeros::session 0.1 [list source [file join $dir session.tcl]]
 package ifneeded deltazeros::block 0.1 [list source [file join $dir block.tcl]]
+package ifneeded deltazeros::eye 0.1 [list source [file join $dir eye_diagram.tcl]]
+package ifneeded deltazeros::compression 0.1 [list source [file join $dir compression_figures.tcl]]

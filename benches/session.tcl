@@ -218,7 +218,7 @@ proc dz::session::set_code {prefix bits code} {
 }
 
 proc dz::session::set_itune {itune} {
-    dz::session::command [format "alter iitune dc=%gu" $itune]
+    dz::session::command [format "alter vitune dc=%g" $itune]
 }
 
 # Read the band of an AC analysis line: start and stop in Hz, and the least
@@ -460,6 +460,74 @@ proc dz::session::output_impedance {} {
     dz::session::command "alter iout ac=0"
     dz::session::command "alter vin ac=0.5"
     dz::session::samples zout.dat
+}
+
+# Trim, calibrate the cascade and set the chosen setting. Returns a dict of
+# the trim, every setting measured and the chosen one.
+proc dz::session::calibrate {{report puts}} {
+    set trim [dz::session::trim]
+    {*}$report [dz::session::describe_trim $trim]
+    set settings [dz::figures::calibrate dz::session::measure_cascade $dz::figures::calibration_codes \
+        $dz::figures::calibration_itunes $dz::figures::calibration_steps $report]
+    set chosen [dz::figures::choose $settings]
+    dz::session::set_code z 5 [dict get $chosen z_code]
+    dz::session::set_itune [dict get $chosen itune_ua]
+    {*}$report [format "chose Z code %d, ITUNE %g uA" [dict get $chosen z_code] [dict get $chosen itune_ua]]
+    dict create trim $trim settings $settings chosen $chosen
+}
+
+# Measure the cascade at one setting
+proc dz::session::measure_cascade {code itune} {
+    set file [dz::session::run_point cascade {v(light)} $code $itune]
+    dz::figures::bandwidth [dz::session::samples $file]
+}
+
+# Set the temperature of the runs that follow, in degrees C
+proc dz::session::set_temperature {celsius} {
+    if {![dz::figures::is_number $celsius]} {
+        error "set_temperature: '$celsius' is not a number"
+    }
+    dz::session::command "option temp=$celsius"
+}
+
+# Run one transient and write each named expression to its file, as pairs
+# of time and value. The run must reach its stop time.
+proc dz::session::transient {step stop outputs} {
+    foreach {name value} [list step $step stop $stop] {
+        if {![dz::figures::is_number $value] || $value <= 0} {
+            error "transient: the $name time '$value' is not a positive number of seconds"
+        }
+    }
+    dz::session::command [format "tran %g %g 0 %g" $step $stop $step]
+    set output [dz::session::command "print vecmax(time)"]
+    if {![regexp -line {=\s*(\S+)\s*$} $output -> last] || ![dz::figures::is_number $last] ||
+        $last < $stop * (1 - 1e-9)} {
+        error "the transient stopped before [format %g $stop] s: $output"
+    }
+    foreach {file expression} $outputs {
+        dz::session::command "let dz_out = $expression"
+        dz::session::command "wrdata $file dz_out"
+    }
+}
+
+# Read a wrdata file of a transient into {t v} pairs
+proc dz::session::waveform {file} {
+    variable folder
+    set path [file join $folder $file]
+    set pairs {}
+    foreach line [split [dz::session::read_text $path] \n] {
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![dz::figures::is_number [lindex $fields 0]] ||
+            ![dz::figures::is_number [lindex $fields 1]]} {
+            error "$path has a line that is not a time and a value: '$line'"
+        }
+        lappend pairs $fields
+    }
+    if {[llength $pairs] < 2} {
+        error "$path holds fewer than two samples"
+    }
+    return $pairs
 }
 
 package provide deltazeros::session 0.1

@@ -59,13 +59,15 @@ N 1900 -130 1900 -160 {lab=OUTP}
 N 1900 -70 1900 -40 {lab=0}
 N 2020 -130 2020 -160 {lab=OUTN}
 N 2020 -70 2020 -40 {lab=0}
+N 1360 370 1360 340 {lab=unit_drain}
+N 1360 430 1360 460 {lab=0}
 T {Equalizer supply testbench} -40 -500 0 0 0.6 0.6 {}
 T {Switch codes} -40 80 0 0 0.3 0.3 {}
 T {Output loads} 1860 -220 0 0 0.3 0.3 {}
 C {vsource.sym} 0 -200 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} 0 -260 3 0 {name=l1 sig_type=std_logic lab=VDD}
 C {gnd.sym} 0 -140 0 0 {name=l2 lab=0}
-C {vsource.sym} 120 -200 0 0 {name=Vcm value="\{vdd-0.2\}" savecurrent=false}
+C {vsource.sym} 120 -200 0 0 {name=Vcm value="\{vdd-cm_drop\}" savecurrent=false}
 C {lab_pin.sym} 120 -260 3 0 {name=l3 sig_type=std_logic lab=cm}
 C {gnd.sym} 120 -140 0 0 {name=l4 lab=0}
 C {res.sym} 240 -200 0 0 {name=Rsp
@@ -85,13 +87,13 @@ C {lab_pin.sym} 360 -140 1 0 {name=l8 sig_type=std_logic lab=INN}
 C {vsource.sym} 480 -300 0 0 {name=Vbias value="0" savecurrent=false}
 C {lab_pin.sym} 480 -360 3 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 -240 1 0 {name=l10 sig_type=std_logic lab=bias_src}
-C {isource.sym} 480 -120 0 0 {name=Ibias value=100u}
+C {bsource.sym} 480 -120 0 0 {name=Bibias VAR=I FUNC=100u*(temper+273.15)/300.15 m=1}
 C {lab_pin.sym} 480 -180 3 0 {name=l11 sig_type=std_logic lab=bias_src}
 C {lab_pin.sym} 480 -60 1 0 {name=l12 sig_type=std_logic lab=IBIAS}
 C {vsource.sym} 600 -300 0 0 {name=Vtune value="0" savecurrent=false}
 C {lab_pin.sym} 600 -360 3 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 -240 1 0 {name=l14 sig_type=std_logic lab=tune_src}
-C {isource.sym} 600 -120 0 0 {name=Iitune value=100u}
+C {bsource.sym} 600 -120 0 0 {name=Bitune VAR=I FUNC=100u*(temper+273.15)/300.15 m=1}
 C {lab_pin.sym} 600 -180 3 0 {name=l15 sig_type=std_logic lab=tune_src}
 C {lab_pin.sym} 600 -60 1 0 {name=l16 sig_type=std_logic lab=ITUNE}
 C {vsource.sym} 0 200 0 0 {name=Vz0 value="\{vdd\}" savecurrent=false}
@@ -199,25 +201,71 @@ let vd_ref_v = v(xdut.xbias.dref)
 let vd_tune_v = v(xdut.xbias.dt)
 let vd_vb_v = v(xdut.vb)
 print vd_hp_p_v vd_hp_n_v vd_lp1_p_v vd_lp1_n_v vd_lp2_a_v vd_lp2_b_v vd_ref_v vd_tune_v vd_vb_v
-let tail_vd_min_v = vd_hp_p_v
-if vd_hp_n_v < tail_vd_min_v
-  let tail_vd_min_v = vd_hp_n_v
+* Hold each tail's drain above the saturation voltage of a unit that carries
+* the same current, read from the bench's own reference units, whose names
+* survive extraction
+let vdss_unit_v = @n.xmunit_bias.nsg13_lv_nmos[vdss]
+let vdss_tune_v = @n.xmunit_tune.nsg13_lv_nmos[vdss]
+let vdss_lp2_a_v = vdss_unit_v
+if vdss_tune_v > vdss_lp2_a_v
+  let vdss_lp2_a_v = vdss_tune_v
 end
-if vd_lp1_p_v < tail_vd_min_v
-  let tail_vd_min_v = vd_lp1_p_v
+print vdss_unit_v vdss_tune_v
+let margin_hp_p_v = vd_hp_p_v - vdss_unit_v
+let margin_hp_n_v = vd_hp_n_v - vdss_unit_v
+let margin_lp1_p_v = vd_lp1_p_v - vdss_unit_v
+let margin_lp1_n_v = vd_lp1_n_v - vdss_unit_v
+let margin_lp2_a_v = vd_lp2_a_v - vdss_lp2_a_v
+let margin_lp2_b_v = vd_lp2_b_v - vdss_unit_v
+print margin_hp_p_v margin_hp_n_v margin_lp1_p_v margin_lp1_n_v margin_lp2_a_v margin_lp2_b_v
+let tail_margin_min_v = margin_hp_p_v
+if margin_hp_n_v < tail_margin_min_v
+  let tail_margin_min_v = margin_hp_n_v
 end
-if vd_lp1_n_v < tail_vd_min_v
-  let tail_vd_min_v = vd_lp1_n_v
+if margin_lp1_p_v < tail_margin_min_v
+  let tail_margin_min_v = margin_lp1_p_v
 end
-if vd_lp2_a_v < tail_vd_min_v
-  let tail_vd_min_v = vd_lp2_a_v
+if margin_lp1_n_v < tail_margin_min_v
+  let tail_margin_min_v = margin_lp1_n_v
 end
-if vd_lp2_b_v < tail_vd_min_v
-  let tail_vd_min_v = vd_lp2_b_v
+if margin_lp2_a_v < tail_margin_min_v
+  let tail_margin_min_v = margin_lp2_a_v
 end
-print tail_vd_min_v
+if margin_lp2_b_v < tail_margin_min_v
+  let tail_margin_min_v = margin_lp2_b_v
+end
+print tail_margin_min_v
 .endc"}
+C {code.sym} 1900 700 0 0 {name=cm_drop only_toplevel=true value="* Input common mode below VDD, 0.2 V nominal. A row may set it.
+.param cm_drop=0.2"}
 C {code.sym} 1900 420 0 0 {name=nodeset only_toplevel=true value="* Start the bias lines near their operating point. A current source into a gate
 * line that is still off sends the first iterations far off, and the operating
 * point then needs gmin stepping or fails.
 .nodeset v(IBIAS)=0.65 v(ITUNE)=0.5"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=Munit_bias
+l=tcleval($::eq_unit_l)
+w=tcleval($::eq_unit_w)
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 370 3 0 {name=l92 sig_type=std_logic lab=unit_drain}
+C {lab_pin.sym} 1480 400 0 0 {name=l93 sig_type=std_logic lab=IBIAS}
+C {gnd.sym} 1520 430 0 0 {name=l94 lab=0}
+C {gnd.sym} 1520 400 0 0 {name=l95 lab=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 400 0 0 {name=Munit_tune
+l=tcleval($::eq_tune_l)
+w=tcleval($::eq_tune_w)
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 370 3 0 {name=l96 sig_type=std_logic lab=unit_drain}
+C {lab_pin.sym} 1680 400 0 0 {name=l97 sig_type=std_logic lab=ITUNE}
+C {gnd.sym} 1720 430 0 0 {name=l98 lab=0}
+C {gnd.sym} 1720 400 0 0 {name=l99 lab=0}
+C {vsource.sym} 1360 400 0 0 {name=Vunit value=0.6 savecurrent=false}
+C {lab_pin.sym} 1360 340 3 0 {name=l100 sig_type=std_logic lab=unit_drain}
+C {gnd.sym} 1360 460 0 0 {name=l101 lab=0}

@@ -61,6 +61,8 @@ N 1900 -130 1900 -160 {lab=OUTP}
 N 1900 -70 1900 -40 {lab=0}
 N 2020 -130 2020 -160 {lab=OUTN}
 N 2020 -70 2020 -40 {lab=0}
+N 1020 -230 1020 -260 {lab=itune_set}
+N 1020 -170 1020 -140 {lab=0}
 T {Equalizer tuning testbench} -40 -500 0 0 0.6 0.6 {}
 T {Switch codes} -40 80 0 0 0.3 0.3 {}
 T {Output loads} 1860 -220 0 0 0.3 0.3 {}
@@ -92,10 +94,10 @@ footprint=1206
 device=resistor}
 C {lab_pin.sym} 660 -260 3 0 {name=l13 sig_type=std_logic lab=inn_s}
 C {lab_pin.sym} 660 -140 1 0 {name=l14 sig_type=std_logic lab=INN}
-C {isource.sym} 780 -200 0 0 {name=Ibias value=100u}
+C {bsource.sym} 780 -200 0 0 {name=Bibias VAR=I FUNC=100u*(temper+273.15)/300.15 m=1}
 C {lab_pin.sym} 780 -260 3 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -140 1 0 {name=l16 sig_type=std_logic lab=IBIAS}
-C {isource.sym} 900 -200 0 0 {name=Iitune value=0}
+C {bsource.sym} 900 -200 0 0 {name=Bitune VAR=I FUNC=1e-6*v(itune_set)*(temper+273.15)/300.15 m=1}
 C {lab_pin.sym} 900 -260 3 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 -140 1 0 {name=l18 sig_type=std_logic lab=ITUNE}
 C {vsource.sym} 0 200 0 0 {name=Vz0 value="0" savecurrent=false}
@@ -161,3 +163,6 @@ C {code.sym} 1900 420 0 0 {name=nodeset only_toplevel=true value="* Start the bi
 * line that is still off sends the first iterations far off, and the operating
 * point then needs gmin stepping or fails.
 .nodeset v(IBIAS)=0.65 v(ITUNE)=0.5"}
+C {vsource.sym} 1020 -200 0 0 {name=Vitune value=0 savecurrent=false}
+C {lab_pin.sym} 1020 -260 3 0 {name=l90 sig_type=std_logic lab=itune_set}
+C {gnd.sym} 1020 -140 0 0 {name=l91 lab=0}

@@ -165,6 +165,154 @@ test session-header-fast {the header of the fast corner at -40 C names its own l
     lrange [split [string trimright [dz::session::read_text $path] \n] \n] 1 end
 } -match glob -result {{.lib */cornerMOSlv.lib mos_ff} {.lib */cornerRES.lib res_bcs} {.lib */cornerCAP.lib cap_bcs} {.lib */cornerHBT.lib hbt_bcs} {.temp -40} {.param vdd=1.5}}
 
+# Temperature of the runs
+
+test session-temperature-garbled {a temperature that is no number is refused} -body {
+    lmap value {abc {} 27C} {
+        list [catch {dz::session::set_temperature $value} message] $message
+    }
+} -result {{1 {set_temperature: 'abc' is not a number}} {1 {set_temperature: '' is not a number}} {1 {set_temperature: '27C' is not a number}}}
+
+# The deck's own .temp 60 is none of the temperatures set, so a change
+# that is lost shows. Each current is read after an AC run, as the hold
+# bench runs, and each voltage after an operating point.
+test session-temperature-ptat {a PTAT source of 100 uA at 27 C follows the temperature set, into 1 kohm} -body {
+    set deck [join {
+        "PTAT source"
+        "B1 0 a I = 100u*(temper+273.15)/300.15"
+        "R1 a 0 1k"
+        ".temp 60"
+        ".end"
+    } \n]
+    puts "running ngspice on a PTAT source at three temperatures"
+    dz::session::start $deck [file join $runs ptat]
+    set results {}
+    foreach celsius {27 -40 85} {
+        set current [expr {100e-6 * ($celsius + 273.15) / 300.15}]
+        dz::session::set_temperature $celsius
+        dz::session::command {ac lin 1 1k 1k}
+        set output [dz::session::command {print @b1[i]}]
+        lappend results [verdict [read_figure $output @b1\[i\]] $current 1e-6 "A at $celsius C after AC"]
+        dz::session::command op
+        set output [dz::session::command {print v(a)}]
+        lappend results [verdict [read_figure $output v(a)] [expr {$current * 1e3}] 1e-6 "V at $celsius C"]
+    }
+    set results
+} -cleanup {
+    dz::session::stop
+} -match glob -result {{within: *} {within: *} {within: *} {within: *} {within: *} {within: *}}
+
+# Transient runs
+# Start a session on a 1 V step at 0 s, 10 ps rise, into 1 kohm and 1 pF (1 ns)
+proc step_session {name} {
+    set deck [join {
+        "RC step"
+        "Vin in 0 pulse(0 1 0 10p 10p 1 2)"
+        "R1 in out 1k"
+        "C1 out 0 1p"
+        ".end"
+    } \n]
+    dz::session::start $deck [file join $::runs $name]
+}
+
+test session-transient-refused {a step or a stop that is no positive number of seconds is refused} -body {
+    lmap {step stop} {0 1e-9 -1 1e-9 abc 1e-9 1e-12 0} {
+        list [catch {dz::session::transient $step $stop {out.dat v(out)}} message] $message
+    }
+} -result {{1 {transient: the step time '0' is not a positive number of seconds}} {1 {transient: the step time '-1' is not a positive number of seconds}} {1 {transient: the step time 'abc' is not a positive number of seconds}} {1 {transient: the stop time '0' is not a positive number of seconds}}}
+
+# The step is halfway up at 5 ps, from where the output charges with 1 ns
+test session-transient-run {a run to its stop writes both outputs, read back from 0 to 2 ns, with the RC charge at the end} -body {
+    puts "running a transient of an RC step"
+    step_session transient
+    dz::session::transient 1e-11 2e-9 {out.dat v(out) in.dat v(in)}
+    set output [dz::session::waveform out.dat]
+    set input [dz::session::waveform in.dat]
+    list [format %.4g [lindex $output 0 0]] [format %.4g [lindex $output end 0]] \
+        [format %.4g [lindex $input end 1]] \
+        [verdict [lindex $output end 1] [expr {1 - exp(-1.995)}] 0.01 "V at 2 ns"]
+} -cleanup {
+    dz::session::stop
+} -match glob -result {0 2e-09 1 {within: *}}
+
+# A breakpoint set before the run halts ngspice at 1 ns without an error line
+test session-transient-short {a run that halts before its stop is refused and writes no output} -body {
+    puts "running a transient that halts at 1 ns"
+    step_session transient_short
+    dz::session::command "stop when time > 1n"
+    set failed [catch {dz::session::transient 1e-11 2e-9 {out.dat v(out)}} message]
+    list $failed [string match "the transient stopped before 2e-09 s:*" $message] \
+        [file exists [file join $runs transient_short out.dat]]
+} -cleanup {
+    dz::session::stop
+} -result {1 1 0}
+
+# The tran line carries six digits of the stop and print reads back seven,
+# so the check must allow for both
+test session-transient-fine-stop {a stop of 10/9 ns, which ngspice reaches, is accepted} -body {
+    puts "running a transient to 10/9 ns"
+    step_session transient_fine
+    list [catch {dz::session::transient 1e-11 [expr {1e-8 / 9}] {out.dat v(out)}} message] $message
+} -cleanup {
+    dz::session::stop
+} -result {0 {}}
+
+# Waveform files
+# Read a file written with the text given, or a missing one for "-", and
+# return the error with the folder named FOLDER
+proc read_waveform {name text} {
+    set dz::session::folder [file join $::runs waveform]
+    file mkdir $dz::session::folder
+    if {$text ne "-"} {
+        write_file [file join $dz::session::folder $name] $text
+    }
+    if {![catch {dz::session::waveform $name} message]} {
+        return "read [llength $message] samples"
+    }
+    string map [list $dz::session::folder FOLDER] $message
+}
+
+test session-waveform-garbled {a garbled, empty, one-sample or missing file is refused, naming the file} -body {
+    list [read_waveform word.dat " 0 0\n 1e-12 abc\n"] \
+        [read_waveform one_field.dat " 0 0\n 1e-12\n 2e-12 0\n"] \
+        [read_waveform three_fields.dat " 0 0 0\n 1e-12 0 0\n"] \
+        [read_waveform empty.dat ""] \
+        [read_waveform one_sample.dat " 0 0\n"] \
+        [read_waveform missing.dat -]
+} -result {{FOLDER/word.dat has a line that is not a time and a value: ' 1e-12 abc'} {FOLDER/one_field.dat has a line that is not a time and a value: ' 1e-12'} {FOLDER/three_fields.dat has a line that is not a time and a value: ' 0 0 0'} {FOLDER/empty.dat holds fewer than two samples} {FOLDER/one_sample.dat holds fewer than two samples} {cannot read FOLDER/missing.dat}}
+
+test session-waveform-good {two samples between blank lines are read as pairs} -body {
+    read_waveform two.dat "\n 0.00000000e+00  1.0e-01 \n\n 1.00000000e-12 -2.5e-01 \n\n"
+    dz::session::waveform two.dat
+} -result {{0.00000000e+00 1.0e-01} {1.00000000e-12 -2.5e-01}}
+
+# ITUNE of the cascade bench
+# The bench drives ITUNE from a B-source of 1 uA per volt at itune_set at
+# 27 C, proportional to absolute temperature
+test session-itune-ptat {ITUNE of 50 uA reads 50 uA at 27 C and 59.66 uA at 85 C in the cascade deck} -body {
+    build_target build/benches/cascade.spice
+    build_netlist equalizer
+    set header [dz::session::corner_header [file join $runs itune header_tt.spice] \
+        {mos tt res typ cap typ hbt typ temp 27} 1.5]
+    set deck [dz::session::deck [file join $root build benches cascade.spice] $header \
+        [file join $root build netlist equalizer.spice] [list ".include [file join $root benches vcsel.spice]"]]
+    puts "running the cascade deck at ITUNE 50 uA"
+    dz::session::start $deck [file join $runs itune run]
+    dz::session::set_itune 50
+    set results {}
+    foreach celsius {27 85} {
+        dz::session::set_temperature $celsius
+        dz::session::command op
+        set output [dz::session::command {print v(itune_set) @bitune[i]}]
+        lappend results [read_figure $output v(itune_set)] \
+            [verdict [expr {[read_figure $output @bitune\[i\]] * 1e6}] \
+                [expr {50 * ($celsius + 273.15) / 300.15}] 1e-6 "uA of ITUNE at $celsius C"]
+    }
+    set results
+} -cleanup {
+    dz::session::stop
+} -match glob -result {50.0 {within: *} 50.0 {within: *}}
+
 # Bench parameters that signoff sets
 puts "checking the VCSEL parameters"
 
@@ -258,31 +406,57 @@ test session-set-parameters-last-definition {ngspice runs the deck on signoff's 
         [regexp -line -inline {^v\(out\) = \S+} $output]
 } -result {{.param vcsel_xi=0.6} {{v(out) = 6.000000e-01}}}
 
-# Run the cascade bench with dummy files for signoff's header and netlist,
-# and an ngspice on the path that only leaves a mark where it is started
-test session-cascade-garbled-vcsel {the cascade bench stops on SIGNOFF_VCSEL_XI=abc before any ngspice run} -body {
-    build_target build/benches/cascade.spice
-    set folder [file join $runs cascade_garbled]
+# Run a bench with dummy files for signoff's header and netlist, one
+# parameter set and the others unset, and an ngspice on the path that only
+# leaves a mark where it is started. Returns the exit code, whether the
+# output names the variable, whether ngspice started, whether run.spice was
+# written, and the output.
+proc run_garbled_bench {bench deck variable value} {
+    build_target build/benches/$deck.spice
+    set folder [file join $::runs garbled_$bench]
     file delete -force $folder
     set mark [file join $folder ngspice_started]
     write_file [file join $folder header.spice] "* dummy header\n"
     write_file [file join $folder netlist.spice] ".subckt equalizer a b\nR1 a b 1k\n.ends\n"
     write_file [file join $folder bin ngspice] "#!/bin/sh\ntouch '$mark'\nexit 1\n"
     file attributes [file join $folder bin ngspice] -permissions 0755
-    set command [list env -u SIGNOFF_VCSEL_WN_GHZ -u SIGNOFF_BW_FLOOR_GHZ \
-        PATH=[file join $folder bin]:$env(PATH) \
+    set command [list env -u SIGNOFF_VCSEL_WN_GHZ -u SIGNOFF_VCSEL_XI -u SIGNOFF_CM_DROP \
+        -u SIGNOFF_EYE_VPP -u SIGNOFF_BW_FLOOR_GHZ \
+        PATH=[file join $folder bin]:$::env(PATH) \
         SIGNOFF_DIR=[file join $folder run] SIGNOFF_VDD=1.5 \
         SIGNOFF_HEADER=[file join $folder header.spice] SIGNOFF_NETLIST=[file join $folder netlist.spice] \
-        SIGNOFF_VCSEL_XI=abc [info nameofexecutable] [file join $root benches cascade.tcl]]
-    puts "running the cascade bench with SIGNOFF_VCSEL_XI=abc"
+        $variable=$value [info nameofexecutable] [file join $::root benches $bench.tcl]]
+    puts "running the $bench bench with $variable=$value"
     set code 0
     if {[catch {exec {*}$command 2>@1} output options]} {
         set status [dict get $options -errorcode]
         set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : $status}]
         regsub {\n?child process exited abnormally$} $output {} output
     }
-    list $code [string match *SIGNOFF_VCSEL_XI* $output] [file exists $mark] \
+    list $code [string match *$variable* $output] [file exists $mark] \
         [file exists [file join $folder run run.spice]] [string trim $output]
+}
+
+test session-cascade-garbled-vcsel {the cascade bench stops on SIGNOFF_VCSEL_XI=abc before any ngspice run} -body {
+    run_garbled_bench cascade cascade SIGNOFF_VCSEL_XI abc
 } -result {1 1 0 0 {cascade: SIGNOFF_VCSEL_XI is 'abc', which is not a positive number}}
+
+test session-cascade-garbled-cm-drop {the cascade bench stops on a common-mode drop that is no positive number} -body {
+    lmap value {abc 0 -0.5} {
+        run_garbled_bench cascade cascade SIGNOFF_CM_DROP $value
+    }
+} -result {{1 1 0 0 {cascade: SIGNOFF_CM_DROP is 'abc', which is not a positive number}} {1 1 0 0 {cascade: SIGNOFF_CM_DROP is '0', which is not a positive number}} {1 1 0 0 {cascade: SIGNOFF_CM_DROP is '-0.5', which is not a positive number}}}
+
+test session-hold-garbled-cm-drop {the hold bench stops on a common-mode drop that is no positive number} -body {
+    lmap value {abc 0 -0.5} {
+        run_garbled_bench hold cascade SIGNOFF_CM_DROP $value
+    }
+} -result {{1 1 0 0 {hold: SIGNOFF_CM_DROP is 'abc', which is not a positive number}} {1 1 0 0 {hold: SIGNOFF_CM_DROP is '0', which is not a positive number}} {1 1 0 0 {hold: SIGNOFF_CM_DROP is '-0.5', which is not a positive number}}}
+
+test session-eye-garbled-vpp {the eye bench stops on a swing that is no positive number} -body {
+    lmap value {abc 0 -0.5} {
+        run_garbled_bench eye eye SIGNOFF_EYE_VPP $value
+    }
+} -result {{1 1 0 0 {eye: SIGNOFF_EYE_VPP is 'abc', which is not a positive number}} {1 1 0 0 {eye: SIGNOFF_EYE_VPP is '0', which is not a positive number}} {1 1 0 0 {eye: SIGNOFF_EYE_VPP is '-0.5', which is not a positive number}}}
 
 cleanupTests
