@@ -99,8 +99,8 @@ m=1
 C {lab_pin.sym} 620 -60 3 0 {name=l18 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} 620 60 1 0 {name=l19 sig_type=std_logic lab=DT}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MT
-l=tcleval($::eq_unit_l)
-w=tcleval($::eq_unit_w)
+l=tcleval($::eq_tune_l)
+w=tcleval($::eq_tune_w)
 ng=2
 m=1
 model=sg13_lv_nmos

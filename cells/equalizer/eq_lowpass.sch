@@ -435,8 +435,8 @@ C {lab_pin.sym} 1830 600 0 0 {name=l100 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1900 660 1 0 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1930 600 2 0 {name=l102 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2120 600 0 1 {name=MAT
-l=tcleval($::eq_unit_l)
-w=tcleval($::eq_unit_w)
+l=tcleval($::eq_tune_l)
+w=tcleval($::eq_tune_w)
 ng=2
 m=tcleval($::eq_lp2_tune_m)
 model=sg13_lv_nmos
