@@ -180,7 +180,7 @@ C {code.sym} 1900 600 0 0 {name=vcsel_params only_toplevel=true value="* The VCS
 .param vcsel_xi=0.45
 
 * Input common mode below VDD, 0.2 V nominal, 0.1 and 0.3 V at the ends of its
-* range; benches/cascade.tcl sets it from SIGNOFF_CM_DROP where signoff sets it.
+* range; benches/eye.tcl sets it from SIGNOFF_CM_DROP where signoff sets it.
 .param cm_drop=0.2"}
 C {vsource.sym} 1020 -200 0 0 {name=Vitune value=0 savecurrent=false}
 C {lab_pin.sym} 1020 -260 3 0 {name=l90 sig_type=std_logic lab=itune_set}

@@ -498,10 +498,12 @@ proc dz::session::transient {step stop outputs} {
             error "transient: the $name time '$value' is not a positive number of seconds"
         }
     }
-    dz::session::command [format "tran %g %g 0 %g" $step $stop $step]
+    # Send the times in full, and hold the end to the seven digits that
+    # print gives
+    dz::session::command [format "tran %.12g %.12g 0 %.12g" $step $stop $step]
     set output [dz::session::command "print vecmax(time)"]
     if {![regexp -line {=\s*(\S+)\s*$} $output -> last] || ![dz::figures::is_number $last] ||
-        $last < $stop * (1 - 1e-9)} {
+        $last < $stop * (1 - 1e-6)} {
         error "the transient stopped before [format %g $stop] s: $output"
     }
     foreach {file expression} $outputs {

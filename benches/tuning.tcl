@@ -10,6 +10,11 @@ package require deltazeros::session
 # bisection, 4 steps on at most three codes at each of the four ends.
 set dz::session::limit 250
 
+# Sweep at 20 points a decade. The fit takes 53 samples for its 12 unknowns,
+# the figures agree with 40 points a decade to 1e-4, and the bench runs in
+# two thirds of the time.
+set dz::session::sweep {ac dec 20 100meg 60g}
+
 proc stop {message} {
     dz::session::stop
     puts stderr "tuning: $message"
