@@ -141,7 +141,8 @@ First review
        corner and 1.35 V prints every tail's drain voltage (row ``tail_headroom``, 0.305 V
        against 0.25 V, ``signoff run signoff/equalizer.toml`` at commit 86af24c), and ``make sizing`` gives the high-pass tails 35 mV above
        their saturation voltage there. The reference's drain is shifted by a resistor and not
-       held by an amplifier (``doc/sizing.md``).
+       held by an amplifier (``doc/sizing.md``). Row ``tail_headroom`` was later replaced by
+       ``tail_margin`` (U1 below).
    * - R9
      - The response bench could not finish in 60 minutes: a 16-code trim and a 16 by 9 grid at
        0.4 s a run, over five corners, 40 samples and the fault copies, take 61 to 81 minutes
@@ -239,7 +240,8 @@ are the departures themselves, for which the reviewer found no failing case.
      - medium
      - Unit nmos widened from 2 to 3 µm and VB raised by about 30 mV: 35 mV above vdss at that
        condition.
-     - ``make sizing`` at commit 86af24c (tail margins); row ``tail_headroom``.
+     - ``make sizing`` at commit 86af24c (tail margins); row ``tail_headroom``, since replaced
+       by ``tail_margin`` with PTAT bias (U1).
    * - Z3
      - The operating point failed ("Transient op failed, timestep too small") at the slow
        corner and 1.35 V with IBIAS at 119 µA, Z code 6 and ITUNE 22.5 µA, and most points
@@ -349,9 +351,8 @@ The sized schematic was then run as a part is used rather than as its benches se
 calibration held while the die warms, a CML input of a few hundred millivolts at 40 Gb/s, and
 VCSELs other than the reference. Three faults came out of those runs (C1 to C3), and one
 reviewer who had no part in the changed plan read the requirements and the plan and found four
-more (U1 to U4). The rows below are those that the benches' rework covers. C2, C3 and U1 belong
-to the resizing of the block for its input range and temperature, and stand open under
-``block:equalizer`` until that work is done.
+more (U1 to U4). The rows below are those that the benches' rework covers. C2, C3 and U1 are
+covered by the resizing of the block, in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -408,6 +409,67 @@ to the resizing of the block for its input range and temperature, and stand open
        the −3 dB crossing.
      - ``figures-dip-review-u4`` in ``tests/figures.test`` (reads 2.40 dB), with
        ``figures-dip-hand-notch`` against a notch worked by hand.
+
+Resizing for use
+----------------
+
+C2, C3 and U1 were fixed by sizing the block again with PTAT bias in every bench
+(``doc/sizing.md``). Each fix is held by rows of the project's own, binding, which stand in
+``signoff/pending`` only for the extracted block, as the other block rows do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C2
+     - A calibrated setting did not hold over temperature. At tt, calibrated at 27 °C, the
+       cascade read 6.28 GHz at −40 °C and peaked 2.33 dB at 85 °C with a constant IBIAS.
+     - high
+     - IBIAS and ITUNE are PTAT in every bench, and the calibration aims at 1 dB of peaking
+       and dip. The ITUNE mirror has its own unit (2 µm by 0.5 µm), because with PTAT bias the
+       drift that was left came from that mirror: in weak inversion its output, 0.2 V higher
+       than its reference's drain, gained current through DIBL as the die cooled (freezing its
+       two devices at 27 °C removed the drift in a run at −40 °C).
+     - Rows ``hold_bandwidth_cold``, ``hold_peaking_cold``, ``hold_bandwidth_hot`` and
+       ``hold_peaking_hot`` of the hold bench (``benches/hold.tcl``) at the tt, ss and ff
+       process corners: at most 0.87 dB and at least 21.49 GHz at −40 and 85 °C, the peaking
+       0.03 dB or less above its 27 °C value at −40 °C (``signoff run signoff/equalizer.toml``
+       at commit 129f9ec). ``session-temperature-ptat`` and ``session-itune-ptat`` in
+       ``tests/bench_session.test`` hold the PTAT sources and the change of temperature to a
+       hand value.
+   * - C3
+     - The low-pass path compressed at small inputs. The 1 GHz gain was 1 dB down at 141 mV
+       peak differential at tt, and the eye after the reference VCSEL closed at 800 mV.
+     - high
+     - The stage-1 emitter resistor is 2.6 times as long and the ITUNE mirror 13 units, so
+       stage 1 swings less into stage 2 for the same A. An eye bench at 100 and 500 mV peak to
+       peak differential holds the input range of the port table.
+     - Rows ``eye_height`` and ``eye_width`` of the eye bench (``benches/eye.tcl``) at tt,
+       slow and fast: at least 0.709 and 0.797 UI (``signoff run signoff/equalizer.toml`` at
+       commit 129f9ec). ``tests/eye.test`` holds the eye measurement against a pure delay and
+       a first-order channel worked by hand. ``make compression`` at commit 129f9ec puts the
+       1 dB point of the 1 GHz gain at 195 mV at tt and 247 mV at the slow corner.
+   * - U1
+     - A drain voltage of 0.25 V was no headroom target. With PTAT bias and the input common
+       mode 0.1 V low, the high-pass tail sat 65 mV and the low-pass stage-1 tail 53 mV inside
+       triode at the Monte Carlo condition.
+     - high
+     - Wider mirror units (4.5 µm), VB 4.0 µm of rppd below VDD in place of 7.0 µm, and
+       stage-1 devices of Nx = 4. The supply bench prints each tail's drain voltage less the
+       saturation voltage of a reference unit of the bench at the same gate voltage, a form
+       that survives extraction. The high-pass pair's collector-base voltage is held with the
+       input common mode 0.1 V high and the 500 mV input.
+     - Row ``tail_margin`` (at least 30 mV at the slow corner, 1.35 V, input common mode
+       VDD − 0.3 V), replacing the stretch row ``tail_headroom``: 43.0 mV, on the low-pass
+       stage 1. Rows ``cascade_bandwidth_cm`` and ``cascade_peaking_cm`` at both ends of the
+       common-mode range: at least 21.28 GHz and at most 0.85 dB. Row ``hp_vcb`` of the eye
+       bench: −0.138 V at the least. All from ``signoff run signoff/equalizer.toml`` at commit
+       129f9ec.
 
 Review of the calibration search
 --------------------------------

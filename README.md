@@ -2,7 +2,7 @@
 
 delta-zeros is a Tcl library of Magic layout primitives for the IHP SG13G2 process, and one block drawn with it: the continuous-time complex-zero equalizer of "A 40-Gbps 0.5-pJ/bit VCSEL Driver in 28nm CMOS with Complex Zero Equalizer" (Section II), moved to SiGe. The equalizer sums a high-pass path with poles p1 and p2 and zeros z1 and z2, and a low-pass path with gain A and a pole at p1, so that its complex zeros cancel the poles of a VCSEL.
 
-This release holds the five primitives of the library (the guard ring, the common-centroid HBT pair, the resistor array, the MiM bank and the current mirror), each with a reference cell that is signed off for DRC, LVS and extraction and measured by its own bench. It also holds equations 2 to 4 of the paper as Tcl, the rational fit and the figure extraction of the block's benches, the reference VCSEL model, and the equalizer sized at 1.5 V as an xschem schematic with its three testbenches, which meets every binding row on the schematic at the five corners and over mismatch. The block's layout and its views are open items (see [Open items](#open-items)).
+This release holds the five primitives of the library (the guard ring, the common-centroid HBT pair, the resistor array, the MiM bank and the current mirror), each with a reference cell that is signed off for DRC, LVS and extraction and measured by its own bench. It also holds equations 2 to 4 of the paper as Tcl, the rational fit and the figure extraction of the block's benches, the reference VCSEL model, and the equalizer sized at 1.5 V as an xschem schematic with its five testbenches, which meets every binding row on the schematic at the five corners and over mismatch, with PTAT bias, over its whole input range and over temperature with one calibration. The block's layout and its views are open items (see [Open items](#open-items)).
 
 ## Getting started
 
@@ -105,17 +105,21 @@ Each folder under `cells/` holds the xschem schematic and symbol and the layout 
 
 The block is drawn in `cells/equalizer/` as the top sheet and one sheet each for the high-pass path, the low-pass path and the bias. Every size is a variable of `cells/equalizer/params.tcl`, which xschem sources before it netlists, so a change there moves the netlist (and, later, the layout). [doc/sizing.md](doc/sizing.md) gives the circuit, its ports, the sizing figures against the hand values and the plan's budget, and where the sizing departs from the plan.
 
-Three testbenches in `benches/` hold it to the specification. Each drives the input from 50 Ω on each side at a common mode of VDD − 0.2 V, loads each output with 20 fF, and sources IBIAS (100 µA) and ITUNE into the block.
+Five testbenches in `benches/` hold it to the specification and to its use. Each drives the input from 50 Ω on each side at a common mode of VDD − 0.2 V (a row may move it to VDD − 0.1 V or VDD − 0.3 V with `cm_drop`), loads each output with 20 fF, and sources IBIAS (100 µA at 27 °C) and ITUNE into the block as PTAT currents, their value at 27 °C times T/300.15 K, as the tuning DAC must deliver them. A bench sets ITUNE by its value at 27 °C.
 
 | Bench | Run by | Does | Prints |
 |---|---|---|---|
-| `tuning` | `tclsh benches/tuning.tcl` | P trim, a grid of all 32 Z codes by 6 ITUNE values, then 4 bisection steps in ITUNE at each end of the contours; at most 250 AC runs | fn_low_ghz, fn_high_ghz, xi_low, xi_high, the box edges at 6 and 10 GHz, ac_runs, p_code |
+| `tuning` | `tclsh benches/tuning.tcl` | P trim, a grid of all 32 Z codes by 6 ITUNE values, then 4 bisection steps in ITUNE at each end of the contours, each an AC run at 20 points a decade; at most 250 AC runs | fn_low_ghz, fn_high_ghz, xi_low, xi_high, the box edges at 6 and 10 GHz, ac_runs, p_code |
 | `cascade` | `tclsh benches/cascade.tcl` | P trim, a coarse pass of every fourth Z code and code 31 at ITUNE 2.5, 10 and 50 µA, then 4 bisection steps in ITUNE on three codes (below); at most 50 AC runs, 47 used | bw_ghz, peaking_db, dip_db, the chosen z_code and itune_ua, bw_pass where the row gives a floor, ac_runs, p_code |
-| `supply` | the deck `build/benches/supply.spice` | operating point at ITUNE 100 µA with every code bit set | idd_ma (VDD with IBIAS and ITUNE), vce_max_v, the drain voltage of every tail |
+| `supply` | the deck `build/benches/supply.spice` | operating point at ITUNE 100 µA with every code bit set | idd_ma (VDD with IBIAS and ITUNE), vce_max_v, the drain voltage of every tail and its margin over the saturation voltage of a reference unit of the bench at the same gate voltage, tail_margin_min_v |
+| `eye` | `tclsh benches/eye.tcl` | the cascade bench's calibration, then a transient of three periods of 40 Gb/s PRBS7 (edges of 5 ps) at `eye_vpp` peak to peak differential at the source, through the reference VCSEL and, beside it, the VCSEL driven from the source | eye_height and eye_width_ui over the last two periods, direct_height and direct_width_ui, vcb_hp_min_v, the setting |
+| `hold` | `tclsh benches/hold.tcl` | the cascade bench's calibration at 27 °C, whatever the corner's temperature, then the same setting at −40 and 85 °C; at most 50 AC runs, 49 used | bw_cold_ghz, peaking_cold_db, bw_hot_ghz, peaking_hot_db, their dips, the calibrated figures |
 
 `tuning` and `cascade` are commands of `signoff`: each builds its deck from the bench's netlist (without its copies of the cells), signoff's header and `$SIGNOFF_NETLIST`, drives one ngspice session through a pipe (`benches/session.tcl`), writes every response and `points.txt` to its run folder, and prints the figures with `benches/tuning_post.tcl` or `benches/cascade_post.tcl`. The P trim fits one real pole to the probed ratio of the high-pass base node and to that of the low-pass stage-1 output, and bisects over the P codes for the stage-1 pole nearest the network's (design review R2). It then probes stage 1 once more at the code it has set and stops unless the pole lies within 0.1% of the one it reports, so a bench never runs on another code than the one it prints.
 
 The cascade bench's VCSEL is the reference (wn/2π 8 GHz, xi 0.45) unless a row sets `vcsel_wn_ghz` and `vcsel_xi` with `at`. Its calibration knows nothing of the VCSEL. It measures every fourth Z code and code 31 at ITUNE 2.5, 10 and 50 µA, bisects ITUNE in four steps on the best of these codes and on two more codes chosen from the dips it finds, and keeps the widest setting whose response stays within 1 dB of its 0.1 GHz value, so 0.5 dB of the rows' 1.5 dB is left for drift ([doc/equations.md](doc/equations.md) gives the rule and the search). It prints dip_db, the deepest mid-band fall below the 0.1 GHz value, beside bw_ghz and peaking_db.
+
+The eye height is taken at the sampling instant that opens the eye most: the lowest sample of a sent one less the highest sample of a sent zero, over the settled swing, which is the difference of the mean levels over the last quarter of the longest run of ones and of zeros. The eye width is the span of sampling instants, in UI, over which every one lies above and every zero below the middle of the settled levels. Both are measured by `benches/eye_diagram.tcl` in steps of 1/64 UI. An output that is inverted against the bits reads a negative height and no width, and one that does not respond has no eye figures.
 
 An analysis that ngspice refuses stops the bench with an error, so the run fails and is never read as a figure. ngspice runs a garbled AC line (a start above the stop, no stop, no points, an unknown suffix) with default values and only a warning, so the session reads each AC line itself and refuses any that is not `ac dec|oct|lin POINTS START STOP` with a rising band, stops on the warning "ngspice assumes default parameter(s)", and after each sweep checks that it ran from its start to within one step of its stop. It also stops when a bench reaches its budget of AC runs.
 
@@ -123,22 +127,30 @@ Note that ngspice ignores `OMP_NUM_THREADS` and runs two threads by default. Two
 
 ### Results on the schematic
 
-`signoff run signoff/equalizer.toml` at commit 140696b meets every binding row on the schematic (the items ROW/schematic) at the five corners, the Monte Carlo row on 40 of 40 samples at the slow corner and 1.35 V (least 20.88 GHz), and the project's rows with the four VCSELs of the box corners at tt and at the slow corner. The rows on the extracted block stay in `signoff/pending` until the block is laid out. The tuning bench used 216 AC runs at each corner (limit 250) and the cascade bench 43 to 47 at each corner, VCSEL and sample (limit 50). The whole run took 20 min 21 s with its processes held to two cores (`taskset -c 0,1 signoff run signoff/equalizer.toml`), against the plan's 40 minutes.
+`signoff run signoff/equalizer.toml` at commit 129f9ec meets every binding row on the schematic (the items ROW/schematic) at the five corners, the Monte Carlo row on 40 of 40 samples at the slow corner and 1.35 V (least 19.52 GHz), and every binding row of the project's own: the cascade rows with the four VCSELs of the box corners and with the input common mode at either end of its range, the eye at 100 and 500 mV, the high-pass pair's collector-base voltage, the hold of a setting calibrated at 27 °C, and the tails' margin at the Monte Carlo condition. IBIAS and ITUNE are PTAT in every bench. The rows on the extracted block stay in `signoff/pending` until the block is laid out. The whole run took TIMING with its processes held to two cores (`taskset -c 0,1 signoff run signoff/equalizer.toml`), against the plan's 40 minutes.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
-| fn_low | at most 6 GHz | 4.41 GHz | fast |
-| fn_high | at least 10 GHz | 15.05 GHz | slow |
-| xi_low | at most 0.4 | 0.329 | fast_hot |
-| xi_high | at least 0.7 | 0.788 | slow |
-| cascade bandwidth | at least 14 GHz | 23.78 GHz | slow |
-| cascade peaking | at most 1.5 dB | 0.99 dB | slow |
-| supply current | at most 10 mA | 5.82 mA | fast_hot |
+| fn_low | at most 6 GHz | 4.95 GHz | fast |
+| fn_high | at least 10 GHz | 15.00 GHz | slow_cold |
+| xi_low | at most 0.4 | 0.283 | fast_hot |
+| xi_high | at least 0.7 | 0.744 | fast_hot |
+| cascade bandwidth | at least 14 GHz | 21.49 GHz | slow_cold |
+| cascade peaking | at most 1.5 dB | 0.87 dB | slow |
+| supply current | at most 10 mA | 8.27 mA | fast_hot |
 | bandwidth yield | at least 38 of 40 at 12 GHz | 40 of 40 | slow, 1.35 V |
-| cascade bandwidth, box VCSELs (own) | at least 14 GHz | 21.31 GHz | slow, wn/2π 6 GHz, xi 0.4 |
-| cascade peaking, box VCSELs (own) | at most 1.5 dB | 0.97 dB | tt, wn/2π 10 GHz, xi 0.7 |
+| cascade bandwidth, box VCSELs (own) | at least 14 GHz | 20.87 GHz | slow, wn/2π 6 GHz, xi 0.4 |
+| cascade peaking, box VCSELs (own) | at most 1.5 dB | 0.93 dB | slow, wn/2π 6 GHz, xi 0.4 |
+| cascade bandwidth, common mode ± 0.1 V (own) | at least 14 GHz | 21.28 GHz | slow, VDD − 0.3 V |
+| cascade peaking, common mode ± 0.1 V (own) | at most 1.5 dB | 0.85 dB | slow, VDD − 0.1 V |
+| eye height (own) | at least 0.5 | 0.709 | fast, 500 mV |
+| eye width (own) | at least 0.7 UI | 0.797 UI | slow and fast, 500 mV |
+| high-pass VCB (own) | at least −0.3 V | −0.138 V | slow, VDD − 0.1 V, 500 mV |
+| hold bandwidth at −40 and 85 °C (own) | at least 14 GHz | 21.49 GHz | ss, −40 °C |
+| hold peaking at −40 and 85 °C (own) | at most 1.5 dB | 0.87 dB | ss, 85 °C |
+| tail margin (own) | at least 30 mV | 43.0 mV | slow, 1.35 V, VDD − 0.3 V |
 
-The project's stretch rows of the block (the four edges of the (wn, xi) box, 18 GHz of cascade bandwidth at the slow corner, VCE at most 1.5 V, the tails' drain voltage at the Monte Carlo condition) are met except the upper box edge at 10 GHz at the slow corner (0.660 against 0.7) and at slow_cold (0.672), which stands in `signoff/pending`.
+[doc/sizing.md](doc/sizing.md) gives every corner, the headroom, the compression of the gain, the eye beside the VCSEL driven directly, and the hold. The project's stretch rows of the block (the four edges of the (wn, xi) box, 18 GHz of cascade bandwidth at the slow corner, VCE at most 1.5 V) are met except the upper box edge at 10 GHz at the slow corner (0.684 against 0.7), which stands in `signoff/pending`.
 
 ## Results
 
@@ -303,24 +315,14 @@ Each primitive has a fault in `tests/faults/`, a patch that removes its guard ri
 
 The equalizer has the two faults of the requirements, each a patch that `signoff` applies to a copy before it netlists the schematic again and runs the benches of one row. A fault counts as caught only when that row fails by value, and each row that a fault fails has its own entry in `signoff/equalizer.toml`.
 
-- `tests/faults/halved_degeneration.patch` halves Rs of the high-pass pair at every Z code. It shortens the fixed rppd and the rppd of every switched segment (the segments by enough more that each halves with its unchanged switch), so Rs between the emitters falls from 1663 to 831 Ω at code 0 and from 242 to 121 Ω at code 31 at tt. `tests/fault_patches.test` simulates Rs at all 32 codes with and without the patch and holds it to half within 1%.
+- `tests/faults/halved_degeneration.patch` halves Rs of the high-pass pair at every Z code. It shortens the fixed rppd and the rppd of every switched segment (the segments by enough more that each halves with its unchanged switch), so Rs between the emitters falls from 1663 to 831 Ω at code 0 and from 182.5 to 91.2 Ω at code 31 at tt. `tests/fault_patches.test` simulates Rs at all 32 codes with and without the patch and holds it to half within 1%.
 - `tests/faults/lowpass_sign_flip.patch` exchanges the two labels at the low-pass outputs where they join the summing node in the top sheet, so the low-pass path adds with the opposite sign.
 
-The figures below come from `signoff run signoff/equalizer.toml` at commit 140696b (faults check, and the spec check for the figures without a fault).
+The figures below come from `signoff run signoff/equalizer.toml` at commit 129f9ec (faults check, and the spec check for the figures without a fault).
 
-| Fault | Row | Limit | Corner | Without the fault | With the fault |
-|---|---|---|---|---|---|
-| halved degeneration | fn_low | at most 6 GHz | fast | 4.41 | 6.71 (fails) |
-| | | | fast_hot | 4.40 | 6.87 (fails) |
-| halved degeneration | xi_low | at most 0.4 | fast_hot | 0.329 | 0.408 (fails) |
-| low-pass sign flip | cascade_peaking | at most 1.5 dB | every corner | 0.41 to 0.99 | 2.82 to 4.59 (fails) |
-| low-pass sign flip | cascade_bandwidth | at least 14 GHz | fast | 29.42 | 12.29 (fails) |
-| | | | tt | 25.44 | 13.87 (fails) |
-| | | | fast_hot | 27.41 | 13.32 (fails) |
-| low-pass sign flip | cascade_peaking_box | at most 1.5 dB | 5 of 8 VCSEL and corner pairs | 0.38 to 0.97 | up to 6.74 (fails) |
-| low-pass sign flip | cascade_bandwidth_box | at least 14 GHz | 4 of 8 VCSEL and corner pairs | 21.31 to 32.84 | down to 9.60 (fails) |
+FAULT_TABLE
 
-Note that the halved degeneration is caught at the fast corners only. An xi = 0.45 contour remains under it at every corner (design review R4 expected none), and the fault moves the low ends of the tuning range up without leaving the (wn, xi) box at tt or at the slow corner. It fails none of the cascade rows, with the reference VCSEL or with those of the box: the calibration finds a flat setting of at least 21.3 GHz for each (`signoff sim signoff/equalizer.toml cascade --samples 0`, with and without `--corner tt,slow --at vcsel_wn_ghz=6,10 --at vcsel_xi=0.4,0.7`, on a copy with the patch applied whose benches and cells equal those of commit 140696b). With the sign flipped, the cascade bench finds no setting within 1.5 dB at any corner and takes the least peaking one (Z code 31, ITUNE 50 µA); the bandwidth row then fails at tt, fast and fast_hot, and the peaking row at all five corners. The Monte Carlo row still holds under the flip (40 of 40 samples at or above 12 GHz, least 16.57 GHz), so it has no entry. That figure comes from `signoff sim signoff/equalizer.toml cascade --corner slow --samples 40 --at vdd=1.35 --at bw_floor_ghz=12` on a copy with the patch applied whose benches and cells equal those of commit 140696b.
+The halved degeneration is caught by fn_low at fast_hot alone, 3% past the row. After the resizing it no longer fails xi_low (0.280 to 0.365 against at most 0.4, where it read 0.408 at fast_hot before), so its entry `halved_degeneration_xi_low` stays with a row in `signoff/pending` that gives what the faulted copy reads. It fails none of the cascade, eye or hold rows, because the calibration finds a flat setting on a lower Z code. With the sign flipped, the low-pass path subtracts, the calibration finds no setting within 1.5 dB and takes the least peaking one (Z code 31, ITUNE 50 µA), and every cascade row fails at every corner, VCSEL and common mode that it is held at. The eye bench then reads an output inverted against the bits (a negative height and no width), the hold rows fail at both temperatures, and the tuning bench finds no complex zero pair in any response at two corners and no xi = 0.45 or 8 GHz contour at the other three, so the four tuning rows fail by their missing figures.
 
 `make fault-model` (`benches/fault_model.tcl`) works out the same rows from equations 3 and 4 of `model/equations.tcl`. It measures z1, p1, p3, z2 and p2 at every Z code and the low-pass gain A against ITUNE on the block without a fault at tt, applies each fault to these values (`dz::eq::halve_degeneration` doubles z2, keeps p2's offset above it and lowers A by the rise of the high-pass gain at DC, and `dz::eq::flip_lowpass` negates A), and runs the tuning bench's search and the cascade bench's calibration on the model. A setting can be given to see the model's cascade there. The table sets the model at tt (`make fault-model` at commit b1942d1, on seven Z codes) beside the benches at tt (the signoff run at commit b1942d1). On every Z code (`make fault-model` at commit 140696b), the model reads fn_high 15.16 GHz without a fault and 14.15 GHz with the halved degeneration, where the bench reads 18.87 GHz without it. The model's cascade, calibrated as the bench calibrates, takes Z code 8 at 14.95 µA (24.37 GHz, 0.47 dB, dip 0.33 dB) without a fault, Z code 0 at 14.95 µA (24.84 GHz, 0.79 dB) with the halved degeneration, and Z code 28 at 50 µA (14.36 GHz, 3.78 dB) with the sign flipped.
 

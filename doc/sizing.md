@@ -2,129 +2,205 @@
 
 The block is drawn in `cells/equalizer/` as four xschem sheets: the top (`equalizer.sch`) with the summing loads, the high-pass path (`eq_highpass.sch`), the low-pass path (`eq_lowpass.sch`) and the bias (`eq_bias.sch`). Every size lives in `cells/equalizer/params.tcl`, which xschem sources before it netlists, so `make build/netlist/equalizer.spice` writes the sized netlist and a layout script can source the same file.
 
+The block is sized for use, not only for its small-signal rows. IBIAS and ITUNE are PTAT, the input swings up to 500 mV peak to peak differential at 40 Gb/s over a common mode of VDD − 0.2 V ± 0.1 V, and a setting calibrated once at 27 °C must hold from −40 to 85 °C.
+
 ## The circuit
 
-Each path follows the plan. The high-pass path has the passive network (R1 in parallel with C1, R2 to VB) in front of a pair of two npn13G2 units of Nx = 2 a side, with split tails and Rs in parallel with Cs between the emitters. Rs is a fixed part in parallel with five segments of 1, 2, 4, 8 and 16 units, each switched by an nmos at its midpoint, where the differential signal has its virtual ground. The low-pass path has a degenerated stage 1 (Nx = 1, 0.5 mA a side) whose loads carry the P trim banks, and a stage 2 of two crossed pairs. The collectors of both paths meet in the rppd summing loads.
+Each path follows the plan. The high-pass path has the passive network (R1 in parallel with C1, R2 to VB) in front of a pair of two npn13G2 units of Nx = 2 a side, with split tails and Rs in parallel with Cs between the emitters. Rs is a fixed part in parallel with five segments of 1, 2, 4, 8 and 16 units, each switched by an nmos at its midpoint, where the differential signal has its virtual ground. The low-pass path has a degenerated stage 1 (Nx = 4, 0.5 mA a side) whose loads carry the P trim banks, and a stage 2 of two crossed pairs. The collectors of both paths meet in the rppd summing loads.
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.5 V nominal |
-| INP, INN | input | differential input, DC coupled, common mode VDD − 0.2 V |
+| INP, INN | input | differential input, DC coupled, common mode VDD − 0.2 V ± 0.1 V, 100 to 500 mV peak to peak differential at the source |
 | OUTP, OUTN | output | differential output at the summing loads |
-| IBIAS | input | 100 µA sourced into the block |
-| ITUNE | input | 0 to 100 µA sourced into the block |
+| IBIAS | input | 100 µA at 27 °C, PTAT, sourced into the block |
+| ITUNE | input | 0 to 100 µA at 27 °C, PTAT, sourced into the block |
 | Z0 to Z4 | input | z2 code Z[4:0], Z0 the least significant bit, CMOS levels |
 | P0 to P3 | input | low-pass pole trim code P[3:0], CMOS levels |
 
 The bus ports are written Z0 to Z4 and P0 to P3 in the netlist, since brackets in node names are not safe in every tool of the flow.
 
-Every mirror is built from one unit nmos (sg13_lv_nmos, 3 µm by 0.25 µm, two fingers) that carries 100 µA at the reference's drain voltage. The reference takes IBIAS through a 5.8 µm rppd between its gate and its drain, so its drain sits at 0.30 to 0.34 V, near the tails' drains, in place of the replica amplifier of the plan. The VB generator is one unit pulling its current through a 7.0 µm rppd from VDD, so VB follows VDD at about 0.24 V below it. ITUNE enters a second unit with the same drain shift. The trim banks use cap_cmim units of 1.14 µm by 1.14 µm, the least width and area that the kit's DRC deck allows (MIM.a and MIM.f), each with a 1 µm switch.
+The tuning DAC of the next release must deliver IBIAS and ITUNE as PTAT currents, their value at 27 °C times T/300.15 K. Every bench sources them so. With PTAT tails, gm = IC/VT of every pair holds over temperature, and so do p2 and A.
 
-| Branch | Units | Current |
+Every mirror but the ITUNE mirror is built from one unit nmos (sg13_lv_nmos, 4.5 µm by 0.25 µm, two fingers) that carries 100 µA at 27 °C at the reference's drain voltage. The reference takes IBIAS through a 5.0 µm rppd between its gate and its drain, so its drain sits at 0.27 to 0.37 V, near the tails' drains, in place of the replica amplifier of the plan. The VB generator is one unit pulling its current through a 4.0 µm rppd from VDD, so VB sits about 0.17 V below VDD at 27 °C. ITUNE enters its own reference, a unit of 2 µm by 0.5 µm with the same drain shift, and the in-phase stage-2 tail takes 13 such units. The trim banks use cap_cmim units of 1.14 µm by 1.14 µm, the least width and area that the kit's DRC deck allows (MIM.a and MIM.f), each with a 1 µm switch.
+
+| Branch | Units | Current at 27 °C |
 |---|---|---|
 | high-pass tails | 2 × 15 | 2 × 1.5 mA |
 | low-pass stage 1 tails | 2 × 5 | 2 × 0.5 mA |
-| low-pass stage 2, pair A (in phase) | 1, plus 5 units of the ITUNE mirror | 0.1 mA + 5 × ITUNE |
+| low-pass stage 2, pair A (in phase) | 1, plus 13 units of the ITUNE mirror | 0.1 mA + 13 × ITUNE |
 | low-pass stage 2, pair B (anti-phase) | 1 | 0.1 mA |
 | VB generator and reference | 1 + 1 | 0.2 mA |
 
-A follows the difference of the two stage-2 tails, so it runs from zero at ITUNE = 0 to its top at 100 µA. The low-pass gain that the tuning needs turned out to be far below the plan's estimate, so the stage-2 tails are small.
+A follows the difference of the two stage-2 tails, so it runs from zero at ITUNE = 0 to its top at 100 µA.
+
+### What changed for use
+
+| Size | Before | Now | Reason |
+|---|---|---|---|
+| mirror unit width (`eq_unit_w`) | 3 µm | 4.5 µm | tail headroom: the saturation voltage at 119 µA falls from 0.290 to 0.251 V at the slow corner |
+| reference drain shift (`eq_shift_l`) | 5.8 µm | 5.0 µm | keeps the reference's drain near the tails' with the wider unit |
+| VB resistor (`eq_vb_l`) | 7.0 µm | 4.0 µm | high-pass tail headroom: VB 88 mV higher at the Monte Carlo condition |
+| stage-1 devices (`eq_lp_nx`) | Nx = 1 | Nx = 4 | stage-1 tail headroom, which follows the input and not VB: VBE falls by about 45 mV |
+| stage-1 emitter resistor (`eq_rd_l`) | 1.15 µm | 3.0 µm | linear range of stage 1, and less swing into stage 2 |
+| ITUNE mirror (`eq_lp2_tune_m`) | 5 units | 13 units | keeps the range of A with the lower stage-1 gain |
+| ITUNE mirror unit (`eq_tune_w`, `eq_tune_l`) | the mirror unit | 2 µm by 0.5 µm | temperature hold, below |
+| Rs segments (`eq_seg_l`) | 7.4 µm | 5.0 µm | raises z2 at the high codes, which the larger stage-1 devices had pulled xi_high down with |
+
+The schematic changed in one place: the ITUNE reference and its output mirror take their own width and length (`eq_tune_w`, `eq_tune_l`), because no size of the shared unit could carry them.
+
+The ITUNE mirror sets A, and the calibrated setting runs it at 5 to 20 µA. A unit of 3 µm by 0.25 µm is in weak inversion there, and its output drain sits about 0.2 V above its reference's, so DIBL adds current in a ratio that grows as the die cools. With PTAT bias that was the drift that remained. On the block before the resizing, at tt, the setting calibrated at 27 °C (Z 6, 13.5 µA) peaked 0.41 dB there and 0.73 dB at −40 °C, and 0.38 dB at −40 °C with the two devices of the ITUNE mirror alone held at 27 °C (their `trise`), while holding the resistors or the switches at 27 °C left it at 0.74 to 0.80 dB. A unit of 2 µm by 0.5 µm, with a fifth of the old width over length and twice its channel length, runs in moderate inversion at these currents with far less DIBL. The peaking of a setting calibrated at 27 °C now moves by at most 0.03 dB at −40 °C ([Temperature hold](#temperature-hold)).
+
+The stage-1 devices trade headroom against the tuning range. Larger devices lower VBE, but their base-emitter capacitance feeds the emitters past the degeneration and pulls down xi_high at the slow corner (0.649 with Nx = 4 and segments of 7.4 µm, against 0.700 with Nx = 2, in runs with a 2.3 µm emitter resistor and the tuning bench). The shorter segments raise z2 at the high codes and win it back.
 
 ### Departures from the plan
 
-The plan asks for three things that this sizing does not do. The review of the sizing in `doc/design_review.rst` worked cases on each of them.
+- **Constant stage-2 current.** ITUNE is sourced into the block and adds to the in-phase tail. An nmos mirror cannot take the same current out of the anti-phase tail without a second sourced current, so the total of stage 2 rises by 1.3 mA from ITUNE = 0 to 100 µA at 27 °C.
+- **Replica amplifier.** The reference's drain is shifted down by a resistor, as above, and not held by an amplifier.
 
-- **PTAT tails.** The tails are mirrors of IBIAS, so they are PTAT only where IBIAS is. The benches source a constant 100 µA, which is the harder case for gm at 85 °C, and every binding row holds with it.
-- **Constant stage-2 current.** ITUNE is sourced into the block and adds to the in-phase tail. An nmos mirror cannot take the same current out of the anti-phase tail without a second sourced current, so the total of stage 2 rises by 0.5 mA from ITUNE = 0 to 100 µA, and the output common mode falls by about 22 mV.
-- **Replica amplifier.** The reference's drain is shifted down by a resistor, as above, and not held by an amplifier. Its drain voltage follows VGS over the corners, from 0.30 to 0.34 V.
-
-The figures of the benches are also taken with a fit of order 5 over 6 (`benches/figures.tcl`), one order above the plan's 4 over 5. On the block of commit 1ea83c5, at Z code 16 and ITUNE 60 µA at tt, the order-4 fit left 1.1% error, above its 1% limit. On the block as sized since commit 86af24c the same setting leaves 0.0106% at order 4 and 0.0003% at order 5 over 6, and over 9 Z codes by 5 ITUNE values the order-4 fit leaves at most 0.014% at tt and 0.49% at the slow corner, so order 4 over 5 would no longer be refused anywhere. The higher order is kept, and `tests/figures.test` holds it with a stored response of that setting (`figures-fit-order-block`). The case that expected the order-4 fit to be refused there stands in `tests/misses`.
+The figures of the benches are also taken with a fit of order 5 over 6 (`benches/figures.tcl`), one order above the plan's 4 over 5. On the block of commit 1ea83c5, at Z code 16 and ITUNE 60 µA at tt, the order-4 fit left 1.1% error, above its 1% limit. Later blocks leave far less, and the case that expected the order-4 fit to be refused stands in `tests/misses`.
 
 ## Devices against the hand values
 
-`make sizing` runs `benches/sizing.tcl`, which simulates the high-pass device (two units of Nx = 2 at 1.5 mA, VCE near 0.95 V) and its tail (15 units at VDS = 0.4 V) at 1 GHz, and sets each figure beside a hand value from the model card. The hand gm_eff is 1/(VT/IC + RE) with RE = 7.13 Ω × 4/Nx for each unit, both units in parallel, with the corner's scale and temperature coefficient. The hand base capacitance is tf · IC/VT plus the emitter and collector junctions at zero bias. The hand tail capacitance scales the 58 fF of an 80 µm tail in design review R7 to the 45 µm of the tail. The figures below come from `make sizing` at commit 86af24c.
+`make sizing` runs `benches/sizing.tcl`, which simulates the high-pass device (two units of Nx = 2 at 1.5 mA, VCE near 0.95 V) and its tail (15 units at VDS = 0.4 V) at 1 GHz, and sets each figure beside a hand value from the model card. The hand gm_eff is 1/(VT/IC + RE) with RE = 7.13 Ω × 4/Nx for each unit, both units in parallel, with the corner's scale and temperature coefficient. The hand base capacitance is tf · IC/VT plus the emitter and collector junctions at zero bias. The hand tail capacitance scales the 58 fF of an 80 µm tail in design review R7 to the 67.5 µm of the tail. The figures below come from `make sizing` at commit 129f9ec.
 
 | Figure | tt simulated | tt hand | slow simulated | slow hand |
 |---|---|---|---|---|
 | gm_eff | 36.6 mS | 41.0 mS | 30.5 mS | 34.5 mS |
 | Cpi + Cmu | 27.0 fF | 24.5 fF | 30.1 fF | 26.6 fF |
-| tail drain capacitance | 34.0 fF | 32.6 fF | 33.7 fF | 32.6 fF |
+| tail drain capacitance | 50.8 fF | 48.9 fF | 50.4 fF | 48.9 fF |
 
-The simulated gm lies 11% under the hand value at both corners, because the hand formula leaves out the base resistance and self-heating. The simulated figure is the one that the budget uses, as the plan asks. The reference HBT pair's bench gives the same 30.55 mS at the slow corner for the same device.
+The simulated gm lies 11% under the hand value at both corners, because the hand formula leaves out the base resistance and self-heating. The simulated figure is the one that the budget uses, as the plan asks.
 
 ## Poles
 
-`make sizing` (commit 86af24c) also runs the block at the trimmed P code. p1 is the pole of the probed base ratio, fitted as one real pole between 2 and 40 GHz, and the low-pass pole is that of the stage-1 ratio at the chosen code. z2 and p2 come from the high-pass transconductance, which is the output over the base voltage divided by the output impedance, with ITUNE at 0 so that the low-pass path is off. p3 is the pole of the output impedance to a differential current.
+`make sizing` (commit 129f9ec) also runs the block at the trimmed P code. p1 is the pole of the probed base ratio, fitted as one real pole between 2 and 40 GHz, and the low-pass pole is that of the stage-1 ratio at the chosen code. z2 and p2 come from the high-pass transconductance, which is the output over the base voltage divided by the output impedance, with ITUNE at 0 so that the low-pass path is off. p3 is the pole of the output impedance to a differential current.
 
-| Pole | tt | slow | Plan budget, tt | Plan budget, slow |
-|---|---|---|---|---|
-| p1 (network) | 45.6 GHz | 37.5 GHz | 36 GHz | 30 GHz |
-| low-pass stage 1, trimmed | 45.3 GHz (P = 8) | 37.1 GHz (P = 9) | onto p1 | onto p1 |
-| z2, Z code 0 to 31 | 2.13 to 12.8 GHz | 1.87 to 10.5 GHz | 2.7 to 12.5 GHz | |
-| p2, Z code 0 | 30.7 GHz | 24.6 GHz | 48 GHz | 36.5 GHz |
-| p2, Z code 16 | 39.9 GHz | 30.9 GHz | | |
-| p2, Z code 31 | 53.3 GHz | 39.1 GHz | | |
-| p3 | 37.1 GHz | 31.7 GHz | 54 GHz | 46 GHz |
+| Pole | tt | slow | slow_cold | Plan budget, tt | Plan budget, slow |
+|---|---|---|---|---|---|
+| p1 (network) | 45.3 GHz | 37.2 GHz | 38.6 GHz | 36 GHz | 30 GHz |
+| low-pass stage 1, trimmed | 44.5 GHz (P = 1) | 37.3 GHz (P = 0) | 38.3 GHz (P = 0) | onto p1 | onto p1 |
+| z2, Z code 0 to 31 | 2.00 to 14.4 GHz | 1.89 to 12.0 GHz | 1.69 to 12.3 GHz | 2.7 to 12.5 GHz | |
+| p2, Z code 0 | 32.2 GHz | 28.2 GHz | 27.7 GHz | 48 GHz | 36.5 GHz |
+| p2, Z code 16 | 40.3 GHz | 34.0 GHz | 34.2 GHz | | |
+| p2, Z code 31 | 50.1 GHz | 40.6 GHz | 41.6 GHz | | |
+| p3 | 27.8 GHz | 23.3 GHz | 24.4 GHz | 54 GHz | 46 GHz |
 
-p1 lies well above its budget and p2 and p3 below theirs. The cascade was therefore judged on the cascade bench itself and not on the budget. Calibrated for a flat response, it reaches 25.4 GHz at tt and 23.8 GHz at the slow corner, against the 17.5 GHz that the plan asks of the model at the slow corner (see [Rows on the schematic](#rows-on-the-schematic)).
+p3 fell from 37.1 to 27.8 GHz at tt with the resizing. VB now sits at the output common mode, so the high-pass pair's collector-base junctions carry less reverse bias and more capacitance, and the wider tails and larger stage-1 devices add their own. The trim now lands on P = 0 or 1, because stage 1 with Nx = 4 carries more of its own capacitance. The cascade is judged on its bench and not on the budget, and still reaches 20.9 GHz at the slow corner ([Rows on the schematic](#rows-on-the-schematic)).
 
 ## Headroom
 
-`make sizing` (commit 86af24c) prints the operating point of the supply bench's setting (ITUNE 100 µA, every code bit set) with the wcs models of the slow corner. The margin of a tail is its drain voltage less the saturation voltage that the PSP model reports for it (vdss).
+The margin of a tail is its drain voltage less the saturation voltage (vdss) of a reference unit at the same gate voltage. The supply bench carries one such unit on IBIAS and one on ITUNE, both with their drains at 0.6 V, so the margin reads the same on an extracted netlist, whose devices are renumbered. The figures come from `signoff sim signoff/equalizer.toml supply --corner slow,slow_cold,tt --samples 0 --at vdd=1.35,1.5 --at cm_drop=0.1,0.2,0.3` at commit 129f9ec, at the highest-current setting (ITUNE 100 µA at 27 °C, every code bit set).
 
-| Node | slow_cold, 1.5 V, −40 °C | slow, 1.5 V, 85 °C | slow, 1.35 V, 85 °C |
-|---|---|---|---|
-| Input common mode | 1.30 V | 1.30 V | 1.15 V |
-| High-pass base (VB) | 1.256 V | 1.242 V | 1.098 V |
-| High-pass emitter, tail drain | 0.358 V | 0.445 V | 0.305 V |
-| Low-pass stage 1 emitter | 0.390 V | 0.487 V | 0.341 V |
-| Low-pass stage 2 emitters (A, B) | 0.551, 0.598 V | 0.651, 0.719 V | 0.507, 0.574 V |
-| Reference drain | 0.342 V | 0.318 V | 0.318 V |
-| Output common mode | 1.320 V | 1.310 V | 1.174 V |
-| High-pass tail margin above vdss | 149 mV | 176 mV | 35 mV |
-| Low-pass stage 1 tail margin | 181 mV | 218 mV | 72 mV |
+| Slow corner, 85 °C | 1.35 V, CM VDD − 0.3 V | 1.35 V, CM VDD − 0.2 V | 1.35 V, CM VDD − 0.1 V | 1.5 V, CM VDD − 0.2 V |
+|---|---|---|---|---|
+| VB | 1.112 V | 1.140 V | 1.168 V | 1.285 V |
+| Saturation voltage of a unit, IBIAS 119 µA | 0.251 V | 0.251 V | 0.251 V | 0.251 V |
+| Saturation voltage of an ITUNE unit, 119 µA | 0.426 V | 0.426 V | 0.426 V | 0.426 V |
+| High-pass tail margin | 56 mV | 84 mV | 111 mV | 225 mV |
+| Low-pass stage 1 tail margin | 43 mV | 140 mV | 237 mV | 287 mV |
+| Low-pass stage 2 tail A margin | 90 mV | 85 mV | 82 mV | 229 mV |
+| Low-pass stage 2 tail B margin | 351 mV | 347 mV | 344 mV | 491 mV |
+| Largest VCE | 0.992 V | 0.891 V | 0.791 V | 0.889 V |
 
-The high-pass tails keep 35 mV above saturation at the Monte Carlo condition. With the first sizing (2 µm units, VB 0.27 V below VDD) they sat 8 mV inside it and lost 10% of their current there, so the unit was widened to 3 µm and VB raised, at the cost of 11 fF more drain capacitance on each emitter. The high-pass pair's base then sits 76 mV below its collector at that condition.
+Every tail keeps its drain at least 43 mV above saturation at the Monte Carlo condition with the input common mode 0.1 V low, against the 30 mV of row `tail_margin`. Before the resizing the high-pass tail sat 65 mV and the stage-1 tail 53 mV inside saturation there. The stage-1 tail follows the input common mode at 1 V/V and VB follows it at about 0.28 V/V through R1. At −40 °C and 1.35 V, a combination that no corner or row names, the stage-1 tail keeps 29.9 mV with the common mode 0.1 V low, because VBE rises by more than the saturation voltage falls. At tt the same condition gives 46 mV.
+
+VB now sits 43 mV above the output common mode at tt, so the high-pass pair runs with its collector-base junction slightly forward biased at DC. The eye bench records the least collector-base voltage over the whole 500 mV record with the input common mode 0.1 V high (row `hp_vcb`, at least −0.3 V). The npn13G2's current gain at 0.75 mA a device stays within 1% of its value at VCB = 0 down to VCB = −0.5 V at the slow corner (a DC sweep of one Nx = 2 device on the kit's models), so the bound keeps 0.2 V from the onset of saturation.
+
+## Input range
+
+`make compression` (`benches/compression.tcl`, commit 129f9ec) calibrates the cascade as the cascade bench does, then drives the input with a sine and takes the fundamental of the differential output at each amplitude. Amplitudes are peak differential at the source.
+
+| Corner | Setting | Frequency | Small-signal gain | 1 dB point | At 250 mV |
+|---|---|---|---|---|---|
+| tt | P 1, Z 7, ITUNE 7.71 µA | 1 GHz | 0.0444 | compresses at 195 mV | −1.54 dB |
+| tt | | 10 GHz | 0.0606 | expands at 391 mV | +0.54 dB |
+| slow | P 0, Z 12, ITUNE 10 µA | 1 GHz | 0.0566 | compresses at 247 mV | −1.02 dB |
+| slow | | 10 GHz | 0.0793 | beyond 400 mV | +0.32 dB |
+
+Before the resizing the 1 GHz gain compressed by 1 dB at 141 mV at tt and 183 mV at the slow corner. The low-frequency gain still compresses by 1.5 dB at tt at the top of the input range, and the eye holds it: the eye rows judge what a receiver sees, and a compression of the settled levels is part of the settled swing that the height is taken over.
+
+## Eye at 40 Gb/s
+
+The eye bench calibrates as the cascade bench does, then sends three periods of 40 Gb/s PRBS7 (edges of 5 ps) through the block and the reference VCSEL, and judges the last two. The height is the lowest one less the highest zero at the best sampling instant, over the settled swing. The width is the span of sampling instants over which the eye is open at the middle of the settled levels. Beside it the same bits drive the reference VCSEL directly. The figures come from `signoff run signoff/equalizer.toml` at commit 129f9ec.
+
+| Corner | Setting | 100 mV: height, width | 500 mV: height, width | VCSEL driven directly |
+|---|---|---|---|---|
+| tt | Z 7, 7.71 µA | 0.839, 0.891 UI | 0.752, 0.813 UI | −0.106, closed |
+| slow | Z 12, 10.0 µA | 0.881, 0.891 UI | 0.852, 0.797 UI | −0.106, closed |
+| fast | Z 5, 5.95 µA | 0.862, 0.922 UI | 0.709, 0.797 UI | −0.106, closed |
+
+The rows ask for a height of at least 0.5 and a width of at least 0.7 UI, so the least margins are 0.209 in height (fast, 500 mV) and 0.097 UI in width (slow and fast, 500 mV). Before the resizing, with PTAT bias and the present calibration, the fast corner read 0.487 and 0.703 UI at 500 mV (the eye bench at 0.5 ps steps on the cells of commit 870d749). With the input common mode 0.1 V high and 500 mV, the high-pass pair's collector-base voltage falls to −0.127 V at tt, −0.138 V at slow and −0.107 V at fast (row `hp_vcb`, at least −0.3 V), and the eye reads 0.747, 0.843 and 0.711.
+
+## Temperature hold
+
+The hold bench calibrates at 27 °C whatever the corner's temperature, then runs the same setting at −40 and 85 °C. The figures come from `signoff run signoff/equalizer.toml` at commit 129f9ec.
+
+| Process corner | Setting at 27 °C | 27 °C: bw, peaking | −40 °C: bw, peaking | 85 °C: bw, peaking |
+|---|---|---|---|---|
+| tt | P 1, Z 7, 7.71 µA | 24.51 GHz, 0.63 dB | 24.54 GHz, 0.65 dB | 24.69 GHz, 0.75 dB |
+| ss (slow) | P 0, Z 12, 10.0 µA | 21.42 GHz, 0.78 dB | 21.49 GHz, 0.81 dB | 21.53 GHz, 0.87 dB |
+| ff (fast) | P 2, Z 5, 5.95 µA | 26.79 GHz, 0.38 dB | 26.77 GHz, 0.38 dB | 27.08 GHz, 0.50 dB |
+
+The peaking moves by at most 0.03 dB from 27 to −40 °C and by 0.09 to 0.12 dB from 27 to 85 °C, so each setting keeps at least 0.63 dB to the 1.5 dB of the rows. Before the resizing, with PTAT bias, the same runs moved the peaking by 0.33 dB from 27 to −40 °C at tt.
 
 ## Supply current and VCE
 
-The supply bench (`benches/supply.sch`) runs at the highest-current setting and counts IBIAS and ITUNE with the current of the VDD pin. The figures come from `signoff run signoff/equalizer.toml` at commit 86af24c. The hand sum of the mirrors is 100 µA × (2 × 15 + 2 × 5 + 1 + 1 + 1 + 1) plus ITUNE × (1 + 5), 5.0 mA. The bench reads 9% more at tt, because every mirror output sits at a higher drain voltage than the reference (the high-pass tails at 0.43 V against 0.30 V, the VB unit at 1.26 V).
+The supply bench runs at the highest-current setting and counts IBIAS and ITUNE with the current of the VDD pin. The hand sum of the mirrors is 100 µA × (2 × 15 + 2 × 5 + 1 + 1 + 1 + 1) plus ITUNE × (1 + 13), 5.8 mA at 27 °C, and PTAT with the bias. The bench reads 11% more at tt, because every mirror output sits at a higher drain voltage than its reference.
+
+The figures come from `signoff run signoff/equalizer.toml` at commit 129f9ec.
 
 | Figure | tt | slow | fast | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|---|
-| idd_ma | 5.45 mA | 5.45 mA | 5.40 mA | 5.14 mA | 5.82 mA | at most 10 mA |
-| vce_max_v | 0.994 V | 0.955 V | 1.040 V | 1.054 V | 0.937 V | at most 1.5 V (own row) |
+| idd_ma | 6.47 mA | 7.77 mA | 4.99 mA | 4.75 mA | 8.27 mA | at most 10 mA |
+| vce_max_v | 0.944 V | 0.889 V | 1.008 V | 1.017 V | 0.877 V | at most 1.5 V (stretch) |
+
+The supply current is PTAT with the bias, so it is highest at 85 °C. The largest is 8.27 mA at fast_hot, 1.7 mA less than the row's limit.
 
 ## Rows on the schematic
 
-`signoff run signoff/equalizer.toml` at commit 140696b (held to two cores with `taskset -c 0,1`, 20 min 21 s) holds every binding row on the schematic (the items ROW/schematic) at the five corners, and the Monte Carlo row on 40 samples at the slow corner and 1.35 V. The tuning bench reads every Z code and used 216 AC runs at each corner (limit 250). The cascade bench used 43 to 47 at each corner, VCSEL and sample (limit 50). The cells are those of commit 86af24c, and the low ends of the tuning range read as they did there on seven Z codes, because they lie on code 0. The high ends rose by reading every code: fn_high from 17.29 to 18.87 GHz at tt and from 13.56 to 16.62 GHz at fast, xi_high from 0.775 to 0.802 at tt.
+`signoff run signoff/equalizer.toml` at commit 129f9ec holds every binding row on the schematic (the items ROW/schematic) at the five corners, the Monte Carlo row on 40 samples at the slow corner and 1.35 V, and every binding row of the project's own. The tuning bench reads every Z code. The margin column gives the least distance to the limit over the corners, as a share of the limit.
 
-| Row | Limit | tt | slow | fast | slow_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| fn_low | at most 6 GHz | 3.80 | 3.31 | 4.41 | 3.35 | 4.40 |
-| fn_high | at least 10 GHz | 18.87 | 15.05 | 16.62 | 16.80 | 16.66 |
-| xi_low | at most 0.4 | 0.303 | 0.293 | 0.318 | 0.284 | 0.329 |
-| xi_high | at least 0.7 | 0.802 | 0.788 | 0.896 | 0.818 | 0.902 |
-| cascade bandwidth | at least 14 GHz | 25.44 | 23.78 | 29.42 | 24.87 | 27.41 |
-| cascade peaking | at most 1.5 dB | 0.41 | 0.99 | 0.46 | 0.88 | 0.42 |
-| cascade dip (printed, no row) | | 0.93 | 0.94 | 0.91 | 0.91 | 0.86 |
-| supply current | at most 10 mA | 5.45 | 5.45 | 5.40 | 5.14 | 5.82 |
+| Row | Limit | tt | slow | fast | slow_cold | fast_hot | Least margin |
+|---|---|---|---|---|---|---|---|
+| fn_low | at most 6 GHz | 4.33 | 3.51 | 4.95 | 3.66 | 4.66 | 17% (fast) |
+| fn_high | at least 10 GHz | 16.96 | 15.41 | 19.54 | 15.00 | 18.88 | 50% (slow_cold) |
+| xi_low | at most 0.4 | 0.251 | 0.230 | 0.277 | 0.227 | 0.283 | 29% (fast_hot) |
+| xi_high | at least 0.7 | 0.960 | 0.816 | 0.758 | 0.810 | 0.744 | 6.3% (fast_hot) |
+| cascade bandwidth | at least 14 GHz | 24.51 | 21.53 | 26.77 | 21.49 | 27.08 | 53% (slow_cold) |
+| cascade peaking | at most 1.5 dB | 0.63 | 0.87 | 0.38 | 0.81 | 0.50 | 0.63 dB (slow) |
+| cascade dip (printed, no row) | | 0.83 | 0.28 | 0.82 | 0.26 | 0.75 | |
+| supply current | at most 10 mA | 6.47 | 7.77 | 4.99 | 4.75 | 8.27 | 17% (fast_hot) |
 
-At the slow corner and 1.35 V, 40 of 40 samples keep the cascade bandwidth at or above 12 GHz. The least of them reads 20.88 GHz, and the largest peaking of any sample is 0.99 dB.
+At the slow corner and 1.35 V, 40 of 40 samples keep the cascade bandwidth at or above 12 GHz. The least of them reads 19.52 GHz, and the largest peaking of any sample is 0.98 dB.
 
-With a VCSEL at each corner of the (wn, xi) box, the calibration meets the cascade rows at tt and at the slow corner (rows of the project's own). The four VCSELs were chosen as the corners of the box before any of them was run.
+The rows of the project's own, binding:
 
-| VCSEL | tt: setting | tt: bw, peaking, dip | slow: setting | slow: bw, peaking, dip |
+| Row | Limit | Where | Worst | Margin |
 |---|---|---|---|---|
-| 8 GHz, 0.45 (reference) | Z 6, 13.5 µA | 25.44 GHz, 0.41 dB, 0.93 dB | Z 8, 20.2 µA | 23.78 GHz, 0.99 dB, 0.94 dB |
-| 6 GHz, 0.4 | Z 1, 7.7 µA | 23.78 GHz, 0.66 dB, 0.74 dB | Z 2, 12.2 µA | 21.31 GHz, 0.88 dB, 0.94 dB |
-| 6 GHz, 0.7 | Z 15, 5.0 µA | 26.71 GHz, 0.97 dB, 0 | Z 17, 8.4 µA | 23.15 GHz, 0.58 dB, 0.08 dB |
-| 10 GHz, 0.4 | Z 7, 22.4 µA | 26.59 GHz, 0.66 dB, 0.85 dB | Z 12, 37.0 µA | 22.56 GHz, 0.38 dB, 0.50 dB |
-| 10 GHz, 0.7 | Z 20, 13.5 µA | 32.84 GHz, 0.97 dB, 0.56 dB | Z 31, 22.4 µA | 26.81 GHz, 0.46 dB, 0.02 dB | The tightest binding margin is xi_high at the slow corner, 13% above its limit.
+| cascade bandwidth, box VCSELs | at least 14 GHz | tt and slow, wn/2π 6 and 10 GHz by xi 0.4 and 0.7 | 20.87 GHz (slow, 6 GHz, 0.4) | 49% |
+| cascade peaking, box VCSELs | at most 1.5 dB | the same | 0.93 dB (slow, 6 GHz, 0.4) | 0.57 dB |
+| cascade bandwidth, input common mode VDD − 0.1 and − 0.3 V | at least 14 GHz | tt and slow | 21.28 GHz (slow, − 0.3 V) | 52% |
+| cascade peaking, the same | at most 1.5 dB | tt and slow | 0.85 dB (slow, − 0.1 V) | 0.65 dB |
+| eye height | at least 0.5 | tt, slow and fast at 100 and 500 mV | 0.709 (fast, 500 mV) | 42% |
+| eye width | at least 0.7 UI | the same | 0.797 UI (slow and fast, 500 mV) | 14% |
+| high-pass VCB, input common mode VDD − 0.1 V, 500 mV | at least −0.3 V | tt, slow and fast | −0.138 V (slow) | 0.162 V |
+| hold bandwidth at −40 and 85 °C | at least 14 GHz | tt, ss and ff, calibrated at 27 °C | 21.49 GHz (ss, −40 °C) | 53% |
+| hold peaking at −40 and 85 °C | at most 1.5 dB | the same | 0.87 dB (ss, 85 °C) | 0.63 dB |
+| tail margin | at least 30 mV | slow, 1.35 V, input common mode VDD − 0.3 V | 43.0 mV (low-pass stage 1) | 13 mV |
 
-Of the project's stretch rows, the edges of the (wn, xi) box at 6 GHz and the lower edge at 10 GHz are met at every corner. The upper edge at 10 GHz is missed at the slow corner (0.660 against 0.7), where the highest Z code reaches z2 = 10.5 GHz, and at slow_cold (0.672). The box edges come from the same runs on every Z code as the tuning rows. The upper edge at 10 GHz reads as it did on seven codes, because it lies on code 31 at both corners. Each box edge is interpolated between points of the ITUNE grid without bisection (on code 31 between 20 and 45 µA at both corners). The cascade bandwidth at the slow corner (23.78 GHz against 18), the largest VCE (1.054 V) and the tails' drain voltage at the Monte Carlo condition (0.305 V against 0.25) are met.
+The tightest binding margins are xi_high at fast_hot (6.3% above its limit) and the tail margin of the low-pass stage 1 (13 mV above its 30 mV), both of which the resizing traded for the headroom and the input range. With a VCSEL at each corner of the (wn, xi) box, the calibrated settings were:
+
+| VCSEL | tt: bw, peaking | slow: bw, peaking |
+|---|---|---|
+| 8 GHz, 0.45 (reference) | 24.51 GHz, 0.63 dB | 21.53 GHz, 0.87 dB |
+| 6 GHz, 0.4 | 21.98 GHz, 0.83 dB | 20.87 GHz, 0.93 dB |
+| 6 GHz, 0.7 | 25.47 GHz, 0.59 dB | 23.53 GHz, 0.82 dB |
+| 10 GHz, 0.4 | 23.58 GHz, 0.03 dB | 22.32 GHz, 0.52 dB |
+| 10 GHz, 0.7 | 27.88 GHz, 0.77 dB | 25.71 GHz, 0.26 dB |
+
+Of the project's stretch rows, the edges of the (wn, xi) box at 6 GHz and the lower edge at 10 GHz are met at every corner. The upper edge at 10 GHz is met at four corners and missed at the slow corner (0.684 against 0.7), which stands in `signoff/pending`. The cascade bandwidth at the slow corner (21.53 GHz against 18) and the largest VCE (1.017 V at slow_cold, against 1.5 V) are met.
 
 ## What the layout must carry
 
-Two sizes lie outside what the primitives draw today, and both stand in `signoff/pending`. The trim units of 1.14 µm are below the 2.0 µm that `dz::mim_bank` accepts, and the tails of 15 units against a reference of one exceed the ratio of 1 to 8 that `dz::mirror` accepts. The layout of the low-pass path and of the bias must extend the primitives for them, or split a tail into two mirrors.
-
+Two sizes lie outside what the primitives draw today, and both stand in `signoff/pending`. The trim units of 1.14 µm are below the 2.0 µm that `dz::mim_bank` accepts, and the tails of 15 units against a reference of one, and the ITUNE mirror of 13 units against one, exceed the ratio of 1 to 8 that `dz::mirror` accepts. The layout of the low-pass path and of the bias must extend the primitives for them, or split a tail into two mirrors. The supply bench's margins read the tails' drains, so those nets must be labelled in the top cell of the layout.
