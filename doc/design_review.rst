@@ -398,8 +398,9 @@ covered by the resizing of the block, in the next section.
        worked again from the time of an AC run on the first extracted path cell.
      - The time of the whole ``signoff run`` held to two cores, given in each closing note
        (20 min 21 s for ``taskset -c 0,1 signoff run signoff/equalizer.toml`` at commit
-       140696b). Not built yet: the time of an AC run on an extracted
-       path cell (``block:equalizer``).
+       140696b, and 31 min 18 s at commit ed1b555 with the eye and hold benches and 18 fault
+       entries of the block, of which six run the tuning bench at five corners). Not built yet:
+       the time of an AC run on an extracted path cell (``block:equalizer``).
    * - U4
      - The dip as first defined read 0 where the response's highest point lay near 100 MHz:
        at tt, Z code 1 and ITUNE 15 µA the response peaks 0.007 dB at 0.22 GHz, falls to
@@ -439,7 +440,7 @@ C2, C3 and U1 were fixed by sizing the block again with PTAT bias in every bench
        ``hold_peaking_hot`` of the hold bench (``benches/hold.tcl``) at the tt, ss and ff
        process corners: at most 0.87 dB and at least 21.49 GHz at −40 and 85 °C, the peaking
        0.03 dB or less above its 27 °C value at −40 °C (``signoff run signoff/equalizer.toml``
-       at commit 129f9ec). ``session-temperature-ptat`` and ``session-itune-ptat`` in
+       at commit ed1b555). ``session-temperature-ptat`` and ``session-itune-ptat`` in
        ``tests/bench_session.test`` hold the PTAT sources and the change of temperature to a
        hand value.
    * - C3
@@ -451,7 +452,7 @@ C2, C3 and U1 were fixed by sizing the block again with PTAT bias in every bench
        peak differential holds the input range of the port table.
      - Rows ``eye_height`` and ``eye_width`` of the eye bench (``benches/eye.tcl``) at tt,
        slow and fast: at least 0.709 and 0.797 UI (``signoff run signoff/equalizer.toml`` at
-       commit 129f9ec). ``tests/eye.test`` holds the eye measurement against a pure delay and
+       commit ed1b555). ``tests/eye.test`` holds the eye measurement against a pure delay and
        a first-order channel worked by hand. ``make compression`` at commit 129f9ec puts the
        1 dB point of the 1 GHz gain at 195 mV at tt and 247 mV at the slow corner.
    * - U1
@@ -469,7 +470,7 @@ C2, C3 and U1 were fixed by sizing the block again with PTAT bias in every bench
        stage 1. Rows ``cascade_bandwidth_cm`` and ``cascade_peaking_cm`` at both ends of the
        common-mode range: at least 21.28 GHz and at most 0.85 dB. Row ``hp_vcb`` of the eye
        bench: −0.138 V at the least. All from ``signoff run signoff/equalizer.toml`` at commit
-       129f9ec.
+       ed1b555.
 
 Review of the calibration search
 --------------------------------

@@ -127,7 +127,7 @@ Note that ngspice ignores `OMP_NUM_THREADS` and runs two threads by default. Two
 
 ### Results on the schematic
 
-`signoff run signoff/equalizer.toml` at commit 129f9ec meets every binding row on the schematic (the items ROW/schematic) at the five corners, the Monte Carlo row on 40 of 40 samples at the slow corner and 1.35 V (least 19.52 GHz), and every binding row of the project's own: the cascade rows with the four VCSELs of the box corners and with the input common mode at either end of its range, the eye at 100 and 500 mV, the high-pass pair's collector-base voltage, the hold of a setting calibrated at 27 °C, and the tails' margin at the Monte Carlo condition. IBIAS and ITUNE are PTAT in every bench. The rows on the extracted block stay in `signoff/pending` until the block is laid out. The whole run took TIMING with its processes held to two cores (`taskset -c 0,1 signoff run signoff/equalizer.toml`), against the plan's 40 minutes.
+`signoff run signoff/equalizer.toml` at commit ed1b555 meets every binding row on the schematic (the items ROW/schematic) at the five corners, the Monte Carlo row on 40 of 40 samples at the slow corner and 1.35 V (least 19.52 GHz), and every binding row of the project's own: the cascade rows with the four VCSELs of the box corners and with the input common mode at either end of its range, the eye at 100 and 500 mV, the high-pass pair's collector-base voltage, the hold of a setting calibrated at 27 °C, and the tails' margin at the Monte Carlo condition. IBIAS and ITUNE are PTAT in every bench. The rows on the extracted block stay in `signoff/pending` until the block is laid out. The whole run took 31 min 18 s with its processes held to two cores (`taskset -c 0,1 signoff run signoff/equalizer.toml`), against the plan's 40 minutes.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
@@ -318,11 +318,22 @@ The equalizer has the two faults of the requirements, each a patch that `signoff
 - `tests/faults/halved_degeneration.patch` halves Rs of the high-pass pair at every Z code. It shortens the fixed rppd and the rppd of every switched segment (the segments by enough more that each halves with its unchanged switch), so Rs between the emitters falls from 1663 to 831 Ω at code 0 and from 182.5 to 91.2 Ω at code 31 at tt. `tests/fault_patches.test` simulates Rs at all 32 codes with and without the patch and holds it to half within 1%.
 - `tests/faults/lowpass_sign_flip.patch` exchanges the two labels at the low-pass outputs where they join the summing node in the top sheet, so the low-pass path adds with the opposite sign.
 
-The figures below come from `signoff run signoff/equalizer.toml` at commit 129f9ec (faults check, and the spec check for the figures without a fault).
+The figures below come from `signoff run signoff/equalizer.toml` at commit ed1b555 (faults check, and the spec check for the figures without a fault).
 
-FAULT_TABLE
+| Fault | Row | Limit | Corners run | Without the fault | With the fault |
+|---|---|---|---|---|---|
+| halved degeneration | fn_low | at most 6 GHz | five | 3.51 to 4.95 | 4.40 to 6.17, fails at fast_hot |
+| halved degeneration | xi_low | at most 0.4 | five | 0.227 to 0.283 | 0.280 to 0.365 (below), no longer fails (pending) |
+| low-pass sign flip | cascade_peaking | at most 1.5 dB | five | 0.38 to 0.87 | 2.49 to 2.93, fails at all |
+| low-pass sign flip | cascade_bandwidth | at least 14 GHz | five | 21.49 to 27.08 | 11.59 to 12.28, fails at all |
+| low-pass sign flip | cascade_peaking_box | at most 1.5 dB | 8 VCSEL and corner pairs | 0.03 to 0.93 | 0.88 to 4.33, fails at 4 |
+| low-pass sign flip | cascade_bandwidth_box | at least 14 GHz | 8 VCSEL and corner pairs | 20.87 to 27.88 | 8.82 to 16.61, fails at 4 |
+| low-pass sign flip | cascade_peaking_cm, cascade_bandwidth_cm | as above | tt, slow, common mode ± 0.1 V | 0.65 to 0.85 dB, 21.28 to 24.64 GHz | 2.68 to 2.95 dB, 11.91 to 12.31 GHz, fail at all |
+| low-pass sign flip | eye_height, eye_width | at least 0.5, 0.7 UI | tt, slow, fast, 100 and 500 mV | 0.709 to 0.881, 0.797 to 0.922 UI | −1.26 to −1.20, 0 UI, fail at all |
+| low-pass sign flip | hold rows, −40 and 85 °C | 14 GHz, 1.5 dB | tt, ss, ff | 21.49 to 27.08 GHz, 0.38 to 0.87 dB | 11.59 to 12.28 GHz, 2.49 to 2.93 dB, fail at all |
+| low-pass sign flip | fn_low, fn_high, xi_low, xi_high | as above | five | see Results | no figure at any corner, fail at all |
 
-The halved degeneration is caught by fn_low at fast_hot alone, 3% past the row. After the resizing it no longer fails xi_low (0.280 to 0.365 against at most 0.4, where it read 0.408 at fast_hot before), so its entry `halved_degeneration_xi_low` stays with a row in `signoff/pending` that gives what the faulted copy reads. It fails none of the cascade, eye or hold rows, because the calibration finds a flat setting on a lower Z code. With the sign flipped, the low-pass path subtracts, the calibration finds no setting within 1.5 dB and takes the least peaking one (Z code 31, ITUNE 50 µA), and every cascade row fails at every corner, VCSEL and common mode that it is held at. The eye bench then reads an output inverted against the bits (a negative height and no width), the hold rows fail at both temperatures, and the tuning bench finds no complex zero pair in any response at two corners and no xi = 0.45 or 8 GHz contour at the other three, so the four tuning rows fail by their missing figures.
+The halved degeneration is caught by fn_low at fast_hot alone, 3% past the row. After the resizing it no longer fails xi_low (0.280 to 0.365 against at most 0.4, where it read 0.408 at fast_hot before), so its entry `halved_degeneration_xi_low` stays with a row in `signoff/pending` that gives what the faulted copy reads. It fails none of the cascade, eye or hold rows, because the calibration finds a flat setting on a lower Z code. These figures with the halved degeneration, and its xi_low above, come from the benches run outside signoff, with the corners' headers, on a copy with the patch applied of the working tree whose cells became commit 129f9ec, its eye bench then at 0.5 ps steps (the cascade at every corner, with the box VCSELs and the shifted common mode, the eye and the hold: at least 20.93 GHz, at most 1.03 dB, eye height at least 0.730 and width at least 0.797 UI). With the sign flipped, the low-pass path subtracts, the calibration finds no setting within 1.5 dB and takes the least peaking one (Z code 31, ITUNE 50 µA), and every cascade row fails at every corner, VCSEL and common mode that it is held at. The eye bench then reads an output inverted against the bits (a negative height and no width), the hold rows fail at both temperatures, and the tuning bench finds no complex zero pair in any response at two corners and no xi = 0.45 or 8 GHz contour at the other three, so the four tuning rows fail by their missing figures.
 
 `make fault-model` (`benches/fault_model.tcl`) works out the same rows from equations 3 and 4 of `model/equations.tcl`. It measures z1, p1, p3, z2 and p2 at every Z code and the low-pass gain A against ITUNE on the block without a fault at tt, applies each fault to these values (`dz::eq::halve_degeneration` doubles z2, keeps p2's offset above it and lowers A by the rise of the high-pass gain at DC, and `dz::eq::flip_lowpass` negates A), and runs the tuning bench's search and the cascade bench's calibration on the model. A setting can be given to see the model's cascade there. The table sets the model at tt (`make fault-model` at commit b1942d1, on seven Z codes) beside the benches at tt (the signoff run at commit b1942d1). On every Z code (`make fault-model` at commit 140696b), the model reads fn_high 15.16 GHz without a fault and 14.15 GHz with the halved degeneration, where the bench reads 18.87 GHz without it. The model's cascade, calibrated as the bench calibrates, takes Z code 8 at 14.95 µA (24.37 GHz, 0.47 dB, dip 0.33 dB) without a fault, Z code 0 at 14.95 µA (24.84 GHz, 0.79 dB) with the halved degeneration, and Z code 28 at 50 µA (14.36 GHz, 3.78 dB) with the sign flipped.
 

@@ -49,7 +49,7 @@ A follows the difference of the two stage-2 tails, so it runs from zero at ITUNE
 
 The schematic changed in one place: the ITUNE reference and its output mirror take their own width and length (`eq_tune_w`, `eq_tune_l`), because no size of the shared unit could carry them.
 
-The ITUNE mirror sets A, and the calibrated setting runs it at 5 to 20 µA. A unit of 3 µm by 0.25 µm is in weak inversion there, and its output drain sits about 0.2 V above its reference's, so DIBL adds current in a ratio that grows as the die cools. With PTAT bias that was the drift that remained. On the block before the resizing, at tt, the setting calibrated at 27 °C (Z 6, 13.5 µA) peaked 0.41 dB there and 0.73 dB at −40 °C, and 0.38 dB at −40 °C with the two devices of the ITUNE mirror alone held at 27 °C (their `trise`), while holding the resistors or the switches at 27 °C left it at 0.74 to 0.80 dB. A unit of 2 µm by 0.5 µm, with a fifth of the old width over length and twice its channel length, runs in moderate inversion at these currents with far less DIBL. The peaking of a setting calibrated at 27 °C now moves by at most 0.03 dB at −40 °C ([Temperature hold](#temperature-hold)).
+The ITUNE mirror sets A, and the calibrated setting runs it at 5 to 20 µA. A unit of 3 µm by 0.25 µm is in weak inversion there, and its output drain sits about 0.2 V above its reference's, so DIBL adds current in a ratio that grows as the die cools. With PTAT bias that was the drift that remained. On the block before the resizing, at tt, the setting calibrated at 27 °C (Z 6, 13.5 µA) peaked 0.41 dB there and 0.73 dB at −40 °C, and 0.38 dB at −40 °C with the two devices of the ITUNE mirror alone held at 27 °C (their `trise`), while holding the resistors or the switches at 27 °C left it at 0.74 to 0.80 dB. A unit of 2 µm by 0.5 µm, with a third of the old width over length and twice its channel length, runs in moderate inversion at these currents with far less DIBL. The peaking of a setting calibrated at 27 °C now moves by at most 0.03 dB at −40 °C ([Temperature hold](#temperature-hold)).
 
 The stage-1 devices trade headroom against the tuning range. Larger devices lower VBE, but their base-emitter capacitance feeds the emitters past the degeneration and pulls down xi_high at the slow corner (0.649 with Nx = 4 and segments of 7.4 µm, against 0.700 with Nx = 2, in runs with a 2.3 µm emitter resistor and the tuning bench). The shorter segments raise z2 at the high codes and win it back.
 
@@ -86,7 +86,7 @@ The simulated gm lies 11% under the hand value at both corners, because the hand
 | p2, Z code 31 | 50.1 GHz | 40.6 GHz | 41.6 GHz | | |
 | p3 | 27.8 GHz | 23.3 GHz | 24.4 GHz | 54 GHz | 46 GHz |
 
-p3 fell from 37.1 to 27.8 GHz at tt with the resizing. VB now sits at the output common mode, so the high-pass pair's collector-base junctions carry less reverse bias and more capacitance, and the wider tails and larger stage-1 devices add their own. The trim now lands on P = 0 or 1, because stage 1 with Nx = 4 carries more of its own capacitance. The cascade is judged on its bench and not on the budget, and still reaches 20.9 GHz at the slow corner ([Rows on the schematic](#rows-on-the-schematic)).
+p3 fell from 37.1 to 27.8 GHz at tt with the resizing. VB now sits at the output common mode, so the high-pass pair's collector-base junctions carry less reverse bias and more capacitance, and the wider tails and larger stage-1 devices add their own. The trim now lands on P = 0 to 2 (8 and 9 before), because stage 1 with Nx = 4 carries more of its own capacitance. The cascade is judged on its bench and not on the budget, and still reaches 21.5 GHz at the slow corner with the reference VCSEL ([Rows on the schematic](#rows-on-the-schematic)).
 
 ## Headroom
 
@@ -122,7 +122,7 @@ Before the resizing the 1 GHz gain compressed by 1 dB at 141 mV at tt and 183 mV
 
 ## Eye at 40 Gb/s
 
-The eye bench calibrates as the cascade bench does, then sends three periods of 40 Gb/s PRBS7 (edges of 5 ps) through the block and the reference VCSEL, and judges the last two. The height is the lowest one less the highest zero at the best sampling instant, over the settled swing. The width is the span of sampling instants over which the eye is open at the middle of the settled levels. Beside it the same bits drive the reference VCSEL directly. The figures come from `signoff run signoff/equalizer.toml` at commit 129f9ec.
+The eye bench calibrates as the cascade bench does, then sends three periods of 40 Gb/s PRBS7 (edges of 5 ps) through the block and the reference VCSEL, and judges the last two. The height is the lowest one less the highest zero at the best sampling instant, over the settled swing. The width is the span of sampling instants over which the eye is open at the middle of the settled levels. Beside it the same bits drive the reference VCSEL directly. The figures come from `signoff run signoff/equalizer.toml` at commit ed1b555.
 
 | Corner | Setting | 100 mV: height, width | 500 mV: height, width | VCSEL driven directly |
 |---|---|---|---|---|
@@ -134,7 +134,7 @@ The rows ask for a height of at least 0.5 and a width of at least 0.7 UI, so the
 
 ## Temperature hold
 
-The hold bench calibrates at 27 °C whatever the corner's temperature, then runs the same setting at −40 and 85 °C. The figures come from `signoff run signoff/equalizer.toml` at commit 129f9ec.
+The hold bench calibrates at 27 °C whatever the corner's temperature, then runs the same setting at −40 and 85 °C. The figures come from `signoff run signoff/equalizer.toml` at commit ed1b555.
 
 | Process corner | Setting at 27 °C | 27 °C: bw, peaking | −40 °C: bw, peaking | 85 °C: bw, peaking |
 |---|---|---|---|---|
@@ -148,7 +148,7 @@ The peaking moves by at most 0.03 dB from 27 to −40 °C and by 0.09 to 0.12 dB
 
 The supply bench runs at the highest-current setting and counts IBIAS and ITUNE with the current of the VDD pin. The hand sum of the mirrors is 100 µA × (2 × 15 + 2 × 5 + 1 + 1 + 1 + 1) plus ITUNE × (1 + 13), 5.8 mA at 27 °C, and PTAT with the bias. The bench reads 11% more at tt, because every mirror output sits at a higher drain voltage than its reference.
 
-The figures come from `signoff run signoff/equalizer.toml` at commit 129f9ec.
+The figures come from `signoff run signoff/equalizer.toml` at commit ed1b555.
 
 | Figure | tt | slow | fast | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -159,7 +159,7 @@ The supply current is PTAT with the bias, so it is highest at 85 °C. The larges
 
 ## Rows on the schematic
 
-`signoff run signoff/equalizer.toml` at commit 129f9ec holds every binding row on the schematic (the items ROW/schematic) at the five corners, the Monte Carlo row on 40 samples at the slow corner and 1.35 V, and every binding row of the project's own. The tuning bench reads every Z code. The margin column gives the least distance to the limit over the corners, as a share of the limit.
+`signoff run signoff/equalizer.toml` at commit ed1b555 holds every binding row on the schematic (the items ROW/schematic) at the five corners, the Monte Carlo row on 40 samples at the slow corner and 1.35 V, and every binding row of the project's own. The tuning bench reads every Z code. The margin column gives the least distance to the limit over the corners, as a share of the limit.
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | Least margin |
 |---|---|---|---|---|---|---|---|
