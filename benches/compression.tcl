@@ -86,8 +86,7 @@ if {[catch {
         set deck [dz::session::deck $bench $header $netlist [list ".include [file join $here vcsel.spice]"]]
         dz::session::start $deck [file join $runs $name]
 
-        set dz::session::sweep {ac dec 60 100meg 60g}
-        set dz::session::limit 50
+        dz::session::cascade_runs
         set calibration [dz::session::calibrate say]
         set chosen [dict get $calibration chosen]
         lappend lines [format "%s: P code %d, Z code %d, ITUNE %g uA" $name [dict get $calibration trim code] \

@@ -40,8 +40,7 @@ if {[catch {dz::session::begin [file join $root build benches eye.spice] \
         {vcsel_wn_ghz vcsel_xi cm_drop eye_vpp}} folder]} {
     stop $folder
 }
-set dz::session::sweep {ac dec 60 100meg 60g}
-set dz::session::limit 50
+dz::session::cascade_runs
 dict with dz::session::bench_parameters {
     say [format "VCSEL: wn/2pi %g GHz, xi %g; input common mode VDD - %g V; %g V peak to peak differential" \
         $vcsel_wn_ghz $vcsel_xi $cm_drop $eye_vpp]

@@ -21,10 +21,9 @@ if {[catch {dz::session::begin [file join $root build benches cascade.spice] \
     stop $folder
 }
 
-# Hold the bench to 50 AC runs: the cascade bench's 47 at 27 C, then one
-# run at each held temperature
-set dz::session::sweep {ac dec 60 100meg 60g}
-set dz::session::limit 50
+# Hold the bench to the cascade's 50 AC runs: the calibration's 47 at 27 C,
+# then one run at each held temperature
+dz::session::cascade_runs
 set calibration_temperature 27
 set held {cold -40 hot 85}
 

@@ -15,6 +15,8 @@ namespace eval dz::session {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable osdi {psp103 psp103_nqs r3_cmc mosvar}
     variable sweep {ac dec 40 100meg 60g}
+    variable cascade_sweep {ac dec 60 100meg 60g}
+    variable cascade_limit 50
     variable trim_sweep {ac dec 20 1g 60g}
     variable probes {
         stage1 {(v(xdut.xlp.s1p)-v(xdut.xlp.s1n))/(v(inp)-v(inn))}
@@ -460,6 +462,18 @@ proc dz::session::output_impedance {} {
     dz::session::command "alter iout ac=0"
     dz::session::command "alter vin ac=0.5"
     dz::session::samples zout.dat
+}
+
+# Sweep the cascade densely enough for its peak, and hold a bench that
+# calibrates it to 50 AC runs: the P trim's 7 and its check, the coarse pass's
+# 27 and the bisection's 12, 47 in all, with three to spare
+proc dz::session::cascade_runs {} {
+    variable sweep
+    variable limit
+    variable cascade_sweep
+    variable cascade_limit
+    set sweep $cascade_sweep
+    set limit $cascade_limit
 }
 
 # Trim, calibrate the cascade and set the chosen setting. Returns a dict of
