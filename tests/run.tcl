@@ -163,9 +163,15 @@ proc run_file {file} {
         return
     }
 
+    # Fail a file that ran no cases
+    lassign [lrange $totals end-3 end] ntotal npass nskip nfail
+    if {$ntotal == 0} {
+        puts "  FAIL $tail: the file ran no cases"
+        incr failed
+    }
+
     # Compare the cases read with tcltest's own tally
     # Every case tcltest counted but the runner did not read counts as one failure.
-    lassign [lrange $totals end-2 end] npass nskip nfail
     set unread 0
     foreach {result number} [list pass $npass skip $nskip fail $nfail] {
         incr unread [expr {max(0, $number - [dict get $count $result])}]
@@ -175,6 +181,10 @@ proc run_file {file} {
             but the runner read [dict get $count pass], [dict get $count skip] and [dict get $count fail]"
         print_output [lrange [split $output \n] 0 40]
         incr failed [expr {max(1, $unread)}]
+
+        # Take back the passes that tcltest did not count
+        # Anything in the file can print a pass line, so only tcltest's tally is trusted.
+        incr passed [expr {min(0, $npass - [dict get $count pass])}]
     }
 }
 
@@ -220,6 +230,16 @@ proc defined_names {file} {
     return $patterns
 }
 
+# Tell whether any pattern of a list matches a name
+proc matches_any {patterns name} {
+    foreach pattern $patterns {
+        if {[string match $pattern $name]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 set files [lsort [glob -nocomplain -directory $here *.test]]
 if {[llength $argv]} {
     set files [lmap pattern $argv {file join $here $pattern}]
@@ -229,25 +249,28 @@ foreach file $files {
     flush stdout
 }
 
-# Fail a listed miss that no test ran
-# With file arguments the other files did not run, so a name is stale there only
-# when neither they nor the files given define a test of that name.
-set defined {}
-if {[llength $argv]} {
-    foreach file [lsort -unique [concat [glob -nocomplain -directory $here *.test] $files]] {
-        lappend defined {*}[defined_names $file]
+# Sort the names that the test files define by whether their file ran
+set ran [lmap file $files {file normalize $file}]
+set ran_names {}
+set other_names {}
+foreach file [lsort -unique [concat [glob -nocomplain -directory $here *.test] $ran]] {
+    if {$file in $ran} {
+        lappend ran_names {*}[defined_names $file]
+    } else {
+        lappend other_names {*}[defined_names $file]
     }
 }
+
+# Fail a listed miss that no test ran
+# With file arguments the other files did not run, so only a name that one of
+# them defines is left alone. A name that a file which ran defines is a case
+# that was never reached, as in dead code.
 dict for {name reason} $misses {
     if {[dict exists $seen $name]} continue
-    set known 0
-    foreach pattern $defined {
-        if {[string match $pattern $name]} {
-            set known 1
-            break
-        }
-    }
-    if {!$known} {
+    if {[matches_any $ran_names $name]} {
+        puts "  FAIL $name: listed in tests/misses, but its case did not run"
+        incr failed
+    } elseif {![matches_any $other_names $name]} {
         puts "  FAIL $name: listed in tests/misses but no test has that name"
         incr failed
     }

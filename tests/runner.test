@@ -59,6 +59,10 @@ set fault_runs {
     noreason runner_noreason_misses runner_noreason.test
     cleanup runner_clean_misses runner_cleanup.test
     unread runner_clean_misses runner_unread.test
+    forged runner_clean_misses runner_forged.test
+    empty runner_clean_misses runner_empty.test
+    dead runner_dead_misses runner_dead.test
+    elsewhere runner_elsewhere_misses runner_clean.test
 }
 foreach {fault misses probe} $fault_runs {
     set fault_result($fault) [run_probe $misses $probe]
@@ -110,6 +114,23 @@ test runner-cleanup-error {a case whose clean-up fails is a failure} -body {
 test runner-unread-failure {a failure that tcltest counted and the runner did not read is a failure} -body {
     fault_check unread {  FAIL runner_unread.test: tcltest counted 1 passed, 0 skipped and 1 failed, but the runner read 1, 0 and 0}
 } -result {1 1 {1 passed, 1 failed}}
+
+test runner-forged-pass {a pass line that no case printed fails the file and adds no pass} -body {
+    fault_check forged {  FAIL runner_forged.test: tcltest counted 1 passed, 0 skipped and 0 failed, but the runner read 2, 0 and 0}
+} -result {1 1 {1 passed, 1 failed}}
+
+test runner-empty-file {a file that runs no cases is a failure} -body {
+    fault_check empty {  FAIL runner_empty.test: the file ran no cases}
+} -result {1 1 {0 passed, 1 failed}}
+
+test runner-dead-miss {a listed miss whose case did not run in a file that ran is a failure} -body {
+    fault_check dead {  FAIL probe-dead-wrong: listed in tests/misses, but its case did not run}
+} -result {1 1 {1 passed, 1 failed}}
+
+test runner-miss-elsewhere {a listed miss of a file that was not run is left alone} -body {
+    lassign $fault_result(elsewhere) code lines
+    list $code [lrange $lines end-2 end]
+} -result {0 {{  pass probe-clean-pass} {0 listed misses} {1 passed, 0 failed}}}
 
 test runner-misses-missing {a misses file that cannot be read stops the runner} -body {
     set code [catch {exec [info nameofexecutable] [file join $root tests run.tcl] -misses [file join $root tests cases nokit_misses] 2>@1} output]

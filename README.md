@@ -267,7 +267,7 @@ The kit's model gives −0.016% on the schematic, and the rest is the drop on th
 
 ### Unit tests
 
-`tests/run.tcl` runs every `tests/*.test` file (tcltest) in its own interpreter, prints each result as it goes and ends with the line `N passed, N failed`. A test that fails by a wrong result and is listed in `tests/misses` with its reason is reported as a miss and does not fail the run. Every other outcome fails the run: an unlisted failure, a skipped test, a listed test that passes, a listed test that raises an error (a crash, an unknown command, a missing file, a failed set-up or clean-up), a file that stops before tcltest's summary, and a line of `tests/misses` without a reason, because a miss must be a wrong answer and not a check that could not run. For each file the runner also compares the results it read with tcltest's own count, and a case that tcltest counted but the runner did not read is a failure. A listed name that no test ran is stale and fails the run. When you name test files (`tclsh tests/run.tcl figures.test`), a listed name is stale only where no file in `tests/` and none of the files given defines a test of that name, so the misses of other files stay valid. `tests/runner.test` runs the runner (`tclsh tests/run.tcl -misses FILE TEST...`) on the probe files `tests/cases/runner_*.test`, each with its own misses file: every fault probe must fail with its own line and a non-zero exit, and the clean probe must pass. One gap is left and listed: a listed case that expects a refusal (`-returnCodes error`) and crashes instead still counts as a miss, because tcltest reports the crash's message as the wrong result. Test inputs written for the project are in `tests/cases/`, and files taken from elsewhere in `tests/fixtures/`.
+`tests/run.tcl` runs every `tests/*.test` file (tcltest) in its own interpreter, prints each result as it goes and ends with the line `N passed, N failed`. A test that fails by a wrong result and is listed in `tests/misses` with its reason is reported as a miss and does not fail the run. Every other outcome fails the run: an unlisted failure, a skipped test, a listed test that passes, a listed test that raises an error (a crash, an unknown command, a missing file, a failed set-up or clean-up), a file that stops before tcltest's summary, and a line of `tests/misses` without a reason, because a miss must be a wrong answer and not a check that could not run. For each file the runner also compares the results it read with tcltest's own count, and a case that tcltest counted but the runner did not read is a failure. A file that runs no case fails, and so does a file whose pass lines outnumber tcltest's count of passes (a line printed by the file itself), whose extra passes are not counted. A listed name that no test ran fails the run, whether no file defines it or the file that defines it ran without reaching it (a case in dead code). When you name test files (`tclsh tests/run.tcl figures.test`), a listed name that only a file left out defines is let stand, so the misses of other files stay valid. `tests/runner.test` runs the runner (`tclsh tests/run.tcl -misses FILE TEST...`) on the probe files `tests/cases/runner_*.test`, each with its own misses file: every fault probe must fail with its own line and a non-zero exit, and the clean probe must pass. One gap is left and listed: a listed case that expects a refusal (`-returnCodes error`) and crashes instead still counts as a miss, because tcltest reports the crash's message as the wrong result. Test inputs written for the project are in `tests/cases/`, and files taken from elsewhere in `tests/fixtures/`.
 
 `make unit` builds what its tests read (netlists and the HBT pair's layout), so it runs alone on a fresh clone.
 
