@@ -5,6 +5,11 @@ package require Tcl 8.6
 namespace eval dz::eye {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable period 127
+
+    # Least settled swing of an output that responds, in V. The benches'
+    # outputs swing 0.1 V and more, and a dead output still shows rounding
+    # and solver noise far below this.
+    variable swing_floor 1e-3
 }
 
 # Give one period of PRBS7 (x^7 + x^6 + 1) from a seed
@@ -216,6 +221,7 @@ proc dz::eye::longest_run {bits value offset} {
 # one whose instants do not all lie inside the record is skipped.
 proc dz::eye::measure {samples bits bit_time first_bit args} {
     variable period
+    variable swing_floor
 
     # Check the arguments
     check_bits measure $bits
@@ -341,9 +347,9 @@ proc dz::eye::measure {samples bits bit_time first_bit args} {
     # closed. Divided by its negative swing, the negative difference of an
     # inverted output would read as an open eye, so it is divided by the
     # swing's size and its height is never above zero.
-    if {$swing == 0} {
-        return -code error -errorcode {DZ EYE FLAT} [format "measure: the ones and the zeros both settle at %g V, so the output does not respond" \
-            $settled(1)]
+    if {abs($swing) < $swing_floor} {
+        return -code error -errorcode {DZ EYE FLAT} [format "measure: the ones settle at %.6g V and the zeros at %.6g V, a swing under the floor of %g V, so the output does not respond" \
+            $settled(1) $settled(0) $swing_floor]
     }
     set inverted [expr {$swing < 0}]
 

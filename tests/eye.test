@@ -263,7 +263,40 @@ test eye-swapped-bits {a true output judged against the bits swapped reads close
 test eye-flat-output {an output that does not respond is refused} -body {
     list [catch {measure [lmap sample $delay_record {list [lindex $sample 0] 0.1}]} message options] $message \
         [dict get $options -errorcode]
-} -result {1 {measure: the ones and the zeros both settle at 0.1 V, so the output does not respond} {DZ EYE FLAT}}
+} -result {1 {measure: the ones settle at 0.1 V and the zeros at 0.1 V, a swing under the floor of 0.001 V, so the output does not respond} {DZ EYE FLAT}}
+
+# Judged from bit 200 or 254 the two settling windows of a constant 0.1 V
+# average 1.4e-17 V apart, and from bit 127 those of 0.3 V and 0.7 V do
+test eye-flat-window-moved {a constant output is refused wherever its settling windows lie} -body {
+    lmap {level first} {0.1 200 0.1 254 0.3 127 0.7 127} {
+        set record [lmap sample $delay_record {list [lindex $sample 0] $level}]
+        set failed [catch {dz::eye::measure $record $bits $bit_time $first} message options]
+        list $failed [expr {$failed ? [dict get $options -errorcode] : $message}]
+    }
+} -result {{1 {DZ EYE FLAT}} {1 {DZ EYE FLAT}} {1 {DZ EYE FLAT}} {1 {DZ EYE FLAT}}}
+
+test eye-dead-output-noise {a dead output with 1e-12 V of noise is refused} -body {
+    set index 0
+    set record [lmap sample $delay_record {
+        list [lindex $sample 0] [expr {0.1 + 1e-12 * sin(1.7 * [incr index])}]
+    }]
+    list [catch {measure $record} message options] [dict get $options -errorcode]
+} -result {1 {DZ EYE FLAT}}
+
+# A pure delay between -s/2 and s/2 settles to a swing of s exactly
+test eye-swing-floor {a swing 1% over the floor is measured and one 1% under it is refused} -body {
+    set floor $dz::eye::swing_floor
+    lmap factor {1.01 0.99} {
+        set half [expr {0.5 * $factor * $floor}]
+        set failed [catch {measure [delayed $bits 7.3e-12 [expr {-$half}] $half]} result options]
+        if {$failed} {
+            list refused [dict get $options -errorcode]
+        } else {
+            list [near [dict get $result height] 1.0 1e-9 "height"] \
+                [near [dict get $result swing] [expr {$factor * $floor}] 1e-12 "swing"]
+        }
+    }
+} -result {{1 1} {refused {DZ EYE FLAT}}}
 
 puts "refusing short and broken records"
 
@@ -393,5 +426,67 @@ test eye-best-tie {of instants of equal height, the earliest is taken} -body {
     set result [measure [halves 0.25 0.25]]
     near [dict get $result latency] [expr {22 * $bit_time / 64}] 1e-16 "latency of the tie"
 } -result 1
+
+puts "checking the edges of the search and of the settled levels"
+
+# Step 26 (10.16 ps) is the first on the flat top of the 7.3 ps delay. A
+# last step taken one short of -latency_max leaves only step 25, which is
+# still on the edge. With 8.5 ps the flat top starts at 11.0 ps, and step 29
+# (11.33 ps) is the first on it; 29T/64 divided by T/64 rounds to just under
+# 29, so the last step must be taken with some slack.
+test eye-latency-max-edge {delays of 7.3 and 8.5 ps searched up to 26T/64 and 29T/64 are found at that step with the full height} -body {
+    lmap {record last} [list $delay_record 26 [delayed $bits 8.5e-12] 29] {
+        set latency_max [expr {$last * $bit_time / 64}]
+        set result [measure $record -latency_max $latency_max]
+        list [near [dict get $result latency] $latency_max 1e-16 "latency"] \
+            [near [dict get $result height] 1.0 1e-9 "height"]
+    }
+} -result {{1 1} {1 1}}
+
+# Every bit in quarters, delayed by 7.3 ps, with 2 ps edges. Bit 152 (a
+# one) holds 0 V, the threshold exactly, from 8.3 to 12.55 ps into its slot
+# and rises to 0.25 V by 14.55 ps. Step 32 (12.5 ps) lies on that shoulder,
+# so the open span runs from step 33 to step 82 (32.03 ps), 50 steps.
+test eye-width-threshold-edge {a one exactly on the threshold next to the open span is left out of the width} -body {
+    set levels {}
+    set index 0
+    foreach bit $bits {
+        set quarters [lrepeat 4 [expr {$bit ? 0.25 : -0.25}]]
+        if {$index == 152} {
+            lset quarters 0 0.0
+        }
+        lappend levels {*}$quarters
+        incr index
+    }
+    set result [measure [sampled [segments $levels [expr {$bit_time / 4}] 2e-12 7.3e-12] [expr {386 * $bit_time}]]]
+    puts [summary $result]
+    list [dict get $result threshold] [dict get $result width_ui] [expr {50.0 / 64}]
+} -result {0.0 0.78125 0.78125}
+
+# The judged bits hold two runs of seven ones (127 to 133 and 254 to 260),
+# and the earlier one sets the settled level
+test eye-settled-earliest-run {with the second run of seven ones at 0.20 V the swing is read from the first run} -body {
+    set changes {}
+    foreach index {254 255 256 257 258 259 260} {
+        lappend changes $index 0.20
+    }
+    set record [sampled [segments [levels $changes] $bit_time 5e-12 7.3e-12] [expr {386 * $bit_time}]]
+    set result [measure $record]
+    list [near [dict get $result swing] 0.5 1e-12 "swing"] [dict get $result one_min]
+} -result {1 0.2}
+
+# Each run of seven ones climbs from 0.20 V by 0.0125 V a bit over its first
+# four bits, so only its last quarter is settled at 0.25 V
+test eye-settled-last-quarter {runs of seven ones rising 0.05 V over their first four bits settle at 0.25 V} -body {
+    set changes {}
+    foreach start {0 127 254} {
+        foreach offset {0 1 2 3} {
+            lappend changes [expr {$start + $offset}] [expr {0.20 + 0.0125 * $offset}]
+        }
+    }
+    set record [sampled [segments [levels $changes] $bit_time 5e-12 7.3e-12] [expr {386 * $bit_time}]]
+    set result [measure $record]
+    list [near [dict get $result swing] 0.5 1e-12 "swing"] [dict get $result one_min]
+} -result {1 0.2}
 
 cleanupTests
