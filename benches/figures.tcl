@@ -195,9 +195,12 @@ proc dz::figures::bandwidth {samples} {
         set previous [list $f $level]
     }
     # Take the dip over the whole sweep as well, which a response that falls
-    # 3 dB in a mid-band dip and recovers shows and dip_db does not
-    set figures [dict create peaking_db $peaking dip_db [dz::figures::dip $levels] \
-        sweep_dip_db [dz::figures::dip $sweep_levels]]
+    # 3 dB in a mid-band dip and recovers shows and dip_db does not. Without
+    # a crossing, a response that rises to the end of the sweep recovers
+    # beyond it, so its last sample closes the dip.
+    set open_end [expr {$crossing eq ""}]
+    set figures [dict create peaking_db $peaking dip_db [dz::figures::dip $levels $open_end] \
+        sweep_dip_db [dz::figures::dip $sweep_levels $open_end]]
     if {$crossing eq ""} {
         return [dict merge $figures [dict create \
             reason "the response stays above -3 dB up to [format %g $previous_f] GHz"]]
@@ -208,17 +211,21 @@ proc dz::figures::bandwidth {samples} {
 # Depth of the mid-band dip, from levels in dB against the 0.1 GHz value in
 # rising frequency up to the first sample below -3 dB: the deepest fall below 0 dB at
 # any sample under the last local maximum (a sample above the one before it
-# and not below the one after it), and 0 where there is no local maximum
-proc dz::figures::dip {levels} {
+# and not below the one after it), and 0 where there is no local maximum.
+# With open_end set, the levels stop before any crossing, and the last one
+# counts as a maximum where it lies above the one before it.
+proc dz::figures::dip {levels {open_end 0}} {
     foreach level $levels {
         if {![dz::figures::is_number $level]} {
             error "dip: the level '$level' is not a number"
         }
     }
+    set count [llength $levels]
     set last {}
-    for {set index 1} {$index < [llength $levels] - 1} {incr index} {
+    for {set index 1} {$index < $count} {incr index} {
         set level [lindex $levels $index]
-        if {$level > [lindex $levels $index-1] && $level >= [lindex $levels $index+1]} {
+        if {$level <= [lindex $levels $index-1]} continue
+        if {$index == $count - 1 ? $open_end : $level >= [lindex $levels $index+1]} {
             set last $index
         }
     }

@@ -157,6 +157,45 @@ test calibration-nothing-flat {where every response dips 1.2 dB the setting is t
         [dict get $chosen within_db]
 } -result {31 31 22.36 1.5}
 
+# Settings measured, as "code itune" in the order of measurement
+proc measured_order {settings} {
+    lmap setting $settings {
+        format "%d %.6g" [dict get $setting z_code] [dict get $setting itune_ua]
+    }
+}
+
+# Every code peaks 3 dB below the first midpoint of 10 and 50 uA, exactly
+# 1 dB on it and 0.5 dB above it, and code 0 is the widest
+proc exact_midpoint {code itune} {
+    set middle [expr {sqrt(10.0 * 50.0)}]
+    set peaking [expr {$itune < $middle ? 3.0 : ($itune == $middle ? 1.0 : 0.5)}]
+    dict create bw_ghz [expr {30.0 - 0.1 * $code - log($itune)}] peaking_db $peaking \
+        dip_db 0.5 sweep_dip_db 0.5
+}
+
+test calibration-midpoint-at-limit {a midpoint that peaks exactly 1 dB is flat, so the next midpoint lies below it} -body {
+    set settings [dz::figures::calibrate exact_midpoint {0 4 8} $coarse_itunes 2 {apply {{line} {}}}]
+    lrange [measured_order $settings] 9 end
+} -result {{0 22.3607} {0 14.9535}}
+
+# Peaking reaches 1 dB at 20 uA on every code, code 8 is the widest, and the
+# sweep dips exactly 1 dB at code 8 and 2 dB elsewhere
+proc exact_dip {code itune} {
+    dict create bw_ghz [expr {30.0 - abs($code - 8) - 3.0 * log($itune)}] \
+        peaking_db [expr {sqrt(20.0 / $itune)}] dip_db 0.5 sweep_dip_db [expr {$code == 8 ? 1.0 : 2.0}]
+}
+
+test calibration-walk-dip-at-limit {a first code whose flat edge dips exactly 1 dB is flat, so the walk goes one coarse step down} -body {
+    set settings [dz::figures::calibrate exact_dip {0 4 8 12 16} $coarse_itunes 4 {apply {{line} {}}}]
+    set codes {}
+    foreach setting [lrange $settings 15 end] {
+        if {[lindex $codes end] ne [dict get $setting z_code]} {
+            lappend codes [dict get $setting z_code]
+        }
+    }
+    lrange $codes 0 1
+} -result {8 4}
+
 # Budget of runs
 puts "checking the budget of runs"
 
@@ -315,6 +354,15 @@ test calibration-bracket-at-limit {an upper point at exactly 1 dB closes the bra
         [dz::figures::flat_bracket [series 4 {1.0 0.8 0.5}] 4]
 } -result {{10 50} {2.5 10 0.5 20.0 1} {}}
 
+# A point exactly at 1 dB means the code is flat somewhere, so no bracket is
+# taken even where a later pair falls; a pair that does not fall is no pair
+test calibration-bracket-least-at-limit {peakings of 1.0, 3.0 and 2.0 dB, and of 2.0, 2.0 and 3.0 dB, give no bracket, in either order} -body {
+    lmap peakings {{1.0 3.0 2.0} {2.0 2.0 3.0}} {
+        set settings [series 4 $peakings]
+        list [dz::figures::flat_bracket $settings 4] [dz::figures::flat_bracket [lreverse $settings] 4]
+    }
+} -result {{{} {}} {{} {}}}
+
 test calibration-bracket-none {a code flat from its lowest ITUNE, or one whose peaking never falls, has no bracket} -body {
     list [dz::figures::flat_bracket [series 4 {0.9 0.8 0.5}] 4] [dz::figures::flat_bracket [series 4 {1.5 2 3}] 4] \
         [dz::figures::flat_bracket [series 4 {1.2 0.9 1.3}] 4]
@@ -382,6 +430,14 @@ test calibration-third-beside-flat {a line that reaches 1 dB at the flat code it
 test calibration-third-above {above two codes that dip too far, the third is where the line reaches 0.5 dB, past code 20} -body {
     list [dz::figures::third_code {8 3.32 12 2.25} 4] [dz::figures::third_code {12 2.25 8 3.32} 4]
 } -result {28 28}
+
+# Dips of 2.0 dB at code 12 and 2.0 exp(-4 s) at code 8, with s chosen so
+# that the line reaches 0.5 dB at code 17.1
+test calibration-third-above-tenth {a line that reaches half the limit a tenth of a code above code 17 gives code 18, in either order} -body {
+    set slope [expr {(log(0.5) - log(2.0)) / 5.1}]
+    set low_dip [expr {2.0 * exp(-4.0 * $slope)}]
+    list [dz::figures::third_code [list 8 $low_dip 12 2.0] 4] [dz::figures::third_code [list 12 2.0 8 $low_dip] 4]
+} -result {18 18}
 
 test calibration-third-below {below two flat codes, the third is where the line reaches 1 dB, at most two coarse steps down} -body {
     list [dz::figures::third_code {27 0.103 31 0.0627} 4] [dz::figures::third_code {8 0.9 12 0.5} 4] \

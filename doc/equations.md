@@ -107,7 +107,7 @@ A figure without a value (no contour, no fit, a cascade that never falls 3 dB wi
 
 The search bisects in ITUNE only, so every Z code must be on the grid. On the test model of `tests/figures.test` (p1 = 36, p2 = 48, z1 = 1 GHz, Z codes spread geometrically over 2.7 to 12.5 GHz, A from 0.08 to 0.80), every code at ITUNE 0 and 100 µA with 8 midpoints lands within 1e-4 of the closed form in 112 runs. With only the codes 0, 8, 16, 24 and 31 it misses fn_high_ghz, which lies on code 22 (15.12 GHz), and reads 9.82 GHz. That case and a second one, where every coarse bracket reads beyond its refined value, stand in `tests/misses`.
 
-**Cascade.** bw_ghz is the first frequency at which the response falls 3 dB below its value at 0.1 GHz, interpolated between samples in log f and dB, and peaking_db is the largest rise above that value among the samples. Since the peak is not interpolated, it reads low between samples: at 20 points a decade a second order reads 0.018 dB low at xi = 0.3 and 0.005 dB low at xi = 0.45 (`tclsh tests/run.tcl figures.test` at commit a95eaeb, test `figures-peaking-sampled`), so a cascade bench must sample its peak densely. dip_db is the deepest fall below the 0.1 GHz value at any sample under the last local maximum before the first sample below −3 dB, and 0 where the response has no local maximum there (design review U4). A local maximum is a sample above the one before it and not below the one after it. A response that peaks near 100 MHz, falls 2.4 dB at 6 GHz and recovers to −0.3 dB reads a dip of 2.4 dB, not 0. The bench also takes the same dip over the whole sweep (sweep_dip_db), which sees a dip that falls through −3 dB and recovers. That figure steers the search below and is not printed.
+**Cascade.** bw_ghz is the first frequency at which the response falls 3 dB below its value at 0.1 GHz, interpolated between samples in log f and dB, and peaking_db is the largest rise above that value among the samples. Since the peak is not interpolated, it reads low between samples: at 20 points a decade a second order reads 0.018 dB low at xi = 0.3 and 0.005 dB low at xi = 0.45 (`tclsh tests/run.tcl figures.test` at commit a95eaeb, test `figures-peaking-sampled`), so a cascade bench must sample its peak densely. dip_db is the deepest fall below the 0.1 GHz value at any sample under the last local maximum before the first sample below −3 dB, and 0 where the response has no local maximum there (design review U4). A local maximum is a sample above the one before it and not below the one after it. A response that peaks near 100 MHz, falls 2.4 dB at 6 GHz and recovers to −0.3 dB reads a dip of 2.4 dB, not 0. Where the response never falls below −3 dB, its last sample counts as a local maximum if it lies above the one before it, because the response then recovers beyond the sweep. A response that falls 2.5 dB and climbs back until 60 GHz therefore reads a dip of 2.5 dB and loses to a flat setting, where it would otherwise read 0 and rank above every bandwidth. The bench also takes the same dip over the whole sweep (sweep_dip_db), which sees a dip that falls through −3 dB and recovers. That figure steers the search below and is not printed.
 
 `dz::figures::choose` applies the calibration rule of the plan. It takes the setting with the largest bandwidth whose response stays within 1 dB of its 0.1 GHz value in band (peaking_db and dip_db both at most 1 dB), else the widest within 1.5 dB, else the one with the least peaking. The cascade rows allow 1.5 dB of peaking, so a flat setting leaves 0.5 dB for drift after the calibration. The 1 dB and the 1.5 dB each stand once, as `dz::figures::flat_limit_db` and `dz::figures::peaking_limit_db`, which the cascade bench, its post script and `make fault-model` all read. The rule needs no fit, so a cascade with real zeros (the low-pass sign flipped) still gets every figure (design review R3). bw_pass is 1 where bw_ghz is at or above the floor and 0 below it.
 
@@ -115,7 +115,7 @@ Note that a setting whose response falls through −3 dB inside its dip has no l
 
 `dz::figures::calibrate` finds the setting without knowledge of the VCSEL. It measures every fourth Z code and code 31 at ITUNE 2.5, 10 and 50 µA (`dz::figures::calibration_codes` and `calibration_itunes`). On each code the peaking falls as ITUNE rises, and the widest flat setting lies where it falls to 1 dB, unless the response dips too far there. The best coarse code is the one whose coarse point just below that fall is widest among those that dip no more than 1 dB, or, where no code has such a pair, the code of the setting that `choose` takes. ITUNE is bisected on it in four geometric steps between the two coarse values, for the least ITUNE within 1 dB of peaking. The dip at that ITUNE (over the whole sweep) decides the next code. A higher Z code gives a shallower dip, so the second code lies one coarse step above a code that dips more than 1 dB and one step below a flat one. The third code is read off a straight line through the logarithms of the first two dips, and is bisected in the bracket of the nearest coarse code. Between a flat code and one that dips too far, it is where the line reaches 1 dB, taken on the flat side. Below two flat codes it is where the line reaches 1 dB, at most two coarse steps down. Above two codes that dip too far it is where the line reaches 0.5 dB, with no bound. Where the dip shrinks slowly at first, that line runs past the first flat code and costs about 0.3 GHz a code (2.4 GHz at the slow corner with a VCSEL of 10 GHz and xi 0.7, `calibration-third-overshoot` in `tests/misses`). A bound of two coarse steps stopped on code 20 at the slow corner and 1.35 V with xi 0.7, which dips 1.01 dB, so no wide setting was flat and the calibration took one of 9.33 GHz. Where every coarse point of a code peaks more than 1 dB, its bracket is the pair that falls onto the least peaking point, because the low-pass path can raise a hump above 1 dB again at 50 µA and hide a flat valley between two coarse values. This happens under the halved degeneration at the slow corner with a VCSEL of 6 GHz and xi 0.4, where Z code 0 peaks 2.34 dB at 10 µA and 1.04 dB at 50 µA, and the bisection finds 0.58 dB and 21.3 GHz at 12.2 µA (`signoff sim signoff/equalizer.toml cascade --corner slow --samples 0 --at vcsel_wn_ghz=6 --at vcsel_xi=0.4` on a copy with `tests/faults/halved_degeneration.patch` applied whose benches and cells equal those of commit f75d3ea). Without that bracket the calibration took 7.07 GHz there. With the P trim and its check this takes at most 47 AC runs. The plan bisects the best coarse code and its neighbours; the codes here are chosen from the dips found, because the coarse point below the fall of peaking often lies far below it and dips less than the setting found by bisection, so the best coarse code tends to lie below the best code.
 
-**Eye.** The package `deltazeros::eye` (`benches/eye_diagram.tcl`) gives PRBS7 (x^7 + x^6 + 1, 64 ones and 63 zeros, runs of 7 ones and 6 zeros), the piecewise-linear source of a bit list, and the eye of a record against the bits that were sent. The record is interpolated at every instant k T + d for each judged bit k, for latencies d from 0 to 4 T in steps of T/64. The best latency has the largest difference between the lowest one and the highest zero. The height is that difference over the settled swing, the difference of the record's mean over the last quarter of the longest run of ones and of zeros. The width is the span of latencies around the best one at which every one lies above and every zero below the middle of the settled levels. A pure delay reads a height of 1. A first-order channel of time constant τ driven by bits of period T reads 1 − 2 e^(−T/τ), because the worst one follows the longest run of zeros and the worst zero the longest run of ones, each sampled at the end of its bit (0.7293 at τ = T/2). An output inverted against the bits reads a negative height and no width, and one that does not respond is refused.
+**Eye.** The package `deltazeros::eye` (`benches/eye_diagram.tcl`) gives PRBS7 (x^7 + x^6 + 1, 64 ones and 63 zeros, runs of 7 ones and 6 zeros), the piecewise-linear source of a bit list, and the eye of a record against the bits that were sent. The record is interpolated at every instant k T + d for each judged bit k, for latencies d from 0 to 4 T in steps of T/64. The best latency has the largest difference between the lowest one and the highest zero. The height is that difference over the settled swing, the difference of the record's mean over the last quarter of the longest run of ones and of zeros. The width is the span of latencies around the best one at which every one lies above and every zero below the middle of the settled levels. A pure delay reads a height of 1. A first-order channel of time constant τ driven by bits of period T reads 1 − 2 e^(−T/τ), because the worst one follows the longest run of zeros and the worst zero the longest run of ones, each sampled at the end of its bit (0.7293 at τ = T/2). An output inverted against the bits reads a negative height and no width. An output whose settled swing is under 1 mV (`dz::eye::swing_floor`) does not respond and is refused, so that a dead output with a little noise is never divided by its noise. The benches' outputs swing 0.1 V and more.
 
 **Input range.** `make compression` (`benches/compression.tcl`) drives the calibrated cascade bench with a sine at 1 and 10 GHz and takes the fundamental of the differential output by a DFT over whole periods (`deltazeros::compression`, `benches/compression_figures.tcl`). The 1 dB point is the first amplitude, interpolated in dB, at which the gain has moved 1 dB either way from its value at 10 mV.
 
