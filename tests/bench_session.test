@@ -51,6 +51,10 @@ test session-ac-no-points {a linear sweep of no points is refused} -body {
     try_analysis no_points {ac lin 0 1g 1g}
 } -result {'ac lin 0 1g 1g' asks for '0' points, not a whole number of at least 1}
 
+test session-ac-equal-ends {a logarithmic sweep from 1 GHz to 1 GHz is refused} -body {
+    try_analysis equal_ends {ac dec 10 1g 1g}
+} -result {'ac dec 10 1g 1g' starts at or above its stop frequency}
+
 test session-ac-one-point {one point at one frequency runs} -body {
     try_analysis one_point {ac lin 1 1meg 1meg}
 } -result ok
@@ -109,6 +113,16 @@ test session-band-long {a sweep that runs past its stop is refused} -body {
     dz::session::check_band {ac dec 10 1g 10g} $one_decade 1.000000e+09 1.0001e+10
 } -returnCodes error -result {'ac dec 10 1g 10g' ran from 1.000000e+09 to 1.0001e+10 Hz, not from 1e+09 to 1e+10 Hz}
 
+# The band is held to 1e-6 of its ends
+test session-band-tolerance {ends 0.5e-6 off are taken, and ends 2e-6 off are refused} -body {
+    set last_from [dict get $one_decade last_from]
+    lmap {first last} [list 1e9 [expr {1e10 * (1 + 0.5e-6)}] 1e9 [expr {1e10 * (1 + 2e-6)}] \
+            [expr {1e9 * (1 + 0.5e-6)}] 1e10 [expr {1e9 * (1 + 2e-6)}] 1e10 \
+            1e9 [expr {$last_from * (1 - 0.5e-6)}] 1e9 [expr {$last_from * (1 - 2e-6)}]] {
+        catch {dz::session::check_band {ac dec 10 1g 10g} $one_decade $first $last}
+    }
+} -result {0 1 0 1 0 1}
+
 test session-band-late-start {a sweep that starts above its start is refused} -body {
     dz::session::check_band {ac dec 10 1g 10g} $one_decade 1.0001e+09 1.000000e+10
 } -returnCodes error -result {'ac dec 10 1g 10g' ran from 1.0001e+09 to 1.000000e+10 Hz, not from 1e+09 to 1e+10 Hz}
@@ -135,6 +149,45 @@ test session-limit {with a limit of 2, a third AC run is refused} -body {
     dz::session::stop
     set results
 } -result {0 {} 0 {} 1 {the bench has used its 2 AC runs}}
+
+# Budget and sweep of a calibrating bench
+set kept_sweep $dz::session::sweep
+
+# Put back the session's own sweep
+proc restore_sweep {} {
+    dz::session::stop
+    set dz::session::sweep $::kept_sweep
+}
+
+test session-cascade-runs-budget {a calibrating bench may take exactly 50 AC runs, and the 51st is refused} -body {
+    puts "running 51 AC runs on an RC deck after cascade_runs"
+    rc_session cascade_budget
+    dz::session::cascade_runs
+    set taken 0
+    set refusal {}
+    for {set run 1} {$run <= 51} {incr run} {
+        if {[catch {dz::session::ac [list out.dat v(out)]} refusal]} break
+        incr taken
+    }
+    puts "$taken runs taken, then: $refusal"
+    list $taken $refusal
+} -cleanup {
+    restore_sweep
+} -result {50 {the bench has used its 50 AC runs}}
+
+# A sweep of 60 points a decade over the 2.78 decades from 0.1 to 60 GHz
+# takes 167 samples, and one of 40 points a decade 112
+test session-cascade-runs-sweep {a calibrating bench sweeps 60 points a decade from 0.1 to 60 GHz} -body {
+    puts "running one AC run on an RC deck after cascade_runs"
+    rc_session cascade_sweep
+    dz::session::cascade_runs
+    dz::session::ac [list out.dat v(out)]
+    set samples [dz::session::samples out.dat]
+    puts [format "%d samples from %g to %g GHz" [llength $samples] [lindex $samples 0 0] [lindex $samples end 0]]
+    list [llength $samples] [format %.4g [lindex $samples 0 0]] [format %.4g [lindex $samples end 0]]
+} -cleanup {
+    restore_sweep
+} -result {167 0.1 60}
 
 # Corner header written for runs outside signoff
 test session-header-slow {the header of the slow corner at 85 C and 1.35 V names each library line by line} -body {
@@ -235,6 +288,27 @@ test session-transient-run {a run to its stop writes both outputs, read back fro
     dz::session::stop
 } -match glob -result {0 2e-09 1 {within: *}}
 
+# The step is also the largest time step, so the smooth RC charge is still
+# written every 10 ps or finer
+test session-transient-largest-step {the RC charge is written with no time step over 10 ps} -body {
+    puts "running a transient of an RC step, reading its time steps"
+    step_session transient_steps
+    dz::session::transient 1e-11 2e-9 {out.dat v(out)}
+    set largest 0.0
+    set previous {}
+    foreach pair [dz::session::waveform out.dat] {
+        set time [lindex $pair 0]
+        if {$previous ne ""} {
+            set largest [expr {max($largest, $time - $previous)}]
+        }
+        set previous $time
+    }
+    puts [format "largest time step %.4g s" $largest]
+    expr {$largest <= 1e-11 * (1 + 1e-6)}
+} -cleanup {
+    dz::session::stop
+} -result 1
+
 # A breakpoint set before the run halts ngspice at 1 ns without an error line
 test session-transient-short {a run that halts before its stop is refused and writes no output} -body {
     puts "running a transient that halts at 1 ns"
@@ -246,6 +320,16 @@ test session-transient-short {a run that halts before its stop is refused and wr
 } -cleanup {
     dz::session::stop
 } -result {1 1 0}
+
+test session-transient-halted-late {a run that halts at 1.99 of 2 ns is refused} -body {
+    puts "running a transient that halts at 1.99 ns"
+    step_session transient_late
+    dz::session::command "stop when time > 1.99n"
+    set failed [catch {dz::session::transient 1e-11 2e-9 {out.dat v(out)}} message]
+    list $failed [string match "the transient stopped before 2e-09 s:*" $message]
+} -cleanup {
+    dz::session::stop
+} -result {1 1}
 
 # The tran line carries six digits of the stop and print reads back seven,
 # so the check must allow for both

@@ -89,6 +89,12 @@ test compression-first-crossing {of an expansion then a compression, or the reve
         [point {10 0 50 0.5 100 -1.5 200 3.0}] [point {200 3.0 10 0 100 -1.5 50 0.5}]
 } -result {{expansion 87.5} {expansion 87.5} {compression 87.5} {compression 87.5}}
 
+# 20 log10(0.1) is -20 dB exactly, so a limit of 20 dB is reached at 2
+test compression-at-limit {a gain that falls exactly by the limit compresses at that amplitude} -body {
+    set figures [dz::compression::one_db_point {{1 1.0} {2 0.1}} 20]
+    list [dict get $figures kind] [dict get $figures amplitude]
+} -result {compression 2.0}
+
 test compression-never {a table that stays within 1 dB has no 1 dB point} -body {
     set figures [dz::compression::one_db_point [table {10 0 100 -0.3 200 -0.9 400 0.5}]]
     list [dict get $figures kind] [dict get $figures amplitude] \
@@ -105,6 +111,13 @@ test compression-bad-record {a garbled sample, an empty record and a record shor
     }
     return $results
 } -match glob -result {1 {fundamental: sample 50 '5e-11 high' is not a pair of numbers *} 1 {fundamental: the record holds 0 samples, fewer than two} 1 {fundamental: the record runs from 0 to 8e-10 s, 0.8 periods, and does not cover 1 periods from 0 s} 1 {fundamental: the record runs from 0 to 2e-09 s, 2 periods, and does not cover 2 periods from 5e-10 s}}
+
+test compression-record-edge {a record 0.5% of a period short of its two periods is refused, and one that reaches them is measured} -body {
+    set short [record {1 0.3 0.0} [expr {1.995 * $period}]]
+    set whole [record {1 0.3 0.0} [expr {2.0 * $period}]]
+    list [catch {dz::compression::fundamental $short $frequency 0 2} message] $message \
+        [near [dict get [dz::compression::fundamental $whole $frequency 0 2] amplitude] 0.3 3e-4 "amplitude"]
+} -result {1 {fundamental: the record runs from 0 to 1.995e-09 s, 2 periods, and does not cover 2 periods from 0 s} 1}
 
 test compression-bad-frequency {a frequency that is zero, negative or not a number, and periods that are not a positive whole number are refused} -body {
     set samples [record {1 0.3 0.0} 2e-9]

@@ -297,6 +297,8 @@ The poles and gains that `make sizing` and `make fault-model` print are measured
 
 The impedance measurement leaves its current source off again, and a source left on (`alter iout ac=1`) turns the z2, p2, transconductance and A cases red, because every later measurement then sees the current as well as the input.
 
+`tests/bench_scripts.test` runs the bench scripts themselves, as the sign-off runs them, on a second stand-in (`tests/cases/standin_bench.spice`) whose whole gain is proportional to absolute temperature and whose output still settles from an offset during the first judged PRBS7 period. The eye bench's printed height and width must equal `dz::eye::measure` of its own record from bit 127, which the settling offset tells from bit 128, and its `vcb_hp_min_v` must be the least value of both records. The hold bench runs on a header at 60 °C, and the 0.1 GHz value of each run of the chosen setting must read 27, −40 and 85 °C against the same setting run at 27 °C. The calibration is run with the trim and every AC run stubbed, and must measure the nine calibration codes at 2.5, 10 and 50 µA on `v(light)`. `tests/bench_session.test` holds `dz::session::cascade_runs` to 50 AC runs, the 51st refused, and to 60 points a decade from 0.1 to 60 GHz.
+
 `tests/bench_trim.test` also holds the P trim itself to design review R2: with the stage-1 loads of the low-pass path shortened by a fifth, which puts its pole about 25% above p1, the trim at tt moves from code 8 to code 11 and lands at 45.24 GHz against a p1 of 45.63 GHz, as the design lands at 45.28 GHz (`trim-brings-pole-back`, `tclsh tests/run.tcl bench_trim.test` at commit 86af24c; the test allows 5%, about one code step).
 
 The bank's Q on the schematic lies 3.9% above the hand value, because the switch's own junction and overlap capacitance shunts its channel. Note that the schematic meets the Q row at tt (5.28) and the extracted cell does not (4.64), so the extracted wiring costs about 12% of Q.
