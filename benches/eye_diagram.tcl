@@ -6,10 +6,11 @@ namespace eval dz::eye {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable period 127
 
-    # Least settled swing of an output that responds, in V. The benches'
-    # outputs swing 0.1 V and more, and a dead output still shows rounding
-    # and solver noise far below this.
-    variable swing_floor 1e-3
+    # Least settled swing of an output that responds, in V. The least swing
+    # of a working output in the sign-off is 3.6 mV (the block at the fast
+    # corner, 100 mV in), and a dead output shows only rounding and solver
+    # noise, under ngspice's voltage tolerance of 1 uV.
+    variable swing_floor 1e-4
 }
 
 # Give one period of PRBS7 (x^7 + x^6 + 1) from a seed

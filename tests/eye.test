@@ -263,7 +263,7 @@ test eye-swapped-bits {a true output judged against the bits swapped reads close
 test eye-flat-output {an output that does not respond is refused} -body {
     list [catch {measure [lmap sample $delay_record {list [lindex $sample 0] 0.1}]} message options] $message \
         [dict get $options -errorcode]
-} -result {1 {measure: the ones settle at 0.1 V and the zeros at 0.1 V, a swing under the floor of 0.001 V, so the output does not respond} {DZ EYE FLAT}}
+} -result {1 {measure: the ones settle at 0.1 V and the zeros at 0.1 V, a swing under the floor of 0.0001 V, so the output does not respond} {DZ EYE FLAT}}
 
 # Judged from bit 200 or 254 the two settling windows of a constant 0.1 V
 # average 1.4e-17 V apart, and from bit 127 those of 0.3 V and 0.7 V do

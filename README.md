@@ -119,7 +119,7 @@ Five testbenches in `benches/` hold it to the specification and to its use. Each
 
 The cascade bench's VCSEL is the reference (wn/2π 8 GHz, xi 0.45) unless a row sets `vcsel_wn_ghz` and `vcsel_xi` with `at`. Its calibration knows nothing of the VCSEL. It measures every fourth Z code and code 31 at ITUNE 2.5, 10 and 50 µA, bisects ITUNE in four steps on the best of these codes and on two more codes chosen from the dips it finds, and keeps the widest setting whose response stays within 1 dB of its 0.1 GHz value, so 0.5 dB of the rows' 1.5 dB is left for drift ([doc/equations.md](doc/equations.md) gives the rule and the search). It prints dip_db, the deepest mid-band fall below the 0.1 GHz value, beside bw_ghz and peaking_db.
 
-The eye height is taken at the sampling instant that opens the eye most: the lowest sample of a sent one less the highest sample of a sent zero, over the settled swing, which is the difference of the mean levels over the last quarter of the longest run of ones and of zeros. The eye width is the span of sampling instants, in UI, over which every one lies above and every zero below the middle of the settled levels. Both are measured by `benches/eye_diagram.tcl` in steps of 1/64 UI. An output that is inverted against the bits reads a negative height and no width, and one whose settled swing is under 1 mV does not respond and has no eye figures.
+The eye height is taken at the sampling instant that opens the eye most: the lowest sample of a sent one less the highest sample of a sent zero, over the settled swing, which is the difference of the mean levels over the last quarter of the longest run of ones and of zeros. The eye width is the span of sampling instants, in UI, over which every one lies above and every zero below the middle of the settled levels. Both are measured by `benches/eye_diagram.tcl` in steps of 1/64 UI. An output that is inverted against the bits reads a negative height and no width, and one whose settled swing is under 0.1 mV does not respond and has no eye figures.
 
 An analysis that ngspice refuses stops the bench with an error, so the run fails and is never read as a figure. ngspice runs a garbled AC line (a start above the stop, no stop, no points, an unknown suffix) with default values and only a warning, so the session reads each AC line itself and refuses any that is not `ac dec|oct|lin POINTS START STOP` with a rising band, stops on the warning "ngspice assumes default parameter(s)", and after each sweep checks that it ran from its start to within one step of its stop. It also stops when a bench reaches its budget of AC runs.
 

@@ -115,7 +115,7 @@ Note that a setting whose response falls through −3 dB inside its dip has no l
 
 `dz::figures::calibrate` finds the setting without knowledge of the VCSEL. It measures every fourth Z code and code 31 at ITUNE 2.5, 10 and 50 µA (`dz::figures::calibration_codes` and `calibration_itunes`). On each code the peaking falls as ITUNE rises, and the widest flat setting lies where it falls to 1 dB, unless the response dips too far there. The best coarse code is the one whose coarse point just below that fall is widest among those that dip no more than 1 dB, or, where no code has such a pair, the code of the setting that `choose` takes. ITUNE is bisected on it in four geometric steps between the two coarse values, for the least ITUNE within 1 dB of peaking. The dip at that ITUNE (over the whole sweep) decides the next code. A higher Z code gives a shallower dip, so the second code lies one coarse step above a code that dips more than 1 dB and one step below a flat one. The third code is read off a straight line through the logarithms of the first two dips, and is bisected in the bracket of the nearest coarse code. Between a flat code and one that dips too far, it is where the line reaches 1 dB, taken on the flat side. Below two flat codes it is where the line reaches 1 dB, at most two coarse steps down. Above two codes that dip too far it is where the line reaches 0.5 dB, with no bound. Where the dip shrinks slowly at first, that line runs past the first flat code and costs about 0.3 GHz a code (2.4 GHz at the slow corner with a VCSEL of 10 GHz and xi 0.7, `calibration-third-overshoot` in `tests/misses`). A bound of two coarse steps stopped on code 20 at the slow corner and 1.35 V with xi 0.7, which dips 1.01 dB, so no wide setting was flat and the calibration took one of 9.33 GHz. Where every coarse point of a code peaks more than 1 dB, its bracket is the pair that falls onto the least peaking point, because the low-pass path can raise a hump above 1 dB again at 50 µA and hide a flat valley between two coarse values. This happens under the halved degeneration at the slow corner with a VCSEL of 6 GHz and xi 0.4, where Z code 0 peaks 2.34 dB at 10 µA and 1.04 dB at 50 µA, and the bisection finds 0.58 dB and 21.3 GHz at 12.2 µA (`signoff sim signoff/equalizer.toml cascade --corner slow --samples 0 --at vcsel_wn_ghz=6 --at vcsel_xi=0.4` on a copy with `tests/faults/halved_degeneration.patch` applied whose benches and cells equal those of commit f75d3ea). Without that bracket the calibration took 7.07 GHz there. With the P trim and its check this takes at most 47 AC runs. The plan bisects the best coarse code and its neighbours; the codes here are chosen from the dips found, because the coarse point below the fall of peaking often lies far below it and dips less than the setting found by bisection, so the best coarse code tends to lie below the best code.
 
-**Eye.** The package `deltazeros::eye` (`benches/eye_diagram.tcl`) gives PRBS7 (x^7 + x^6 + 1, 64 ones and 63 zeros, runs of 7 ones and 6 zeros), the piecewise-linear source of a bit list, and the eye of a record against the bits that were sent. The record is interpolated at every instant k T + d for each judged bit k, for latencies d from 0 to 4 T in steps of T/64. The best latency has the largest difference between the lowest one and the highest zero. The height is that difference over the settled swing, the difference of the record's mean over the last quarter of the longest run of ones and of zeros. The width is the span of latencies around the best one at which every one lies above and every zero below the middle of the settled levels. A pure delay reads a height of 1. A first-order channel of time constant τ driven by bits of period T reads 1 − 2 e^(−T/τ), because the worst one follows the longest run of zeros and the worst zero the longest run of ones, each sampled at the end of its bit (0.7293 at τ = T/2). An output inverted against the bits reads a negative height and no width. An output whose settled swing is under 1 mV (`dz::eye::swing_floor`) does not respond and is refused, so that a dead output with a little noise is never divided by its noise. The benches' outputs swing 0.1 V and more.
+**Eye.** The package `deltazeros::eye` (`benches/eye_diagram.tcl`) gives PRBS7 (x^7 + x^6 + 1, 64 ones and 63 zeros, runs of 7 ones and 6 zeros), the piecewise-linear source of a bit list, and the eye of a record against the bits that were sent. The record is interpolated at every instant k T + d for each judged bit k, for latencies d from 0 to 4 T in steps of T/64. The best latency has the largest difference between the lowest one and the highest zero. The height is that difference over the settled swing, the difference of the record's mean over the last quarter of the longest run of ones and of zeros. The width is the span of latencies around the best one at which every one lies above and every zero below the middle of the settled levels. A pure delay reads a height of 1. A first-order channel of time constant τ driven by bits of period T reads 1 − 2 e^(−T/τ), because the worst one follows the longest run of zeros and the worst zero the longest run of ones, each sampled at the end of its bit (0.7293 at τ = T/2). An output inverted against the bits reads a negative height and no width. An output whose settled swing is under 0.1 mV (`dz::eye::swing_floor`) does not respond and is refused, so that a dead output with a little noise is never divided by its noise. The least settled swing of a working output is 3.6 mV, at the fast corner with 100 mV in (`signoff run signoff/equalizer.toml` at commit e2256e7), and ngspice resolves voltages to 1 µV.
 
 **Input range.** `make compression` (`benches/compression.tcl`) drives the calibrated cascade bench with a sine at 1 and 10 GHz and takes the fundamental of the differential output by a DFT over whole periods (`deltazeros::compression`, `benches/compression_figures.tcl`). The 1 dB point is the first amplitude, interpolated in dB, at which the gain has moved 1 dB either way from its value at 10 mV.
 
