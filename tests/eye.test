@@ -265,6 +265,8 @@ test eye-flat-output {an output that does not respond is refused} -body {
         [dict get $options -errorcode]
 } -result {1 {measure: the ones settle at 0.1 V and the zeros at 0.1 V, a swing under the floor of 0.0001 V, so the output does not respond} {DZ EYE FLAT}}
 
+set floor_kept $dz::eye::swing_floor
+
 # Judged from bit 200 or 254 the two settling windows of a constant 0.1 V
 # average 1.4e-17 V apart, and from bit 127 those of 0.3 V and 0.7 V do
 test eye-flat-window-moved {a constant output is refused wherever its settling windows lie} -body {
@@ -297,6 +299,15 @@ test eye-swing-floor {a swing 1% over the floor is measured and one 1% under it 
         }
     }
 } -result {{1 1} {refused {DZ EYE FLAT}}}
+
+# The floor itself responds; only a swing under it is refused
+test eye-swing-at-floor {a swing exactly on the floor is measured} -body {
+    set record [delayed $bits 7.3e-12 0.0 1e-4]
+    set dz::eye::swing_floor [dict get [measure $record] swing]
+    list [catch {measure $record} result] [near [dict get $result height] 1.0 1e-9 "height"]
+} -cleanup {
+    set dz::eye::swing_floor $floor_kept
+} -result {0 1}
 
 puts "refusing short and broken records"
 

@@ -63,6 +63,7 @@ set fault_runs {
     empty runner_clean_misses runner_empty.test
     dead runner_dead_misses runner_dead.test
     elsewhere runner_elsewhere_misses runner_clean.test
+    pattern runner_pattern_misses runner_clean.test
 }
 foreach {fault misses probe} $fault_runs {
     set fault_result($fault) [run_probe $misses $probe]
@@ -131,6 +132,15 @@ test runner-miss-elsewhere {a listed miss of a file that was not run is left alo
     lassign $fault_result(elsewhere) code lines
     list $code [lrange $lines end-2 end]
 } -result {0 {{  pass probe-clean-pass} {0 listed misses} {1 passed, 0 failed}}}
+
+# This case is named from a variable, so the runner reads its name as the
+# pattern runner-named-*, which the listed name must match
+foreach kind {pattern} {
+    test runner-named-$kind {a listed miss of a file that was not run, named there from a variable, is left alone} -body {
+        lassign $fault_result(pattern) code lines
+        list $code [lrange $lines end-2 end]
+    } -result {0 {{  pass probe-clean-pass} {0 listed misses} {1 passed, 0 failed}}}
+}
 
 test runner-misses-missing {a misses file that cannot be read stops the runner} -body {
     set code [catch {exec [info nameofexecutable] [file join $root tests run.tcl] -misses [file join $root tests cases nokit_misses] 2>@1} output]

@@ -107,7 +107,7 @@ A figure without a value (no contour, no fit, a cascade that never falls 3 dB wi
 
 The search bisects in ITUNE only, so every Z code must be on the grid. On the test model of `tests/figures.test` (p1 = 36, p2 = 48, z1 = 1 GHz, Z codes spread geometrically over 2.7 to 12.5 GHz, A from 0.08 to 0.80), every code at ITUNE 0 and 100 µA with 8 midpoints lands within 1e-4 of the closed form in 112 runs. With only the codes 0, 8, 16, 24 and 31 it misses fn_high_ghz, which lies on code 22 (15.12 GHz), and reads 9.82 GHz. That case and a second one, where every coarse bracket reads beyond its refined value, stand in `tests/misses`.
 
-**Cascade.** bw_ghz is the first frequency at which the response falls 3 dB below its value at 0.1 GHz, interpolated between samples in log f and dB, and peaking_db is the largest rise above that value among the samples. Since the peak is not interpolated, it reads low between samples: at 20 points a decade a second order reads 0.018 dB low at xi = 0.3 and 0.005 dB low at xi = 0.45 (`tclsh tests/run.tcl figures.test` at commit a95eaeb, test `figures-peaking-sampled`), so a cascade bench must sample its peak densely. dip_db is the deepest fall below the 0.1 GHz value at any sample under the last local maximum before the first sample below −3 dB, and 0 where the response has no local maximum there (design review U4). A local maximum is a sample above the one before it and not below the one after it. A response that peaks near 100 MHz, falls 2.4 dB at 6 GHz and recovers to −0.3 dB reads a dip of 2.4 dB, not 0. Where the response never falls below −3 dB, its last sample counts as a local maximum if it lies above the one before it, because the response then recovers beyond the sweep. A response that falls 2.5 dB and climbs back until 60 GHz therefore reads a dip of 2.5 dB and loses to a flat setting, where it would otherwise read 0 and rank above every bandwidth. The bench also takes the same dip over the whole sweep (sweep_dip_db), which sees a dip that falls through −3 dB and recovers. That figure steers the search below and is not printed.
+**Cascade.** bw_ghz is the first frequency at which the response falls 3 dB below its value at 0.1 GHz, interpolated between samples in log f and dB, and peaking_db is the largest rise above that value among the samples. Since the peak is not interpolated, it reads low between samples: at 20 points a decade a second order reads 0.018 dB low at xi = 0.3 and 0.005 dB low at xi = 0.45 (`tclsh tests/run.tcl figures.test` at commit a95eaeb, test `figures-peaking-sampled`), so a cascade bench must sample its peak densely. dip_db is the deepest fall below the 0.1 GHz value at any sample under the last local maximum before the first sample below −3 dB, and 0 where the response has no local maximum there (design review U4). A local maximum is a sample above the one before it and not below the one after it. A response that peaks near 100 MHz, falls 2.4 dB at 6 GHz and recovers to −0.3 dB reads a dip of 2.4 dB, not 0. Where the response never falls below −3 dB, its last sample counts as a local maximum if it lies above the one before it, because the response then recovers beyond the sweep. A response that falls 2.5 dB and climbs back until 60 GHz therefore reads a dip of 2.5 dB and loses to a flat setting, where it would otherwise read 0 and rank above every bandwidth. The bench also takes the same dip over the whole sweep (sweep_dip_db), which sees a dip that falls through −3 dB and recovers. After a crossing only a local maximum inside the sweep closes that dip, because a rise at the last sample may be feedthrough. That figure steers the search below and is not printed.
 
 `dz::figures::choose` applies the calibration rule of the plan. It takes the setting with the largest bandwidth whose response stays within 1 dB of its 0.1 GHz value in band (peaking_db and dip_db both at most 1 dB), else the widest within 1.5 dB, else the one with the least peaking. The cascade rows allow 1.5 dB of peaking, so a flat setting leaves 0.5 dB for drift after the calibration. The 1 dB and the 1.5 dB each stand once, as `dz::figures::flat_limit_db` and `dz::figures::peaking_limit_db`, which the cascade bench, its post script and `make fault-model` all read. The rule needs no fit, so a cascade with real zeros (the low-pass sign flipped) still gets every figure (design review R3). bw_pass is 1 where bw_ghz is at or above the floor and 0 below it.
 
