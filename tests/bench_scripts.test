@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require deltazeros::session
 package require deltazeros::figures
 package require deltazeros::eye
+package require deltazeros::block
 
 set runs [file join $root build tests bench_scripts]
 file delete -force $runs
@@ -91,7 +92,8 @@ test bench-eye-least-vcb {the eye bench prints the least collector-base voltage 
 # Hold bench
 # The stand-in's gain is proportional to absolute temperature and the
 # header's .temp 60 is none of the bench's temperatures, so the 0.1 GHz value
-# of each response reads the temperature of its run. The reference is the
+# of each response (its real part, which the PTAT factor scales as it does
+# the whole response) reads the temperature of its run. The reference is the
 # chosen setting run here on a header at 27 C, without set_temperature.
 proc reference_value {code p_code itune} {
     set deck [dz::session::deck [file join $::root build benches cascade.spice] [standin_header 27] \
@@ -103,18 +105,9 @@ proc reference_value {code p_code itune} {
     dz::session::set_code z 5 $code
     dz::session::set_itune $itune
     dz::session::ac [list reference.dat {v(light)}]
-    set value [low_frequency_value [dz::session::samples reference.dat]]
+    set value [dz::block::low_frequency [dz::session::samples reference.dat]]
     dz::session::stop
     return $value
-}
-
-# Take the magnitude of the first sample, which must lie at 0.1 GHz
-proc low_frequency_value {samples} {
-    lassign [lindex $samples 0] f re im
-    if {abs($f - 0.1) > 1e-9} {
-        error "the response begins at $f GHz, not 0.1 GHz"
-    }
-    expr {hypot($re, $im)}
 }
 
 test bench-hold-temperatures {the hold bench calibrates at 27 C and runs the chosen setting at -40 and 85 C} -body {
@@ -133,7 +126,7 @@ test bench-hold-temperatures {the hold bench calibrates at 27 C and runs the cho
         set stem [lindex [regexp -inline {^(.*)_z[0-9]+_i} $file] 1]
         set celsius [dict get {cascade 27 hold_cold -40 hold_hot 85} $stem]
         set expected [expr {$reference * ($celsius + $::kelvin) / (27 + $::kelvin)}]
-        lappend results $stem [verdict [low_frequency_value [dz::session::samples $file]] $expected 1e-5 \
+        lappend results $stem [verdict [dz::block::low_frequency [dz::session::samples $file]] $expected 1e-5 \
             "at 0.1 GHz, $file read against $celsius C"]
     }
     set results

@@ -90,6 +90,17 @@ proc expected_keys {shape bisected} {
     lsort $found
 }
 
+# Give the codes of the bisections after the coarse pass, in their order
+proc bisected_codes {settings coarse_count} {
+    set order {}
+    foreach setting [lrange $settings $coarse_count end] {
+        if {[lindex $order end] ne [dict get $setting z_code]} {
+            lappend order [dict get $setting z_code]
+        }
+    }
+    return $order
+}
+
 proc codes_of {settings} {
     lsort -integer -unique [lmap setting $settings {dict get $setting z_code}]
 }
@@ -108,13 +119,8 @@ test calibration-measured-set {the calibration measures the coarse grid, then fo
 
 test calibration-measured-order {the coarse grid comes first and the bisections follow code by code} -body {
     set settings [run_calibration $falling_dip]
-    set order {}
-    foreach setting [lrange $settings 27 end] {
-        if {[lindex $order end] ne [dict get $setting z_code]} {
-            lappend order [dict get $setting z_code]
-        }
-    }
-    list [expr {[lsort [keys [lrange $settings 0 26]]] eq [expected_keys $falling_dip {}]}] $order
+    list [expr {[lsort [keys [lrange $settings 0 26]]] eq [expected_keys $falling_dip {}]}] \
+        [bisected_codes $settings 27]
 } -result {1 {12 8 9}}
 
 test calibration-chosen {choose takes code 9, which dips 0.97 dB, at the least ITUNE found within 1 dB} -body {
@@ -187,13 +193,7 @@ proc exact_dip {code itune} {
 
 test calibration-walk-dip-at-limit {a first code whose flat edge dips exactly 1 dB is flat, so the walk goes one coarse step down} -body {
     set settings [dz::figures::calibrate exact_dip {0 4 8 12 16} $coarse_itunes 4 {apply {{line} {}}}]
-    set codes {}
-    foreach setting [lrange $settings 15 end] {
-        if {[lindex $codes end] ne [dict get $setting z_code]} {
-            lappend codes [dict get $setting z_code]
-        }
-    }
-    lrange $codes 0 1
+    lrange [bisected_codes $settings 15] 0 1
 } -result {8 4}
 
 # Budget of runs

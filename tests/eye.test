@@ -471,8 +471,8 @@ test eye-width-threshold-edge {a one exactly on the threshold next to the open s
     }
     set result [measure [sampled [segments $levels [expr {$bit_time / 4}] 2e-12 7.3e-12] [expr {386 * $bit_time}]]]
     puts [summary $result]
-    list [dict get $result threshold] [dict get $result width_ui] [expr {50.0 / 64}]
-} -result {0.0 0.78125 0.78125}
+    list [dict get $result threshold] [expr {[dict get $result width_ui] * 64}]
+} -result {0.0 50.0}
 
 # The judged bits hold two runs of seven ones (127 to 133 and 254 to 260),
 # and the earlier one sets the settled level
