@@ -39,10 +39,11 @@ build/devices/npn13g2_nx%.gds: devices/npn13g2.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd nx=$* -rd output=$@ -r devices/npn13g2.py
 
-# Layouts from their scripts. Magic leaves EXTBlock off rppd, so a second step adds it.
+# Layouts from their scripts, each with the plan of its DC conductors. Magic leaves
+# EXTBlock off rppd, so a second step adds it.
 build/gds/%.gds: cells/%/layout.tcl $(LIBRARY) $(DEVICES) scripts/add_extblock.py
 	@mkdir -p $(@D)
-	DZ_CELL=$* DZ_GDS=build/gds/$*.magic.gds $(MAGIC) lib/build_cell.tcl </dev/null
+	DZ_CELL=$* DZ_GDS=build/gds/$*.magic.gds DZ_PLAN=build/plan/$*.plan $(MAGIC) lib/build_cell.tcl </dev/null
 	$(PYTHON_EXE) scripts/add_extblock.py build/gds/$*.magic.gds $@
 
 # A reference cell whose sizes live in their own file, read by its layout script

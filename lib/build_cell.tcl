@@ -22,6 +22,9 @@ if {[catch {
     select top cell
     file mkdir [file dirname $output]
     gds write $output
+    if {[info exists env(DZ_PLAN)]} {
+        dz::write_plan $env(DZ_PLAN) $cell
+    }
 } message]} {
     puts stderr "build_cell: $cell failed: $message"
     puts stderr $::errorInfo

@@ -3,6 +3,9 @@
 namespace eval dz {
     variable library_dir [file dirname [file normalize [info script]]]
     variable grid 0.005
+
+    # Conductors of DC branches painted so far, for make check-current
+    variable conductors {}
 }
 
 # Stop on a value outside its range
@@ -76,6 +79,42 @@ proc dz::um {value} {
 proc dz::paint_box {layer x1 y1 x2 y2} {
     dz::set_box $x1 $y1 $x2 $y2
     paint $layer
+}
+
+# Paint a shape of a DC branch and record it for make check-current. The shape
+# carries 1/divisor of the current of net, which is the net of the table of branch
+# currents whose current runs through it (a source strip lies on VSS but carries
+# a share of its unit's output). A wire's current runs along axis x or y, so its
+# width is its extent across that axis; a via (layer via1 to via4 or via5) takes
+# axis - and carries its current in the cuts that Magic writes for its box.
+proc dz::conduct {layer box net divisor {axis -}} {
+    dz::paint_box $layer {*}$box
+    dz::record_conductor $layer $box $net $divisor $axis
+}
+
+proc dz::record_conductor {layer box net divisor axis} {
+    variable conductors
+    set via [regexp {^via[1-5]$} $layer]
+    if {($via && $axis ne "-") || (!$via && $axis ni {x y})} {
+        error "dz::conduct: $layer takes axis [expr {$via ? "-" : "x or y"}], not '$axis'"
+    }
+    if {![string is integer -strict $divisor] || $divisor < 1} {
+        error "dz::conduct: divisor is '$divisor', which is not a whole number of at least 1"
+    }
+    lappend conductors [list $layer {*}[dz::grid_box $box] $net $divisor $axis]
+}
+
+# Write the recorded conductors, one a line
+proc dz::write_plan {path cell} {
+    variable conductors
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "# Drawing plan of $cell for make check-current, written by lib/build_cell.tcl"
+    puts $handle "# layer x1 y1 x2 y2 net divisor axis"
+    foreach conductor $conductors {
+        puts $handle [join $conductor " "]
+    }
+    close $handle
 }
 
 # Move a box
