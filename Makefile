@@ -8,6 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(KIT)/klayout klayout -zz
 XSCHEM := xschem -q -x -n -s --rcfile $(KIT)/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 CELLS := guard_ring hbt_pair resistor_array mim_bank mirror
+CURRENT_CELLS := hbt_pair hp_tails lp_tails tune_tails trim_bank
 PRIMITIVES := guard_ring hbt_pair resistor_array mim_bank mirror
 NPN_SIZES := 1 2 4
 DEVICES := $(foreach nx,$(NPN_SIZES),build/devices/npn13g2_nx$(nx).gds)
@@ -16,7 +17,7 @@ LIBRARY := $(wildcard lib/*.tcl)
 export DZ_ROOT := $(CURDIR)
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all setup devices layouts netlists benches test unit study sizing compression fault-model signoff check-rings check-wiring sweep clean
+.PHONY: all setup devices layouts netlists benches test unit study sizing compression fault-model signoff check-rings check-wiring check-current branch-currents sweep clean
 .DELETE_ON_ERROR:
 
 all: setup devices layouts netlists benches
@@ -41,10 +42,10 @@ build/devices/npn13g2_nx%.gds: devices/npn13g2.py
 
 # Layouts from their scripts, each with the plan of its DC conductors. Magic leaves
 # EXTBlock off rppd, so a second step adds it.
-build/gds/%.gds: cells/%/layout.tcl $(LIBRARY) $(DEVICES) scripts/add_extblock.py
-	@mkdir -p $(@D)
+build/gds/%.gds build/plan/%.plan: cells/%/layout.tcl $(LIBRARY) $(DEVICES) scripts/add_extblock.py
+	@mkdir -p build/gds build/plan
 	DZ_CELL=$* DZ_GDS=build/gds/$*.magic.gds DZ_PLAN=build/plan/$*.plan $(MAGIC) lib/build_cell.tcl </dev/null
-	$(PYTHON_EXE) scripts/add_extblock.py build/gds/$*.magic.gds $@
+	$(PYTHON_EXE) scripts/add_extblock.py build/gds/$*.magic.gds build/gds/$*.gds
 
 # A reference cell whose sizes live in their own file, read by its layout script
 build/gds/hbt_pair.gds: cells/hbt_pair/params.tcl
@@ -95,6 +96,14 @@ check-rings: $(PRIMITIVES:%=build/gds/%.gds)
 check-wiring: setup
 	tclsh checks/hbt_wiring.tcl
 
+# Current density of every DC conductor of the cells drawn at the block's values, against the kit's tech LEF
+check-current: setup $(foreach cell,$(CURRENT_CELLS),build/gds/$(cell).gds build/plan/$(cell).plan)
+	tclsh checks/current.tcl $(CURRENT_CELLS)
+
+# Largest current of each branch of those cells over the five corners, from the supply bench
+branch-currents: setup build/netlist/equalizer.spice build/benches/supply.spice
+	tclsh benches/branch_currents.tcl
+
 # Random parameter sets through DRC and LVS, a score for reviews that CI does not run
 sweep: setup
 	tclsh scripts/sweep.tcl "$(SEED)" "$(COUNT)" $(PRIMITIVES)
@@ -111,6 +120,7 @@ test:
 	$(MAKE) all
 	$(MAKE) unit
 	$(MAKE) check-wiring
+	$(MAKE) check-current
 	signoff run signoff/equalizer.toml
 
 # Device figures, poles and operating points of the sized block at tt, slow and slow_cold

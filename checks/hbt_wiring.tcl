@@ -27,20 +27,10 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root lib]
 
+source [file join $here common.tcl]
+set check::program hbt_wiring
+
 namespace eval wiring {}
-
-proc wiring::stop {message} {
-    return -code error -errorcode {WIRING INPUT} "hbt_wiring: $message"
-}
-
-proc wiring::read_text {path what} {
-    if {[catch {open $path} handle]} {
-        wiring::stop "cannot read the $what $path"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # Typical sheet resistances (ohm/sq) of metal1 to metal5 and via resistances
 # (ohm/cut) of via1 to via4, from the block of a Magic extract section whose
@@ -62,102 +52,19 @@ proc wiring::sheet_resistances {text} {
             continue
         }
         if {![string is double -strict $value] || $value <= 0} {
-            wiring::stop "the value of $key is '$value', which is not a resistance in milliohms"
+            check::stop "the value of $key is '$value', which is not a resistance in milliohms"
         }
         if {[dict exists $values $key]} {
-            wiring::stop "$key is given twice in the typical block"
+            check::stop "$key is given twice in the typical block"
         }
         dict set values $key [expr {$value / 1000.0}]
     }
     foreach key {metal1 metal2 metal3 metal4 metal5 via1 via2 via3 via4} {
         if {![dict exists $values $key]} {
-            wiring::stop "the typical block has no resistance for $key"
+            check::stop "the typical block has no resistance for $key"
         }
     }
     return $values
-}
-
-# Cut rules of VIA1 to VIA4 from Magic's GDS output rules, in um: border, cut
-# size, space, the space in a large via, and the least width in both directions
-# that makes a via large (Magic's viaNlarge layer: shrink by a half, grow back)
-proc wiring::cut_rules {text} {
-    set rules [dict create]
-    set found [dict create]
-    set layer ""
-    set kind ""
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^layer\s+(via[1-4])large\s} $line -> name]} {
-            set layer $name
-            set kind threshold
-            continue
-        }
-        if {[regexp {^layer\s+VIA([1-4])\s} $line -> level]} {
-            set layer via$level
-            set kind ""
-            continue
-        }
-        if {[regexp {^layer\s} $line]} {
-            set layer ""
-            continue
-        }
-        if {$layer eq ""} continue
-        if {$kind eq "threshold" && [regexp {^shrink\s+(\S+)$} $line -> half]} {
-            if {![string is integer -strict $half] || $half <= 0} {
-                wiring::stop "the large-via rule of $layer is '$line', which is not a length in nm"
-            }
-            if {![dict exists $found $layer,threshold]} {
-                dict set found $layer,threshold [expr {2 * $half / 1000.0}]
-            }
-            continue
-        }
-        if {[regexp {^and-not\s+via[1-4]large} $line]} {
-            set kind normal
-        } elseif {[regexp {^and\s+via[1-4]large} $line]} {
-            set kind large
-        }
-        if {$kind in {normal large} && [regexp {^squares-grid\s+(\S+)\s+(\S+)\s+(\S+)} $line -> border size space]} {
-            foreach value [list $border $size $space] {
-                if {![string is integer -strict $value] || $value < 0} {
-                    wiring::stop "the cut rule of $layer is '$line', which is not three lengths in nm"
-                }
-            }
-            if {![dict exists $found $layer,$kind]} {
-                dict set found $layer,$kind [list [expr {$border / 1000.0}] [expr {$size / 1000.0}] [expr {$space / 1000.0}]]
-            }
-        }
-    }
-    foreach layer {via1 via2 via3 via4} {
-        foreach kind {normal large threshold} {
-            if {![dict exists $found $layer,$kind]} {
-                wiring::stop "the GDS output rules have no $kind cut rule for $layer"
-            }
-        }
-        lassign [dict get $found $layer,normal] border size space
-        lassign [dict get $found $layer,large] large_border large_size large_space
-        if {$large_border != $border || $large_size != $size} {
-            wiring::stop "the large cuts of $layer differ from the others in border or size"
-        }
-        dict set rules $layer [list $border $size $space $large_space [dict get $found $layer,threshold]]
-    }
-    return $rules
-}
-
-# Cuts in a via box: as many as fit in each direction after the border, at the
-# large space where the box is wider than the threshold both ways
-proc wiring::cuts {rule x1 y1 x2 y2} {
-    lassign $rule border size space large_space threshold
-    set width [expr {$x2 - $x1}]
-    set height [expr {$y2 - $y1}]
-    if {$width > $threshold + 1e-9 && $height > $threshold + 1e-9} {
-        set space $large_space
-    }
-    set count 1
-    foreach length [list $width $height] {
-        set fit [expr {int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-9))}]
-        set count [expr {$count * $fit}]
-    }
-    return $count
 }
 
 # Resistance of a path of elements: wire LAYER LENGTH WIDTH, via LAYER X1 Y1 X2 Y2
@@ -168,20 +75,20 @@ proc wiring::path {elements sheet rules} {
             wire {
                 lassign $element - layer length width
                 if {$width <= 0} {
-                    wiring::stop "a wire on $layer has width $width"
+                    check::stop "a wire on $layer has width $width"
                 }
                 set total [expr {$total + [dict get $sheet $layer] * $length / $width}]
             }
             via {
                 lassign $element - layer x1 y1 x2 y2
-                set cuts [wiring::cuts [dict get $rules $layer] $x1 $y1 $x2 $y2]
+                set cuts [check::cuts [dict get $rules $layer] $x1 $y1 $x2 $y2]
                 if {$cuts < 1} {
-                    wiring::stop "a $layer box $x1 $y1 $x2 $y2 holds no cut"
+                    check::stop "a $layer box $x1 $y1 $x2 $y2 holds no cut"
                 }
                 set total [expr {$total + [dict get $sheet $layer] / $cuts}]
             }
             default {
-                wiring::stop "unknown wiring element '$element'"
+                check::stop "unknown wiring element '$element'"
             }
         }
     }
@@ -194,7 +101,7 @@ proc wiring::path {elements sheet rules} {
 proc wiring::units {net sheet rules} {
     set taps [dict get $net taps]
     if {![llength $taps]} {
-        wiring::stop "a net has no tap"
+        check::stop "a net has no tap"
     }
     set layer [dict get $net layer]
     set width [dict get $net width]
@@ -213,7 +120,7 @@ proc wiring::units {net sheet rules} {
             set extra $cross
         }
         if {$run < 0} {
-            wiring::stop "a tap at x $x lies outside its bus"
+            check::stop "a tap at x $x lies outside its bus"
         }
         lappend tap_resistances [wiring::path $elements $sheet $rules]
         lappend bus_resistances [expr {[wiring::path [list [list wire $layer $run $width]] $sheet $rules] + $extra}]
@@ -251,7 +158,7 @@ proc wiring::figures {plan sheet rules} {
         set a [wiring::effective [dict get $wiring ${terminal}A] $sheet $rules]
         set b [wiring::effective [dict get $wiring ${terminal}B] $sheet $rules]
         if {min($a, $b) <= 0} {
-            wiring::stop "net $terminal of A or B has no resistance"
+            check::stop "net $terminal of A or B has no resistance"
         }
         set difference [expr {100.0 * abs($a - $b) / min($a, $b)}]
         lappend figures r${t}_a_ohm $a r${t}_b_ohm $b r${t}_diff_pct $difference
@@ -266,7 +173,7 @@ proc wiring::figures {plan sheet rules} {
 proc wiring::main {argv} {
     global env root
     if {[llength $argv] ni {0 1 3}} {
-        wiring::stop "usage: tclsh checks/hbt_wiring.tcl ?PARAMS? ?EXTRACT_TECH CIFOUT_TECH?"
+        check::stop "usage: tclsh checks/hbt_wiring.tcl ?PARAMS? ?EXTRACT_TECH CIFOUT_TECH?"
     }
     set params [file join $root cells hbt_pair params.tcl]
     if {[llength $argv] >= 1} {
@@ -276,24 +183,24 @@ proc wiring::main {argv} {
         lassign $argv - extract cifout
     } else {
         if {![info exists env(PDK_ROOT)]} {
-            wiring::stop "PDK_ROOT is not set, and no tech files are named"
+            check::stop "PDK_ROOT is not set, and no tech files are named"
         }
         set magic [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic]
         set extract [file join $magic ihp-sg13g2-extract.tech]
         set cifout [file join $magic ihp-sg13g2-cifout.tech]
     }
-    set sheet [wiring::sheet_resistances [wiring::read_text $extract "extraction rules"]]
-    set rules [wiring::cut_rules [wiring::read_text $cifout "GDS output rules"]]
+    set sheet [wiring::sheet_resistances [check::read_text $extract "extraction rules"]]
+    set rules [check::cut_rules [check::read_text $cifout "GDS output rules"]]
 
     # The pair's sizes, as the layout script reads them
     if {![file readable $params]} {
-        wiring::stop "cannot read the parameter file $params"
+        check::stop "cannot read the parameter file $params"
     }
     if {[catch {namespace eval ::params [list source $params]} message]} {
-        wiring::stop "the parameter file $params fails: $message"
+        check::stop "the parameter file $params fails: $message"
     }
     if {![info exists ::params::hbt_pair_params]} {
-        wiring::stop "the parameter file $params does not set hbt_pair_params"
+        check::stop "the parameter file $params does not set hbt_pair_params"
     }
     package require deltazeros
     set options [dz::options dz::hbt_pair $dz::hbt_pair_defaults $::params::hbt_pair_params]

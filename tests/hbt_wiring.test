@@ -20,7 +20,7 @@ proc read_text {path} {
     return $text
 }
 set sheet [wiring::sheet_resistances [read_text $extract]]
-set rules [wiring::cut_rules [read_text $cifout]]
+set rules [check::cut_rules [read_text $cifout]]
 
 # The reference cell's plan, from the same parameter file as its layout
 source [file join $root cells hbt_pair params.tcl]
@@ -63,8 +63,8 @@ test kit-cut-rules {border, size, space, large space and large width of a via2 c
 
 test cuts-in-boxes {a track's via, a crossover's via, and a large via both ways at the threshold} -body {
     set rule [dict get $rules via3]
-    list [wiring::cuts $rule 0 0 0.48 0.48] [wiring::cuts $rule 0 0 1.68 0.48] \
-        [wiring::cuts $rule 0 0 3.58 1.435] [wiring::cuts $rule 0 0 1.435 3.58] [wiring::cuts $rule 0 0 3.58 1.42]
+    list [check::cuts $rule 0 0 0.48 0.48] [check::cuts $rule 0 0 1.68 0.48] \
+        [check::cuts $rule 0 0 3.58 1.435] [check::cuts $rule 0 0 1.435 3.58] [check::cuts $rule 0 0 3.58 1.42]
 } -result {1 4 24 24 27}
 
 # One path worked by hand: the emitter of the left A unit of the reference cell
@@ -151,7 +151,7 @@ test gds-via-cuts {the drawn cell holds the cuts that the check counts in each v
         [write_file [file join $runs vias.txt] [join $lines \n]\n]]
     set differ {}
     foreach via $vias line [split $output \n] {
-        set expected [wiring::cuts [dict get $rules [lindex $via 0]] {*}[lrange $via 1 4]]
+        set expected [check::cuts [dict get $rules [lindex $via 0]] {*}[lrange $via 1 4]]
         if {[lindex $line 1] != $expected} {
             lappend differ "$via: [lindex $line 1] drawn, $expected counted"
         }
@@ -223,15 +223,15 @@ test corner-block-ignored {the high-resistance corner's block does not count as 
 } -result {hbt_wiring: the typical block has no resistance for metal2}
 
 test garbled-cut-rule {a cut rule that is no length stops} -body {
-    wiring::cut_rules " layer VIA1 via1\n and-not via1large\n squares-grid 5 1.9e2 220\n"
+    check::cut_rules " layer VIA1 via1\n and-not via1large\n squares-grid 5 1.9e2 220\n"
 } -returnCodes error -result {hbt_wiring: the cut rule of via1 is 'squares-grid 5 1.9e2 220', which is not three lengths in nm}
 
 test missing-cut-rule {GDS output rules without VIA4 stop} -body {
-    wiring::cut_rules [string map {"layer VIA4" "layer VIAX"} [read_text $cifout]]
+    check::cut_rules [string map {"layer VIA4" "layer VIAX"} [read_text $cifout]]
 } -returnCodes error -result {hbt_wiring: the GDS output rules have no normal cut rule for via4}
 
 test missing-large-rule {GDS output rules without via3large stop} -body {
-    wiring::cut_rules [string map {"layer via3large" "layer viaXlarge"} [read_text $cifout]]
+    check::cut_rules [string map {"layer via3large" "layer viaXlarge"} [read_text $cifout]]
 } -returnCodes error -result {hbt_wiring: the GDS output rules have no threshold cut rule for via3}
 
 test missing-tech-file {a tech file that is not there fails the program} -body {
