@@ -3,16 +3,28 @@
 namespace eval dz {
     variable hbt_pair_defaults [dict create \
         nx 1 pattern ABBA dummies 1 width 0.6 x 0 y 0 \
+        c_track 0.6 b_track 0.6 e_track 0.6 e_strap 1.85 \
         c1 C1 b1 B1 e1 E1 c2 C2 b2 B2 e2 E2 vss VSS \
         devices [file join [file dirname $library_dir] build devices]]
 
-    # Routing tracks: width, space between tracks, and gap to the device row and ring
-    variable hbt_track 0.6
+    # Routing tracks: space between the tracks of a terminal, and gap to the device row
     variable hbt_space 0.4
     variable hbt_gap 0.4
 
-    # Crossover of the buses: half its span, and the width of each jog,
-    # which takes four via cuts on a track and keeps 0.4 um to the base plates
+    # The crossover plates of C and E face each other on Metal3 across the space
+    # between the two groups, one of A and one of B, and the Metal1 plate of a
+    # crossover faces the ring's Metal1 across the gap to the ring. Both are
+    # wider than the space between tracks, to keep A and B within about 3% of
+    # each other in wiring capacitance.
+    variable hbt_group_space 1.0
+    variable hbt_ring_gap 1.0
+
+    # Widths of the bus tracks and of the emitter strap, in um
+    variable hbt_track_range {0.4 4.0}
+    variable hbt_strap_least 0.4
+
+    # Crossover of the buses: half its span, and the width of the via arrays at
+    # each end, which take four cuts a row and keep 0.4 um to the base plates
     variable hbt_cross_half 2.0
     variable hbt_cross_jog 1.8
 }
@@ -45,6 +57,11 @@ proc dz::npn13g2_geometry {nx} {
         emitters $emitters]
 }
 
+# Width of the Metal2 plate that joins a unit's emitters, which the emitter strap may cover
+proc dz::hbt_plate_width {nx} {
+    format %.2f [expr {1.85 * $nx}]
+}
+
 # Refuse a pattern whose A and B units do not share one centroid
 proc dz::require_centroid {procname pattern} {
     if {![regexp {^[AB]+$} $pattern]} {
@@ -73,6 +90,8 @@ proc dz::require_centroid {procname pattern} {
 
 # Check every parameter of the pair before anything is drawn
 proc dz::hbt_pair_check {options} {
+    variable hbt_track_range
+    variable hbt_strap_least
     set procname dz::hbt_pair
     dict with options {}
     dz::require_integer $procname nx $nx 1 10
@@ -81,6 +100,14 @@ proc dz::hbt_pair_check {options} {
     dz::require_range $procname width $width 0.36 5.0
     dz::require_range $procname x $x -1000 1000
     dz::require_range $procname y $y -1000 1000
+
+    # Bus tracks, and the emitter strap, which is no wider than the PCell's emitter plate
+    foreach name {c_track b_track e_track} {
+        dz::require_range $procname $name [set $name] {*}$hbt_track_range
+        dz::require_grid $procname $name [set $name]
+    }
+    dz::require_range $procname e_strap $e_strap $hbt_strap_least [dz::hbt_plate_width $nx]
+    dz::require_grid $procname e_strap $e_strap
 
     # Nets must be plain and distinct, as SPICE ignores case
     set seen {}
@@ -118,11 +145,14 @@ proc dz::read_npn13g2 {folder nx} {
 
 # Crossover of two tracks of one layer at x0. The first net comes in on the
 # inner track left of x0 and leaves on the outer track right of it, the second
-# the reverse. Each jogs over the same L shape, mirrored about x0: the first on
-# the layer above the tracks, the second on the layer below, so both pass two
-# via arrays of one size and the same lengths. The result holds, for each net,
-# the shapes to paint, its path as elements (wire LAYER LENGTH WIDTH, via LAYER
-# BOX) and the x of its two vias, and where the track pieces stop and start.
+# the reverse. Each jogs over one plate that covers the crossover and both
+# tracks: the first on the layer above the tracks, the second on the layer
+# below, so both pass two via arrays of one size and a plate of one size. The
+# plate, not a track-wide run, carries the bus's whole current, since the layer
+# below the C and B tracks is Metal1 at half the current density of Metal2.
+# The result holds, for each net, the shapes to paint (layer, box and axis),
+# its path as elements (wire LAYER LENGTH WIDTH, via LAYER BOX) and the x of
+# its two vias, and where the track pieces stop and start.
 proc dz::hbt_crossover {x0 inner outer layers} {
     variable hbt_cross_half
     variable hbt_cross_jog
@@ -136,27 +166,30 @@ proc dz::hbt_crossover {x0 inner outer layers} {
     set jog $hbt_cross_jog
     set run [expr {$right - $left - $jog}]
     set rise [expr {abs(($o1 + $o2) - ($i1 + $i2)) / 2.0}]
-    set track [expr {$i2 - $i1}]
+
+    # Record the plate along its longer side, so its width is the narrower extent
+    set plate [list $left $y1 $right $y2]
+    set plate_width [expr {$right - $left}]
+    set plate_height [expr {$y2 - $y1}]
+    set axis [expr {$plate_width >= $plate_height ? "x" : "y"}]
 
     # The first net rises at the right end, the second at the left
     set result [dict create stop [expr {$left + $jog}] start [expr {$right - $jog}]]
     foreach role {first second} layer [list $above $below] via [list $via_above $via_below] \
             start_box [list [list $left $i1 [expr {$left + $jog}] $i2] [list $left $o1 [expr {$left + $jog}] $o2]] \
-            end_box [list [list [expr {$right - $jog}] $o1 $right $o2] [list [expr {$right - $jog}] $i1 $right $i2]] \
-            riser [list [list [expr {$right - $jog}] $y1 $right $y2] [list $left $y1 [expr {$left + $jog}] $y2]] {
+            end_box [list [list [expr {$right - $jog}] $o1 $right $o2] [list [expr {$right - $jog}] $i1 $right $i2]] {
         set start_via [dz::via_box $start_box $start_box]
         set end_via [dz::via_box $end_box $end_box]
         set shapes [list \
-            [list $layer $left $i1 $right $i2] \
-            [list $layer {*}$riser] \
-            [list $via {*}$start_via] \
-            [list $via {*}$end_via]]
+            [list $layer {*}$plate $axis] \
+            [list $via {*}$start_via -] \
+            [list $via {*}$end_via -]]
+        set along [list wire $layer $run $plate_height]
+        set across [list wire $layer $rise $plate_width]
         if {$role eq "first"} {
-            set path [list [list via $via {*}$start_via] [list wire $layer $run $track] \
-                [list wire $layer $rise $jog] [list via $via {*}$end_via]]
+            set path [list [list via $via {*}$start_via] $along $across [list via $via {*}$end_via]]
         } else {
-            set path [list [list via $via {*}$start_via] [list wire $layer $rise $jog] \
-                [list wire $layer $run $track] [list via $via {*}$end_via]]
+            set path [list [list via $via {*}$start_via] $across $along [list via $via {*}$end_via]]
         }
         dict set result $role [dict create shapes $shapes path $path \
             joins [list [expr {$left + $jog / 2.0}] [expr {$right - $jog / 2.0}]]]
@@ -179,11 +212,13 @@ proc dz::hbt_add_tap {wiring_name net side x path} {
 }
 
 # Where everything of a pair goes, without drawing: device origins, painted
-# shapes, labels, and each net's wiring as elements for checks/hbt_wiring.tcl
+# shapes, labels, and each net's wiring as elements for checks/hbt_wiring.tcl.
+# A shape of a DC branch carries its net, divisor and axis after its box.
 proc dz::hbt_pair_plan {options} {
-    variable hbt_track
     variable hbt_space
     variable hbt_gap
+    variable hbt_group_space
+    variable hbt_ring_gap
     dict with options {}
 
     # Lay out the row: dummies, pattern, dummies
@@ -195,19 +230,22 @@ proc dz::hbt_pair_plan {options} {
     lassign [dict get $geometry base] base_left - base_right
 
     # Tracks: collectors then emitters above the row, bases below, each an inner and an outer one
+    set widths [dict create C $c_track B $b_track E $e_track]
     set tracks {}
     set level [expr {$dy2 + $hbt_gap}]
-    foreach name {C.in C.out E.in E.out} {
-        dict set tracks $name [list $level [expr {$level + $hbt_track}]]
-        set level [expr {$level + $hbt_track + $hbt_space}]
+    foreach name {C.in C.out E.in E.out} space [list $hbt_space $hbt_group_space $hbt_space $hbt_ring_gap] {
+        set track [dict get $widths [string index $name 0]]
+        dict set tracks $name [list $level [expr {$level + $track}]]
+        set level [expr {$level + $track + $space}]
     }
-    set top [expr {$level - $hbt_space + $hbt_gap}]
+    set top $level
     set level [expr {$dy1 - $hbt_gap}]
-    foreach name {B.in B.out} {
-        dict set tracks $name [list [expr {$level - $hbt_track}] $level]
-        set level [expr {$level - $hbt_track - $hbt_space}]
+    foreach name {B.in B.out} space [list $hbt_space $hbt_ring_gap] {
+        set track [dict get $widths B]
+        dict set tracks $name [list [expr {$level - $track}] $level]
+        set level [expr {$level - $track - $space}]
     }
-    set bottom [expr {$level + $hbt_space - $hbt_gap}]
+    set bottom $level
     set inner [list [expr {$dx1 - $hbt_gap}] $bottom [expr {($count - 1) * $pitch + $dx2 + $hbt_gap}] $top]
 
     # Keep the whole pair inside the range that the ring accepts
@@ -226,6 +264,10 @@ proc dz::hbt_pair_plan {options} {
     set bus_x1 [expr {$dummies * $pitch + $base_left + $shift_x}]
     set bus_x2 [expr {($dummies + [string length $pattern] - 1) * $pitch + $base_right + $shift_x}]
     set layers {C {metal1 via1 metal2 via2 metal3} B {metal1 via1 metal2 via2 metal3} E {metal3 via3 metal4 via4 metal5}}
+
+    # Port nets of the plan's nets, and the units of each device that share its current
+    set nets [dict create CA $c1 BA $b1 EA $e1 CB $c2 BB $b2 EB $e2]
+    set shares [expr {[string length $pattern] / 2}]
     set shapes {}
     set wiring {}
     foreach terminal {C B E} {
@@ -245,12 +287,14 @@ proc dz::hbt_pair_plan {options} {
             set left_piece [dz::grid_box [list $bus_x1 $l1 $stop $l2]]
             set right_piece [dz::grid_box [list $start $r1 $bus_x2 $r2]]
             set crossing [dict get $cross $role]
-            dict set wiring $terminal$letter [dict create layer $track_layer width $hbt_track \
+            set net [dict get $nets $terminal$letter]
+            dict set wiring $terminal$letter [dict create layer $track_layer width [dict get $widths $terminal] \
                 pieces [list $left_piece $right_piece] joins [dict get $crossing joins] \
                 cross [dict get $crossing path] taps {}]
-            lappend shapes [list $track_layer {*}$left_piece] [list $track_layer {*}$right_piece]
+            lappend shapes [list $track_layer {*}$left_piece $net 1 x] [list $track_layer {*}$right_piece $net 1 x]
             foreach shape [dict get $crossing shapes] {
-                lappend shapes [list [lindex $shape 0] {*}[dz::grid_box [lrange $shape 1 4]]]
+                lassign $shape layer x1 y1 x2 y2 axis
+                lappend shapes [list $layer {*}[dz::grid_box [list $x1 $y1 $x2 $y2]] $net 1 $axis]
             }
         }
     }
@@ -284,24 +328,29 @@ proc dz::hbt_pair_plan {options} {
             lassign [dz::shift_box [dict get $geometry $contact] $ox $oy] px1 py1 px2 py2
             set plate [list $px1 [expr {min($py1, [lindex $track 1])}] $px2 [expr {max($py2, [lindex $track 3])}]]
             set via [dz::via_box $plate $track]
-            lappend shapes [list metal1 {*}$plate] [list via1 {*}$via]
+            set net [dict get $nets $terminal$unit]
+            lappend shapes [list metal1 {*}$plate $net $shares y] [list via1 {*}$via $net $shares -]
             dz::hbt_add_tap wiring $terminal$unit $side [expr {($px1 + $px2) / 2.0}] [list \
                 [list wire metal1 [dz::hbt_between $py1 $py2 $track] [expr {$px2 - $px1}]] \
                 [list via via1 {*}$via]]
         }
 
         # Take the emitters up from the PCell's Metal2 plate through one via array and one strap
-        # as wide as the plate, since single cuts would add about 9 ohm each
+        # centred on the plate, since single cuts would add about 9 ohm each
         set emitter_bus [dict get $bus E]
         set emitter_plate [dz::shift_box [dict get $geometry emitter_plate] $ox $oy]
         lassign $emitter_plate ex1 ey1 ex2 ey2
-        set strap [list $ex1 $ey1 $ex2 [lindex $emitter_bus 3]]
-        set landing [dz::via_box $emitter_plate $emitter_plate]
+        set middle_x [expr {($ex1 + $ex2) / 2.0}]
+        set strap [dz::grid_box [list [expr {$middle_x - $e_strap / 2.0}] $ey1 \
+            [expr {$middle_x + $e_strap / 2.0}] [lindex $emitter_bus 3]]]
+        set landing [dz::via_box $emitter_plate $strap]
         set via [dz::via_box $strap $emitter_bus]
-        lappend shapes [list metal3 {*}$strap] [list via2 {*}$landing] [list via3 {*}$via]
-        dz::hbt_add_tap wiring E$unit $side [expr {($ex1 + $ex2) / 2.0}] [list \
+        set net [dict get $nets E$unit]
+        lappend shapes [list metal3 {*}$strap $net $shares y] [list via2 {*}$landing $net $shares -] \
+            [list via3 {*}$via $net $shares -]
+        dz::hbt_add_tap wiring E$unit $side $middle_x [list \
             [list via via2 {*}$landing] \
-            [list wire metal3 [dz::hbt_between $ey1 $ey2 $emitter_bus] [expr {$ex2 - $ex1}]] \
+            [list wire metal3 [dz::hbt_between $ey1 $ey2 $emitter_bus] $e_strap] \
             [list via via3 {*}$via]]
     }
 
@@ -326,8 +375,14 @@ proc dz::hbt_pair {args} {
         lassign $origin ox oy
         getcell $cell child 0 0 parent [dz::um $ox] [dz::um $oy]
     }
+    # Paint the shapes, recording those of DC branches with their nets
     foreach shape [dict get $plan shapes] {
-        dz::paint_box {*}$shape
+        lassign $shape layer x1 y1 x2 y2 net divisor axis
+        if {[llength $shape] == 8} {
+            dz::conduct $layer [list $x1 $y1 $x2 $y2] $net $divisor $axis
+        } else {
+            dz::paint_box $layer $x1 $y1 $x2 $y2
+        }
     }
 
     # Label the buses
@@ -367,6 +422,9 @@ proc dz::hbt_pair_netlist {name options} {
 
 # Draw a valid pair at random, for the parameter sweep
 proc dz::hbt_pair_random {} {
+    variable hbt_track_range
+    variable hbt_strap_least
+
     # Mirror a half of equal A and B counts, so the centroids meet
     set half [dz::random_integer 1 4]
     set letters [concat [lrepeat $half A] [lrepeat $half B]]
@@ -378,11 +436,17 @@ proc dz::hbt_pair_random {} {
     }
     set pattern [join [concat $shuffled [lreverse $shuffled]] ""]
 
+    # Draw the tracks over their range and the strap up to the width of the emitter plate
+    set nx [dz::random_integer 1 10]
     return [dict create \
-        nx [dz::random_integer 1 10] \
+        nx $nx \
         pattern $pattern \
         dummies [dz::random_integer 0 2] \
         width [dz::random_step 0.36 5.0] \
+        c_track [dz::random_step {*}$hbt_track_range] \
+        b_track [dz::random_step {*}$hbt_track_range] \
+        e_track [dz::random_step {*}$hbt_track_range] \
+        e_strap [dz::random_step $hbt_strap_least [dz::hbt_plate_width $nx]] \
         x [dz::random_step -50 50] \
         y [dz::random_step -50 50]]
 }

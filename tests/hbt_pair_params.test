@@ -58,14 +58,14 @@ test pair-renames-nets {net names replace the port labels} -body {
 test pair-returns-ports {the result holds the bbox and a box for each port} -body {
     set result [dz::hbt_pair devices $scratch]
     list [dict get $result bbox] [dict keys [dict get $result ports]] [dict get $result units]
-} -result {{0.000 0.000 42.200 15.110} {C1 B1 E1 C2 B2 E2 VSS} DABBAD}
+} -result {{0.000 0.000 42.200 16.910} {C1 B1 E1 C2 B2 E2 VSS} DABBAD}
 
 test pair-moves-to-origin {x and y set the outer corner of the ring} -body {
     lrange [dict get [dz::hbt_pair devices $scratch x 5 y -3] bbox] 0 1
 } -result {5.000 -3.000}
 
 test pair-joins-every-emitter {each active unit takes its emitters up through one via2 array over the PCell's Metal2 plate} -body {
-    set options [dz::options test $dz::hbt_pair_defaults [list devices $scratch nx 2]]
+    set options [dz::options test $dz::hbt_pair_defaults [list devices $scratch nx 2 e_strap 3.7]]
     set wiring [dict get [dz::hbt_pair_plan $options] wiring]
     lmap net {EA EB} {
         lmap tap [dict get $wiring $net taps] {
@@ -100,7 +100,7 @@ test pair-crossover-mirrors-paths {the crossover gives A and B the same lengths 
             }
         }
     }
-} -result {{{via2 1.68 0.48} {metal3 2.20 0.60} {metal3 1.00 1.80} {via2 1.68 0.48}} {{via1 1.68 0.48} {metal1 1.00 1.80} {metal1 2.20 0.60} {via1 1.68 0.48}} {{via4 1.68 0.48} {metal5 2.20 0.60} {metal5 1.00 1.80} {via4 1.68 0.48}} {{via3 1.68 0.48} {metal3 1.00 1.80} {metal3 2.20 0.60} {via3 1.68 0.48}}}
+} -result {{{via2 1.68 0.48} {metal3 2.20 1.60} {metal3 1.00 4.00} {via2 1.68 0.48}} {{via1 1.68 0.48} {metal1 1.00 4.00} {metal1 2.20 1.60} {via1 1.68 0.48}} {{via4 1.68 0.48} {metal5 2.20 1.60} {metal5 1.00 4.00} {via4 1.68 0.48}} {{via3 1.68 0.48} {metal3 1.00 4.00} {metal3 2.20 1.60} {via3 1.68 0.48}}}
 
 # nx limits
 test pair-nx-at-minimum {nx 1 is allowed} -body {
@@ -173,7 +173,160 @@ test pair-width-garbled {a width that is no number stops and draws nothing} -bod
     try_pair width wide
 } -match glob -result {1 0 {*width is 'wide', which is not a number*}}
 
-# Position limits, with the default pair 42.2 um by 15.11 um
+# Bus track limits, the same for C, B and E
+foreach name {c_track b_track e_track} {
+    test pair-$name-at-minimum "a $name of 0.4 um is allowed" -body {
+        lrange [try_pair $name 0.4] 0 1
+    } -result {0 1}
+
+    test pair-$name-below-minimum "a $name just under 0.4 um stops and draws nothing" -body {
+        try_pair $name 0.39
+    } -match glob -result [list 1 0 "*$name is 0.39, outside the allowed range 0.4 to 4.0 um"]
+
+    test pair-$name-at-maximum "a $name of 4 um is allowed" -body {
+        lrange [try_pair $name 4.0] 0 1
+    } -result {0 1}
+
+    test pair-$name-above-maximum "a $name just over 4 um stops and draws nothing" -body {
+        try_pair $name 4.01
+    } -match glob -result [list 1 0 "*$name is 4.01, outside the allowed range 0.4 to 4.0 um"]
+
+    test pair-$name-off-grid "a $name off the 0.01 um grid stops and draws nothing" -body {
+        try_pair $name 1.205
+    } -match glob -result [list 1 0 "*$name is 1.205, which is not a multiple of 0.01 um"]
+
+    test pair-$name-garbled "a $name that is no number stops and draws nothing" -body {
+        try_pair $name wide
+    } -match glob -result [list 1 0 "*$name is 'wide', which is not a number*"]
+}
+
+test pair-tracks-own-widths {each terminal's two tracks take its own width, and the plan gives the check that width} -body {
+    set options [dz::options test $dz::hbt_pair_defaults [list devices $scratch c_track 1.2 b_track 0.5 e_track 2.0]]
+    set wiring [dict get [dz::hbt_pair_plan $options] wiring]
+    lmap net {CA CB BA BB EA EB} {
+        set heights [lmap piece [dict get $wiring $net pieces] {
+            format %.2f [expr {[lindex $piece 3] - [lindex $piece 1]}]
+        }]
+        list [dict get $wiring $net width] {*}$heights
+    }
+} -result {{1.2 1.20 1.20} {1.2 1.20 1.20} {0.5 0.50 0.50} {0.5 0.50 0.50} {2.0 2.00 2.00} {2.0 2.00 2.00}}
+
+test pair-track-sets-tap-cuts {a wider collector track gives each collector tap a via1 array as tall as the track inside its enclosure} -body {
+    set options [dz::options test $dz::hbt_pair_defaults [list devices $scratch c_track 1.2]]
+    set wiring [dict get [dz::hbt_pair_plan $options] wiring]
+    lmap tap [dict get $wiring CA taps] {
+        lassign [lindex $tap 2 1] kind layer x1 y1 x2 y2
+        format "%s %.3f %.3f" $layer [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+    }
+} -result {{via1 1.730 1.080} {via1 1.730 1.080}}
+
+test pair-track-sets-crossover-cuts {a wider emitter track gives both crossover via arrays of E as many rows as the track holds} -body {
+    set options [dz::options test $dz::hbt_pair_defaults [list devices $scratch e_track 1.2]]
+    set wiring [dict get [dz::hbt_pair_plan $options] wiring]
+    lmap net {EA EB} {
+        lmap element [dict get $wiring $net cross] {
+            if {[lindex $element 0] ne "via"} continue
+            lassign $element - layer x1 y1 x2 y2
+            format "%s %.2f %.2f" $layer [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+        }
+    }
+} -result {{{via4 1.68 1.08} {via4 1.68 1.08}} {{via3 1.68 1.08} {via3 1.68 1.08}}}
+
+test pair-crossover-plate {each crossover jog is one plate over both tracks, so its narrower side is the two tracks and the space between them} -body {
+    set options [dz::options test $dz::hbt_pair_defaults [list devices $scratch c_track 1.2]]
+    set plan [dz::hbt_pair_plan $options]
+    lmap shape [dict get $plan shapes] {
+        lassign $shape layer x1 y1 x2 y2 net divisor axis
+        if {$net ni {C1 C2} || $layer ni {metal1 metal3} || $divisor != 1} continue
+        format "%s %s %.2f %.2f %s" $layer $net [expr {$x2 - $x1}] [expr {$y2 - $y1}] $axis
+    }
+} -result {{metal3 C1 4.00 2.80 x} {metal1 C2 4.00 2.80 x}}
+
+# Emitter strap limits, up to the width of the emitter plate of the unit's size
+test pair-e-strap-at-minimum {an emitter strap of 0.4 um is allowed} -body {
+    lrange [try_pair e_strap 0.4] 0 1
+} -result {0 1}
+
+test pair-e-strap-below-minimum {an emitter strap just under 0.4 um stops and draws nothing} -body {
+    try_pair e_strap 0.39
+} -match glob -result {1 0 {*e_strap is 0.39, outside the allowed range 0.4 to 1.85 um}}
+
+test pair-e-strap-at-plate {with nx 1 a strap as wide as the 1.85 um emitter plate is allowed} -body {
+    lrange [try_pair nx 1 e_strap 1.85] 0 1
+} -result {0 1}
+
+test pair-e-strap-past-plate {with nx 1 a strap just wider than the emitter plate stops and draws nothing} -body {
+    try_pair nx 1 e_strap 1.86
+} -match glob -result {1 0 {*e_strap is 1.86, outside the allowed range 0.4 to 1.85 um}}
+
+test pair-e-strap-at-wider-plate {with nx 2 a strap as wide as the 3.7 um emitter plate is allowed} -body {
+    lrange [try_pair nx 2 e_strap 3.7] 0 1
+} -result {0 1}
+
+test pair-e-strap-past-wider-plate {with nx 2 a strap just wider than its emitter plate stops and draws nothing} -body {
+    try_pair nx 2 e_strap 3.71
+} -match glob -result {1 0 {*e_strap is 3.71, outside the allowed range 0.4 to 3.70 um}}
+
+test pair-e-strap-off-grid {a strap off the 0.01 um grid stops and draws nothing} -body {
+    try_pair e_strap 1.005
+} -match glob -result {1 0 {*e_strap is 1.005, which is not a multiple of 0.01 um}}
+
+test pair-e-strap-garbled {a strap that is no number stops and draws nothing} -body {
+    try_pair e_strap {}
+} -match glob -result {1 0 {*e_strap is '', which is not a number*}}
+
+test pair-e-strap-centred {a strap narrower than the plate is centred on it and sets the width of both via arrays and of the path} -body {
+    set options [dz::options test $dz::hbt_pair_defaults [list devices $scratch nx 2 e_strap 1.0]]
+    set plan [dz::hbt_pair_plan $options]
+    set tap [lindex [dict get $plan wiring EA taps] 0]
+    set landing [lindex $tap 2 0]
+    set strap [lindex $tap 2 1]
+    set via [lindex $tap 2 2]
+    list [expr {abs(([lindex $landing 2] + [lindex $landing 4]) / 2.0 - [lindex $tap 1]) < 0.001}] \
+        [format %.3f [expr {[lindex $landing 4] - [lindex $landing 2]}]] [lindex $strap 3] \
+        [format %.3f [expr {[lindex $via 4] - [lindex $via 2]}]]
+} -result {1 0.880 1.0 0.880}
+
+# Conductors of the DC branches
+proc recorded_conductors {args} {
+    set dz::conductors {}
+    reset_drawn
+    dz::hbt_pair devices $::scratch {*}$args
+    return $dz::conductors
+}
+
+test pair-records-conductors {the buses, crossovers and taps of every port net are recorded, the taps as one share of two} -body {
+    set counts [dict create]
+    foreach conductor [recorded_conductors nx 2 c_track 1.2 e_track 1.2 e_strap 3.7] {
+        lassign $conductor layer - - - - net divisor axis
+        dict incr counts "$net $divisor"
+    }
+    lsort [lmap {key count} $counts {list {*}$key $count}]
+} -result {{B1 1 5} {B1 2 4} {B2 1 5} {B2 2 4} {C1 1 5} {C1 2 4} {C2 1 5} {C2 2 4} {E1 1 5} {E1 2 6} {E2 1 5} {E2 2 6}}
+
+test pair-records-renamed-nets {the conductors carry the port nets as renamed} -body {
+    lsort -unique [lmap conductor [recorded_conductors c1 CP b1 BP e1 EP c2 CN b2 BN e2 EN vss GND] {lindex $conductor 5}]
+} -result {BN BP CN CP EN EP}
+
+test pair-records-shares-of-units {with four units a device, each tap carries a quarter} -body {
+    lsort -unique [lmap conductor [recorded_conductors pattern ABBAABBA] {lindex $conductor 6}]
+} -result {1 4}
+
+test pair-records-axes {buses run along x, taps along y, and every via takes axis -} -body {
+    lsort -unique [lmap conductor [recorded_conductors] {
+        lassign $conductor layer - - - - - divisor axis
+        list [string match via* $layer] $divisor $axis
+    }]
+} -result {{0 1 x} {0 2 y} {1 1 -} {1 2 -}}
+
+test pair-records-painted {every recorded conductor is painted on its layer with its box} -body {
+    set conductors [recorded_conductors nx 2]
+    set painted [lmap call [drawn_calls paint] {lindex $call 1}]
+    list [expr {[llength $conductors] > 50}] [llength [lsearch -all -exact $painted metal4]] \
+        [llength [lsearch -all -index 0 -exact $conductors metal4]]
+} -result {1 4 4}
+
+# Position limits, with the default pair 42.2 um by 16.91 um
 test pair-x-at-minimum {x -1000 is allowed} -body {
     lrange [try_pair x -1000] 0 1
 } -result {0 1}
@@ -202,13 +355,17 @@ test pair-x-past-range {x just over 1000 stops at the range check, before the ri
     try_pair x 1000.005
 } -match glob -result {1 0 {*x is 1000.005, outside the allowed range -1000 to 1000 um}}
 
+test pair-y-at-maximum {y where the ring ends at 1000 um is allowed} -body {
+    lrange [try_pair y 983.09] 0 1
+} -result {0 1}
+
 test pair-y-past-range {y just over 1000 stops at the range check, before the ring's fit is worked out} -body {
     try_pair y 1000.005
 } -match glob -result {1 0 {*y is 1000.005, outside the allowed range -1000 to 1000 um}}
 
 test pair-y-above-maximum {y that puts the ring past 1000 um stops and draws nothing} -body {
-    try_pair y 984.895
-} -match glob -result {1 0 {*y is 984.895, outside the allowed range -1000 to 984.890 um}}
+    try_pair y 983.095
+} -match glob -result {1 0 {*y is 983.095, outside the allowed range -1000 to 983.090 um}}
 
 # Patterns
 test pair-pattern-interdigitated {ABABBABA shares one centroid and is allowed} -body {
