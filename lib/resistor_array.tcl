@@ -4,14 +4,23 @@ namespace eval dz {
     variable resistor_array_defaults [dict create \
         w 1.0 l 4.0 units 2 pattern ABBA dummies 1 \
         switched {} switch_w 5.0 switch_l 0.13 \
+        track 0.6 strap 0.6 \
         width 0.6 x 0 y 0 vss VSS nets {}]
 
-    # Tracks, gaps and the horizontal clearances around a unit, in um
-    variable resistor_track 0.6
+    # Widths of the terminal tracks and of the units' straps, in um
+    variable resistor_track_range {0.4 4.0}
+    variable resistor_strap_range {0.4 5.0}
+
+    # Gate tracks and straps, which carry no DC, gaps and the horizontal clearances around a unit, in um
+    variable resistor_gate_track 0.6
+    variable resistor_gate_strap 0.6
     variable resistor_space 0.4
-    variable resistor_strap 0.6
     variable resistor_unit_space 0.9
     variable resistor_switch_gap 0.8
+
+    # Highest bottom edge of a switch above the ring. Its active starts 0.37 um
+    # higher and must lie within 20 um of the ring's tie (the kit's LU.b).
+    variable resistor_switch_reach 19.0
     variable resistor_row_limit 32
 }
 
@@ -79,6 +88,9 @@ proc dz::resistor_array_require_pattern {procname pattern} {
 # Check every parameter of the array before anything is drawn
 proc dz::resistor_array_check {options} {
     variable resistor_row_limit
+    variable resistor_switch_reach
+    variable resistor_track_range
+    variable resistor_strap_range
     set procname dz::resistor_array
     dict with options {}
 
@@ -118,6 +130,11 @@ proc dz::resistor_array_check {options} {
     dz::require_range $procname switch_l $switch_l 0.13 1.0
     dz::require_grid $procname switch_l $switch_l
 
+    dz::require_range $procname track $track {*}$resistor_track_range
+    dz::require_grid $procname track $track
+    dz::require_range $procname strap $strap {*}$resistor_strap_range
+    dz::require_grid $procname strap $strap
+
     dz::require_range $procname width $width 0.36 5.0
     dz::require_range $procname x $x -1000 1000
     dz::require_range $procname y $y -1000 1000
@@ -151,13 +168,17 @@ proc dz::resistor_array_check {options} {
     # Keep the whole array inside the range that the ring accepts
     set geometry [dz::resistor_array_geometry $options]
     dz::require_ring_fit $procname [dict get $geometry inner] $x $y $width
+
+    # Keep the switches near enough to the ring's tie under the tracks
+    if {$switched ne "" && [dict get $geometry switch_y] > $resistor_switch_reach + 1e-6} {
+        error "$procname: track $track with [llength $letters] resistors and [string length $switched] switched puts the switches [format %.2f [dict get $geometry switch_y]] um above the ring, more than the $resistor_switch_reach um that keeps them within 20 um of its tie (LU.b)"
+    }
 }
 
 # Place every column, track and device, with the ring's inner box at 0 0
 proc dz::resistor_array_geometry {options} {
-    variable resistor_track
+    variable resistor_gate_track
     variable resistor_space
-    variable resistor_strap
     variable resistor_unit_space
     variable resistor_switch_gap
     dict with options {}
@@ -167,13 +188,15 @@ proc dz::resistor_array_geometry {options} {
     set row [string cat [string repeat D $dummies] [string repeat $pattern $repeats] [string repeat D $dummies]]
     set count [string length $row]
 
-    # Width of the switch cell and the pitch that fits either device
+    # Width of the switch cell and the pitch that fits either device and its straps.
+    # A switch's source strap stands right of the switch, so it must clear the next
+    # column's switch and its strap, and the ring.
     set switch_body [expr {$switch_l + 0.68}]
-    set pitch [expr {$w + $resistor_unit_space}]
-    set margin [expr {$w / 2.0 + 1.0}]
+    set pitch [expr {max($w + $resistor_unit_space, $strap + 0.3)}]
+    set margin [expr {max($w / 2.0 + 1.0, $strap / 2.0 + 0.6)}]
     if {$switched ne ""} {
-        set pitch [expr {max($pitch, $switch_body + 0.95)}]
-        set margin [expr {max($margin, $switch_body / 2 + 1.05)}]
+        set pitch [expr {max($pitch, $switch_body + $strap + 0.35, $switch_body / 2 + 1.5 * $strap + 0.37)}]
+        set margin [expr {max($margin, $switch_body / 2 + $strap + 0.45)}]
     }
     set pitch [dz::on_grid $pitch]
     set margin [dz::on_grid $margin]
@@ -187,12 +210,12 @@ proc dz::resistor_array_geometry {options} {
     set level $resistor_space
     set tracks {}
     foreach letter [lsort [split $switched {}]] {
-        dict set tracks G$letter [list $level [expr {$level + $resistor_track}]]
-        set level [expr {$level + $resistor_track + $resistor_space}]
+        dict set tracks G$letter [list $level [expr {$level + $resistor_gate_track}]]
+        set level [expr {$level + $resistor_gate_track + $resistor_space}]
     }
     foreach letter [lsort $letters] {
-        dict set tracks ${letter}2 [list $level [expr {$level + $resistor_track}]]
-        set level [expr {$level + $resistor_track + $resistor_space}]
+        dict set tracks ${letter}2 [list $level [expr {$level + $track}]]
+        set level [expr {$level + $track + $resistor_space}]
     }
     set switch_y {}
     if {$switched ne ""} {
@@ -203,16 +226,16 @@ proc dz::resistor_array_geometry {options} {
     set unit_top [expr {$level + $l + 0.86}]
     set level [expr {$unit_top + $resistor_space}]
     foreach letter [lsort $letters] {
-        dict set tracks ${letter}1 [list $level [expr {$level + $resistor_track}]]
-        set level [expr {$level + $resistor_track + $resistor_space}]
+        dict set tracks ${letter}1 [list $level [expr {$level + $track}]]
+        set level [expr {$level + $track + $resistor_space}]
     }
     set inner_y [dz::on_grid $level]
 
     # Buses run over the active columns only
     set first [lindex $centers $dummies]
     set last [lindex $centers end-$dummies]
-    set half [expr {$resistor_strap / 2}]
-    set right [expr {$switched eq "" ? $half : $switch_body / 2 + 0.1 + $resistor_strap}]
+    set half [expr {$strap / 2.0}]
+    set right [expr {$switched eq "" ? $half : $switch_body / 2 + 0.1 + $strap}]
     set buses {}
     dict for {name span} $tracks {
         lassign $span t1 t2
@@ -262,6 +285,11 @@ proc dz::resistor_array_netlist {name options} {
 
 # Draw a random valid parameter set over the allowed ranges, for the sweep
 proc dz::resistor_array_random {} {
+    variable resistor_track_range
+    variable resistor_strap_range
+    variable resistor_switch_reach
+    variable resistor_space
+    variable resistor_gate_track
     set patterns {
         1 {A AA}
         2 {AB ABBA BAAB ABBAABBA ABABBABA}
@@ -286,10 +314,19 @@ proc dz::resistor_array_random {} {
         }
     }
 
+    # Draw the tracks no wider than keeps the switches within reach of the ring's tie
+    lassign $resistor_track_range least most
+    if {$switched ne ""} {
+        set room [expr {$resistor_switch_reach - $resistor_space \
+            - [string length $switched] * ($resistor_gate_track + $resistor_space)}]
+        set most [expr {min($most, floor(($room / $letter_count - $resistor_space) * 100) / 100.0)}]
+    }
+
     return [dict create \
         w [dz::random_step 0.5 10.0] l [dz::random_step 0.5 50.0] \
         units $units pattern $pattern dummies $dummies \
         switched $switched switch_w [dz::random_step 0.5 10.0] switch_l [dz::random_step 0.13 1.0] \
+        track [dz::random_step $least $most] strap [dz::random_step {*}$resistor_strap_range] \
         width [dz::random_step 0.36 5.0] x [dz::random_step -50 50] y [dz::random_step -50 50] \
         vss VSS nets {}]
 }
@@ -297,7 +334,7 @@ proc dz::resistor_array_random {} {
 # Draw rppd units in one row, interleaved by the pattern, with dummies and switches, inside a guard ring
 proc dz::resistor_array {args} {
     variable resistor_array_defaults
-    variable resistor_strap
+    variable resistor_gate_strap
     set options [dz::options dz::resistor_array $resistor_array_defaults $args]
     dz::resistor_array_check $options
     dict with options {}
@@ -314,10 +351,13 @@ proc dz::resistor_array {args} {
     set unit_y [expr {[dict get $geometry unit_y] + $shift_y}]
     set unit_top [expr {[dict get $geometry unit_top] + $shift_y}]
     set body [dict get $geometry switch_body]
-    set half [expr {$resistor_strap / 2}]
+    set half [expr {$strap / 2.0}]
 
     set resistor [dict merge [sg13g2::rppd_defaults] [list w $w l $l bar 0 guard 0 vias 0]]
     set switch [list w $switch_w l $switch_l nf 1 m 1 botc 1 topc 0 viasrc 0 viadrn 0 viagate 0]
+
+    # Each unit carries its share of its resistor's current, on the net of each end
+    set shares $units
 
     set row [dict get $geometry row]
     for {set k 0} {$k < [string length $row]} {incr k} {
@@ -333,30 +373,34 @@ proc dz::resistor_array {args} {
         # follow what the kit's Magic generators draw, so a new kit needs the sweep again.
         set top_pad [list [expr {$left + 0.02}] [expr {$unit_top - 0.335}] [expr {$right - 0.02}] [expr {$unit_top - 0.045}]]
         set bottom_pad [list [expr {$left + 0.02}] [expr {$unit_y + 0.045}] [expr {$right - 0.02}] [expr {$unit_y + 0.335}]]
-        dz::paint_box metal1 {*}$top_pad
-        dz::paint_box metal1 {*}$bottom_pad
         set strap_x1 [expr {$center - $half}]
         set strap_x2 [expr {$center + $half}]
 
         # Tie a dummy to the ring at both ends
         if {$letter eq "D"} {
+            dz::paint_box metal1 {*}$top_pad
+            dz::paint_box metal1 {*}$bottom_pad
             dz::paint_box metal1 $strap_x1 [expr {$unit_top - 0.335}] $strap_x2 [expr {$iy2 + 0.1}]
             dz::paint_box metal1 $strap_x1 [expr {$iy1 - 0.1}] $strap_x2 [expr {$unit_y + 0.335}]
             continue
         }
+        set top_net [dz::resistor_array_net $options ${letter}1]
+        set bottom_net [dz::resistor_array_net $options ${letter}2]
+        dz::conduct metal1 $top_pad $top_net $shares y
+        dz::conduct metal1 $bottom_pad $bottom_net $shares y
 
         # Run the top end up to its bus
         set bus [dict get $buses ${letter}1]
-        set strap [list $strap_x1 [expr {$unit_top - 0.335}] $strap_x2 [lindex $bus 3]]
-        dz::paint_box metal1 {*}$strap
-        dz::paint_via via1 $strap $bus
+        set box [list $strap_x1 [expr {$unit_top - 0.335}] $strap_x2 [lindex $bus 3]]
+        dz::conduct metal1 $box $top_net $shares y
+        dz::conduct via1 [dz::via_box $box $bus] $top_net $shares
 
         # Run the bottom end down to its bus, directly or through the switch
         set bus [dict get $buses ${letter}2]
         if {[string first $letter $switched] < 0} {
-            set strap [list $strap_x1 [lindex $bus 1] $strap_x2 [expr {$unit_y + 0.335}]]
-            dz::paint_box metal1 {*}$strap
-            dz::paint_via via1 $strap $bus
+            set box [list $strap_x1 [lindex $bus 1] $strap_x2 [expr {$unit_y + 0.335}]]
+            dz::conduct metal1 $box $bottom_net $shares y
+            dz::conduct via1 [dz::via_box $box $bus] $bottom_net $shares
             continue
         }
         set switch_y [expr {[dict get $geometry switch_y] + $shift_y}]
@@ -364,27 +408,30 @@ proc dz::resistor_array {args} {
         set switch_right [expr {$switch_x + $body}]
         dz::place_device sg13g2::sg13_lv_nmos $switch_x $switch_y $switch
 
-        # Join the drain stripe to the bottom head over the gate's end cap
+        # Join the drain stripe to the bottom head over the gate's end cap. The
+        # stripe is as narrow as the switch's own (0.26 um), whatever the strap.
         set stripe_top [expr {$switch_y + $switch_w + 0.30}]
-        dz::paint_box metal1 [expr {$switch_x + 0.02}] [expr {$switch_y + 0.44}] [expr {$switch_x + 0.28}] [expr {$stripe_top + 0.2}]
-        dz::paint_box metal1 [expr {min($switch_x + 0.02, $left + 0.02)}] [expr {$stripe_top + 0.2}] \
-            [expr {max($switch_x + 0.28, $right - 0.02)}] [expr {$unit_y + 0.335}]
+        dz::conduct metal1 [list [expr {$switch_x + 0.02}] [expr {$switch_y + 0.44}] [expr {$switch_x + 0.28}] [expr {$stripe_top + 0.2}]] \
+            $bottom_net $shares y
+        dz::conduct metal1 [list [expr {min($switch_x + 0.02, $left + 0.02)}] [expr {$stripe_top + 0.2}] \
+            [expr {max($switch_x + 0.28, $right - 0.02)}] [expr {$unit_y + 0.335}]] $bottom_net $shares x
 
         # Step the source out sideways past the gate contact, then down to its bus
         set source_x1 [expr {$switch_right + 0.1}]
-        set source_x2 [expr {$source_x1 + $resistor_strap}]
+        set source_x2 [expr {$source_x1 + $strap}]
         set jog [list [expr {$switch_right - 0.28}] [expr {$switch_y + 0.44}] $source_x2 [expr {$switch_y + 0.80}]]
-        dz::paint_box metal1 {*}$jog
-        set strap [list $source_x1 [lindex $bus 1] $source_x2 [expr {$switch_y + 0.80}]]
-        dz::paint_box metal1 {*}$strap
-        dz::paint_via via1 $strap $bus
+        dz::conduct metal1 $jog $bottom_net $shares x
+        set box [list $source_x1 [lindex $bus 1] $source_x2 [expr {$switch_y + 0.80}]]
+        dz::conduct metal1 $box $bottom_net $shares y
+        dz::conduct via1 [dz::via_box $box $bus] $bottom_net $shares
 
         # Run the gate down to its bus
         set bus [dict get $buses G$letter]
         set gate_x [expr {$switch_x + $body / 2}]
-        set strap [list [expr {$gate_x - $half}] [lindex $bus 1] [expr {$gate_x + $half}] [expr {$switch_y + 0.23}]]
-        dz::paint_box metal1 {*}$strap
-        dz::paint_via via1 $strap $bus
+        set box [list [expr {$gate_x - $resistor_gate_strap / 2.0}] [lindex $bus 1] \
+            [expr {$gate_x + $resistor_gate_strap / 2.0}] [expr {$switch_y + 0.23}]]
+        dz::paint_box metal1 {*}$box
+        dz::paint_via via1 $box $bus
     }
 
     # Paint and label the buses
@@ -392,7 +439,11 @@ proc dz::resistor_array {args} {
     foreach port [dz::resistor_array_ports $options] {
         set box [dict get $buses $port]
         set net [dz::resistor_array_net $options $port]
-        dz::paint_box metal2 {*}$box
+        if {[string index $port 0] eq "G"} {
+            dz::paint_box metal2 {*}$box
+        } else {
+            dz::conduct metal2 $box $net 1 x
+        }
         dz::label_port $net metal2 {*}$box
         dict set ports $net $box
     }

@@ -362,6 +362,105 @@ test array-width-garbled {a ring width 'thin' stops} -body {
     try_array width thin
 } -match glob -result {1 0 {*width is 'thin', which is not a number*}}
 
+# Terminal track and strap limits
+foreach {name lowest highest} {track 0.4 4.0 strap 0.4 5.0} {
+    set below [format %.2f [expr {$lowest - 0.01}]]
+    set above [format %.2f [expr {$highest + 0.01}]]
+
+    test array-$name-at-minimum "a $name of $lowest um is allowed" -body {
+        lrange [try_array {*}$reference $name $lowest] 0 1
+    } -result {0 1}
+
+    test array-$name-below-minimum "a $name of $below um stops and draws nothing" -body {
+        try_array {*}$reference $name $below
+    } -match glob -result [list 1 0 "*$name is $below, outside the allowed range $lowest to $highest um"]
+
+    test array-$name-at-maximum "a $name of $highest um is allowed" -body {
+        lrange [try_array {*}$reference $name $highest] 0 1
+    } -result {0 1}
+
+    test array-$name-above-maximum "a $name of $above um stops and draws nothing" -body {
+        try_array {*}$reference $name $above
+    } -match glob -result [list 1 0 "*$name is $above, outside the allowed range $lowest to $highest um"]
+
+    test array-$name-off-grid "a $name off the 0.01 um grid stops and draws nothing" -body {
+        try_array $name 1.005
+    } -match glob -result [list 1 0 "*$name is 1.005, which is not a multiple of 0.01 um"]
+
+    test array-$name-garbled "a $name that is no number stops and draws nothing" -body {
+        try_array $name {}
+    } -match glob -result [list 1 0 "*$name is '', which is not a number*"]
+}
+
+test array-track-sets-buses {the terminal buses take the track width and the gate bus stays 0.6 um} -body {
+    set buses [dict get [dz::resistor_array_geometry [dict merge $dz::resistor_array_defaults $reference {track 1.5}]] buses]
+    lmap port {A1 A2 C1 C2 GC} {
+        lassign [dict get $buses $port] x1 y1 x2 y2
+        format "%s %.2f" $port [expr {$y2 - $y1}]
+    }
+} -result {{A1 1.50} {A2 1.50} {C1 1.50} {C2 1.50} {GC 0.60}}
+
+test array-strap-sets-pitch {a strap wider than the unit's space widens the pitch, and the default keeps it} -body {
+    lmap strap {0.6 1.6 3.0} {
+        format %.3f [dict get [dz::resistor_array_geometry [dict merge $dz::resistor_array_defaults [list strap $strap]]] pitch]
+    }
+} -result {1.900 1.900 3.300}
+
+# The source strap stands 0.1 um right of the switch (0.81 um wide) and must clear the
+# next column's strap by 0.27 um: 0.405 + 0.1 + s + 0.27 + s / 2, 2.275 um for s 1.0
+test array-strap-sets-switched-pitch {with switches, the source strap beside each switch widens the pitch with the strap} -body {
+    lmap strap {0.6 1.0 3.0} {
+        format %.3f [dict get [dz::resistor_array_geometry [dict merge $dz::resistor_array_defaults $reference [list strap $strap]]] pitch]
+    }
+} -result {1.900 2.275 5.275}
+
+# Switches within reach of the ring's tie: four switched resistors of ABCD put the
+# switches 0.4 + 4 * 1.0 + 4 * (track + 0.4) um above the ring, 19.0 um at track 3.25
+test array-switch-reach-at-limit {track 3.25 puts four switched resistors' switches 19.0 um above the ring, which is allowed} -body {
+    lrange [try_array pattern ABCD units 1 switched ABCD track 3.25] 0 1
+} -result {0 1}
+
+test array-switch-reach-past-limit {track 3.26 puts them 19.04 um above the ring, which stops and draws nothing} -body {
+    try_array pattern ABCD units 1 switched ABCD track 3.26
+} -match glob -result {1 0 {*track 3.26 with 4 resistors and 4 switched puts the switches 19.04 um above the ring, more than the 19.0 um that keeps them within 20 um of its tie (LU.b)}}
+
+test array-switch-reach-unswitched {without switches the same tracks are allowed} -body {
+    lrange [try_array pattern ABCD units 1 track 4.0] 0 1
+} -result {0 1}
+
+# Conductors of the DC branches
+proc recorded_conductors {args} {
+    set dz::conductors {}
+    reset_drawn
+    dz::resistor_array {*}$args
+    return $dz::conductors
+}
+
+test array-records-conductors {every terminal's bus, straps, pads and vias are recorded on its net, each unit's as one share of two} -body {
+    set counts [dict create]
+    foreach conductor [recorded_conductors {*}$reference] {
+        lassign $conductor layer - - - - net divisor axis
+        dict incr counts "$net $layer $divisor $axis"
+    }
+    lsort [lmap {key count} $counts {list {*}$key $count}]
+} -result {{A1 metal1 2 y 4} {A1 metal2 1 x 1} {A1 via1 2 - 2} {A2 metal1 2 y 4} {A2 metal2 1 x 1} {A2 via1 2 - 2} {B1 metal1 2 y 4} {B1 metal2 1 x 1} {B1 via1 2 - 2} {B2 metal1 2 y 4} {B2 metal2 1 x 1} {B2 via1 2 - 2} {C1 metal1 2 y 4} {C1 metal2 1 x 1} {C1 via1 2 - 2} {C2 metal1 2 x 4} {C2 metal1 2 y 6} {C2 metal2 1 x 1} {C2 via1 2 - 2}}
+
+test array-records-renamed-nets {the conductors carry the nets as renamed, and no gate or dummy is recorded} -body {
+    lsort -unique [lmap conductor [recorded_conductors {*}$reference nets {A1 EP A2 EN GC Z0} vss GND] {lindex $conductor 5}]
+} -result {B1 B2 C1 C2 EN EP}
+
+test array-records-shares {with four units a resistor each unit's shapes carry a quarter} -body {
+    lsort -unique [lmap conductor [recorded_conductors pattern AB units 4] {lindex $conductor 6}]
+} -result {1 4}
+
+test array-records-strap-cuts {each strap's via1 array is the strap by the track inside the enclosure} -body {
+    lsort -unique [lmap conductor [recorded_conductors strap 1.2 track 1.0] {
+        lassign $conductor layer x1 y1 x2 y2
+        if {$layer ne "via1"} continue
+        format "%.2f %.2f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+    }]
+} -result {{1.08 0.88}}
+
 # Position, with the default array 13.7 um by 10.86 um
 test array-x-at-minimum {x -1000 is allowed} -body {
     lrange [try_array x -1000] 0 1
@@ -517,17 +616,17 @@ test array-random-valid {200 random parameter sets all pass the check} -body {
     set failures
 } -result {}
 
-test array-random-span {random draws reach both ends of the row, w, l and switch ranges} -body {
+test array-random-span {random draws reach both ends of the row, w, l, switch, track and strap ranges} -body {
     expr {srand(99)}
     set rows {}
-    foreach name {w l switch_w switch_l width} {
+    foreach name {w l switch_w switch_l width track strap} {
         set least($name) 1e9
         set most($name) -1e9
     }
     for {set draw 0} {$draw < 200} {incr draw} {
         set options [dz::resistor_array_random]
         lappend rows [string length [dict get [dz::resistor_array_geometry $options] row]]
-        foreach name {w l switch_w switch_l width} {
+        foreach name {w l switch_w switch_l width track strap} {
             set least($name) [expr {min($least($name), [dict get $options $name])}]
             set most($name) [expr {max($most($name), [dict get $options $name])}]
         }
@@ -536,8 +635,10 @@ test array-random-span {random draws reach both ends of the row, w, l and switch
         [expr {$least(w) < 1.0 && $most(w) > 9.0}] [expr {$least(l) < 3.0 && $most(l) > 45.0}] \
         [expr {$least(switch_w) < 1.0 && $most(switch_w) > 9.0}] \
         [expr {$least(switch_l) < 0.2 && $most(switch_l) > 0.9}] \
-        [expr {$least(width) < 0.6 && $most(width) > 4.5}]
-} -result {1 1 1 1 1 1 1}
+        [expr {$least(width) < 0.6 && $most(width) > 4.5}] \
+        [expr {$least(track) < 0.6 && $most(track) > 3.6}] \
+        [expr {$least(strap) < 0.8 && $most(strap) > 4.5}]
+} -result {1 1 1 1 1 1 1 1 1}
 
 test array-random-covers {random draws reach switches, dummies and several patterns} -body {
     expr {srand(5)}
