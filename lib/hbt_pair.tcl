@@ -11,11 +11,11 @@ namespace eval dz {
     variable hbt_space 0.4
     variable hbt_gap 0.4
 
-    # The crossover plates of C and E face each other on Metal3 across the space
-    # between the two groups, one of A and one of B, and the Metal1 plate of a
-    # crossover faces the ring's Metal1 across the gap to the ring. Both are
-    # wider than the space between tracks, to keep A and B within about 3% of
-    # each other in wiring capacitance.
+    # Space between the C and E groups and gap from the outer tracks to the ring.
+    # The Metal3 crossover plates of C (A's) and E (B's) face each other across the
+    # first, and the Metal1 plate of B's base crossover faces the ring across the
+    # second, so both are wider than the space between tracks to keep A and B
+    # within about 3% of each other in wiring capacitance.
     variable hbt_group_space 1.0
     variable hbt_ring_gap 1.0
 
@@ -23,8 +23,8 @@ namespace eval dz {
     variable hbt_track_range {0.4 4.0}
     variable hbt_strap_least 0.4
 
-    # Crossover of the buses: half its span, and the width of the via arrays at
-    # each end, which take four cuts a row and keep 0.4 um to the base plates
+    # Crossover of the buses: half its span, which keeps about 0.4 um to the plates
+    # of the middle units, and the width of its via arrays, four cuts a row
     variable hbt_cross_half 2.0
     variable hbt_cross_jog 1.8
 }
@@ -375,6 +375,7 @@ proc dz::hbt_pair {args} {
         lassign $origin ox oy
         getcell $cell child 0 0 parent [dz::um $ox] [dz::um $oy]
     }
+
     # Paint the shapes, recording those of DC branches with their nets
     foreach shape [dict get $plan shapes] {
         lassign $shape layer x1 y1 x2 y2 net divisor axis
