@@ -5,6 +5,12 @@ namespace eval dz {
         w 2.0 l 2.0 bits 4 switch_w 2.0 switch_nf 2 dummies 1 \
         width 0.6 x 0 y 0 top TOP gate P vss VSS]
 
+    # Least MIM width and area of the kit's DRC deck (MIM.a, MIM.f). The deck
+    # flags an area under 1.30 um2, so a square unit of 1.14 um (1.2996 um2)
+    # fails and the least square unit on the 0.01 um grid is 1.15 um.
+    variable mim_least 1.14
+    variable mim_least_area 1.30
+
     # Metal5 margin of a unit around its MIM, as the kit generator draws it
     variable mim_plate_margin 0.6
 
@@ -32,12 +38,18 @@ namespace eval dz {
 
 # Check every parameter of the bank before anything is drawn
 proc dz::mim_bank_check {options} {
+    variable mim_least
+    variable mim_least_area
     set procname dz::mim_bank
     dict with options {}
-    dz::require_range $procname w $w 2.0 20.0
+    dz::require_range $procname w $w $mim_least 20.0
     dz::require_grid $procname w $w
-    dz::require_range $procname l $l 2.0 20.0
+    dz::require_range $procname l $l $mim_least 20.0
     dz::require_grid $procname l $l
+    if {$w * $l < $mim_least_area - 1e-9} {
+        error [format "%s: a unit of %s by %s um is %.4f um2, under the kit's least MIM area of %.2f um2 (MIM.f)" \
+            $procname $w $l [expr {$w * $l}] $mim_least_area]
+    }
     dz::require_integer $procname bits $bits 1 6
     dz::require_range $procname switch_w $switch_w 0.5 5.0
     dz::require_grid $procname switch_w $switch_w
@@ -100,6 +112,24 @@ proc dz::mim_bank_assignment {bits} {
     return $grid
 }
 
+# Number of drops from each bit's plates to its track: one for each group of a
+# bit's units stacked in a column, which share the bit's current
+proc dz::mim_bank_drops {bits} {
+    set grid [dz::mim_bank_assignment $bits]
+    set drops {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dict set drops $bit 0
+    }
+    dict for {position unit} $grid {
+        if {$unit eq "D"} continue
+        lassign $position column row
+        set below [list $column [expr {$row - 1}]]
+        if {[dict exists $grid $below] && [dict get $grid $below] eq $unit} continue
+        dict incr drops $unit
+    }
+    return $drops
+}
+
 # Kit device sizes of one bit's switch
 proc dz::mim_bank_switch_size {options bit} {
     set fingers [expr {[dict get $options switch_nf] << $bit}]
@@ -151,9 +181,18 @@ proc dz::mim_bank_netlist {name options} {
 
 # Draw a random valid parameter set over the allowed ranges, for the sweep
 proc dz::mim_bank_random {} {
+    variable mim_least
+    variable mim_least_area
+
+    # Draw a quarter of each side below 2 um, so that a short sweep meets small units
+    set w [dz::random_step $mim_least [expr {rand() < 0.25 ? 2.0 : 20.0}]]
+
+    # Keep l above the least area that w leaves
+    set least_l [expr {max($mim_least, ceil($mim_least_area / $w * 100 - 1e-6) / 100.0)}]
+    set l [dz::random_step $least_l [expr {rand() < 0.25 ? 2.0 : 20.0}]]
     return [dict create \
-        w [dz::random_step 2.0 20.0] \
-        l [dz::random_step 2.0 20.0] \
+        w $w \
+        l $l \
         bits [dz::random_integer 1 6] \
         switch_w [dz::random_step 0.5 5.0] \
         switch_nf [dz::random_integer 1 4] \
@@ -182,6 +221,7 @@ proc dz::mim_bank_cell {generator parameters frame} {
 # ring, an sg13_lv_nmos switch for each bit below, all inside a guard ring
 proc dz::mim_bank {args} {
     variable mim_bank_defaults
+    variable mim_least
     variable mim_plate_margin
     variable mim_gap
     variable mim_left_margin
@@ -267,23 +307,37 @@ proc dz::mim_bank {args} {
     set inner [list 0 0 $inner_right $inner_top]
     dz::require_ring_fit dz::mim_bank $inner $x $y $width
     lassign [dz::ring_shift $inner $x $y $width] shift_x shift_y
-    set paint {{layer x1 y1 x2 y2} {
+
+    # Paint and record every wire and via. No DC current flows in the bank, but
+    # each shape names the net whose charge it carries and its share of it.
+    set wire {{layer box net divisor axis} {
         upvar 1 shift_x dx shift_y dy
-        dz::paint_box $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+        dz::conduct $layer [dz::shift_box $box $dx $dy] $net $divisor $axis
     }}
-    set via {{layer box1 box2} {
+    set via {{layer box1 box2 net divisor} {
         upvar 1 shift_x dx shift_y dy
-        dz::paint_via $layer [dz::shift_box $box1 $dx $dy] [dz::shift_box $box2 $dx $dy] 0.05
+        dz::conduct $layer [dz::via_box [dz::shift_box $box1 $dx $dy] [dz::shift_box $box2 $dx $dy] 0.05] \
+            $net $divisor -
+    }}
+    set drops [dz::mim_bank_drops $bits]
+    set plate_net {{unit} {
+        upvar 1 vss vss
+        expr {$unit eq "D" ? $vss : "bottom$unit"}
     }}
 
     # Make the device cells once
-    set half_w [expr {$w / 2.0}]
-    set half_l [expr {$l / 2.0}]
+    set cap_options [list w $w l $l wmin $mim_least lmin $mim_least]
+
+    # The generator keeps the TopVia1 area 0.2 um inside the MIM, and Magic sets
+    # the cut 0.36 um inside that area, so a unit under 1.54 um would get no cut.
+    # Give such a unit the whole MIM as its contact area; the cut then keeps
+    # the 0.36 um of MIM.d.
+    if {min($w, $l) < $mim_least + 0.4 - 1e-6} {
+        lappend cap_options cap_surround 0
+    }
     set cap_cell [dz::mim_bank_cell sg13g2::cap_cmim \
-        [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l]] \
+        [dict merge [sg13g2::cap_cmim_defaults] $cap_options] \
         [list [expr {-$plate_w / 2.0}] [expr {-$plate_l / 2.0}] [expr {$plate_w / 2.0}] [expr {$plate_l / 2.0}]]]
-    set top_half_x [expr {max($mim_top_half, $half_w - 0.2)}]
-    set top_half_y [expr {max($mim_top_half, $half_l - 0.2)}]
 
     # Place every unit
     dict for {position unit} $units {
@@ -300,8 +354,10 @@ proc dz::mim_bank {args} {
         set next [dict get $units $above unit]
         if {$this ne $next} continue
         set ux [dict get $unit x]
-        apply $paint metal5 [expr {$ux - $mim_bridge_half}] [expr {[dict get $unit y] + $plate_l / 2.0}] \
-            [expr {$ux + $mim_bridge_half}] [expr {[dict get $units $above y] - $plate_l / 2.0}]
+        set share [expr {$this eq "D" ? 1 : [dict get $drops $this]}]
+        apply $wire metal5 [list [expr {$ux - $mim_bridge_half}] [expr {[dict get $unit y] + $plate_l / 2.0}] \
+            [expr {$ux + $mim_bridge_half}] [expr {[dict get $units $above y] - $plate_l / 2.0}]] \
+            [apply $plate_net $this] $share y
     }
 
     # Drop each bit group to its track: below row 0 in its own column,
@@ -319,32 +375,35 @@ proc dz::mim_bank {args} {
             set ux [dict get $unit x]
             set uy [dict get $unit y]
             set track [dict get $tracks $bit]
+            set share [dict get $drops $bit]
             if {$row == 0} {
                 set plate_bottom [expr {$uy - $plate_l / 2.0}]
                 set tab [list [expr {$ux - $mim_drop_half}] [expr {$plate_bottom - 0.6}] [expr {$ux + $mim_drop_half}] $plate_bottom]
                 set line [list [expr {$ux - $mim_drop_half}] [lindex $track 0] [expr {$ux + $mim_drop_half}] \
                     [expr {$plate_bottom + $mim_plate_margin - 0.1}]]
                 set landing [list [lindex $tab 0] [lindex $tab 1] [lindex $tab 2] [lindex $line 3]]
-                apply $paint metal4 {*}$line
+                set tab_axis y
+                apply $wire metal4 $line bottom$bit $share y
             } else {
                 set edge [expr {$ux - $plate_w / 2.0}]
                 set offset [expr {$near_line ? 0.95 : 0.44}]
                 set tab [list [expr {$edge - $offset}] [expr {$uy - $mim_bridge_half}] $edge [expr {$uy + $mim_bridge_half}]]
                 set line [list [expr {$edge - $offset}] [lindex $track 0] [expr {$edge - $offset + $mim_line_width}] [expr {$uy + $mim_bridge_half}]]
-                apply $paint metal4 {*}$line
+                set tab_axis x
+                apply $wire metal4 $line bottom$bit $share y
 
                 # Widen the near line under its own plate's margin; a far line would cross it
                 if {$near_line} {
                     set landing [list [lindex $line 0] [lindex $tab 1] [lindex $line 2] [lindex $tab 3]]
                 } else {
                     set landing [list [lindex $tab 0] [lindex $tab 1] [expr {$edge + $mim_plate_margin - 0.1}] [lindex $tab 3]]
-                    apply $paint metal4 {*}$landing
+                    apply $wire metal4 $landing bottom$bit $share x
                 }
                 set near_line 1
             }
-            apply $paint metal5 {*}$tab
-            apply $via via4 $landing $landing
-            apply $via via3 $line [list [lindex $line 0] [lindex $track 0] [lindex $line 2] [lindex $track 1]]
+            apply $wire metal5 $tab bottom$bit $share $tab_axis
+            apply $via via4 $landing $landing bottom$bit $share
+            apply $via via3 $line [list [lindex $line 0] [lindex $track 0] [lindex $line 2] [lindex $track 1]] bottom$bit $share
             dict lappend track_x $bit [lindex $line 0] [lindex $line 2]
         }
     }
@@ -354,14 +413,14 @@ proc dz::mim_bank {args} {
         set first [expr {$row == $rows - 1 ? 1 : 0}]
         set left [dict get $units [list $first $row]]
         set right [dict get $units [list [expr {$columns - 1}] $row]]
-        apply $paint metal6 [expr {[dict get $left x] - $mim_top_half}] [expr {[dict get $left y] - $mim_top_half}] \
-            [expr {[dict get $right x] + $mim_top_half}] [expr {[dict get $right y] + $mim_top_half}]
+        apply $wire metal6 [list [expr {[dict get $left x] - $mim_top_half}] [expr {[dict get $left y] - $mim_top_half}] \
+            [expr {[dict get $right x] + $mim_top_half}] [expr {[dict get $right y] + $mim_top_half}]] $top 1 x
     }
     for {set column 1} {$column < $columns} {incr column} {
         set bottom [dict get $units [list $column 0]]
         set top_unit [dict get $units [list $column [expr {$rows - 1}]]]
-        apply $paint metal6 [expr {[dict get $bottom x] - $mim_top_half}] [expr {[dict get $bottom y] - $mim_top_half}] \
-            [expr {[dict get $top_unit x] + $mim_top_half}] [expr {[dict get $top_unit y] + $mim_top_half}]
+        apply $wire metal6 [list [expr {[dict get $bottom x] - $mim_top_half}] [expr {[dict get $bottom y] - $mim_top_half}] \
+            [expr {[dict get $top_unit x] + $mim_top_half}] [expr {[dict get $top_unit y] + $mim_top_half}]] $top 1 y
     }
 
     # Tie the dummies together, both plates, through TopVia1 on each bridge
@@ -374,31 +433,31 @@ proc dz::mim_bank {args} {
         if {[dict exists $units $right] && [dict get $units $right unit] eq "D"} {
             set nx [dict get $units $right x]
             set gap_x [expr {($ux + $nx) / 2.0}]
-            apply $paint metal5 [expr {$ux + $plate_w / 2.0}] [expr {$uy - $mim_bridge_half}] \
-                [expr {$nx - $plate_w / 2.0}] [expr {$uy + $mim_bridge_half}]
-            apply $paint metal6 $ux [expr {$uy - $mim_top_half}] $nx [expr {$uy + $mim_top_half}]
-            apply $paint via5 [expr {$gap_x - 0.31}] [expr {$uy - 0.31}] [expr {$gap_x + 0.31}] [expr {$uy + 0.31}]
+            apply $wire metal5 [list [expr {$ux + $plate_w / 2.0}] [expr {$uy - $mim_bridge_half}] \
+                [expr {$nx - $plate_w / 2.0}] [expr {$uy + $mim_bridge_half}]] $vss 1 x
+            apply $wire metal6 [list $ux [expr {$uy - $mim_top_half}] $nx [expr {$uy + $mim_top_half}]] $vss 1 x
+            apply $wire via5 [list [expr {$gap_x - 0.31}] [expr {$uy - 0.31}] [expr {$gap_x + 0.31}] [expr {$uy + 0.31}]] $vss 1 -
         }
         set above [list $column [expr {$row + 1}]]
         if {[dict exists $units $above] && [dict get $units $above unit] eq "D"} {
             set ny [dict get $units $above y]
             set gap_y [expr {($uy + $ny) / 2.0}]
-            apply $paint metal5 [expr {$ux - $mim_bridge_half}] [expr {$uy + $plate_l / 2.0}] \
-                [expr {$ux + $mim_bridge_half}] [expr {$ny - $plate_l / 2.0}]
-            apply $paint metal6 [expr {$ux - $mim_top_half}] $uy [expr {$ux + $mim_top_half}] $ny
-            apply $paint via5 [expr {$ux - 0.31}] [expr {$gap_y - 0.31}] [expr {$ux + 0.31}] [expr {$gap_y + 0.31}]
+            apply $wire metal5 [list [expr {$ux - $mim_bridge_half}] [expr {$uy + $plate_l / 2.0}] \
+                [expr {$ux + $mim_bridge_half}] [expr {$ny - $plate_l / 2.0}]] $vss 1 y
+            apply $wire metal6 [list [expr {$ux - $mim_top_half}] $uy [expr {$ux + $mim_top_half}] $ny] $vss 1 y
+            apply $wire via5 [list [expr {$ux - 0.31}] [expr {$gap_y - 0.31}] [expr {$ux + 0.31}] [expr {$gap_y + 0.31}]] $vss 1 -
         }
 
         # Anchor each dummy of the leftmost column to the ring through a via stack
         if {$column != $first_column} continue
         set edge [expr {$ux - $plate_w / 2.0}]
-        apply $paint metal5 [expr {$edge - 1.6}] [expr {$uy - $mim_bridge_half}] $edge [expr {$uy + $mim_bridge_half}]
-        apply $paint metal6 [expr {$edge - 1.04}] [expr {$uy - $mim_top_half}] $ux [expr {$uy + $mim_top_half}]
-        apply $paint via5 [expr {$edge - 0.72}] [expr {$uy - 0.31}] [expr {$edge - 0.10}] [expr {$uy + 0.31}]
+        apply $wire metal5 [list [expr {$edge - 1.6}] [expr {$uy - $mim_bridge_half}] $edge [expr {$uy + $mim_bridge_half}]] $vss 1 x
+        apply $wire metal6 [list [expr {$edge - 1.04}] [expr {$uy - $mim_top_half}] $ux [expr {$uy + $mim_top_half}]] $vss 1 x
+        apply $wire via5 [list [expr {$edge - 0.72}] [expr {$uy - 0.31}] [expr {$edge - 0.10}] [expr {$uy + 0.31}]] $vss 1 -
         foreach layer {via4 via3 via2 via1} {
-            apply $paint $layer [expr {$edge - 1.55}] [expr {$uy - 0.2}] [expr {$edge - 1.15}] [expr {$uy + 0.2}]
+            apply $wire $layer [list [expr {$edge - 1.55}] [expr {$uy - 0.2}] [expr {$edge - 1.15}] [expr {$uy + 0.2}]] $vss 1 -
         }
-        apply $paint metal1 [expr {$edge - $mim_left_margin - 0.1}] [expr {$uy - 0.25}] [expr {$edge - 1.1}] [expr {$uy + 0.25}]
+        apply $wire metal1 [list [expr {$edge - $mim_left_margin - 0.1}] [expr {$uy - 0.25}] [expr {$edge - 1.1}] [expr {$uy + 0.25}]] $vss 1 x
     }
 
     # Place the switches and wire source, gate and drain
@@ -413,17 +472,20 @@ proc dz::mim_bank {args} {
             [list [expr {-$half_frame}] [expr {-$half_switch - 0.275}] $half_frame [expr {$half_switch + 0.275}]]]
         getcell $cell child 0 0 parent [dz::um [expr {$sx + $shift_x}]] [dz::um [expr {$switch_y + $shift_y}]]
 
-        # Run every source strip down into the ring
+        # Run every source strip down into the ring. A source strip lies on
+        # the ring's net but carries its share of the bit's current.
+        set sources [expr {($fingers + 1) / 2}]
+        set drain_count [expr {$fingers / 2 + 1}]
         set drains {}
         for {set index 0} {$index <= $fingers} {incr index} {
             set column_x [expr {$sx + ($index - $fingers / 2.0) * $mim_finger_pitch}]
             if {$index % 2} {
-                apply $paint metal1 [expr {$column_x - 0.13}] -0.1 [expr {$column_x + 0.13}] \
-                    [expr {$switch_y - $half_switch + 0.075}]
+                apply $wire metal1 [list [expr {$column_x - 0.13}] -0.1 [expr {$column_x + 0.13}] \
+                    [expr {$switch_y - $half_switch + 0.075}]] bottom$bit $sources y
             } else {
                 lappend drains $column_x
-                apply $paint metal2 [expr {$column_x - 0.1}] [expr {$switch_y + $half_switch - 0.2}] \
-                    [expr {$column_x + 0.1}] $drain_bottom
+                apply $wire metal2 [list [expr {$column_x - 0.1}] [expr {$switch_y + $half_switch - 0.2}] \
+                    [expr {$column_x + 0.1}] $drain_bottom] bottom$bit $drain_count y
             }
         }
 
@@ -432,7 +494,7 @@ proc dz::mim_bank {args} {
         set last_gate [expr {$sx + ($fingers - 1) / 2.0 * $mim_finger_pitch}]
         set gate_box [list [expr {min($first_gate - 0.13, $sx - 0.4)}] [expr {$switch_y + $half_switch + 0.045}] \
             [expr {max($last_gate + 0.13, $sx + 0.4)}] [expr {$switch_y + $half_switch + 0.345}]]
-        apply $paint metal1 {*}$gate_box
+        apply $wire metal1 $gate_box $gate$bit 1 x
         set gate_box [dz::grid_box [dz::shift_box $gate_box $shift_x $shift_y]]
         dz::label_port $gate$bit metal1 {*}$gate_box
         dict set ports $gate$bit $gate_box
@@ -440,15 +502,15 @@ proc dz::mim_bank {args} {
         # Join the drains in one Metal2 riser as wide as the switch, up to the bit track
         set track [dict get $tracks $bit]
         set riser [list [expr {[lindex $drains 0] - 0.15}] $drain_bottom [expr {[lindex $drains end] + 0.15}] [lindex $track 1]]
-        apply $paint metal2 {*}$riser
-        apply $via via2 $riser [list [lindex $riser 0] [lindex $track 0] [lindex $riser 2] [lindex $track 1]]
+        apply $wire metal2 $riser bottom$bit 1 y
+        apply $via via2 $riser [list [lindex $riser 0] [lindex $track 0] [lindex $riser 2] [lindex $track 1]] bottom$bit 1
         dict lappend track_x $bit [lindex $riser 0] [lindex $riser 2]
     }
 
     # Paint each track over the span of its drops and riser
     dict for {bit span} $track_x {
         lassign [dict get $tracks $bit] t1 t2
-        apply $paint metal3 [tcl::mathfunc::min {*}$span] $t1 [tcl::mathfunc::max {*}$span] $t2
+        apply $wire metal3 [list [tcl::mathfunc::min {*}$span] $t1 [tcl::mathfunc::max {*}$span] $t2] bottom$bit 1 x
     }
 
     # Label the top plate on the last column's bottom unit

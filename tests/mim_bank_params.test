@@ -17,6 +17,7 @@ proc dz::mim_bank_cell {generator parameters frame} {
 # Call the bank and report the error and whether anything was drawn
 proc try_bank {args} {
     reset_drawn
+    set dz::conductors {}
     set code [catch {dz::mim_bank {*}$args} message]
     return [list $code [expr {[llength $::drawn] > 0}] $message]
 }
@@ -27,6 +28,41 @@ proc drawn_calls {command} {
 
 proc placed {cell} {
     llength [lsearch -all -index 1 [drawn_calls getcell] $cell]
+}
+
+# Note where the ring begins, so that the bank's own shapes can be told apart
+rename dz::close_ring dz::close_ring_drawn
+proc dz::close_ring {args} {
+    set ::ring_start [llength $::drawn]
+    tailcall dz::close_ring_drawn {*}$args
+}
+
+# Count the shapes on each layer, painted before the ring or recorded in the plan
+proc layer_counts {layers} {
+    set counts {}
+    foreach layer [lsort $layers] {
+        dict incr counts $layer
+    }
+    return $counts
+}
+
+proc painted_before_ring {} {
+    layer_counts [lmap call [lrange $::drawn 0 $::ring_start-1] {
+        if {[lindex $call 0] ne "paint"} continue
+        lindex $call 1
+    }]
+}
+
+proc recorded {} {
+    layer_counts [lmap record $dz::conductors {lindex $record 0}]
+}
+
+# Sorted unique values of one field of the plan's records for a net
+proc plan_field {net index} {
+    lsort -unique [lmap record $dz::conductors {
+        if {[lindex $record 5] ne $net} continue
+        lindex $record $index
+    }]
 }
 
 # Drawing
@@ -82,6 +118,82 @@ test bank-moves-to-origin {x and y set the outer corner of the ring} -body {
     lrange [dict get [dz::mim_bank x 5 y -3] bbox] 0 1
 } -result {5.000 -3.000}
 
+# Drawing plan
+test plan-every-shape {every wire and via of the bank, the ring aside, is recorded once} -body {
+    try_bank
+    set painted [painted_before_ring]
+    expr {$painted eq [recorded] ? "same: $painted" : "painted $painted, recorded [recorded]"}
+} -match glob -result {same: metal1 * via5 *}
+
+test plan-every-shape-small {a six-bit bank of small units with two dummy rings records every shape too} -body {
+    try_bank w 1.15 l 1.15 bits 6 dummies 2 switch_w 1.0 switch_nf 1
+    expr {[painted_before_ring] eq [recorded]}
+} -result 1
+
+test plan-nets {the plan names the top plate, each gate, each bit's bottom plate and the ring's net} -body {
+    try_bank
+    lsort -unique [lmap record $dz::conductors {lindex $record 5}]
+} -result {P0 P1 P2 P3 TOP VSS bottom0 bottom1 bottom2 bottom3}
+
+test plan-net-layers {each net lies on the layers that carry it} -body {
+    try_bank
+    lmap net {TOP P2 VSS bottom0 bottom3} {plan_field $net 0}
+} -result {metal6 metal1 {metal1 metal5 metal6 via1 via2 via3 via4 via5} {metal1 metal2 metal3 metal4 metal5 via2 via3 via4} {metal1 metal2 metal3 metal4 metal5 via2 via3 via4}}
+
+test plan-renamed-nets {the plan takes the bank's own net names} -body {
+    try_bank bits 2 top CT gate TRIM vss GND
+    lsort -unique [lmap record $dz::conductors {lindex $record 5}]
+} -result {CT GND TRIM0 TRIM1 bottom0 bottom1}
+
+test plan-divisors {bit 3's 16 fingers share its strips, and its two columns share the drops} -body {
+    try_bank
+    lmap layer {metal1 metal2 metal3 metal4 metal5 via2 via3 via4} {
+        lsort -unique -integer [lmap record $dz::conductors {
+            if {[lindex $record 5] ne "bottom3" || [lindex $record 0] ne $layer} continue
+            lindex $record 6
+        }]
+    }
+} -result {8 {1 9} 1 2 2 1 2 2}
+
+test plan-divisors-one-finger {one finger a unit: bit 0 has one source and one drain strip, bit 3 four and five} -body {
+    try_bank switch_nf 1
+    lmap net {bottom0 bottom3} {
+        list [plan_field $net 6] [lsort -unique -integer [lmap record $dz::conductors {
+            if {[lindex $record 5] ne $net || [lindex $record 0] ne "metal1"} continue
+            lindex $record 6
+        }]]
+    }
+} -result {{1 1} {{1 2 4 5} 4}}
+
+test plan-axes {rows of the top plate run along x, its columns along y, and vias take -} -body {
+    try_bank
+    set top_axes {}
+    set via_axes {}
+    foreach record $dz::conductors {
+        lassign $record layer x1 y1 x2 y2 net divisor axis
+        if {$net eq "TOP"} {
+            dict incr top_axes $axis
+        }
+        if {[string match via* $layer]} {
+            dict set via_axes $axis 1
+        }
+    }
+    list $top_axes [dict keys $via_axes]
+} -result {{x 4 y 3} -}
+
+test plan-moves-with-bank {the plan's boxes move with x and y} -body {
+    try_bank
+    set before [lindex $dz::conductors 0]
+    try_bank x 5 y -3
+    set after [lindex $dz::conductors 0]
+    list [lindex $before 0] [format %.3f [expr {[lindex $after 1] - [lindex $before 1]}]] \
+        [format %.3f [expr {[lindex $after 2] - [lindex $before 2]}]]
+} -result {metal5 5.000 -3.000}
+
+test plan-drops {each bit's groups of units in a column, one to six bits} -body {
+    lmap bits {1 2 4 6} {dz::mim_bank_drops $bits}
+} -result {{0 1} {0 1 1 1} {0 1 1 1 2 1 3 2} {0 1 1 1 2 1 3 1 4 2 5 4}}
+
 test bank-assignment {column 0 holds bits 1 and 0 and the spare, each higher bit whole columns} -body {
     set grid [dz::mim_bank_assignment 4]
     list [lmap row {0 1 2 3} {dict get $grid [list 0 $row]}] \
@@ -100,15 +212,16 @@ test bank-assignment-weights {every bit k holds 2^k units for one to six bits} -
     set counts
 } -result {{1 1} {1 2 1} {1 2 4 1} {1 2 4 8 1} {1 2 4 8 16 1} {1 2 4 8 16 32 1}}
 
-# Unit size limits, each on the 0.01 um grid
+# Unit size limits, each on the 0.01 um grid. The other side stays at 2 um,
+# so the least area holds.
 foreach name {w l} {
-    test bank-$name-at-minimum "$name 2 um is allowed" -body {
-        lrange [try_bank $name 2.0] 0 1
+    test bank-$name-at-minimum "$name 1.14 um is allowed" -body {
+        lrange [try_bank $name 1.14] 0 1
     } -result {0 1}
 
-    test bank-$name-below-minimum "$name just under 2 um stops and draws nothing" -body {
-        try_bank $name 1.99
-    } -match glob -result "1 0 {dz::mim_bank: $name is 1.99, outside the allowed range 2.0 to 20.0 um}"
+    test bank-$name-below-minimum "$name just under 1.14 um stops and draws nothing" -body {
+        try_bank $name 1.13
+    } -match glob -result "1 0 {dz::mim_bank: $name is 1.13, outside the allowed range 1.14 to 20.0 um}"
 
     test bank-$name-at-maximum "$name 20 um is allowed" -body {
         lrange [try_bank $name 20.0] 0 1
@@ -116,7 +229,7 @@ foreach name {w l} {
 
     test bank-$name-above-maximum "$name just over 20 um stops and draws nothing" -body {
         try_bank $name 20.01
-    } -match glob -result "1 0 {*$name is 20.01, outside the allowed range 2.0 to 20.0 um}"
+    } -match glob -result "1 0 {*$name is 20.01, outside the allowed range 1.14 to 20.0 um}"
 
     test bank-$name-off-grid "$name off the 0.01 um grid stops and draws nothing" -body {
         try_bank $name 2.005
@@ -124,8 +237,42 @@ foreach name {w l} {
 
     test bank-$name-garbled "$name that is no number stops and draws nothing" -body {
         try_bank $name 2um
-    } -match glob -result "1 0 {*$name is '2um', which is not a number (allowed 2.0 to 20.0 um)}"
+    } -match glob -result "1 0 {*$name is '2um', which is not a number (allowed 1.14 to 20.0 um)}"
 }
+
+# Least unit area of 1.30 um2. No two sizes on the grid give 1.30 exactly, so
+# the nearest on either side are taken, with the short side in both places.
+test bank-area-square-below {a square unit of 1.14 um (1.2996 um2) stops and draws nothing} -body {
+    try_bank w 1.14 l 1.14
+} -result {1 0 {dz::mim_bank: a unit of 1.14 by 1.14 um is 1.2996 um2, under the kit's least MIM area of 1.30 um2 (MIM.f)}}
+
+test bank-area-just-above {a unit of 1.14 by 1.15 um (1.311 um2) is allowed in both orders} -body {
+    list [lrange [try_bank w 1.14 l 1.15] 0 1] [lrange [try_bank w 1.15 l 1.14] 0 1]
+} -result {{0 1} {0 1}}
+
+test bank-area-square-least {the least square unit on the grid, 1.15 um, is allowed} -body {
+    lrange [try_bank w 1.15 l 1.15] 0 1
+} -result {0 1}
+
+# Contact of a small unit
+proc cap_options {args} {
+    try_bank {*}$args
+    set call [lindex [lsearch -all -inline -index 1 [drawn_calls makecell] sg13g2::cap_cmim] 0]
+    lrange $call 2 end
+}
+
+test bank-small-unit-contact {a unit under 1.54 um gets its whole MIM as the TopVia1 area} -body {
+    list [dict get [cap_options w 1.53 l 3.0] cap_surround] [dict get [cap_options w 3.0 l 1.15] cap_surround]
+} -result {0 0}
+
+test bank-unit-keeps-contact {from 1.54 um up the generator keeps its own TopVia1 area} -body {
+    list [dict exists [cap_options w 1.54 l 1.54] cap_surround] [dict exists [cap_options] cap_surround]
+} -result {0 0}
+
+test bank-generator-floor {the generator is told the least width and length} -body {
+    set options [cap_options w 1.14 l 1.15]
+    list [dict get $options w] [dict get $options l] [dict get $options wmin] [dict get $options lmin]
+} -result {1.14 1.15 1.14 1.14}
 
 # bits limits
 test bank-bits-at-minimum {one bit is allowed} -body {
@@ -391,6 +538,22 @@ test random-draws-vary {random draws cover every allowed bit count and dummy cou
     }
     list [lsort -integer [dict keys $bits]] [lsort -integer [dict keys $dummies]]
 } -result {{1 2 3 4 5 6} {0 1 2}}
+
+test random-draws-small {random draws take units below 2 um on each side and near the least area} -body {
+    expr {srand(7)}
+    set small_w 0
+    set small_l 0
+    set least 100.0
+    for {set draw 0} {$draw < 200} {incr draw} {
+        set options [dz::mim_bank_random]
+        set w [dict get $options w]
+        set l [dict get $options l]
+        if {$w < 2.0} {incr small_w}
+        if {$l < 2.0} {incr small_l}
+        set least [expr {min($least, $w * $l)}]
+    }
+    list [expr {$small_w >= 20}] [expr {$small_l >= 20}] [expr {$least >= 1.30 && $least < 2.0}]
+} -result {1 1 1}
 
 test random-draws-draw {random draws draw without error} -body {
     expr {srand(3)}
