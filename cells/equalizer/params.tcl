@@ -44,7 +44,7 @@ set eq_rd_w 1e-6
 set eq_rd_l 3.0e-6
 set eq_rlp_w 2e-6
 set eq_rlp_l 0.5e-6
-set eq_trim_w 1.14e-6
+set eq_trim_w 1.15e-6
 set eq_psw_w 1u
 
 # Summing loads
