@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/klayout klayout -zz
 XSCHEM := xschem -q -x -n -s --rcfile $(KIT)/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-CELLS := guard_ring hbt_pair resistor_array mim_bank mirror
+CELLS := guard_ring hbt_pair resistor_array mim_bank mirror trim_bank
 PRIMITIVES := guard_ring hbt_pair resistor_array mim_bank mirror
 NPN_SIZES := 1 2 4
 DEVICES := $(foreach nx,$(NPN_SIZES),build/devices/npn13g2_nx$(nx).gds)
@@ -46,8 +46,9 @@ build/gds/%.gds: cells/%/layout.tcl $(LIBRARY) $(DEVICES) scripts/add_extblock.p
 	DZ_CELL=$* DZ_GDS=build/gds/$*.magic.gds DZ_PLAN=build/plan/$*.plan $(MAGIC) lib/build_cell.tcl </dev/null
 	$(PYTHON_EXE) scripts/add_extblock.py build/gds/$*.magic.gds $@
 
-# A reference cell whose sizes live in their own file, read by its layout script
+# Reference cells whose sizes live in their own files, read by their layout scripts
 build/gds/hbt_pair.gds: cells/hbt_pair/params.tcl
+build/gds/trim_bank.gds: cells/trim_bank/params.tcl cells/equalizer/params.tcl
 
 # Netlists from xschem; it needs a ~/.xschem folder to exist
 .SECONDEXPANSION:
@@ -85,9 +86,9 @@ build/benches/%.spice: benches/%.sch cells/equalizer/params.tcl $(EQUALIZER_SHEE
 
 build/benches/cascade.spice build/benches/eye.spice: benches/vcsel.sym
 
-# Ring check on every primitive
-check-rings: $(PRIMITIVES:%=build/gds/%.gds)
-	@for cell in $(PRIMITIVES); do \
+# Ring check on every reference cell
+check-rings: $(CELLS:%=build/gds/%.gds)
+	@for cell in $(CELLS); do \
 	  $(PYTHON_EXE) checks/guard_ring.py build/gds/$$cell.gds || exit 1; \
 	done
 

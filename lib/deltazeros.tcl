@@ -35,6 +35,15 @@ proc dz::require_grid {procname name value} {
     }
 }
 
+# Read a SPICE length, in metres or with the suffix u, as microns to the nanometre
+proc dz::microns {value} {
+    if {[regexp {^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(u?)$} $value -> number suffix]} {
+        set scale [expr {$suffix eq "u" ? 1.0 : 1e6}]
+        return [expr {round($number * $scale * 1000) / 1000.0}]
+    }
+    error "dz::microns: '$value' is not a length in metres or in microns with the suffix u"
+}
+
 # Draw a length on the 0.01 um grid, both ends included, for the parameter sweep
 proc dz::random_step {low high} {
     set steps [expr {round(($high - $low) * 100)}]
