@@ -7,8 +7,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/klayout klayout -zz
 XSCHEM := xschem -q -x -n -s --rcfile $(KIT)/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-CELLS := guard_ring hbt_pair resistor_array mim_bank mirror
 PRIMITIVES := guard_ring hbt_pair resistor_array mim_bank mirror
+ARRAYS := hp_tails lp_tails tune_tails
+CELLS := $(PRIMITIVES) $(ARRAYS)
 NPN_SIZES := 1 2 4
 DEVICES := $(foreach nx,$(NPN_SIZES),build/devices/npn13g2_nx$(nx).gds)
 LIBRARY := $(wildcard lib/*.tcl)
@@ -49,11 +50,21 @@ build/gds/%.gds: cells/%/layout.tcl $(LIBRARY) $(DEVICES) scripts/add_extblock.p
 # A reference cell whose sizes live in their own file, read by its layout script
 build/gds/hbt_pair.gds: cells/hbt_pair/params.tcl
 
+# Mirror arrays at the block's sizes
+$(ARRAYS:%=build/gds/%.gds): cells/equalizer/params.tcl
+
 # Netlists from xschem; it needs a ~/.xschem folder to exist
 .SECONDEXPANSION:
 build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(CURDIR)/$(@D) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# Mirror arrays, sized by params.tcl as the block is. A static pattern rule takes
+# them before the rule above, which would leave their tcleval sizes unread.
+$(ARRAYS:%=build/netlist/%.spice): build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym cells/equalizer/params.tcl
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --preinit 'source $(CURDIR)/cells/equalizer/params.tcl' -o $(CURDIR)/$(@D) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
 
 # Equalizer netlist from its four sheets, sized by params.tcl
@@ -85,9 +96,9 @@ build/benches/%.spice: benches/%.sch cells/equalizer/params.tcl $(EQUALIZER_SHEE
 
 build/benches/cascade.spice build/benches/eye.spice: benches/vcsel.sym
 
-# Ring check on every primitive
-check-rings: $(PRIMITIVES:%=build/gds/%.gds)
-	@for cell in $(PRIMITIVES); do \
+# Ring check on every cell
+check-rings: $(CELLS:%=build/gds/%.gds)
+	@for cell in $(CELLS); do \
 	  $(PYTHON_EXE) checks/guard_ring.py build/gds/$$cell.gds || exit 1; \
 	done
 

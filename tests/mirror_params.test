@@ -57,39 +57,44 @@ test mirror-makes-one-unit {the generator is called once, with the unit's size, 
     list [lrange [lindex [drawn_calls place_device] 0] 4 end] [llength [drawn_calls place_device]] [llength [drawn_calls getcell]]
 } -result {{w 2.0 l 0.5 nf 2 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0} 1 10}
 
-test mirror-labels-ports {ports are labelled on the tracks in the order OUT REP REF G, then VSS on the ring} -body {
+test mirror-labels-ports {ports are labelled on the tracks in the order OUT REP REF G, then VSS on the source bus and on the ring} -body {
     try_mirror
     labels
-} -result {{OUT c metal3} {REP c metal3} {REF c metal3} {G c metal3} {VSS c metal1}}
+} -result {{OUT c metal3} {REP c metal3} {REF c metal3} {G c metal3} {VSS c metal2} {VSS c metal1}}
 
 test mirror-renames-nets {net names replace the port labels} -body {
     try_mirror g BIAS ref IBIAS out TAIL rep TAIL_REPLICA vss GND
     lmap label [labels] {lindex $label 0}
-} -result {TAIL TAIL_REPLICA IBIAS BIAS GND}
+} -result {TAIL TAIL_REPLICA IBIAS BIAS GND GND}
 
 test mirror-returns-ports {the result holds the bbox, a box for each port and the row} -body {
     set result [dz::mirror]
     list [dict get $result bbox] [dict keys [dict get $result ports]] [dict get $result units]
-} -result {{0.000 0.000 27.860 8.850} {OUT REP REF G VSS} XAPAPRPAPAX}
+} -result {{0.000 0.000 28.160 10.150} {OUT REP REF G VSS} XAPAPRPAPAX}
+
+test mirror-vss-port-on-bus {the VSS port of the result is the source bus, where the level above joins it} -body {
+    set result [dz::mirror]
+    dict get $result ports VSS
+} -result {0.740 1.100 24.700 2.100}
 
 test mirror-moves-to-origin {x and y set the outer corner of the ring} -body {
     lrange [dict get [dz::mirror x 5 y -3] bbox] 0 1
 } -result {5.000 -3.000}
 
-test mirror-via-per-drain {each drain strip of an active unit gets a via1, and the gate one more} -body {
+test mirror-via-per-strip {each drain and source strip of an active unit gets a via1, and the gate and the ring joint one more each} -body {
     try_mirror fingers 4
     llength [lsearch -all -index 1 [drawn_calls paint] via1]
-} -result 19
+} -result 47
 
-test mirror-odd-fingers {three fingers give two drain strips for each active unit} -body {
+test mirror-odd-fingers {three fingers give two drain and two source strips for each active unit} -body {
     try_mirror fingers 3
     llength [lsearch -all -index 1 [drawn_calls paint] via1]
-} -result 19
+} -result 38
 
 test mirror-two-outputs {two outputs get a track each, A nearest the row} -body {
     try_mirror ratio 2 pattern ABRBA replica 0 out {OUTA OUTB}
     lmap label [labels] {lindex $label 0}
-} -result {OUTA OUTB REF G VSS}
+} -result {OUTA OUTB REF G VSS VSS}
 
 test mirror-four-outputs {output D is drawn as an output and not as a dummy} -body {
     set result [dz::mirror ratio 2 pattern ABCDPRPDCBA out {O1 O2 O3 O4}]
@@ -99,14 +104,14 @@ test mirror-four-outputs {output D is drawn as an output and not as a dummy} -bo
 test mirror-without-replica {without a replica no REP track is drawn} -body {
     try_mirror pattern AARAA replica 0
     lmap label [labels] {lindex $label 0}
-} -result {OUT REF G VSS}
+} -result {OUT REF G VSS VSS}
 
 test mirror-generator-outline {a unit whose outline differs from dz::nmos_geometry stops the drawing} -body {
     set stub_outline {0 0 2.1 2.55}
     try_mirror
 } -cleanup {
     set stub_outline {}
-} -match glob -result {1 1 {dz::mirror: the generator drew a unit of * 3.200 3.650, where dz::nmos_geometry expects * 3.160 3.650}}
+} -match glob -result {1 1 {dz::mirror: the generator drew a unit of * 3.500 4.950, where dz::nmos_geometry expects * 3.460 4.950}}
 
 test mirror-generator-one-finger {labels D and S of a one-finger unit are found} -body {
     set stub_labels {D {0.15 1.0 0.155 1.005} G {0.4 2.4 0.405 2.405} S {1.03 1.0 1.035 1.005}}
@@ -120,14 +125,14 @@ test mirror-generator-strip-moved {a second strip away from dz::nmos_geometry st
     try_mirror
 } -cleanup {
     set stub_labels {}
-} -match glob -result {1 1 {dz::mirror: the generator put S1 at x 2.163, where dz::nmos_geometry expects 2.130}}
+} -match glob -result {1 1 {dz::mirror: the generator put S1 at x 2.462, where dz::nmos_geometry expects 2.430}}
 
 test mirror-generator-gate-moved {a gate line away from dz::nmos_geometry stops the drawing} -body {
     set stub_labels {D0 {0.15 1.0 0.155 1.005} G {0.4 2.2 0.405 2.205} S1 {1.03 1.0 1.035 1.005}}
     try_mirror
 } -cleanup {
     set stub_labels {}
-} -match glob -result {1 1 {dz::mirror: the generator put G at y 3.303, where dz::nmos_geometry expects 3.500}}
+} -match glob -result {1 1 {dz::mirror: the generator put G at y 4.603, where dz::nmos_geometry expects 4.800}}
 
 test mirror-generator-no-label {a unit without a drain label stops the drawing} -body {
     set stub_labels {G {0.4 2.4 0.405 2.405} S1 {1.03 1.0 1.035 1.005}}
@@ -214,15 +219,16 @@ test mirror-ratio-at-minimum {ratio 1 with two reference units is allowed} -body
 
 test mirror-ratio-below-minimum {ratio 0 stops and draws nothing} -body {
     try_mirror ratio 0
-} -match glob -result {1 0 {*ratio is 0, outside the allowed range 1 to 8}}
+} -match glob -result {1 0 {*ratio is 0, outside the allowed range 1 to 16}}
 
-test mirror-ratio-at-maximum {ratio 8 is allowed} -body {
-    lrange [try_mirror ratio 8 pattern AAAARAAAA replica 0] 0 1
+test mirror-ratio-at-maximum {ratio 16, the high-pass tail's 15 and one more, is allowed} -body {
+    lrange [try_mirror ratio 16 pattern AAAAAAAARAAAAAAAA replica 0] 0 1
 } -result {0 1}
 
-test mirror-ratio-above-maximum {ratio 9 stops and draws nothing} -body {
-    try_mirror ratio 9 pattern AAAARAAAAA replica 0
-} -match glob -result {1 0 {*ratio is 9, outside the allowed range 1 to 8}}
+test mirror-ratio-above-maximum {ratio 17 stops and draws nothing} -body {
+    set half [string repeat A 17]R
+    try_mirror ratio 17 pattern $half[string reverse $half] replica 0
+} -match glob -result {1 0 {*ratio is 17, outside the allowed range 1 to 16}}
 
 test mirror-ratio-garbled {ratio 'four' stops and draws nothing} -body {
     try_mirror ratio four
@@ -287,7 +293,220 @@ test mirror-ring-garbled {a ring width that is no number stops and draws nothing
     try_mirror ring thick
 } -match glob -result {1 0 {*ring is 'thick', which is not a number*}}
 
-# Position limits, with the default mirror 27.86 um by 8.85 um
+# Track width limits, each with enough cuts to hold one per strip
+foreach name {output_track reference_track replica_track source_track} {
+    test mirror-$name-at-minimum "$name 0.5 um is allowed" -body {
+        lrange [try_mirror $name 0.5] 0 1
+    } -result {0 1}
+
+    test mirror-$name-below-minimum "$name 0.49 um stops and draws nothing" -body {
+        try_mirror $name 0.49
+    } -result [list 1 0 "dz::mirror: $name is 0.49, outside the allowed range 0.5 to 10.0 um"]
+
+    test mirror-$name-at-maximum "$name 10 um is allowed" -body {
+        lrange [try_mirror $name 10.0] 0 1
+    } -result {0 1}
+
+    test mirror-$name-above-maximum "$name 10.01 um stops and draws nothing" -body {
+        try_mirror $name 10.01
+    } -result [list 1 0 "dz::mirror: $name is 10.01, outside the allowed range 0.5 to 10.0 um"]
+
+    test mirror-$name-off-grid "$name 0.505 um stops and draws nothing" -body {
+        try_mirror $name 0.505
+    } -result [list 1 0 "dz::mirror: $name is 0.505, which is not a multiple of 0.01 um"]
+
+    test mirror-$name-garbled "$name that is no number stops and draws nothing" -body {
+        try_mirror $name wide
+    } -match glob -result [list 1 0 "*$name is 'wide', which is not a number*"]
+}
+
+# Cut limits, with a finger and tracks that hold eight cuts (0.41 um a cut)
+set eight_cuts {width 3.33 output_track 3.24 reference_track 3.24 replica_track 3.24 source_track 3.24}
+foreach name {drain_cuts source_cuts} {
+    test mirror-$name-at-minimum "$name 1 is allowed" -body {
+        lrange [try_mirror $name 1] 0 1
+    } -result {0 1}
+
+    test mirror-$name-below-minimum "$name 0 stops and draws nothing" -body {
+        try_mirror $name 0
+    } -result [list 1 0 "dz::mirror: $name is 0, outside the allowed range 1 to 8"]
+
+    test mirror-$name-at-maximum "$name 8 is allowed where the finger and tracks hold them" -body {
+        lrange [try_mirror {*}$eight_cuts $name 8] 0 1
+    } -result {0 1}
+
+    test mirror-$name-above-maximum "$name 9 stops and draws nothing" -body {
+        try_mirror {*}$eight_cuts width 4.0 output_track 4.0 reference_track 4.0 replica_track 4.0 source_track 4.0 $name 9
+    } -result [list 1 0 "dz::mirror: $name is 9, outside the allowed range 1 to 8"]
+
+    test mirror-$name-garbled "$name 1.5 stops and draws nothing" -body {
+        try_mirror $name 1.5
+    } -result [list 1 0 "dz::mirror: $name is '1.5', which is not an integer (allowed 1 to 8)"]
+}
+
+# Cuts against the finger and the tracks: n cuts need 0.41 n - 0.04 um of track
+test mirror-drain-cuts-finger-holds {a finger of 0.87 um holds two via1 cuts in a drain strip} -body {
+    lrange [try_mirror width 0.87 drain_cuts 2 output_track 0.78 reference_track 0.78 replica_track 0.78] 0 1
+} -result {0 1}
+
+test mirror-drain-cuts-finger-short {a finger of 0.86 um stops two drain cuts and draws nothing} -body {
+    try_mirror width 0.86 drain_cuts 2 output_track 0.78 reference_track 0.78 replica_track 0.78
+} -result {1 0 {dz::mirror: width 0.86 holds 1 via1 cuts in a drain strip, drain_cuts 2 needs a finger of at least 0.87 um}}
+
+foreach name {output_track replica_track reference_track} {
+    test mirror-$name-holds-cuts "$name 0.78 um holds two via2 cuts of a drain strip" -body {
+        lrange [try_mirror drain_cuts 2 output_track 1.0 reference_track 1.0 replica_track 1.0 $name 0.78] 0 1
+    } -result {0 1}
+
+    test mirror-$name-short-of-cuts "$name 0.77 um stops two drain cuts and draws nothing" -body {
+        try_mirror drain_cuts 2 output_track 1.0 reference_track 1.0 replica_track 1.0 $name 0.77
+    } -result [list 1 0 "dz::mirror: $name 0.77 holds 1 via2 cuts of a strip, drain_cuts 2 needs at least 0.78 um"]
+}
+
+test mirror-source-track-holds-cuts {a source bus of 1.19 um holds three via1 cuts of a source strip} -body {
+    lrange [try_mirror source_cuts 3 source_track 1.19] 0 1
+} -result {0 1}
+
+test mirror-source-track-short-of-cuts {a source bus of 1.18 um stops three source cuts and draws nothing} -body {
+    try_mirror source_cuts 3 source_track 1.18
+} -result {1 0 {dz::mirror: source_track 1.18 holds 2 via1 cuts of a strip, source_cuts 3 needs at least 1.19 um}}
+
+test mirror-unused-tracks-free {without R and P, narrow reference and replica tracks do not limit the drain cuts} -body {
+    lrange [try_mirror pattern AAXAA replica 0 drain_cuts 2 output_track 0.78 reference_track 0.5 replica_track 0.5] 0 1
+} -result {0 1}
+
+# Conductors of the DC branches
+proc plan_of {args} {
+    dz::mirror_plan [dict merge $dz::mirror_defaults $args]
+}
+
+# Conductors as layer, net, divisor and axis, with their count
+proc conductor_kinds {plan} {
+    set kinds {}
+    foreach conductor [dict get $plan conductors] {
+        lassign $conductor layer box net divisor axis
+        dict incr kinds [list $layer $net $divisor $axis]
+    }
+    lsort -index 0 [lmap {kind count} $kinds {list {*}$kind $count}]
+}
+
+test mirror-conductors-default {every strip, via, track and the bus carries its net, with the share of its device's fingers} -body {
+    join [conductor_kinds [plan_of]] \n
+} -result {metal1 OUT 8 y 8
+metal1 REP 8 y 8
+metal1 REF 2 y 2
+metal2 VSS 1 x 1
+metal2 OUT 4 y 4
+metal2 REP 4 y 4
+metal2 REF 1 y 1
+metal3 OUT 1 x 1
+metal3 REP 1 x 1
+metal3 REF 1 x 1
+via1 OUT 8 - 8
+via1 OUT 4 - 4
+via1 REP 8 - 8
+via1 REP 4 - 4
+via1 REF 2 - 2
+via1 REF 1 - 1
+via2 OUT 4 - 4
+via2 REP 4 - 4
+via2 REF 1 - 1}
+
+test mirror-conductors-odd-fingers {with three fingers an end strip carries one finger and an inner strip two} -body {
+    set plan [plan_of fingers 3 pattern AARAA ratio 4 replica 0]
+    lsort -unique [lmap conductor [dict get $plan conductors] {
+        lassign $conductor layer box net divisor
+        if {$net ne "OUT" || $layer ni {metal1 metal2}} continue
+        list $layer $divisor
+    }]
+} -result {{metal1 12} {metal1 6} {metal2 12} {metal2 6}}
+
+test mirror-conductors-tracks {the tracks and the bus are recorded at their drawn widths} -body {
+    set plan [plan_of output_track 1.5 reference_track 0.6 replica_track 0.7 source_track 2.5]
+    lmap conductor [dict get $plan conductors] {
+        lassign $conductor layer box net divisor axis
+        if {$layer ni {metal2 metal3} || $axis ne "x"} continue
+        list $net [format %.2f [expr {[lindex $box 3] - [lindex $box 1]}]]
+    }
+} -result {{VSS 2.50} {OUT 1.50} {REP 0.70} {REF 0.60}}
+
+# Cuts that Magic writes in a box, by the rules that checks/hbt_wiring.tcl reads from the kit
+source [file join $root checks hbt_wiring.tcl]
+set cut_rules [wiring::cut_rules [wiring::read_text \
+    [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2-cifout.tech] "GDS output rules"]]
+
+proc via_cuts {plan layer net} {
+    lsort -unique [lmap conductor [dict get $plan conductors] {
+        lassign $conductor shape box shape_net
+        if {$shape ne $layer || $shape_net ne $net} continue
+        wiring::cuts [dict get $::cut_rules $layer] {*}$box
+    }]
+}
+
+test mirror-cuts-drawn {each drain via2 and source via1 holds exactly its cut count, and the drain via1 at least that} -body {
+    set found {}
+    foreach cuts {1 2 3 5 8} {
+        set plan [plan_of width 3.4 drain_cuts $cuts source_cuts $cuts \
+            output_track 3.24 reference_track 3.24 replica_track 3.24 source_track 3.24]
+        set drain_via1 [lmap conductor [dict get $plan conductors] {
+            lassign $conductor layer box net divisor
+            if {$layer ne "via1" || $net ne "OUT" || $divisor != 4} continue
+            wiring::cuts [dict get $::cut_rules via1] {*}$box
+        }]
+        lappend found [list [via_cuts $plan via2 OUT] [lsort -unique [lmap conductor [dict get $plan conductors] {
+            lassign $conductor layer box net divisor
+            if {$layer ne "via1" || $net ne "OUT" || $divisor != 8} continue
+            wiring::cuts [dict get $::cut_rules via1] {*}$box
+        }]] [lsort -unique $drain_via1]]
+    }
+    set found
+} -result {{1 1 8} {2 2 8} {3 3 8} {5 5 8} {8 8 8}}
+
+test mirror-cuts-fit-exactly {a track just wide enough for n cuts holds n, and its via box n, for n 1 to 8} -body {
+    lmap cuts {1 2 3 4 5 6 7 8} {
+        set height [expr {[dz::cut_track $cuts] - 0.12}]
+        list [wiring::cuts [dict get $::cut_rules via2] 0 0 0.2 [dz::cut_column $cuts]] \
+            [dz::column_cuts $height]
+    }
+} -result {{1 1} {2 2} {3 3} {4 4} {5 5} {6 6} {7 7} {8 8}}
+
+test mirror-ring-carries-none {no conductor of a DC branch reaches the ring, and one via1 joins the bus to it} -body {
+    set plan [plan_of]
+    lassign [dict get $plan inner] ix1 iy1 ix2 iy2
+    set outside [lmap conductor [dict get $plan conductors] {
+        lassign [lindex $conductor 1] x1 y1 x2 y2
+        if {$x1 > $ix1 && $y1 > $iy1 && $x2 < $ix2 && $y2 < $iy2} continue
+        set conductor
+    }]
+    set joints [lmap shape [dict get $plan shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer ne "via1" || $x2 > [lindex [dict get $plan bus] 0] + 0.3} continue
+        set shape
+    }]
+    list $outside [llength $joints]
+} -result {{} 1}
+
+test mirror-records-painted {dz::mirror records each conductor it paints with dz::conduct} -body {
+    set dz::conductors {}
+    reset_drawn
+    dz::mirror
+    set recorded [llength $dz::conductors]
+    set planned [llength [dict get [plan_of] conductors]]
+    set painted [llength [lsearch -all -index 1 [drawn_calls paint] via2]]
+    list $recorded $planned $painted
+} -result {67 67 10}
+
+test mirror-gate-around-dummies {a dummy inside the pattern splits the gate bus, and each part is taken up to the gate track} -body {
+    set plan [plan_of pattern AAXAA replica 0]
+    set straps [lmap shape [dict get $plan shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer ne "via2"} continue
+        set shape
+    }]
+    llength $straps
+} -result 2
+
+# Position limits, with the default mirror 28.16 um by 10.15 um
 test mirror-x-at-minimum {x -1000 is allowed} -body {
     lrange [try_mirror x -1000] 0 1
 } -result {0 1}
@@ -297,12 +516,12 @@ test mirror-x-below-minimum {x just under -1000 stops and draws nothing} -body {
 } -match glob -result {1 0 {*x is -1000.005, outside the allowed range -1000 to 1000 um}}
 
 test mirror-x-at-maximum {x where the ring ends at 1000 um is allowed} -body {
-    lrange [try_mirror x 972.14] 0 1
+    lrange [try_mirror x 971.84] 0 1
 } -result {0 1}
 
 test mirror-x-above-maximum {x that puts the ring past 1000 um stops and draws nothing} -body {
-    try_mirror x 972.145
-} -match glob -result {1 0 {*x is 972.145, outside the allowed range -1000 to 972.140 um}}
+    try_mirror x 971.845
+} -match glob -result {1 0 {*x is 971.845, outside the allowed range -1000 to 971.840 um}}
 
 test mirror-x-garbled {x that is no number stops and draws nothing} -body {
     try_mirror x left
@@ -317,12 +536,12 @@ test mirror-y-below-minimum {y just under -1000 stops and draws nothing} -body {
 } -match glob -result {1 0 {*y is -1000.005, outside the allowed range -1000 to 1000 um}}
 
 test mirror-y-at-maximum {y where the ring ends at 1000 um is allowed} -body {
-    lrange [try_mirror y 991.15] 0 1
+    lrange [try_mirror y 989.85] 0 1
 } -result {0 1}
 
 test mirror-y-above-maximum {y that puts the ring past 1000 um stops and draws nothing} -body {
-    try_mirror y 991.155
-} -match glob -result {1 0 {*y is 991.155, outside the allowed range -1000 to 991.150 um}}
+    try_mirror y 989.855
+} -match glob -result {1 0 {*y is 989.855, outside the allowed range -1000 to 989.850 um}}
 
 # Pattern length and letters
 test mirror-pattern-at-minimum {ARA, three units, is allowed with ratio 2} -body {
@@ -341,21 +560,21 @@ test mirror-pattern-above-maximum {a 49 unit pattern stops and draws nothing} -b
     try_mirror pattern ${longest}R ratio 7 replica 0
 } -match glob -result {1 0 {*pattern '*' has 49 units, outside the allowed range 3 to 48}}
 
-test mirror-pattern-letter {a letter outside R, P and A to D stops} -body {
+test mirror-pattern-letter {a letter outside R, P, X and A to D stops} -body {
     try_mirror pattern AAERAA
-} -match glob -result {1 0 {*pattern is 'AAERAA', which is not a string of R, P and A to D}}
+} -match glob -result {1 0 {*pattern is 'AAERAA', which is not a string of R, P, X and A to D}}
 
 test mirror-pattern-lower-case {lower-case letters stop} -body {
     try_mirror pattern apaprpapa
-} -match glob -result {1 0 {*pattern is 'apaprpapa', which is not a string of R, P and A to D}}
+} -match glob -result {1 0 {*pattern is 'apaprpapa', which is not a string of R, P, X and A to D}}
 
 test mirror-pattern-empty {an empty pattern stops} -body {
     try_mirror pattern {}
-} -match glob -result {1 0 {*pattern is '', which is not a string of R, P and A to D}}
+} -match glob -result {1 0 {*pattern is '', which is not a string of R, P, X and A to D}}
 
-test mirror-pattern-without-reference {a pattern without R stops} -body {
-    try_mirror pattern PAAP replica 1
-} -match glob -result {1 0 {*pattern 'PAAP' has no reference unit R}}
+test mirror-pattern-dummy-inside {dummies X inside a mirror's pattern are allowed} -body {
+    list [lrange [try_mirror ratio 2 pattern AXRXA replica 0] 0 1] [dict get [dz::mirror ratio 2 pattern AXRXA replica 0] units]
+} -result {{0 1} XAXRXAX}
 
 test mirror-pattern-without-output {a pattern without A stops} -body {
     try_mirror pattern BRB ratio 2 replica 0 out {OUTB}
@@ -391,9 +610,9 @@ test mirror-pattern-replica-unwanted {P units with replica 0 stop} -body {
 } -match glob -result {1 0 {*pattern 'APAPRPAPA' has replica units P, but replica is 0}}
 
 # Common centroid
-test mirror-pattern-reference-off-centre {AARA stops, naming the reference} -body {
+test mirror-pattern-reference-off-centre {AARA stops, naming the reference and the rule for odd counts} -body {
     try_mirror pattern AARA ratio 3 replica 0
-} -match glob -result {1 0 {*pattern 'AARA' is not common-centroid: the units of R are centred at 2, the row at 1.5}}
+} -match glob -result {1 0 {*pattern 'AARA' is not common-centroid: the units of R are centred at 2, the row at 1.5; an odd count of units can only be centred in a row of odd length, with a dummy X or another device in the middle}}
 
 test mirror-pattern-outputs-off-centre {AABRABB stops, naming the first output off the centre} -body {
     try_mirror pattern AABRABB ratio 3 replica 0 out {OUTA OUTB}
@@ -406,6 +625,99 @@ test mirror-pattern-outputs-off-centre-swapped {BBARBAA stops, naming A, now rig
 test mirror-pattern-replica-beside-output {PPPPRAAAA stops, naming the replica} -body {
     try_mirror pattern PPPPRAAAA
 } -match glob -result {1 0 {*pattern 'PPPPRAAAA' is not common-centroid: the units of P are centred at 1.5, the row at 4}}
+
+# Arrays of outputs whose reference sits in another cell. The block's patterns: the
+# high-pass tails (15 and 15 units, a dummy in the middle, the B units the mirror image
+# of the A units), the low-pass IBIAS line (5 and 5 units, and one unit each of C and D
+# as mirror images) and the ITUNE line (13 units).
+set high_pass ABBABAABBAABABBXAABABBAABBABAAB
+set low_pass ABABBCXDAABAB
+set tune AAAAAAAAAAAAA
+
+test mirror-array-high-pass {the high-pass tails, two outputs of 15 units about a dummy, are allowed} -body {
+    lrange [try_mirror pattern $high_pass replica 0 out {EP EN}] 0 1
+} -result {0 1}
+
+test mirror-array-low-pass {the low-pass IBIAS line, 5, 5, 1 and 1 units, is allowed} -body {
+    lrange [try_mirror pattern $low_pass replica 0 out {E1P E1N EA EB}] 0 1
+} -result {0 1}
+
+test mirror-array-tune {the ITUNE line, one output of 13 units, is allowed} -body {
+    lrange [try_mirror pattern $tune replica 0 out EA] 0 1
+} -result {0 1}
+
+test mirror-array-counts {the block's patterns hold the counts of the schematic} -body {
+    lmap pattern [list $high_pass $low_pass $tune] {
+        lmap letter {A B C D X} {regexp -all $letter $pattern}
+    }
+} -result {{15 15 0 0 1} {5 5 1 1 1} {13 0 0 0 0}}
+
+test mirror-array-high-pass-moments {the high-pass pattern cancels a linear, a square and a cubic gradient between EP and EN} -body {
+    set moments {}
+    foreach letter {A B} {
+        set sums {0 0 0}
+        for {set i 0} {$i < [string length $high_pass]} {incr i} {
+            if {[string index $high_pass $i] ne $letter} continue
+            set d [expr {$i - 15}]
+            set sums [list [expr {[lindex $sums 0] + $d}] [expr {[lindex $sums 1] + $d * $d}] [expr {[lindex $sums 2] + $d * $d * $d}]]
+        }
+        lappend moments $sums
+    }
+    set moments
+} -result {{0 1240 0} {0 1240 0}}
+
+test mirror-array-labels {an array has no reference track or port} -body {
+    try_mirror pattern $low_pass replica 0 out {E1P E1N EA EB}
+    lmap label [labels] {lindex $label 0}
+} -result {E1P E1N EA EB G VSS VSS}
+
+test mirror-array-ratio-unused {the ratio does not apply to an array, so its outputs may differ} -body {
+    lrange [try_mirror pattern $low_pass ratio 1 replica 0 out {E1P E1N EA EB}] 0 1
+} -result {0 1}
+
+test mirror-array-reference-unused {without R the ref name is not used, so it may repeat a net} -body {
+    lrange [try_mirror pattern $tune replica 0 out EA ref EA] 0 1
+} -result {0 1}
+
+test mirror-array-even-row {the high-pass tails without the middle dummy stop, naming the rule for odd counts} -body {
+    try_mirror pattern [string map {X {}} $high_pass] replica 0 out {EP EN}
+} -match glob -result {1 0 {*pattern 'ABBABAABBAABABBAABABBAABBABAAB' is not common-centroid: the units of A are centred at 14.4667, the row at 14.5; an odd count of units can only be centred in a row of odd length, with a dummy X or another device in the middle}}
+
+test mirror-array-even-row-swapped {with A and B exchanged the even row names A again, now right of the middle} -body {
+    try_mirror pattern [string map {X {} A B B A} $high_pass] replica 0 out {EP EN}
+} -match glob -result {1 0 {*pattern 'BAABABBAABBABAABBABAABBAABABBA' is not common-centroid: the units of A are centred at 14.5333, the row at 14.5; an odd count*}}
+
+test mirror-array-odd-row-off-centre {an odd row whose outputs are not centred stops} -body {
+    try_mirror pattern AAAAAAAABBBBBBBXAAAAAAABBBBBBBB replica 0 out {EP EN}
+} -match glob -result {1 0 {*pattern 'AAAAAAAABBBBBBBXAAAAAAABBBBBBBB' is not common-centroid: the units of A are centred at 10.7333, the row at 15}}
+
+test mirror-array-single-off-image {a single-unit output opposite a dummy stops, naming the rule for single units} -body {
+    try_mirror pattern ABABBCDXAABAB replica 0 out {E1P E1N EA EB}
+} -result {1 0 {dz::mirror: pattern 'ABABBCDXAABAB' is not common-centroid: output C has its one unit at 5, off the row's middle at 6, and no other single-unit output sits at its mirror image 7; a single-unit output must sit in the middle or opposite another one}}
+
+test mirror-array-single-opposite-larger {a single-unit output opposite a unit of a larger output stops} -body {
+    try_mirror pattern ABXBXBB replica 0 out {O1 O2}
+} -result {1 0 {dz::mirror: pattern 'ABXBXBB' is not common-centroid: output A has its one unit at 0, off the row's middle at 3, and no other single-unit output sits at its mirror image 6; a single-unit output must sit in the middle or opposite another one}}
+
+test mirror-array-single-in-middle {a single-unit output in the middle is centred} -body {
+    lrange [try_mirror pattern AABAA replica 0 out {O1 O2}] 0 1
+} -result {0 1}
+
+test mirror-array-singles-need-array {single units as mirror images are refused beside a reference} -body {
+    try_mirror pattern ARB ratio 1 replica 0 out {O1 O2}
+} -match glob -result {1 0 {*pattern 'ARB' is not common-centroid: the units of A are centred at 0, the row at 1}}
+
+test mirror-array-replica-refused {an array takes no replica} -body {
+    try_mirror pattern $tune replica 1 out EA
+} -result {1 0 {dz::mirror: pattern 'AAAAAAAAAAAAA' has no reference unit R, so it is an array of outputs without its reference, and replica must be 0}}
+
+test mirror-array-replica-units-refused {P units without R stop} -body {
+    try_mirror pattern PAAP replica 1
+} -result {1 0 {dz::mirror: pattern 'PAAP' has replica units P but no reference unit R, and an array of outputs without its reference takes no replica}}
+
+test mirror-array-dummies-only {a pattern of dummies alone stops} -body {
+    try_mirror pattern XXX replica 0
+} -match glob -result {1 0 {*pattern 'XXX' has no output unit A}}
 
 # Output nets
 test mirror-out-too-few {one output name for two outputs stops} -body {
@@ -496,6 +808,22 @@ test mirror-netlist-names-apart {output D and the dummies get different instance
     lmap line [lrange [split $text \n] 1 end-2] {lindex $line 0}
 } -result {XMR XMA XMB XMC XMD XMP XMDUM}
 
+test mirror-netlist-array {an array lists its outputs and its dummies, inner ones included, without a reference} -body {
+    dz::mirror_netlist hp_tails [list width 2.25 length 0.25 fingers 2 pattern $high_pass replica 0 out {EP EN}]
+} -result {.subckt hp_tails G EP EN VSS
+XMA EP G VSS VSS sg13_lv_nmos w=4.5u l=0.25u ng=2 m=15
+XMB EN G VSS VSS sg13_lv_nmos w=4.5u l=0.25u ng=2 m=15
+XMDUM VSS VSS VSS VSS sg13_lv_nmos w=4.5u l=0.25u ng=2 m=3
+.ends
+}
+
+test mirror-netlist-array-no-dummies {an array without dummies has no dummy line} -body {
+    dz::mirror_netlist tune_tails [list width 1.0 length 0.5 fingers 2 pattern $tune replica 0 dummies 0 g GT out EA]
+} -result {.subckt tune_tails GT EA VSS
+XMA EA GT VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 m=13
+.ends
+}
+
 test mirror-netlist-bad {an invalid parameter set gives no netlist} -body {
     dz::mirror_netlist mirror {ratio 3}
 } -returnCodes error -match glob -result {*pattern 'APAPRPAPA' has 4 A and 1 R units, ratio 3 needs 3 A units}
@@ -521,6 +849,49 @@ test mirror-reference-cell {the layout script draws the parameters whose netlist
     list [expr {[lsort $found] eq [lsort $expected]}] [llength $found]
 } -result {1 4}
 
+# Arrays built for unit counts
+proc array_counts {pattern} {
+    lmap letter {A B C D} {
+        set count [regexp -all $letter $pattern]
+        if {!$count} continue
+        set count
+    }
+}
+
+test mirror-array-builder-block {the builder gives centred arrays for the block's counts} -body {
+    expr {srand(3)}
+    lmap counts {{15 15} {5 5 1 1} {13}} {
+        set pattern [dz::mirror_array $counts]
+        dz::require_mirror_pattern test $pattern 1 0
+        list [array_counts $pattern] [string length $pattern]
+    }
+} -result {{{15 15} 31} {{5 5 1 1} 13} {13 13}}
+
+test mirror-array-builder-edges {the builder pads short rows and gives odd counts triples, with dummies where no partner is left} -body {
+    expr {srand(4)}
+    lmap counts {{1} {2} {1 1} {1 1 1} {3 3 3} {1 3} {3 5 7 9}} {
+        set pattern [dz::mirror_array $counts]
+        dz::require_mirror_pattern test $pattern 1 0
+        array_counts $pattern
+    }
+} -result {1 2 {1 1} {1 1 1} {3 3 3} {1 3} {3 5 7 9}}
+
+test mirror-array-builder-random {300 random count sets all give centred arrays with their counts} -body {
+    expr {srand(11)}
+    set failures {}
+    for {set i 0} {$i < 300} {incr i} {
+        set counts {}
+        for {set k 0} {$k < [dz::random_integer 1 4]} {incr k} {
+            lappend counts [dz::random_integer 1 12]
+        }
+        set pattern [dz::mirror_array $counts]
+        if {[catch {dz::require_mirror_pattern test $pattern 1 0} message] || [array_counts $pattern] ne $counts} {
+            lappend failures "$counts $pattern $message"
+        }
+    }
+    lrange $failures 0 2
+} -result {}
+
 # Random parameters
 test mirror-random-valid {200 random draws all pass the check} -body {
     expr {srand(7)}
@@ -545,19 +916,41 @@ test mirror-random-draws {40 random draws are drawn to the end} -body {
     set failures
 } -result 0
 
-test mirror-random-spread {200 draws reach every ratio, output count, replica and dummy setting} -body {
+test mirror-random-spread {300 draws reach every ratio, output count, replica, dummy, finger and cut setting, and arrays} -body {
     expr {srand(9)}
     set seen {}
+    for {set i 0} {$i < 300} {incr i} {
+        set options [dz::mirror_random]
+        set kind [expr {[string first R [dict get $options pattern]] >= 0 ? "mirror" : "array"}]
+        dict set seen kind $kind 1
+        if {$kind eq "mirror"} {
+            dict set seen ratio [dict get $options ratio] 1
+        }
+        dict set seen outputs [llength [dict get $options out]] 1
+        foreach key {replica dummies fingers drain_cuts source_cuts} {
+            dict set seen $key [dict get $options $key] 1
+        }
+    }
+    set kinds [lsort [dict keys [dict get $seen kind]]]
+    concat [list $kinds] [lmap key {ratio outputs replica dummies fingers drain_cuts source_cuts} {lsort -integer [dict keys [dict get $seen $key]]}]
+} -result {{array mirror} {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {1 2 3 4} {0 1} {0 1 2} {1 2 3 4 5 6 7 8} {1 2 3 4 5 6 7 8} {1 2 3 4 5 6 7 8}}
+
+test mirror-random-tracks {200 draws span each track width from its least to 10 um} -body {
+    expr {srand(10)}
+    set low {}
+    set high {}
     for {set i 0} {$i < 200} {incr i} {
         set options [dz::mirror_random]
-        dict set seen ratio [dict get $options ratio] 1
-        dict set seen outputs [llength [dict get $options out]] 1
-        dict set seen replica [dict get $options replica] 1
-        dict set seen dummies [dict get $options dummies] 1
-        dict set seen fingers [dict get $options fingers] 1
+        foreach key {output_track reference_track replica_track source_track} {
+            set value [dict get $options $key]
+            if {![dict exists $low $key] || $value < [dict get $low $key]} {dict set low $key $value}
+            if {![dict exists $high $key] || $value > [dict get $high $key]} {dict set high $key $value}
+        }
     }
-    lmap key {ratio outputs replica dummies fingers} {lsort [dict keys [dict get $seen $key]]}
-} -result {{1 2 3 4 5 6 7 8} {1 2 3 4} {0 1} {0 1 2} {1 2 3 4 5 6 7 8}}
+    lmap key {output_track reference_track replica_track source_track} {
+        list [expr {[dict get $low $key] < 1.0}] [expr {[dict get $high $key] > 9.0}]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
 
 test mirror-random-seeded {the same seed gives the same draw} -body {
     expr {srand(5)}

@@ -25,7 +25,7 @@ Other targets:
 | `make fault-model` | works out the rows that the equalizer's two faults should fail from the equations, with the block measured at tt (see [Faults](#faults)) |
 | `make unit` | runs the unit tests (`tests/run.tcl`) |
 | `make study` | recomputes the example of Fig. 4 and the corner study of the pole budget ([doc/equations.md](doc/equations.md)) |
-| `make check-rings` | runs the guard-ring check on every built primitive |
+| `make check-rings` | runs the guard-ring check on every built cell |
 | `make check-wiring` | runs the HBT pair's wiring resistance check (see [Wiring of the HBT pair](#wiring-of-the-hbt-pair)); `make test` runs it too |
 | `make sweep SEED=n COUNT=k` | draws k random parameter sets of each primitive and runs DRC and LVS on them (see [Parameter sweep](#parameter-sweep)) |
 | `make signoff` | builds, then runs the sign-off alone |
@@ -61,11 +61,15 @@ Every primitive draws into the current edit cell, in microns, labels its ports o
 | `dz::hbt_pair` | two npn13G2 devices A and B in a common-centroid row, dummies at both ends, on C, B and E buses that cross over between the middle two units, in a guard ring | `nx` emitters per unit 1 to 10 (1), `pattern` of A and B with equal counts and one centroid, 4 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), net names `c1` `b1` `e1` `c2` `b2` `e2` `vss` (C1 B1 E1 C2 B2 E2 VSS), `devices` folder of the device GDS (build/devices) |
 | `dz::resistor_array` | rppd units in one row, interleaved by a pattern and joined in parallel for each letter, dummies at both ends tied to the ring net, optional sg13_lv_nmos switches in series with every unit of chosen resistors, in a guard ring | `w` 0.5 to 10 um (1.0) and `l` 0.5 to 50 um (4.0) of a unit, on the 0.01 um grid, `units` per resistor 1 to 16, a whole number of pattern repeats (2), `pattern` of the letters A to F, consecutive from A, each used equally often, 1 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), at most 32 units in the row, `switched` letters (none), `switch_w` 0.5 to 10 um (5.0), `switch_l` 0.13 to 1 um (0.13), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), `vss` (VSS), `nets` to rename ports (none) |
 | `dz::mim_bank` | binary-weighted cap_cmim units on one grid (bit k has 2^k units) inside rings of dummy units, an sg13_lv_nmos switch from each bit's bottom plates to the ring net, in a guard ring | `w` `l` of a unit 2 to 20 um on the 0.01 um grid (2, 2), `bits` 1 to 6 (4), `switch_w` finger width 0.5 to 5 um on the 0.01 um grid (2), `switch_nf` fingers of the bit-0 switch, doubled for each bit, 1 to 4 (2), `dummies` rings of dummy units 0 to 2 (1), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), nets `top` `gate` (prefix of the gate ports) `vss` (TOP P VSS) |
-| `dz::mirror` | sg13_lv_nmos units in one common-centroid row, dummies at both ends, an optional replica, sources to the ring in Metal1, drains and gate on Metal3 tracks, in a guard ring | `width` of a finger 0.5 to 10 um (2.0) and `length` 0.13 to 5 um (0.5), both on the 0.01 um grid, `fingers` per unit 1 to 8 (2), `ratio` of output to reference units 1 to 8 (4), `pattern` of R (reference), A to D (outputs) and P (replica), 3 to 48 units, every device centred on the row (APAPRPAPA), `replica` 0 or 1 (1), `dummies` units at each end 0 to 2 (1), `ring` width 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), nets `g` `ref` `out` (one for each output letter) `rep` `vss` (G REF OUT REP VSS) |
+| `dz::mirror` | sg13_lv_nmos units in one common-centroid row, dummies at both ends, an optional replica, drains and gate on Metal3 tracks above the row, sources on a Metal2 bus below it, in a guard ring | `width` of a finger 0.5 to 10 um (2.0) and `length` 0.13 to 5 um (0.5), both on the 0.01 um grid, `fingers` per unit 1 to 8 (2), `ratio` of output to reference units 1 to 16 (4), `pattern` of R (reference), A to D (outputs), P (replica) and X (dummy), 3 to 48 units, every device centred on the row (APAPRPAPA), `replica` 0 or 1 (1), `dummies` units at each end 0 to 2 (1), widths `output_track` `reference_track` `replica_track` of the drain tracks and `source_track` of the source bus, 0.5 to 10 um on the 0.01 um grid (0.5, 0.5, 0.5, 1.0), `drain_cuts` and `source_cuts` of each strip 1 to 8 (1, 1), `ring` width 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), nets `g` `ref` `out` (one for each output letter) `rep` `vss` (G REF OUT REP VSS) |
 
 The HBT pair runs an inner and an outer track for each of C, B and E, and the buses cross over between the middle two units, so that A takes the inner track on the left half and the outer one on the right, and B the reverse. The two jogs of a crossover are the same L shape mirrored, one on the layer above the tracks and one on the layer below, with via arrays of one size, so both nets pass the same lengths and cuts. Each unit's emitters are taken up from the PCell's Metal2 plate through one via2 array and a Metal3 strap as wide as the plate. A port's box in the result is the left piece of its bus, and the level above may join a net on either piece. `dz::hbt_pair_plan` returns the same drawing as shapes and wiring without Magic, and `checks/hbt_wiring.tcl` reads it.
 
-In a mirror, each output and the replica must have exactly `ratio` times as many units as the reference, and every device must be centred on the row. Ratio 3, for example, needs two reference units (AAARRAAA), because a single R cannot share one centroid with three A units.
+In a mirror, each output and the replica must have exactly `ratio` times as many units as the reference, and every device must be centred on the row. Ratio 3, for example, needs two reference units (AAARRAAA), because a single R cannot share one centroid with three A units. An odd count can only be centred in a row of odd length, so a dummy X may stand inside the pattern. Its strips and gate line are tied to the ring, and the gate bus is split around it, each part taken up to the gate track on its own strap.
+
+A pattern without R is an array of outputs whose reference sits in another cell, as the block's tails are. The ratio does not apply to it, so its outputs may have different counts, and it takes no replica and has no REF track or port. Every output of two or more units must be centred, and a single-unit output must sit in the middle or at the mirror image of another single-unit output, since two single units cannot both be centred. `dz::mirror_array` builds such a pattern for a list of unit counts, and the sweep draws arrays with it.
+
+Each drain strip takes `drain_cuts` via2 cuts into its track, and the check stops unless the finger's contacts hold at least as many via1 cuts. Each source strip runs down on Metal1 to the source bus and takes `source_cuts` via1 cuts there. A track or bus holds n cuts of a strip from 0.41 n - 0.04 um wide. The source bus carries the return current of every device and is joined to the ring through one via1 at its left end, so the ring carries no DC current as long as the level above joins VSS on the bus, which is the VSS box of the result. Every shape of a DC branch is painted with `dz::conduct`, so `build/plan/CELL.plan` lists it with the net whose current it carries. A strip's divisor is the device's fingers over the fingers on either side of the strip (15 units of two fingers give a drain strip 15 and a source strip 30), and a track or the bus carries its whole net. `dz::mirror_plan` returns the same drawing without Magic.
 
 `lib/build_cell.tcl` is the batch wrapper that the Makefile uses: it creates the cell named in `DZ_CELL`, sources `cells/NAME/layout.tcl` (or the script named in `DZ_LAYOUT`) and writes the GDS to `DZ_GDS`, and exits non-zero on any error.
 
@@ -98,8 +102,26 @@ Equations 2 to 4 of the paper, the SiGe extension of the model (the common pole 
 | `resistor_array` | rppd units of w 1 um and l 4 um in ABCCBA, two units for each resistor in parallel, one dummy at each end on VSS, an sg13_lv_nmos switch (w 5 um, l 0.13 um) in series with each unit of C | A1 A2 B1 B2 C1 C2 GC VSS |
 | `mim_bank` | four-bit trim bank of 2 um by 2 um cap_cmim units (15 active, 21 dummies on VSS), 4 um of switch for each unit (bit k has 2^(k+1) fingers of 2 um) | TOP P0 P1 P2 P3 VSS |
 | `mirror` | 1:4 sg13_lv_nmos mirror with a replica, units of two 2 um fingers at l 0.5 um, APAPRPAPA, one dummy unit at each end | G REF OUT REP VSS |
+| `hp_tails` | both tails of the high-pass pair, EP and EN of 15 units of the block's mirror unit each (4.5 um over two fingers, l 0.25 um) in ABBABAABBAABABBXAABABBAABBABAAB, where EN is the mirror image of EP about the middle dummy, one dummy at each end | G EP EN VSS |
+| `lp_tails` | the IBIAS tails of the low-pass path, E1P and E1N of 5 units and EA and EB of one unit each, in ABABBCXDAABAB, one dummy at each end | G E1P E1N EA EB VSS |
+| `tune_tails` | the ITUNE tail of the low-pass path, EA of 13 units of 2 um over two fingers at l 0.5 um, one dummy at each end | GT EA VSS |
 
 Each folder under `cells/` holds the xschem schematic and symbol and the layout script. The schematic is the LVS reference.
+
+The three arrays take their sizes and counts from `cells/equalizer/params.tcl`, in the layout script and, through `tcleval`, in the schematic, and `tests/mirror_arrays.test` holds each schematic's netlist to `dz::mirror_netlist` of its layout. Their tracks and cuts are sized for the currents at 85 °C with PTAT bias:
+
+| Cell | Branch | Current | Drawn | Margin |
+|---|---|---|---|---|
+| `hp_tails` | EP, EN track | 1.8 mA | 1.5 um of Metal3 | 1.67 |
+| `hp_tails` | source bus | 3.6 mA | 3.0 um of Metal2 | 1.67 |
+| `lp_tails` | E1P, E1N track | 0.6 mA | 0.8 um of Metal3 | 2.67 |
+| `lp_tails` | source bus | 1.44 mA | 1.5 um of Metal2 | 2.08 |
+| `tune_tails` | EA track | 1.55 mA | 1.5 um of Metal3 | 1.94 |
+| `tune_tails` | source bus | 1.55 mA | 1.5 um of Metal2 | 1.94 |
+| all three | drain strip of a unit | 0.12 mA | two via2 cuts, 0.26 um of Metal2 | 6.7, 4.3 |
+| all three | source strip of a unit | 0.06 mA | two via1 cuts, 0.26 um of Metal1 | 13, 4.3 |
+
+The limits are those of the kit's tech LEF (2 mA/um on Metal2 and Metal3, 1 mA/um on Metal1, 0.4 mA a cut). The `mirror` cell carries at most 0.48 mA on OUT and REP, on 0.5 um tracks with one cut a strip (margin 2.08), and 1.08 mA on a 1.0 um source bus (margin 1.85).
 
 ## The equalizer
 
