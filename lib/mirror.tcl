@@ -72,7 +72,7 @@ proc dz::mirror_letters {pattern} {
 }
 
 # Height of a column of via cuts for Magic's GDS output (0.19 um cuts, 0.22 um apart, 5 nm
-# border), with 0.05 um to spare so that rounding to the grid cannot lose a cut
+# border), with 0.05 um to spare so that a box snapped to the 5 nm grid keeps every cut
 proc dz::cut_column {cuts} {
     expr {0.41 * $cuts - 0.16}
 }
@@ -393,7 +393,7 @@ proc dz::mirror_array {counts} {
         set middle X
     }
 
-    # Collect mirrored pairs: each entry puts its first letter left of the middle
+    # Collect mirrored pairs, each a letter for either side of the middle
     set pairs {}
     foreach {first second} $singles {
         lappend pairs [list $first $second]
@@ -525,7 +525,8 @@ proc dz::mirror_random_set {} {
         set outputs [dz::random_integer 1 [expr {min(4, $most - $replica)}]]
         set pattern [dz::mirror_pattern $ratio $outputs $replica $references]
     } else {
-        # Draw unit counts until their array fits in the row
+        # Draw unit counts until their array fits in the row. The ratio is drawn
+        # too, since the check still holds it to its range.
         set ratio [dz::random_integer 1 16]
         set replica 0
         set outputs [dz::random_integer 1 4]
