@@ -280,6 +280,7 @@ The kit's model gives −0.016% on the schematic, and the rest is the drop on th
 - The MiM bank's bits take whole columns in order and share no common centroid.
 - The drawings take some offsets from what the kit's generators draw (pads, strips and gate lines). The mirror and the MiM bank stop if a generated cell differs, and the parameter sweep shows whether the other offsets still hold.
 - The mirror bench holds REP with a source and drives G from an ideal amplifier. An amplifier offset of 10 mV between REF and REP costs about 1.3% of output current at 0.2 V.
+- The mirror's drain straps (Metal2) and source strips (Metal1) are 0.26 um wide, one cut across, whatever the tracks and cuts, so a drain strip carries at most 0.52 mA and a source strip 0.26 mA by the tech LEF. The block's units carry 0.12 mA a drain strip.
 
 ## Verification
 
@@ -374,7 +375,7 @@ The flip agrees within 1.4% in peaking and 0.9% in bandwidth. For the halved deg
 
 ### Parameter sweep
 
-`make sweep SEED=n COUNT=k` draws k random parameter sets of each primitive within its allowed ranges, builds each as a cell with the library and the EXTBlock step, and runs the kit's DRC and LVS on them with `signoff run build/sweep/sweep.toml --only drc,lvs`, a configuration that the sweep writes. The sets take the seeds n, n + 1 and so on, and `PRIMITIVES="mirror"` narrows the sweep to one primitive. It prints each failing set with its seed and the command that repeats it, and ends with the count of sets that passed. The sweep is a score for reviews and not a gate, so CI does not run it, but `tests/sweep.test` runs it with COUNT=1 and fails unless all five sets pass. The guard ring alone holds no device, which LVS refuses, so its sets draw the ring's reference cell at random sizes. At commit 3352530, where the sets span each primitive's whole allowed range, `make sweep SEED=1 COUNT=5` passed 25 of 25 sets and `make sweep SEED=100 COUNT=20` passed 100 of 100. An earlier run had found that the ring's reference cell broke the Metal1 area rule with an nmos of w 0.35 um, which is mended. With the HBT pair's buses crossed, `make sweep SEED=100 COUNT=40 PRIMITIVES=hbt_pair` at commit 0f5dbf8 passed 40 of 40 sets, with nx up to 9 and patterns up to 16 units.
+`make sweep SEED=n COUNT=k` draws k random parameter sets of each primitive within its allowed ranges, builds each as a cell with the library and the EXTBlock step, and runs the kit's DRC and LVS on them with `signoff run build/sweep/sweep.toml --only drc,lvs`, a configuration that the sweep writes. The sets take the seeds n, n + 1 and so on, and `PRIMITIVES="mirror"` narrows the sweep to one primitive. It prints each failing set with its seed and the command that repeats it, and ends with the count of sets that passed. The sweep is a score for reviews and not a gate, so CI does not run it, but `tests/sweep.test` runs it with COUNT=1 and fails unless all five sets pass. The guard ring alone holds no device, which LVS refuses, so its sets draw the ring's reference cell at random sizes. At commit 3352530, where the sets span each primitive's whole allowed range, `make sweep SEED=1 COUNT=5` passed 25 of 25 sets and `make sweep SEED=100 COUNT=20` passed 100 of 100. An earlier run had found that the ring's reference cell broke the Metal1 area rule with an nmos of w 0.35 um, which is mended. With the HBT pair's buses crossed, `make sweep SEED=100 COUNT=40 PRIMITIVES=hbt_pair` at commit 0f5dbf8 passed 40 of 40 sets, with nx up to 9 and patterns up to 16 units. The mirror's sets also draw its track widths and cuts over their whole ranges, and half of them are arrays without a reference from `dz::mirror_array`. At commit a07fff0, `make sweep SEED=1 COUNT=12 PRIMITIVES=mirror` passed 12 of 12 sets and `make sweep SEED=100 COUNT=30 PRIMITIVES=mirror` passed 30 of 30, of which 14 were arrays and 6 had a dummy inside the pattern.
 
 ## Open items
 
