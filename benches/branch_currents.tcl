@@ -51,6 +51,10 @@ namespace eval branches {
         trim_bank P2 {a MIM bank carries no DC current}
         trim_bank P3 {a MIM bank carries no DC current}
         trim_bank VSS {a MIM bank carries no DC current}
+        trim_bank bottom0 {a MIM bank carries no DC current}
+        trim_bank bottom1 {a MIM bank carries no DC current}
+        trim_bank bottom2 {a MIM bank carries no DC current}
+        trim_bank bottom3 {a MIM bank carries no DC current}
     }
 }
 

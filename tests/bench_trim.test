@@ -120,6 +120,6 @@ test trim-final-code-held {after the trim, stage 1 left on another P code than t
         dz::session::stop
     }
     list [dict get $trim code] [expr {$runs_after_trim == [dict get $trim runs] + 2}] $inside $past $failed $message
-} -match glob -result {6 1 0 1 1 {the stage-1 pole reads 47.7* GHz after the trim, not the 45.8* GHz of P code 6}}
+} -match glob -result {6 1 0 1 1 {the stage-1 pole reads 47.4* GHz after the trim, not the 45.5* GHz of P code 6}}
 
 cleanupTests

@@ -68,21 +68,21 @@ test cuts-in-boxes {a track's via, a crossover's via, and a large via both ways 
 } -result {1 4 24 24 27}
 
 # One path worked by hand: the emitter of the left A unit of the reference cell
-# (nx 2, ABBA, one dummy, E tracks 1.2 um, strap 3.7 um), from the PCell's Metal2
+# (nx 2, ABBA, one dummy, E tracks 1.4 um, strap 3.7 um), from the PCell's Metal2
 # plate to the left end of E1.
 #   via2 over the plate, inset 0.06 um: 3.58 um by 1.435 um, wider than 1.42 um both ways,
 #     so a large via with cuts of 0.19 um at 0.29 um: 8 by 3 = 24 cuts, 9/24 = 0.375 ohm
 #   Metal3 strap 3.7 um wide, from the plate's middle (y -0.0075) to the middle of
-#     the inner E track (y 8.58), 8.5875 um: 0.088 * 8.5875 / 3.7 = 0.204243 ohm
-#   via3 where the strap meets the 1.2 um track: 3.58 um by 1.08 um, under 1.42 um one way,
+#     the inner E track (y 9.08), 9.0875 um: 0.088 * 9.0875 / 3.7 = 0.216135 ohm
+#   via3 where the strap meets the 1.4 um track: 3.58 um by 1.28 um, under 1.42 um one way,
 #     so cuts at 0.22 um: 9 by 3 = 27 cuts, 9/27 = 0.333333 ohm
-#   Metal4 track 1.2 um wide from the plate's middle (0.925 right of the first
-#     emitter) to the bus's left end (0.975 left of it), 1.9 um: 0.088 * 1.9 / 1.2 = 0.139333 ohm
-#   total 0.375 + 0.204243 + 0.333333 + 0.139333 = 1.051910 ohm
+#   Metal4 track 1.4 um wide from the plate's middle (0.925 right of the first
+#     emitter) to the bus's left end (0.975 left of it), 1.9 um: 0.088 * 1.9 / 1.4 = 0.119429 ohm
+#   total 0.375 + 0.216135 + 0.333333 + 0.119429 = 1.043897 ohm
 test hand-emitter-path {the left A unit's emitter path matches the hand value} -body {
     set paths [wiring::paths [dict get $plan wiring EA] $sheet $rules]
-    list [llength $paths] [format %.4f [lindex $paths 0]] [within [lindex $paths 0] 1.051910 0.001]
-} -result {2 1.0519 1}
+    list [llength $paths] [format %.4f [lindex $paths 0]] [within [lindex $paths 0] 1.043897 0.001]
+} -result {2 1.0439 1}
 
 test right-unit-crosses {the right A unit's path also runs through the crossover} -body {
     set paths [wiring::paths [dict get $plan wiring EA] $sheet $rules]
@@ -90,7 +90,7 @@ test right-unit-crosses {the right A unit's path also runs through the crossover
 } -result 1
 
 # A and B of the reference cell, joined at the left ends of their labelled pieces, should
-# differ by at most 10%, the bound of the capacitance row. They differ by 22 to 27%,
+# differ by at most 10%, the bound of the capacitance row. They differ by 20 to 25%,
 # because the B units sit one pitch further along the bus from that end (tests/misses).
 test reference-resistance-balanced {A and B of the reference cell differ by at most 10% in effective resistance} -body {
     expr {[dict get [wiring::figures $plan $sheet $rules] r_imbalance_pct] <= 10.0}

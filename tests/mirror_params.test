@@ -430,16 +430,16 @@ test mirror-conductors-tracks {the tracks and the bus are recorded at their draw
     }
 } -result {{VSS 2.50} {OUT 1.50} {REP 0.70} {REF 0.60}}
 
-# Cuts that Magic writes in a box, by the rules that checks/hbt_wiring.tcl reads from the kit
-source [file join $root checks hbt_wiring.tcl]
-set cut_rules [wiring::cut_rules [wiring::read_text \
+# Cuts that Magic writes in a box, by the rules that checks/common.tcl reads from the kit
+source [file join $root checks common.tcl]
+set cut_rules [check::cut_rules [check::read_text \
     [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2-cifout.tech] "GDS output rules"]]
 
 proc via_cuts {plan layer net} {
     lsort -unique [lmap conductor [dict get $plan conductors] {
         lassign $conductor shape box shape_net
         if {$shape ne $layer || $shape_net ne $net} continue
-        wiring::cuts [dict get $::cut_rules $layer] {*}$box
+        check::cuts [dict get $::cut_rules $layer] {*}$box
     }]
 }
 
@@ -451,12 +451,12 @@ test mirror-cuts-drawn {each drain via2 and source via1 holds exactly its cut co
         set drain_via1 [lmap conductor [dict get $plan conductors] {
             lassign $conductor layer box net divisor
             if {$layer ne "via1" || $net ne "OUT" || $divisor != 4} continue
-            wiring::cuts [dict get $::cut_rules via1] {*}$box
+            check::cuts [dict get $::cut_rules via1] {*}$box
         }]
         lappend found [list [via_cuts $plan via2 OUT] [lsort -unique [lmap conductor [dict get $plan conductors] {
             lassign $conductor layer box net divisor
             if {$layer ne "via1" || $net ne "OUT" || $divisor != 8} continue
-            wiring::cuts [dict get $::cut_rules via1] {*}$box
+            check::cuts [dict get $::cut_rules via1] {*}$box
         }]] [lsort -unique $drain_via1]]
     }
     set found
@@ -465,7 +465,7 @@ test mirror-cuts-drawn {each drain via2 and source via1 holds exactly its cut co
 test mirror-cuts-fit-exactly {a track just wide enough for n cuts holds n, and its via box n, for n 1 to 8} -body {
     lmap cuts {1 2 3 4 5 6 7 8} {
         set height [expr {[dz::cut_track $cuts] - 0.12}]
-        list [wiring::cuts [dict get $::cut_rules via2] 0 0 0.2 [dz::cut_column $cuts]] \
+        list [check::cuts [dict get $::cut_rules via2] 0 0 0.2 [dz::cut_column $cuts]] \
             [dz::column_cuts $height]
     }
 } -result {{1 1} {2 2} {3 3} {4 4} {5 5} {6 6} {7 7} {8 8}}
