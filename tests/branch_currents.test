@@ -58,6 +58,74 @@ test rows-pick-corner {each net takes its largest corner, and the fixed nets fol
     list [lindex $rows 0] [lindex $rows 1] [lrange $rows $count [expr {$count + 1}]]
 } -result {{hbt_pair   C1   3.000000 slow} {hbt_pair   B1   1.000000 tt} {{# hbt_pair VSS: only the dummies lie on it} {hbt_pair   VSS  0.000000 fixed}}}
 
+# Terms of the simulated nets
+test terms-once {no net adds a device's current twice} -body {
+    set repeated {}
+    foreach {cell net terms} $branches::simulated {
+        if {[llength [lsort -unique $terms]] != [llength $terms]} {
+            lappend repeated "$cell $net"
+        }
+    }
+    set repeated
+} -result {}
+
+test terms-return {each VSS row adds exactly the devices of its cell's other rows} -body {
+    set others [dict create]
+    foreach {cell net terms} $branches::simulated {
+        if {$net ne "VSS"} {
+            dict lappend others $cell {*}$terms
+        }
+    }
+    set unequal {}
+    foreach {cell net terms} $branches::simulated {
+        if {$net eq "VSS" && [lsort $terms] ne [lsort -unique [dict get $others $cell]]} {
+            lappend unequal $cell
+        }
+    }
+    set unequal
+} -result {}
+
+# Commit mark, read in a scratch repository of its own
+proc git_in {repository args} {
+    exec git -C $repository -c init.defaultBranch=main -c user.name=test -c user.email=test@localhost \
+        -c commit.gpgsign=false {*}$args 2>@1
+}
+
+test commit-mark {the commit is marked where a file differs from it, but not for the table alone} -setup {
+    set saved_root $root
+    set repository [file join $runs repository]
+    write_file [file join $repository checks branch_currents.txt] "old\n"
+    write_file [file join $repository notes.txt] "old\n"
+    git_in $repository init -q
+    git_in $repository add -A
+    git_in $repository commit -q -m first
+    set head [git_in $repository rev-parse --short=12 HEAD]
+    set root $repository
+} -body {
+    set marks [list [branches::commit]]
+    write_file [file join $repository checks branch_currents.txt] "new\n"
+    lappend marks [branches::commit]
+    write_file [file join $repository notes.txt] "new\n"
+    lappend marks [branches::commit]
+    string map [list $head HEAD] $marks
+} -cleanup {
+    set root $saved_root
+} -result {HEAD HEAD {HEAD with uncommitted changes}}
+
+# Run the generator from a copy of its scripts, so that a run which got past the
+# usage check would write the copy's table and not the committed one
+test usage-two-outputs {two output files stop with the usage, and the committed table is left alone} -setup {
+    set tree [file join $runs tree]
+    file mkdir $tree
+    file copy [file join $root benches] [file join $root model] $tree
+    set before [check::read_text $table_file table]
+} -body {
+    set code [catch {exec tclsh [file join $tree benches branch_currents.tcl] \
+        [file join $runs one.txt] [file join $runs two.txt] 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $code $output [expr {[check::read_text $table_file table] eq $before}]
+} -result {1 {branch_currents: usage: tclsh benches/branch_currents.tcl ?OUTPUT?} 1}
+
 # How ngspice gives the currents of the kit's subcircuits: the PSP instance of
 # a MOS takes m as its mult and its ids is the current of all m units, and the
 # VBIC instance of one npn13G2 gives its own ic, ib and ie
@@ -125,6 +193,22 @@ test table-nets {the table holds every net of the generator once} -body {
 test hp-tail-hand {each high-pass tail lies within 3% of 1.790 mA} -body {
     list [verdict [current_of hp_tails EP] 1.790 0.03 "mA, EP"] [verdict [current_of hp_tails EN] 1.790 0.03 "mA, EN"]
 } -match glob -result {within* within*}
+
+# The tails are PTAT, so at slow_cold (-40 °C) they carry about 233.15 / 358.15 = 0.65
+# of their current at slow (85 °C), and 0.60 as simulated. At 27 °C slow_cold would
+# give 0.80.
+test tails-cold-corner {the high-pass tail at slow_cold carries 0.55 to 0.70 of its current at slow} -body {
+    build_target build/netlist/equalizer.spice
+    build_target build/benches/supply.spice
+    set index [lsearch -exact [lmap {cell net -} $branches::simulated {list $cell $net}] {hp_tails EP}]
+    foreach name {slow slow_cold} {
+        set currents [branches::corner_currents $name [dict get $branches::corners $name] [file join $runs corners]]
+        set tail($name) [lindex $currents $index]
+    }
+    set ratio [expr {$tail(slow_cold) / $tail(slow)}]
+    puts [format "hp_tails EP: %.4f mA at slow, %.4f mA at slow_cold, ratio %.3f" $tail(slow) $tail(slow_cold) $ratio]
+    expr {$ratio > 0.55 && $ratio < 0.70}
+} -result 1
 
 test hp-tails-return {VSS of the high-pass tails carries EP and EN together} -body {
     within [current_of hp_tails VSS] [expr {[current_of hp_tails EP] + [current_of hp_tails EN]}] 1e-4

@@ -11,7 +11,16 @@ set runs [file join $root build tests check_current.[pid]]
 file delete -force $runs
 file mkdir $runs
 
-set rules [check::cut_rules [check::read_text $cifout "GDS output rules"]]
+set cifout_text [check::read_text $cifout "GDS output rules"]
+set rules [check::cut_rules $cifout_text]
+
+# Read the kit's rules with the first match of old changed to new
+proc changed_rules {old new} {
+    if {![regsub $old $::cifout_text $new text]} {
+        error "the GDS output rules hold no '$old'"
+    }
+    check::cut_rules $text
+}
 
 # Run the check as a program on the test cases and return its exit code and output
 proc run_check {cells args} {
@@ -48,6 +57,27 @@ test kit-topvia-rule {border, size and space of a TopVia1 cut from Magic's GDS o
     dict get $rules via5
 } -result {0.1 0.42 0.42 0.42 {}}
 
+# Rules that the check cannot trust
+test cut-rules-large-size {large via1 cuts of another size stop} -body {
+    changed_rules {squares-grid 5 190 290} {squares-grid 5 200 290}
+} -returnCodes error -result {current: the large cuts of via1 differ from the others in border or size}
+
+test cut-rules-large-border {large via1 cuts with another border stop} -body {
+    changed_rules {squares-grid 5 190 290} {squares-grid 10 190 290}
+} -returnCodes error -result {current: the large cuts of via1 differ from the others in border or size}
+
+test cut-rules-shrink-zero {a large-via threshold of zero stops} -body {
+    changed_rules {shrink 710} {shrink 0}
+} -returnCodes error -result {current: the large-via rule of via1 is 'shrink 0', which is not a length in nm}
+
+test cut-rules-border-zero {a TopVia1 border of zero is read} -body {
+    dict get [changed_rules {squares-grid 100 420 420} {squares-grid 0 420 420}] via5
+} -result {0.0 0.42 0.42 0.42 {}}
+
+test cut-rules-border-negative {a negative TopVia1 border stops} -body {
+    changed_rules {squares-grid 100 420 420} {squares-grid -1 420 420}
+} -returnCodes error -result {current: the cut rule of via5 is 'squares-grid -1 420 420', which is not three lengths in nm}
+
 # One segment worked by hand: a Metal2 bus 0.9 um wide at 2 mA/um may carry
 # 1.8 mA; with 1.79 mA its margin is 1 - 1.79/1.8 = 0.56%, with 1.81 mA -0.56%
 test bus-within {a bus just within its limit passes with 0.56% to spare} -body {
@@ -60,6 +90,12 @@ test bus-past {a bus just past its limit fails, naming the cell, layer, box, net
     list $code [lindex [least $output bus_past] 0] [failures $output]
 } -result {1 -0.56 {{FAIL bus_past metal2 box 0.000 0.000 10.450 0.900 net BUS: 1.8100 mA, limit 1.8000 mA} {FAIL bus_past: 1 conductors carry more than their limit}}}
 
+# Allow for rounding only, so a bus 0.0056% past its limit fails
+test bus-slightly-past {the same bus with 1.8001 mA, 0.1 uA past its limit, fails} -body {
+    lassign [run_check bus_slightly_past] code output
+    list $code [lindex [least $output bus_slightly_past] 0] [failures $output]
+} -result {1 -0.01 {{FAIL bus_slightly_past metal2 box 0.000 0.000 10.450 0.900 net BUS: 1.8001 mA, limit 1.8000 mA} {FAIL bus_slightly_past: 1 conductors carry more than their limit}}}
+
 # One via box worked by hand from Magic's rules for VIA2 (squares-grid 5 190 220,
 # and 290 between cuts where the box is over 1.42 um both ways): the 1.5 by 1.5 um
 # box is large, so (1.5 - 2 * 0.005 + 0.29) / (0.19 + 0.29) = 3.71 gives 3 cuts a
@@ -67,6 +103,28 @@ test bus-past {a bus just past its limit fails, naming the cell, layer, box, net
 test via-hand-cuts {the large via2 box holds 9 cuts} -body {
     check::cuts [dict get $rules via2] 0 0 1.5 1.5
 } -result 9
+
+# A via2 box of 1.05 um is under the 1.42 um threshold, so it keeps the space of
+# 0.22 um: (1.05 - 0.01 + 0.22) / 0.41 = 3.07 gives 9 cuts (at 0.29 it would be 4)
+test via-under-threshold {a via2 box under the large-via threshold holds 9 cuts at the plain space} -body {
+    check::cuts [dict get $rules via2] 0 0 1.05 1.05
+} -result 9
+
+# The border comes off both sides: along a TopVia1 box of 1.40 um
+# (1.40 - 0.2 + 0.42) / 0.84 = 1.93 cuts fit, and across a via1 box of 0.195 um
+# (0.195 - 0.01 + 0.22) / 0.41 = 0.99
+test via-border-both-sides {a via5 box of 1.40 by 0.62 um holds 1 cut, and a via1 box of 0.195 um none} -body {
+    list [check::cuts [dict get $rules via5] 0 0 1.40 0.62] [check::cuts [dict get $rules via1] 0 0 0.195 0.195]
+} -result {1 0}
+
+test via-single-cut {a box of one cut and its borders holds exactly that cut} -body {
+    list [check::cuts [dict get $rules via1] 0 0 0.2 0.2] [check::cuts [dict get $rules via5] 0 0 0.62 0.62]
+} -result {1 1}
+
+test topvia-single-past {a via5 box of 1.40 by 0.62 um holds 1 cut and fails with 1.41 mA} -body {
+    lassign [run_check topvia_single_past] code output
+    list $code [failures $output]
+} -result {1 {{FAIL topvia_single_past via5 box 0.000 0.000 1.400 0.620 net TOP: 1.4100 mA, limit 1.4000 mA} {FAIL topvia_single_past: 1 conductors carry more than their limit}}}
 
 test via-within {a via just within the limit of its 9 cuts passes} -body {
     lassign [run_check via_within] code output
@@ -201,6 +259,14 @@ test plan-checks {boxes without area, bad divisors and axes that do not fit the 
     }
 } -result {{current: line 1 of the plan of cell is a box without area: 'metal2 1 0 1 1 N 1 x'} {current: line 1 of the plan of cell has the divisor '0', not a whole number of at least 1} {current: line 1 of the plan of cell has the divisor '1.5', not a whole number of at least 1} {current: line 1 of the plan of cell gives metal2 the axis '-'} {current: line 1 of the plan of cell gives via1 the axis 'x'}}
 
+test plan-flat-height {a box without height is refused} -body {
+    current::read_plan "metal2 0 1 1 1 N 1 x" cell
+} -returnCodes error -result {current: line 1 of the plan of cell is a box without area: 'metal2 0 1 1 1 N 1 x'}
+
+test plan-nine-fields {a plan line with a field too many is refused} -body {
+    current::read_plan "metal2 0 0 1 1 N 1 x extra" cell
+} -returnCodes error -result {current: line 1 of the plan of cell is not 'layer x1 y1 x2 y2 net divisor axis': 'metal2 0 0 1 1 N 1 x extra'}
+
 # Tables that cannot be read
 test table-without-current {a row without its current fails} -body {
     run_check bus_within -table [file join $cases no_current.txt]
@@ -217,6 +283,14 @@ test table-twice {a net given twice fails} -body {
 test table-negative {a negative current fails} -body {
     current::read_table "cell NET -1.0 slow\n"
 } -returnCodes error -result {current: line 1 of the table gives cell NET the current '-1.0', which is not a current in mA}
+
+test table-zero-current {a current of zero, as on a fixed net, is read} -body {
+    current::read_table "cell NET 0 fixed\n"
+} -result {cell {NET 0.0}}
+
+test table-five-fields {a row with a field too many fails} -body {
+    current::read_table "cell NET 1.0 slow extra\n"
+} -returnCodes error -result {current: line 1 of the table is not 'cell net current_ma corner': 'cell NET 1.0 slow extra'}
 
 # LEFs that cannot be read
 test lef-garbled-density {a density that is not a number fails} -body {
@@ -245,6 +319,41 @@ test lef-wrong-type {a wire on a layer that the LEF gives as a cut layer fails} 
 test lef-density-twice {a layer with two densities fails} -body {
     current::lef_layers "LAYER Metal1\n  DCCURRENTDENSITY AVERAGE 1 ;\n  DCCURRENTDENSITY AVERAGE 2 ;\nEND Metal1\n"
 } -returnCodes error -result {current: layer Metal1 of the LEF gives DCCURRENTDENSITY twice (line 3)}
+
+test lef-layer-twice {a layer listed twice fails} -body {
+    current::lef_layers "LAYER Metal1\n  TYPE ROUTING ;\nEND Metal1\nLAYER Metal1\n  TYPE ROUTING ;\nEND Metal1\n"
+} -returnCodes error -result {current: the LEF lists layer Metal1 twice (line 4)}
+
+test lef-end-other-layer {a layer closed with another layer's name fails} -body {
+    current::lef_layers "LAYER Metal1\n  TYPE ROUTING ;\n  DCCURRENTDENSITY AVERAGE 1 ;\nEND Metal2\n"
+} -returnCodes error -result {current: layer Metal1 of the LEF has no END (line 4 reads 'END Metal2')}
+
+test lef-zero-density {a density of zero fails} -body {
+    current::lef_layers "LAYER Metal1\n  TYPE ROUTING ;\n  DCCURRENTDENSITY AVERAGE 0 ;\nEND Metal1\n"
+} -returnCodes error -result {current: line 3 of layer Metal1 in the LEF is garbled: 'DCCURRENTDENSITY AVERAGE 0 ;'}
+
+test lef-block-open {a block other than a layer without END fails} -body {
+    current::lef_layers "UNITS\n  DATABASE MICRONS 1000 ;\n"
+} -returnCodes error -result {current: block UNITS of the LEF has no END}
+
+test lef-block-by-name {a VIA block is passed over to the END that names it} -body {
+    set layers [current::lef_layers "VIA Via1_plain\n  LAYER Via1 ;\nEND Via1_plain\nLAYER Metal1\n  TYPE ROUTING ;\n  DCCURRENTDENSITY AVERAGE 1 ;\nEND Metal1\n"]
+    list [dict keys $layers] [current::density $layers metal1]
+} -result {Metal1 1.0}
+
+# Give each layer its own density, so that every Magic name must find its own LEF layer
+set own_densities ""
+foreach {name type value} {
+    Metal1 ROUTING 1 Via1 CUT 0.1 Metal2 ROUTING 2 Via2 CUT 0.2 Metal3 ROUTING 3 Via3 CUT 0.3
+    Metal4 ROUTING 4 Via4 CUT 0.4 Metal5 ROUTING 5 TopVia1 CUT 1.4 TopMetal1 ROUTING 15
+} {
+    append own_densities "LAYER $name\n  TYPE $type ;\n  DCCURRENTDENSITY AVERAGE $value ;\nEND $name\n"
+}
+
+test lef-names-each-layer {each of Magic's layers reads the density of its own LEF layer} -body {
+    set layers [current::lef_layers $own_densities]
+    lmap layer {metal1 metal2 metal3 metal4 metal5 metal6 via1 via2 via3 via4 via5} {current::density $layers $layer}
+} -result {1.0 2.0 3.0 4.0 5.0 15.0 0.1 0.2 0.3 0.4 1.4}
 
 test lef-blocks-passed {LAYER lines inside VIA and VIARULE blocks are not layers} -body {
     dict keys [current::lef_layers [check::read_text [file join $cases kit.lef] LEF]]

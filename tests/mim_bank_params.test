@@ -555,6 +555,20 @@ test random-draws-small {random draws take units below 2 um on each side and nea
     list [expr {$small_w >= 20}] [expr {$small_l >= 20}] [expr {$least >= 1.30 && $least < 2.0}]
 } -result {1 1 1}
 
+# Take the low end of every step, so that l is the least that the least w allows
+test random-draws-least-area {the least w draws the least l that keeps the least area, 1.14 by 1.15 um} -setup {
+    rename dz::random_step dz::random_step_drawn
+    proc dz::random_step {low high} {
+        format %.2f $low
+    }
+} -body {
+    set options [dz::mim_bank_random]
+    list [dict get $options w] [dict get $options l] [catch {dz::mim_bank_check $options} message] $message
+} -cleanup {
+    rename dz::random_step {}
+    rename dz::random_step_drawn dz::random_step
+} -result {1.14 1.15 0 {}}
+
 test random-draws-draw {random draws draw without error} -body {
     expr {srand(3)}
     set failures {}

@@ -371,6 +371,20 @@ test mirror-source-track-short-of-cuts {a source bus of 1.18 um stops three sour
     try_mirror source_cuts 3 source_track 1.18
 } -result {1 0 {dz::mirror: source_track 1.18 holds 2 via1 cuts of a strip, source_cuts 3 needs at least 1.19 um}}
 
+# A reference unit at the row's first place is still a reference
+set reference_first {pattern RAAAAR ratio 2 replica 0 drain_cuts 2 output_track 0.78}
+test mirror-reference-first-track-short {with R first, a reference track of 0.5 um stops two drain cuts} -body {
+    try_mirror {*}$reference_first reference_track 0.5
+} -result {1 0 {dz::mirror: reference_track 0.5 holds 1 via2 cuts of a strip, drain_cuts 2 needs at least 0.78 um}}
+
+test mirror-reference-first-track-holds {with R first, a reference track of 0.78 um holds two drain cuts} -body {
+    lrange [try_mirror {*}$reference_first reference_track 0.78] 0 1
+} -result {0 1}
+
+test mirror-reference-first-net {with R first, an output on the reference's net stops} -body {
+    try_mirror pattern RAAAAR ratio 2 replica 0 ref OUT
+} -result {1 0 {dz::mirror: out A is 'OUT', which is already the net of ref}}
+
 test mirror-unused-tracks-free {without R and P, narrow reference and replica tracks do not limit the drain cuts} -body {
     lrange [try_mirror pattern AAXAA replica 0 drain_cuts 2 output_track 0.78 reference_track 0.5 replica_track 0.5] 0 1
 } -result {0 1}
@@ -609,6 +623,10 @@ test mirror-pattern-replica-unwanted {P units with replica 0 stop} -body {
     try_mirror pattern APAPRPAPA replica 0
 } -match glob -result {1 0 {*pattern 'APAPRPAPA' has replica units P, but replica is 0}}
 
+test mirror-pattern-replica-single-unwanted {a single P unit with replica 0 stops} -body {
+    try_mirror pattern ARPRA ratio 1 replica 0
+} -result {1 0 {dz::mirror: pattern 'ARPRA' has replica units P, but replica is 0}}
+
 # Common centroid
 test mirror-pattern-reference-off-centre {AARA stops, naming the reference and the rule for odd counts} -body {
     try_mirror pattern AARA ratio 3 replica 0
@@ -714,6 +732,10 @@ test mirror-array-replica-refused {an array takes no replica} -body {
 test mirror-array-replica-units-refused {P units without R stop} -body {
     try_mirror pattern PAAP replica 1
 } -result {1 0 {dz::mirror: pattern 'PAAP' has replica units P but no reference unit R, and an array of outputs without its reference takes no replica}}
+
+test mirror-array-replica-single-refused {a single P unit without R stops} -body {
+    try_mirror pattern AAPAA replica 0 out OUTA
+} -result {1 0 {dz::mirror: pattern 'AAPAA' has replica units P but no reference unit R, and an array of outputs without its reference takes no replica}}
 
 test mirror-array-dummies-only {a pattern of dummies alone stops} -body {
     try_mirror pattern XXX replica 0

@@ -424,6 +424,15 @@ test array-switch-reach-past-limit {track 3.26 puts them 19.04 um above the ring
     try_array pattern ABCD units 1 switched ABCD track 3.26
 } -match glob -result {1 0 {*track 3.26 with 4 resistors and 4 switched puts the switches 19.04 um above the ring, more than the 19.0 um that keeps them within 20 um of its tie (LU.b)}}
 
+# One switched resistor of six: 0.4 + 1.0 + 6 * (track + 0.4) um, 18.98 um at track 2.53
+test array-switch-reach-one-within {track 2.53 puts one switched resistor of six 18.98 um above the ring, which is allowed} -body {
+    lrange [try_array pattern ABCDEF units 1 switched A track 2.53] 0 1
+} -result {0 1}
+
+test array-switch-reach-one-past {track 2.54 puts one switched resistor of six 19.04 um above the ring, which stops and draws nothing} -body {
+    try_array pattern ABCDEF units 1 switched A track 2.54
+} -match glob -result {1 0 {*track 2.54 with 6 resistors and 1 switched puts the switches 19.04 um above the ring, more than the 19.0 um that keeps them within 20 um of its tie (LU.b)}}
+
 test array-switch-reach-unswitched {without switches the same tracks are allowed} -body {
     lrange [try_array pattern ABCD units 1 track 4.0] 0 1
 } -result {0 1}
