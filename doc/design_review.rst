@@ -230,9 +230,15 @@ are the departures themselves, for which the reviewer found no failing case.
        4 GHz, and at 2.0 µm it stuck at code 0 and could not reach p1 at the fast corner.
      - high
      - Units of 1.14 µm, the stage-1 load shortened so that the trim lands near the middle
-       code (8 at tt, 9 at the slow corner). The primitive's floor stays to be lowered.
-     - ``make sizing`` at commit 86af24c; the trim at every corner and sample (``signoff run signoff/equalizer.toml`` at commit 86af24c). Open:
-       ``primitive:mim_bank_unit_floor``.
+       code (8 at tt, 9 at the slow corner). Later, the kit's DRC deck refused a 1.14 µm square
+       (1.2996 µm², MIM.f), so the units became 1.15 µm squares, and ``dz::mim_bank`` takes
+       units from 1.14 µm and 1.30 µm².
+     - ``make sizing`` at commit 86af24c; the trim at every corner and sample (``signoff run signoff/equalizer.toml`` at commit 86af24c).
+       The cell ``trim_bank`` holds the block's bank (four bits of 1.15 µm units, 1 µm
+       switches) and passes drc, lvs and pex (``signoff run signoff/equalizer.toml`` at
+       commit c6bd696); ``tests/mim_bank_params.test`` holds the floor. Since the resizing
+       for use (commit 129f9ec) ``make sizing`` puts the trim on code 1 at tt and 0 at slow
+       and slow_cold, not on the middle code; this stands open as ``block:trim_range``.
    * - Z2
      - The high-pass tails sat 8 mV inside saturation at the slow corner and 1.35 V (drain
        0.302 V, vdss 0.310 V) and lost 10% of their current; with a PTAT IBIAS of 119 µA
@@ -261,7 +267,12 @@ are the departures themselves, for which the reviewer found no failing case.
        that ``dz::mirror`` accepts, so they cannot be drawn as one mirror.
      - low
      - Extend the primitive or split the tail when the high-pass path is drawn.
-     - Not built yet (``primitive:mirror_ratio``).
+     - ``dz::mirror`` draws arrays of outputs without their reference (ratio up to 16 with
+       a reference). The cells ``hp_tails`` (two tails of 15 units), ``lp_tails`` (two of 5
+       and two of one) and ``tune_tails`` (13 units of the ITUNE device) hold the block's
+       tails and pass drc, lvs and pex (``signoff run signoff/equalizer.toml`` at commit
+       c6bd696); ``tests/mirror_params.test`` and ``tests/mirror_arrays.test`` hold the
+       patterns and the schematics.
    * - Z6
      - The plan biases the tails PTAT; the block mirrors IBIAS, which the benches hold
        constant, so gm falls at 85 °C.
@@ -312,8 +323,15 @@ the kit's tech LEF and ngspice on the kit's models.
        branch, sized from the currents at 85 °C, and ``make check-current`` checks every bus
        segment and via of the drawn plans against the tech LEF with the supply bench's
        branch currents.
-     - Not built yet: ``make check-current`` and its tests, and the primitives' widths and
-       cuts as parameters (``block:equalizer``).
+     - ``make check-current`` (``checks/current.tcl``) on ``hbt_pair``, ``hp_tails``,
+       ``lp_tails``, ``tune_tails`` and ``trim_bank``, with the currents of
+       ``make branch-currents`` (``checks/branch_currents.txt``); its cases in
+       ``tests/check_current.test`` (a segment and a via just past and just within the
+       limit, two branches in both orders, a layer the LEF lacks, a missing current, a net
+       the table lacks, garbled LEF and plan lines, one segment worked by hand) and
+       ``tests/branch_currents.test``. The widths and cuts are parameters of
+       ``dz::hbt_pair``, ``dz::mirror`` and ``dz::resistor_array`` (``doc/layout.md``).
+       The block's own cells wait for ``block:equalizer``.
    * - L2
      - The stand-in for the wiring resistance of the HBT nets adds only 1/N of it when the
        effective resistance of a whole device from ``make check-wiring`` (3.13 Ω for E of A)

@@ -9,7 +9,7 @@ This release holds the five primitives of the library (the guard ring, the commo
 You need a machine with the tools listed under [Tools](#tools). From a fresh clone, two commands do everything, including the installation of missing packages:
 
     make          # builds every view: devices, layouts (GDS) and netlists, into build/
-    make test     # builds, runs the unit tests and the HBT pair's wiring check, then the whole sign-off
+    make test     # builds, runs the unit tests, the HBT pair's wiring check and the current-density check, then the whole sign-off
 
 `make test` ends with the verdict of `signoff run signoff/equalizer.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the present release ends there.
 
@@ -27,6 +27,8 @@ Other targets:
 | `make study` | recomputes the example of Fig. 4 and the corner study of the pole budget ([doc/equations.md](doc/equations.md)) |
 | `make check-rings` | runs the guard-ring check on every built cell |
 | `make check-wiring` | runs the HBT pair's wiring resistance check (see [Wiring of the HBT pair](#wiring-of-the-hbt-pair)); `make test` runs it too |
+| `make check-current` | holds every DC conductor of the cells drawn at the block's values to the kit's tech LEF ([doc/layout.md](doc/layout.md)); `make test` runs it too |
+| `make branch-currents` | writes `checks/branch_currents.txt`, the largest current of each branch over the five corners, from the supply bench; run it after any change of the block's sizes and commit the table |
 | `make sweep SEED=n COUNT=k` | draws k random parameter sets of each primitive and runs DRC and LVS on them (see [Parameter sweep](#parameter-sweep)) |
 | `make signoff` | builds, then runs the sign-off alone |
 | `make clean` | removes `build/` |
@@ -58,12 +60,12 @@ Every primitive draws into the current edit cell, in microns, labels its ports o
 | Procedure | Draws | Parameters (default) |
 |---|---|---|
 | `dz::guard_ring x1 y1 x2 y2` | a closed p+ substrate ring (active, contacts, Metal1) whose inner edge is the given box, its Metal1 labelled as a port | `width` 0.36 to 5 um (0.6), `net` (VSS) |
-| `dz::hbt_pair` | two npn13G2 devices A and B in a common-centroid row, dummies at both ends, on C, B and E buses that cross over between the middle two units, in a guard ring | `nx` emitters per unit 1 to 10 (1), `pattern` of A and B with equal counts and one centroid, 4 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), net names `c1` `b1` `e1` `c2` `b2` `e2` `vss` (C1 B1 E1 C2 B2 E2 VSS), `devices` folder of the device GDS (build/devices) |
-| `dz::resistor_array` | rppd units in one row, interleaved by a pattern and joined in parallel for each letter, dummies at both ends tied to the ring net, optional sg13_lv_nmos switches in series with every unit of chosen resistors, in a guard ring | `w` 0.5 to 10 um (1.0) and `l` 0.5 to 50 um (4.0) of a unit, on the 0.01 um grid, `units` per resistor 1 to 16, a whole number of pattern repeats (2), `pattern` of the letters A to F, consecutive from A, each used equally often, 1 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), at most 32 units in the row, `switched` letters (none), `switch_w` 0.5 to 10 um (5.0), `switch_l` 0.13 to 1 um (0.13), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), `vss` (VSS), `nets` to rename ports (none) |
-| `dz::mim_bank` | binary-weighted cap_cmim units on one grid (bit k has 2^k units) inside rings of dummy units, an sg13_lv_nmos switch from each bit's bottom plates to the ring net, in a guard ring | `w` `l` of a unit 2 to 20 um on the 0.01 um grid (2, 2), `bits` 1 to 6 (4), `switch_w` finger width 0.5 to 5 um on the 0.01 um grid (2), `switch_nf` fingers of the bit-0 switch, doubled for each bit, 1 to 4 (2), `dummies` rings of dummy units 0 to 2 (1), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), nets `top` `gate` (prefix of the gate ports) `vss` (TOP P VSS) |
+| `dz::hbt_pair` | two npn13G2 devices A and B in a common-centroid row, dummies at both ends, on C, B and E buses that cross over between the middle two units, in a guard ring | `nx` emitters per unit 1 to 10 (1), `pattern` of A and B with equal counts and one centroid, 4 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), `c_track` `b_track` `e_track` widths of the C, B and E buses 0.4 to 4 um (0.6) and `e_strap` width of each unit's emitter strap 0.4 um up to the emitter plate, 1.85 um an emitter (1.85), all on the 0.01 um grid, `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), net names `c1` `b1` `e1` `c2` `b2` `e2` `vss` (C1 B1 E1 C2 B2 E2 VSS), `devices` folder of the device GDS (build/devices) |
+| `dz::resistor_array` | rppd units in one row, interleaved by a pattern and joined in parallel for each letter, dummies at both ends tied to the ring net, optional sg13_lv_nmos switches in series with every unit of chosen resistors, in a guard ring | `w` 0.5 to 10 um (1.0) and `l` 0.5 to 50 um (4.0) of a unit, on the 0.01 um grid, `units` per resistor 1 to 16, a whole number of pattern repeats (2), `pattern` of the letters A to F, consecutive from A, each used equally often, 1 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), at most 32 units in the row, `switched` letters (none), `switch_w` 0.5 to 10 um (5.0), `switch_l` 0.13 to 1 um (0.13), `track` width of the terminal buses 0.4 to 4 um (0.6) and `strap` of each unit's straps 0.4 to 5 um (0.6), both on the 0.01 um grid, with the switches at most 19 um above the ring (LU.b), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), `vss` (VSS), `nets` to rename ports (none) |
+| `dz::mim_bank` | binary-weighted cap_cmim units on one grid (bit k has 2^k units) inside rings of dummy units, an sg13_lv_nmos switch from each bit's bottom plates to the ring net, in a guard ring | `w` `l` of a unit 1.14 to 20 um on the 0.01 um grid, with w·l at least 1.30 um² (MIM.a, MIM.f) (2, 2), `bits` 1 to 6 (4), `switch_w` finger width 0.5 to 5 um on the 0.01 um grid (2), `switch_nf` fingers of the bit-0 switch, doubled for each bit, 1 to 4 (2), `dummies` rings of dummy units 0 to 2 (1), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), nets `top` `gate` (prefix of the gate ports) `vss` (TOP P VSS) |
 | `dz::mirror` | sg13_lv_nmos units in one common-centroid row, dummies at both ends, an optional replica, drains and gate on Metal3 tracks above the row, sources on a Metal2 bus below it, in a guard ring | `width` of a finger 0.5 to 10 um (2.0) and `length` 0.13 to 5 um (0.5), both on the 0.01 um grid, `fingers` per unit 1 to 8 (2), `ratio` of output to reference units 1 to 16 (4), `pattern` of R (reference), A to D (outputs), P (replica) and X (dummy), 3 to 48 units, every device centred on the row (APAPRPAPA), `replica` 0 or 1 (1), `dummies` units at each end 0 to 2 (1), widths `output_track` `reference_track` `replica_track` of the drain tracks and `source_track` of the source bus, 0.5 to 10 um on the 0.01 um grid (0.5, 0.5, 0.5, 1.0), `drain_cuts` and `source_cuts` of each strip 1 to 8 (1, 1), `ring` width 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), nets `g` `ref` `out` (one for each output letter) `rep` `vss` (G REF OUT REP VSS) |
 
-The HBT pair runs an inner and an outer track for each of C, B and E, and the buses cross over between the middle two units, so that A takes the inner track on the left half and the outer one on the right, and B the reverse. The two jogs of a crossover are the same L shape mirrored, one on the layer above the tracks and one on the layer below, with via arrays of one size, so both nets pass the same lengths and cuts. Each unit's emitters are taken up from the PCell's Metal2 plate through one via2 array and a Metal3 strap as wide as the plate. A port's box in the result is the left piece of its bus, and the level above may join a net on either piece. `dz::hbt_pair_plan` returns the same drawing as shapes and wiring without Magic, and `checks/hbt_wiring.tcl` reads it.
+The HBT pair runs an inner and an outer track for each of C, B and E, and the buses cross over between the middle two units, so that A takes the inner track on the left half and the outer one on the right, and B the reverse. Each jog of a crossover is one plate over both tracks of its terminal, one on the layer above the tracks and one on the layer below, with via arrays of one size (1.8 um along the track, four cuts a row, as many rows as the track holds), so both nets pass the same lengths and cuts, and the plate carries the bus's whole current on Metal1 too. Each unit's emitters are taken up from the PCell's Metal2 plate through one via2 array and a Metal3 strap `e_strap` wide, centred on the plate. Every shape of a DC branch is recorded for `make check-current` ([doc/layout.md](doc/layout.md)). A port's box in the result is the left piece of its bus, and the level above may join a net on either piece. `dz::hbt_pair_plan` returns the same drawing as shapes and wiring without Magic, and `checks/hbt_wiring.tcl` reads it.
 
 In a mirror, each output and the replica must have exactly `ratio` times as many units as the reference, and every device must be centred on the row. Ratio 3, for example, needs two reference units (AAARRAAA), because a single R cannot share one centroid with three A units. An odd count can only be centred in a row of odd length, so a dummy X may stand inside the pattern. Its strips and gate line are tied to the ring, and the gate bus is split around it, each part taken up to the gate track on its own strap.
 
@@ -98,30 +100,18 @@ Equations 2 to 4 of the paper, the SiGe extension of the model (the common pole 
 | Cell | Contents | Ports |
 |---|---|---|
 | `guard_ring` | one sg13_lv_nmos (w 1 um, l 0.13 um) inside a guard ring | D G S VSS |
-| `hbt_pair` | npn13G2 pair, ABBA, two emitters per unit, so four for each device as the high-pass pair will use, one dummy at each end | C1 B1 E1 C2 B2 E2 VSS |
+| `hbt_pair` | npn13G2 pair, ABBA, two emitters per unit, so four for each device as the high-pass pair will use, one dummy at each end, C and E buses 1.4 um wide for the block's 2.19 mA a device | C1 B1 E1 C2 B2 E2 VSS |
 | `resistor_array` | rppd units of w 1 um and l 4 um in ABCCBA, two units for each resistor in parallel, one dummy at each end on VSS, an sg13_lv_nmos switch (w 5 um, l 0.13 um) in series with each unit of C | A1 A2 B1 B2 C1 C2 GC VSS |
 | `mim_bank` | four-bit trim bank of 2 um by 2 um cap_cmim units (15 active, 21 dummies on VSS), 4 um of switch for each unit (bit k has 2^(k+1) fingers of 2 um) | TOP P0 P1 P2 P3 VSS |
 | `mirror` | 1:4 sg13_lv_nmos mirror with a replica, units of two 2 um fingers at l 0.5 um, APAPRPAPA, one dummy unit at each end | G REF OUT REP VSS |
 | `hp_tails` | both tails of the high-pass pair, EP and EN of 15 units of the block's mirror unit each (4.5 um over two fingers, l 0.25 um) in ABBABAABBAABABBXAABABBAABBABAAB, where EN is the mirror image of EP about the middle dummy, one dummy at each end | G EP EN VSS |
 | `lp_tails` | the IBIAS tails of the low-pass path, E1P and E1N of 5 units and EA and EB of one unit each, in ABABBCXDAABAB, one dummy at each end | G E1P E1N EA EB VSS |
 | `tune_tails` | the ITUNE tail of the low-pass path, EA of 13 units of 2 um over two fingers at l 0.5 um, one dummy at each end | GT EA VSS |
+| `trim_bank` | the low-pass trim bank at the block's sizes: four bits of 1.15 um by 1.15 um cap_cmim units (15 active, 21 dummies on VSS), one 1 um finger of switch for each unit (bit k has 2^k fingers) | TOP P0 P1 P2 P3 VSS |
 
 Each folder under `cells/` holds the xschem schematic and symbol and the layout script. The schematic is the LVS reference.
 
-The three arrays take their sizes and counts from `cells/equalizer/params.tcl`, in the layout script and, through `tcleval`, in the schematic, and `tests/mirror_arrays.test` holds each schematic's netlist to `dz::mirror_netlist` of its layout. Their tracks and cuts are sized for the currents at 85 °C with PTAT bias:
-
-| Cell | Branch | Current | Drawn | Margin |
-|---|---|---|---|---|
-| `hp_tails` | EP, EN track | 1.8 mA | 1.5 um of Metal3 | 1.67 |
-| `hp_tails` | source bus | 3.6 mA | 3.0 um of Metal2 | 1.67 |
-| `lp_tails` | E1P, E1N track | 0.6 mA | 0.8 um of Metal3 | 2.67 |
-| `lp_tails` | source bus | 1.44 mA | 1.5 um of Metal2 | 2.08 |
-| `tune_tails` | EA track | 1.55 mA | 1.5 um of Metal3 | 1.94 |
-| `tune_tails` | source bus | 1.55 mA | 1.5 um of Metal2 | 1.94 |
-| all three | drain strip of a unit | 0.12 mA | two via2 cuts, 0.26 um of Metal2 | 6.7, 4.3 |
-| all three | source strip of a unit | 0.06 mA | two via1 cuts, 0.26 um of Metal1 | 13, 4.3 |
-
-The limits are those of the kit's tech LEF (2 mA/um on Metal2 and Metal3, 1 mA/um on Metal1, 0.4 mA a cut). The `mirror` cell carries at most 0.48 mA on OUT and REP, on 0.5 um tracks with one cut a strip (margin 2.08), and 1.08 mA on a 1.0 um source bus (margin 1.85).
+The three arrays and `trim_bank` take their sizes and counts from `cells/equalizer/params.tcl`. `tests/mirror_arrays.test` holds each array's schematic to `dz::mirror_netlist` of its layout, and `tests/trim_bank.test` holds the bank's to `dz::mim_bank_netlist` and to the block's trim lines. Their tracks and cuts are sized for the largest currents of the supply bench, and `make check-current` holds them and the HBT pair to the kit's tech LEF. [doc/layout.md](doc/layout.md) gives the currents and each cell's least margin. The `mirror` cell carries at most 0.48 mA on OUT and REP, on 0.5 um tracks with one cut a strip (margin 2.08), and 1.08 mA on a 1.0 um source bus (margin 1.85).
 
 ## The equalizer
 
@@ -178,13 +168,19 @@ Note that ngspice ignores `OMP_NUM_THREADS` and runs two threads by default. Two
 
 The figures below come from `make test` at commit 112cc6a, run by `.ci/run` on a clean clone, which ends with `signoff run signoff/equalizer.toml` on the netlists extracted from the layouts. The figures of the resistor array, the MiM bank and the mirror, and the HBT pair's bench figures, are the same as at commit ac1f9a8, before the pair was redrawn. Every row of the primitives is a stretch row and gates nothing, except the pair's wiring balance. The specification names these figures but sets no limit on them, so the bounds in the tables are the project's own, and the reason for each is given with its table. A bound is set where a broken cell (a lost unit, a lost switch, a switch stuck on) reads outside it and the kit's model reads inside it with margin.
 
+The areas, wiring capacitances and wire resistors below come from `make test` at commit c6bd696, run by `.ci/run` on a clean clone, after the tracks became parameters and the cells at the block's sizes were added.
+
 | Cell | Area | Wiring capacitance | Wire resistors extracted |
 |---|---|---|---|
 | `guard_ring` | 12.6 µm² | 0.51 fF | 4 |
-| `hbt_pair` | 809.5 µm² | 41.70 fF | none ("c": Magic loses the emitter nodes, see [Wiring of the HBT pair](#wiring-of-the-hbt-pair)) |
+| `hbt_pair` | 1076.3 µm² | 49.39 fF | none ("c": Magic loses the emitter nodes, see [Wiring of the HBT pair](#wiring-of-the-hbt-pair)) |
 | `resistor_array` | 355.9 µm² | 26.91 fF | 66 |
 | `mim_bank` | 1086.6 µm² | 48.81 fF | 491 |
-| `mirror` | 248.8 µm² | 22.48 fF | 281 |
+| `mirror` | 288.1 µm² | 22.63 fF | 233 |
+| `hp_tails` | 926.6 µm² | 57.18 fF | 693 |
+| `lp_tails` | 472.3 µm² | 27.11 fF | 331 |
+| `tune_tails` | 343.1 µm² | 17.88 fF | 304 |
+| `trim_bank` | 749.9 µm² | 32.45 fF | 371 |
 
 ### HBT pair
 
@@ -202,27 +198,27 @@ The bench measures gm at 1 GHz and not at a low frequency. With the kit's self-h
 
 ### Wiring of the HBT pair
 
-The buses cross over between the middle two units (see [Using the library](#using-the-library)), so that A and B pass the same lengths, layers, vias and neighbours. `benches/hbt_balance.tcl` reads the extracted netlist that `signoff` hands it (`$SIGNOFF_NETLIST`) and adds, for each net of A and of B, every wiring capacitor with one end on it (to VSS and to other nets). The row `hbt_wiring_balance` holds the largest difference between an A net and its B net to 10% of the smaller. It is a row of the project's own, not a stretch row, so a change that loads one side of the pair more than the other fails CI. The bound is the project's: the pair drawn with B on the outer tracks read 21%, the crossed buses read about 2%, and 10% sits between them, about five times the present figure. The capacitance on the collectors sets the poles of the high-pass path, and a difference there turns a differential signal partly into a common-mode one.
+The buses cross over between the middle two units (see [Using the library](#using-the-library)), so that A and B pass the same lengths, layers, vias and neighbours. `benches/hbt_balance.tcl` reads the extracted netlist that `signoff` hands it (`$SIGNOFF_NETLIST`) and adds, for each net of A and of B, every wiring capacitor with one end on it (to VSS and to other nets). The row `hbt_wiring_balance` holds the largest difference between an A net and its B net to 10% of the smaller. It is a row of the project's own, not a stretch row, so a change that loads one side of the pair more than the other fails CI. The bound is the project's: the pair drawn with B on the outer tracks read 21%, the crossed buses read about 2%, and 10% sits between them, about three times the present figure. The capacitance on the collectors sets the poles of the high-pass path, and a difference there turns a differential signal partly into a common-mode one.
 
 | Net | A before | B before | Difference | A now | B now | Difference |
 |---|---|---|---|---|---|---|
-| C (C1, C2) | 9.11 fF | 10.15 fF | 11.41% | 11.29 fF | 11.09 fF | 1.84% |
-| B (B1, B2) | 7.43 fF | 9.00 fF | 21.14% | 9.00 fF | 9.18 fF | 2.07% |
-| E (E1, E2) | 9.60 fF | 9.60 fF | 0.02% | 11.97 fF | 12.20 fF | 1.90% |
+| C (C1, C2) | 9.11 fF | 10.15 fF | 11.41% | 14.78 fF | 14.47 fF | 2.11% |
+| B (B1, B2) | 7.43 fF | 9.00 fF | 21.14% | 8.84 fF | 9.07 fF | 2.65% |
+| E (E1, E2) | 9.60 fF | 9.60 fF | 0.02% | 15.15 fF | 15.61 fF | 3.00% |
 
-"Before" is the netlist that `signoff run ... --only pex` extracted from the pair at commit 7254755, read with the same script; "now" is `make test` at commit 112cc6a. The totals grew by 0.2 to 2.6 fF a net, from the crossovers and, on E, from the wide emitter straps. The split between VSS and the other nets still differs. E1 has 2.86 fF to VSS against 2.49 fF on E2; with the roles of A and B in the crossovers exchanged (a build for this test only) the difference stays with E1, so it most likely comes from the units' places: the A units stand next to the dummies, which are tied to VSS, and the B units next to the A units. C1 to E2 couples by 1.29 fF against 0.76 fF for C2 to E1, and this one follows the crossovers: with the roles exchanged, C2 to E1 is the larger. The A and B buses couple to each other by 4.5 to 5.2 fF on each terminal.
+"Before" is the netlist that `signoff run ... --only pex` extracted from the pair at commit 7254755, read with the same script; "now" is `signoff sim signoff/equalizer.toml balance` on the pair of commit 45afb53, whose 3.00% `make test` at commit c6bd696 reads too. The crossed buses alone (commit 112cc6a) read 1.84 to 2.07%. Since then the C and E buses grew from 0.6 to 1.4 µm to carry 2.19 mA ([doc/layout.md](doc/layout.md)), each crossover jog became one plate over both tracks, and the space between the C and E tracks and the gap to the ring grew from 0.4 to 1.0 µm, which keeps the plates' coupling to each other and to the ring from unbalancing the pair. The split between VSS and the other nets still differs. E1 has 2.86 fF to VSS against 2.49 fF on E2; with the roles of A and B in the crossovers exchanged (a build for this test only) the difference stays with E1, so it most likely comes from the units' places: the A units stand next to the dummies, which are tied to VSS, and the B units next to the A units. C1 to E2 couples by 1.29 fF against 0.76 fF for C2 to E1, and this one follows the crossovers: with the roles exchanged, C2 to E1 is the larger. The A and B buses couple to each other by 4.5 to 5.2 fF on each terminal.
 
-Magic's resistance extraction cannot give the pair's nets their resistance: it loses each emitter node ("Error in extracting node") because in the kit's Magic tech the emitter contact of the npn13G2 is joined to no metal, and `signoff` keeps the pair at "c". This stands on the pending list as `primitive:hbt_pair_resistance`, and `checks/hbt_wiring.tcl` (`make check-wiring`, which `make test` runs) stands in for it. The check walks the same plan that `dz::hbt_pair` paints (`dz::hbt_pair_plan`), counts each via's cuts by Magic's output rules, takes the typical sheet and via resistances from the kit's Magic extraction rules, and prints for C, B and E of A and of B the effective resistance of the wiring: the mean voltage of the units divided by the current, with the same current in every unit and each net joined at the left end of its labelled piece. It judges nothing. `tests/hbt_wiring.test` works one emitter path out by hand (1.808 Ω), works out the effective resistance of a small case by hand, and compares every via box and metal box of the plan with the drawn GDS.
+Magic's resistance extraction cannot give the pair's nets their resistance: it loses each emitter node ("Error in extracting node") because in the kit's Magic tech the emitter contact of the npn13G2 is joined to no metal, and `signoff` keeps the pair at "c". This stands on the pending list as `primitive:hbt_pair_resistance`, and `checks/hbt_wiring.tcl` (`make check-wiring`, which `make test` runs) stands in for it. The check walks the same plan that `dz::hbt_pair` paints (`dz::hbt_pair_plan`), counts each via's cuts by Magic's output rules, takes the typical sheet and via resistances from the kit's Magic extraction rules, and prints for C, B and E of A and of B the effective resistance of the wiring: the mean voltage of the units divided by the current, with the same current in every unit and each net joined at the left end of its labelled piece. It judges nothing. `tests/hbt_wiring.test` works one emitter path out by hand (1.044 Ω), works out the effective resistance of a small case by hand, and compares every via box and metal box of the plan with the drawn GDS.
 
 | Net (joined at the left end) | A | B | Difference |
 |---|---|---|---|
-| C | 2.91 Ω | 3.56 Ω | 22.33% |
-| B | 2.91 Ω | 3.56 Ω | 22.38% |
-| E | 3.13 Ω | 3.75 Ω | 20.05% |
+| C | 1.12 Ω | 1.40 Ω | 24.50% |
+| B | 2.85 Ω | 3.48 Ω | 22.33% |
+| E | 1.36 Ω | 1.63 Ω | 19.75% |
 
-These figures come from `make check-wiring` at commit 112cc6a. The crossed buses give A and B the same wiring, but in ABBA the B units stand one pitch further along the bus from its end than the A units. Joined anywhere between the first B unit and the last, A reads more instead, since its units then stand at the two ends of the line; by the same model the two agree only where a net is joined about 6 µm from the left end of its piece, which the label does not mark. At 1.5 mA a device, 0.63 Ω more on E2 is about 0.9 mV of systematic VBE difference, which the extracted netlist cannot show and which would fail the stretch row `hbt_vbe_systematic` (±0.5 mV) if it could. The case `reference-resistance-balanced` holds this as a listed miss. The pattern ABBABAAB, whose A and B units stand equally far along the bus, reads within 0.57% (with nx 1, four emitters a device, as ABBA with nx 2), at the cost of buses about 1.6 times as long. Which pattern the high-pass pair uses is left to the block's sizing.
+These figures come from `make check-wiring` at commit c6bd696 (at commit 112cc6a, with buses of 0.6 µm, they read C 2.91 and 3.56 Ω, B 2.91 and 3.56 Ω, E 3.13 and 3.75 Ω). The crossed buses give A and B the same wiring, but in ABBA the B units stand one pitch further along the bus from its end than the A units. Joined anywhere between the first B unit and the last, A reads more instead, since its units then stand at the two ends of the line; by the same model the two agree only where a net is joined about 6 µm from the left end of its piece, which the label does not mark. At 1.5 mA a device, 0.27 Ω more on E2 is about 0.4 mV of systematic VBE difference, which the extracted netlist cannot show and which sits just inside the ±0.5 mV of the stretch row `hbt_vbe_systematic`. The case `reference-resistance-balanced` holds this as a listed miss. The pattern ABBABAAB, whose A and B units stand equally far along the bus, reads within 0.57% (with nx 1, four emitters a device, as ABBA with nx 2), at the cost of buses about 1.6 times as long. Which pattern the high-pass pair uses is left to the block's sizing.
 
-Each unit's emitters are taken up from the PCell's Metal2 plate through one via2 array (24 cuts with nx 2) and a Metal3 strap as wide as the plate; the pair drawn before took each emitter up on single cuts, about 19 Ω a strap by the same sheet and via resistances. The extracted netlist carries no wiring resistance, so the gm above leaves out the 3.1 to 3.8 Ω that the check gives the emitter wiring; by 1/(1/gm + R) that is about 10 to 12% less gm at 1.5 mA.
+Each unit's emitters are taken up from the PCell's Metal2 plate through one via2 array (24 cuts with nx 2) and a Metal3 strap (3.7 µm in the reference cell); the pair drawn before took each emitter up on single cuts, about 19 Ω a strap by the same sheet and via resistances. The extracted netlist carries no wiring resistance, so the gm above leaves out the 1.4 to 1.6 Ω that the check gives the emitter wiring; by 1/(1/gm + R) that is about 5% less gm at 1.5 mA.
 
 ### Known limitations of the pair
 
@@ -267,11 +263,11 @@ The bench sources 100 µA into REF, holds OUT and REP at the tail's drain voltag
 
 | Figure | Project bound | vd = 0.2 V | vd = 0.25 V |
 |---|---|---|---|
-| Output against four times the reference | within ±1% | −0.20% | −0.17% |
-| Its sigma, 30 mismatch samples | at most 2.5% | 1.22% | 1.40% |
+| Output against four times the reference | within ±1% | 0.023% | 0.044% |
+| Its sigma, 30 mismatch samples | at most 2.5% | 1.54% | 1.79% |
 | The same with a diode reference (printed only) | | −21.0% | −14.7% |
 
-The kit's model gives −0.016% on the schematic, and the rest is the drop on the source wiring, while a lost output finger reads −12.5%. A 300-sample run gave a sigma of 1.27% and 1.46%, so the 2.5% bound lies 1.7 times above it, and a reference unit at a quarter of its area would read about 2.7%. `tests/mirror_ratio.test` holds the output on the schematic within 2% of the drawn ratio (16 µm against 4 µm), where a cell with half its output reads 2.
+The output and sigma come from `signoff sim` of the mirror bench at commit 506a432, after the sources moved from the ring to their own Metal2 bus, and `make test` at commit c6bd696 reads the same worst figures (0.044% and 1.79%). With the sources on the ring (commit 112cc6a) the output read −0.20% and −0.17%, and the sigma 1.22% and 1.40%. The extracted device order changed with the bus, so the two sets of samples are different draws. The kit's model gives −0.016% on the schematic, while a lost output finger reads −12.5%. A 300-sample run on the new cell gave a sigma of 1.40%, so the 2.5% bound lies 1.8 times above it, and a reference unit at a quarter of its area would read about 2.7%. `tests/mirror_ratio.test` holds the output on the schematic within 2% of the drawn ratio (16 µm against 4 µm), where a cell with half its output reads 2.
 
 ### Known limitations of the primitives
 
@@ -375,7 +371,7 @@ The flip agrees within 1.4% in peaking and 0.9% in bandwidth. For the halved deg
 
 ### Parameter sweep
 
-`make sweep SEED=n COUNT=k` draws k random parameter sets of each primitive within its allowed ranges, builds each as a cell with the library and the EXTBlock step, and runs the kit's DRC and LVS on them with `signoff run build/sweep/sweep.toml --only drc,lvs`, a configuration that the sweep writes. The sets take the seeds n, n + 1 and so on, and `PRIMITIVES="mirror"` narrows the sweep to one primitive. It prints each failing set with its seed and the command that repeats it, and ends with the count of sets that passed. The sweep is a score for reviews and not a gate, so CI does not run it, but `tests/sweep.test` runs it with COUNT=1 and fails unless all five sets pass. The guard ring alone holds no device, which LVS refuses, so its sets draw the ring's reference cell at random sizes. At commit 3352530, where the sets span each primitive's whole allowed range, `make sweep SEED=1 COUNT=5` passed 25 of 25 sets and `make sweep SEED=100 COUNT=20` passed 100 of 100. An earlier run had found that the ring's reference cell broke the Metal1 area rule with an nmos of w 0.35 um, which is mended. With the HBT pair's buses crossed, `make sweep SEED=100 COUNT=40 PRIMITIVES=hbt_pair` at commit 0f5dbf8 passed 40 of 40 sets, with nx up to 9 and patterns up to 16 units. The mirror's sets also draw its track widths and cuts over their whole ranges, and half of them are arrays without a reference from `dz::mirror_array`. At commit a07fff0, `make sweep SEED=1 COUNT=12 PRIMITIVES=mirror` passed 12 of 12 sets and `make sweep SEED=100 COUNT=30 PRIMITIVES=mirror` passed 30 of 30, of which 14 were arrays and 6 had a dummy inside the pattern.
+`make sweep SEED=n COUNT=k` draws k random parameter sets of each primitive within its allowed ranges, builds each as a cell with the library and the EXTBlock step, and runs the kit's DRC and LVS on them with `signoff run build/sweep/sweep.toml --only drc,lvs`, a configuration that the sweep writes. The sets take the seeds n, n + 1 and so on, and `PRIMITIVES="mirror"` narrows the sweep to one primitive. It prints each failing set with its seed and the command that repeats it, and ends with the count of sets that passed. The sweep is a score for reviews and not a gate, so CI does not run it, but `tests/sweep.test` runs it with COUNT=1 and fails unless all five sets pass. The guard ring alone holds no device, which LVS refuses, so its sets draw the ring's reference cell at random sizes. At commit 3352530, where the sets span each primitive's whole allowed range, `make sweep SEED=1 COUNT=5` passed 25 of 25 sets and `make sweep SEED=100 COUNT=20` passed 100 of 100. An earlier run had found that the ring's reference cell broke the Metal1 area rule with an nmos of w 0.35 um, which is mended. With the HBT pair's buses crossed, `make sweep SEED=100 COUNT=40 PRIMITIVES=hbt_pair` at commit 0f5dbf8 passed 40 of 40 sets, with nx up to 9 and patterns up to 16 units. With the track widths and cuts as parameters, the MiM floor at 1.14 µm and the mirror's arrays without a reference, `make sweep SEED=700 COUNT=6` at commit 77ab575 passed 30 of 30 sets. The mirror's sets also draw its track widths and cuts over their whole ranges, and half of them are arrays without a reference from `dz::mirror_array`. At commit a07fff0, `make sweep SEED=1 COUNT=12 PRIMITIVES=mirror` passed 12 of 12 sets and `make sweep SEED=100 COUNT=30 PRIMITIVES=mirror` passed 30 of 30, of which 14 were arrays and 6 had a dummy inside the pattern.
 
 ## Open items
 

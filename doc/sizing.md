@@ -22,7 +22,7 @@ The bus ports are written Z0 to Z4 and P0 to P3 in the netlist, since brackets i
 
 The tuning DAC of the next release must deliver IBIAS and ITUNE as PTAT currents, their value at 27 °C times T/300.15 K. Every bench sources them so. With PTAT tails, gm = IC/VT of every pair holds over temperature, and so do p2 and A.
 
-Every mirror but the ITUNE mirror is built from one unit nmos (sg13_lv_nmos, 4.5 µm by 0.25 µm, two fingers) that carries 100 µA at 27 °C at the reference's drain voltage. The reference takes IBIAS through a 5.0 µm rppd between its gate and its drain, so its drain sits at 0.27 to 0.37 V, near the tails' drains, in place of the replica amplifier of the plan. The VB generator is one unit pulling its current through a 4.0 µm rppd from VDD, so VB sits about 0.17 V below VDD at 27 °C. ITUNE enters its own reference, a unit of 2 µm by 0.5 µm with the same drain shift, and the in-phase stage-2 tail takes 13 such units. The trim banks use cap_cmim units of 1.14 µm by 1.14 µm, the least width and area that the kit's DRC deck allows (MIM.a and MIM.f), each with a 1 µm switch.
+Every mirror but the ITUNE mirror is built from one unit nmos (sg13_lv_nmos, 4.5 µm by 0.25 µm, two fingers) that carries 100 µA at 27 °C at the reference's drain voltage. The reference takes IBIAS through a 5.0 µm rppd between its gate and its drain, so its drain sits at 0.27 to 0.37 V, near the tails' drains, in place of the replica amplifier of the plan. The VB generator is one unit pulling its current through a 4.0 µm rppd from VDD, so VB sits about 0.17 V below VDD at 27 °C. ITUNE enters its own reference, a unit of 2 µm by 0.5 µm with the same drain shift, and the in-phase stage-2 tail takes 13 such units. The trim banks use cap_cmim units of 1.15 µm by 1.15 µm, each with a 1 µm switch. The kit's least MIM width is 1.14 µm (MIM.a), but its DRC deck refuses an area under 1.30 µm² (MIM.f), which a 1.14 µm square misses at 1.2996 µm², so 1.15 µm is the least square on the 0.01 µm grid.
 
 | Branch | Units | Current at 27 °C |
 |---|---|---|
@@ -203,4 +203,4 @@ Of the project's stretch rows, the edges of the (wn, xi) box at 6 GHz and the lo
 
 ## What the layout must carry
 
-Two sizes lie outside what the primitives draw today, and both stand in `signoff/pending`. The trim units of 1.14 µm are below the 2.0 µm that `dz::mim_bank` accepts, and the tails of 15 units against a reference of one, and the ITUNE mirror of 13 units against one, exceed the ratio of 1 to 8 that `dz::mirror` accepts. The layout of the low-pass path and of the bias must extend the primitives for them, or split a tail into two mirrors. The supply bench's margins read the tails' drains, so those nets must be labelled in the top cell of the layout.
+The primitives draw every size of the block. `dz::mim_bank` takes the trim units (`trim_bank` holds the block's bank), and `dz::mirror` draws the tails as arrays of outputs whose references sit in the bias cell (`hp_tails`, `lp_tails` and `tune_tails`). Their tracks and cuts carry the largest branch currents, which `make branch-currents` takes from the supply bench and `make check-current` holds to the kit's tech LEF ([layout.md](layout.md)). The supply bench's margins read the tails' drains, so those nets must be labelled in the top cell of the layout.
