@@ -45,16 +45,9 @@ namespace eval branches {
         hp_tails G {a gate line carries no DC current}
         lp_tails G {a gate line carries no DC current}
         tune_tails GT {a gate line carries no DC current}
-        trim_bank TOP {a MIM bank carries no DC current}
-        trim_bank P0 {a MIM bank carries no DC current}
-        trim_bank P1 {a MIM bank carries no DC current}
-        trim_bank P2 {a MIM bank carries no DC current}
-        trim_bank P3 {a MIM bank carries no DC current}
-        trim_bank VSS {a MIM bank carries no DC current}
-        trim_bank bottom0 {a MIM bank carries no DC current}
-        trim_bank bottom1 {a MIM bank carries no DC current}
-        trim_bank bottom2 {a MIM bank carries no DC current}
-        trim_bank bottom3 {a MIM bank carries no DC current}
+    }
+    foreach net {TOP P0 P1 P2 P3 VSS bottom0 bottom1 bottom2 bottom3} {
+        lappend fixed trim_bank $net {a MIM bank carries no DC current}
     }
 }
 

@@ -118,15 +118,23 @@ proc current::density {layers layer} {
     dict get $layers $name density
 }
 
-# Branch currents in mA: cell -> net -> current. Rows are "cell net current_ma corner".
-proc current::read_table {text} {
-    set table [dict create]
+# Lines of a table or plan that hold data, each as its number, its text and its fields
+proc current::data_lines {text} {
+    set result {}
     set number 0
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fields [regexp -all -inline {\S+} $line]
+        lappend result $number $line [regexp -all -inline {\S+} $line]
+    }
+    return $result
+}
+
+# Branch currents in mA: cell -> net -> current. Rows are "cell net current_ma corner".
+proc current::read_table {text} {
+    set table [dict create]
+    foreach {number line fields} [current::data_lines $text] {
         if {[llength $fields] != 4} {
             check::stop "line $number of the table is not 'cell net current_ma corner': '$line'"
         }
@@ -146,12 +154,7 @@ proc current::read_table {text} {
 proc current::read_plan {text cell} {
     variable lef_names
     set conductors {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fields [regexp -all -inline {\S+} $line]
+    foreach {number line fields} [current::data_lines $text] {
         set garbled "line $number of the plan of $cell is not 'layer x1 y1 x2 y2 net divisor axis': '$line'"
         if {[llength $fields] != 8} {
             check::stop $garbled
