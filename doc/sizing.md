@@ -2,7 +2,7 @@
 
 The block is drawn in `cells/equalizer/` as four xschem sheets: the top (`equalizer.sch`) with the summing loads, the high-pass path (`eq_highpass.sch`), the low-pass path (`eq_lowpass.sch`) and the bias (`eq_bias.sch`). Every size lives in `cells/equalizer/params.tcl`, which xschem sources before it netlists, so `make build/netlist/equalizer.spice` writes the sized netlist and a layout script can source the same file.
 
-The block is sized for use, not only for its small-signal rows. IBIAS and ITUNE are PTAT, the input swings up to 500 mV peak to peak differential at 40 Gb/s over a common mode of VDD − 0.2 V ± 0.1 V, and a setting calibrated once at 27 °C must hold from −40 to 85 °C.
+The block is sized for use, not only for its small-signal rows. IBIAS and ITUNE are PTAT, the input swings up to 500 mV peak to peak differential at 40 Gb/s over a common mode of VDD − 0.2 V ± 0.1 V, and a setting calibrated once at 27 °C must hold from −40 to 85 °C. Each part must be calibrated on its own, because a setting found at one process corner fails the cascade rows on a part of another. The slow corner's setting leaves a fast part below the 14 GHz of the bandwidth row, and the settings of tt and of the fast corner make a slower part peak above the 1.5 dB of the peaking row.
 
 ## The circuit
 
@@ -172,7 +172,7 @@ The supply current is PTAT with the bias, so it is highest at 85 °C. The larges
 | cascade dip (printed, no row) | | 0.83 | 0.28 | 0.82 | 0.26 | 0.75 | |
 | supply current | at most 10 mA | 6.47 | 7.77 | 4.99 | 4.75 | 8.27 | 17% (fast_hot) |
 
-At the slow corner and 1.35 V, 40 of 40 samples keep the cascade bandwidth at or above 12 GHz. The least of them reads 19.52 GHz, and the largest peaking of any sample is 0.98 dB.
+At the slow corner and 1.35 V, the cascade bench calibrates each of 40 mismatch samples at 1.35 V, and all 40 read a cascade bandwidth of 12 GHz or more. The least of them reads 19.52 GHz, and the largest peaking of any sample is 0.98 dB. These figures hold for a part calibrated at the supply that it runs at. A setting calibrated at 1.5 V and held at 1.35 V peaks above the 1.5 dB of the peaking row at the slow corner.
 
 The rows of the project's own, binding:
 
