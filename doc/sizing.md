@@ -172,7 +172,7 @@ The supply current is PTAT with the bias, so it is highest at 85 °C. The larges
 | cascade dip (printed, no row) | | 0.83 | 0.28 | 0.82 | 0.26 | 0.75 | |
 | supply current | at most 10 mA | 6.47 | 7.77 | 4.99 | 4.75 | 8.27 | 17% (fast_hot) |
 
-At the slow corner and 1.35 V, the cascade bench calibrates each of 40 mismatch samples at 1.35 V, and all 40 read a cascade bandwidth of 12 GHz or more. The least of them reads 19.52 GHz, and the largest peaking of any sample is 0.98 dB. These figures hold for a part calibrated at the supply that it runs at. A setting calibrated at 1.5 V and held at 1.35 V peaks above the 1.5 dB of the peaking row at the slow corner.
+At the slow corner and 1.35 V, the cascade bench calibrates each of 40 mismatch samples at 1.35 V, and all 40 read a cascade bandwidth of 12 GHz or more. The least of them reads 19.52 GHz, and the largest peaking of any sample is 0.98 dB. A setting calibrated at 1.5 V and held at 1.35 V peaks above the 1.5 dB of the peaking row at the slow corner.
 
 The rows of the project's own, binding:
 
