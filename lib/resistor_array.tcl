@@ -18,9 +18,14 @@ namespace eval dz {
     variable resistor_unit_space 0.9
     variable resistor_switch_gap 0.8
 
-    # Highest bottom edge of a switch above the ring. Its active starts 0.37 um
-    # higher and must lie within 20 um of the ring's tie (the kit's LU.b).
-    variable resistor_switch_reach 19.0
+    # Space from the gate strap to the switch's source strap: both are wider than
+    # 0.3 um and run side by side for more than 1 um (the kit's M1.e)
+    variable resistor_wide_space 0.22
+
+    # Every part of a switch's active must lie within 20 um of the ring's tie (the
+    # kit's LU.b). The active runs from 0.37 um above the switch's bottom edge for switch_w.
+    variable resistor_tie_reach 20.0
+    variable resistor_active_offset 0.37
     variable resistor_row_limit 32
 }
 
@@ -88,7 +93,8 @@ proc dz::resistor_array_require_pattern {procname pattern} {
 # Check every parameter of the array before anything is drawn
 proc dz::resistor_array_check {options} {
     variable resistor_row_limit
-    variable resistor_switch_reach
+    variable resistor_tie_reach
+    variable resistor_active_offset
     variable resistor_track_range
     variable resistor_strap_range
     set procname dz::resistor_array
@@ -169,18 +175,23 @@ proc dz::resistor_array_check {options} {
     set geometry [dz::resistor_array_geometry $options]
     dz::require_ring_fit $procname [dict get $geometry inner] $x $y $width
 
-    # Keep the switches near enough to the ring's tie under the tracks
-    if {$switched ne "" && [dict get $geometry switch_y] > $resistor_switch_reach + 1e-6} {
-        error "$procname: track $track with [llength $letters] resistors and [string length $switched] switched puts the switches [format %.2f [dict get $geometry switch_y]] um above the ring, more than the $resistor_switch_reach um that keeps them within 20 um of its tie (LU.b)"
+    # Keep the whole active of every switch within reach of the ring's tie under the tracks
+    if {$switched ne ""} {
+        set active_top [expr {[dict get $geometry switch_y] + $resistor_active_offset + $switch_w}]
+        if {$active_top > $resistor_tie_reach + 1e-6} {
+            error "$procname: track $track with [llength $letters] resistors and [string length $switched] switched and switch_w $switch_w puts the top of the switches' active [format %.2f $active_top] um above the ring, more than the $resistor_tie_reach um of LU.b"
+        }
     }
 }
 
 # Place every column, track and device, with the ring's inner box at 0 0
 proc dz::resistor_array_geometry {options} {
     variable resistor_gate_track
+    variable resistor_gate_strap
     variable resistor_space
     variable resistor_unit_space
     variable resistor_switch_gap
+    variable resistor_wide_space
     dict with options {}
 
     set letters [dz::resistor_array_letters $pattern]
@@ -189,14 +200,16 @@ proc dz::resistor_array_geometry {options} {
     set count [string length $row]
 
     # Width of the switch cell and the pitch that fits either device and its straps.
-    # A switch's source strap stands right of the switch, so it must clear the next
-    # column's switch and its strap, and the ring.
+    # A switch's source strap stands right of the switch, at least 0.1 um from it and
+    # the wide space from the gate strap, from the switch's middle to the strap's left
+    # edge. It must clear the next column's switch and its strap, and the ring.
     set switch_body [expr {$switch_l + 0.68}]
+    set source_offset [expr {max($switch_body / 2 + 0.1, $resistor_gate_strap / 2.0 + $resistor_wide_space)}]
     set pitch [expr {max($w + $resistor_unit_space, $strap + 0.3)}]
     set margin [expr {max($w / 2.0 + 1.0, $strap / 2.0 + 0.6)}]
     if {$switched ne ""} {
-        set pitch [expr {max($pitch, $switch_body + $strap + 0.35, $switch_body / 2 + 1.5 * $strap + 0.37)}]
-        set margin [expr {max($margin, $switch_body / 2 + $strap + 0.45)}]
+        set pitch [expr {max($pitch, $switch_body / 2 + $source_offset + $strap + 0.25, $source_offset + 1.5 * $strap + 0.27)}]
+        set margin [expr {max($margin, $source_offset + $strap + 0.35)}]
     }
     set pitch [dz::on_grid $pitch]
     set margin [dz::on_grid $margin]
@@ -235,7 +248,7 @@ proc dz::resistor_array_geometry {options} {
     set first [lindex $centers $dummies]
     set last [lindex $centers end-$dummies]
     set half [expr {$strap / 2.0}]
-    set right [expr {$switched eq "" ? $half : $switch_body / 2 + 0.1 + $strap}]
+    set right [expr {$switched eq "" ? $half : $source_offset + $strap}]
     set buses {}
     dict for {name span} $tracks {
         lassign $span t1 t2
@@ -245,7 +258,7 @@ proc dz::resistor_array_geometry {options} {
     return [dict create row $row centers $centers pitch $pitch \
         inner [list 0 0 $inner_x $inner_y] \
         buses $buses unit_y [dz::on_grid $unit_y] unit_top [dz::on_grid $unit_top] \
-        switch_y $switch_y switch_body $switch_body]
+        switch_y $switch_y switch_body $switch_body source_offset $source_offset]
 }
 
 # SPICE subcircuit of the array as the kit's xschem symbols write it
@@ -287,7 +300,8 @@ proc dz::resistor_array_netlist {name options} {
 proc dz::resistor_array_random {} {
     variable resistor_track_range
     variable resistor_strap_range
-    variable resistor_switch_reach
+    variable resistor_tie_reach
+    variable resistor_active_offset
     variable resistor_space
     variable resistor_gate_track
     set patterns {
@@ -314,18 +328,24 @@ proc dz::resistor_array_random {} {
         }
     }
 
-    # Draw the tracks no wider than keeps the switches within reach of the ring's tie
+    set w [dz::random_step 0.5 10.0]
+    set l [dz::random_step 0.5 50.0]
+    set switch_w [dz::random_step 0.5 10.0]
+    set switch_l [dz::random_step 0.13 1.0]
+
+    # Draw the tracks no wider than keeps the switches' active within reach of the ring's
+    # tie. Four switched resistors with switches of 10 um leave tracks of up to 0.9 um.
     lassign $resistor_track_range least most
     if {$switched ne ""} {
-        set room [expr {$resistor_switch_reach - $resistor_space \
+        set room [expr {$resistor_tie_reach - $resistor_active_offset - $switch_w - $resistor_space \
             - [string length $switched] * ($resistor_gate_track + $resistor_space)}]
         set most [expr {min($most, floor(($room / $letter_count - $resistor_space) * 100) / 100.0)}]
     }
 
     return [dict create \
-        w [dz::random_step 0.5 10.0] l [dz::random_step 0.5 50.0] \
+        w $w l $l \
         units $units pattern $pattern dummies $dummies \
-        switched $switched switch_w [dz::random_step 0.5 10.0] switch_l [dz::random_step 0.13 1.0] \
+        switched $switched switch_w $switch_w switch_l $switch_l \
         track [dz::random_step $least $most] strap [dz::random_step {*}$resistor_strap_range] \
         width [dz::random_step 0.36 5.0] x [dz::random_step -50 50] y [dz::random_step -50 50] \
         vss VSS nets {}]
@@ -417,7 +437,7 @@ proc dz::resistor_array {args} {
             [expr {max($switch_x + 0.28, $right - 0.02)}] [expr {$unit_y + 0.335}]] $bottom_net $shares x
 
         # Step the source out sideways past the gate contact, then down to its bus
-        set source_x1 [expr {$switch_right + 0.1}]
+        set source_x1 [expr {$switch_x + $body / 2 + [dict get $geometry source_offset]}]
         set source_x2 [expr {$source_x1 + $strap}]
         set jog [list [expr {$switch_right - 0.28}] [expr {$switch_y + 0.44}] $source_x2 [expr {$switch_y + 0.80}]]
         dz::conduct metal1 $jog $bottom_net $shares x

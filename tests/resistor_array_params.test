@@ -406,32 +406,129 @@ test array-strap-sets-pitch {a strap wider than the unit's space widens the pitc
     }
 } -result {1.900 1.900 3.300}
 
-# The source strap stands 0.1 um right of the switch (0.81 um wide) and must clear the
-# next column's strap by 0.27 um: 0.405 + 0.1 + s + 0.27 + s / 2, 2.275 um for s 1.0
+# The source strap's left edge stands 0.52 um right of the middle of the switch (0.81 um
+# wide): the gate strap's 0.3 um and the 0.22 um of M1.e, more than 0.405 + 0.1 um. It must
+# clear the next column's strap by 0.27 um: 0.52 + s + 0.27 + s / 2, 2.29 um for s 1.0
 test array-strap-sets-switched-pitch {with switches, the source strap beside each switch widens the pitch with the strap} -body {
     lmap strap {0.6 1.0 3.0} {
         format %.3f [dict get [dz::resistor_array_geometry [dict merge $dz::resistor_array_defaults $reference [list strap $strap]]] pitch]
     }
-} -result {1.900 2.275 5.275}
+} -result {1.900 2.290 5.290}
 
-# Switches within reach of the ring's tie: four switched resistors of ABCD put the
-# switches 0.4 + 4 * 1.0 + 4 * (track + 0.4) um above the ring, 19.0 um at track 3.25
-test array-switch-reach-at-limit {track 3.25 puts four switched resistors' switches 19.0 um above the ring, which is allowed} -body {
-    lrange [try_array pattern ABCD units 1 switched ABCD track 3.25] 0 1
+# Metal1 boxes of the switch in the first switched column: its gate strap, which ends
+# 0.23 um above the switch, and its source strap, which ends 0.8 um above it
+proc switch_straps {args} {
+    reset_drawn
+    dz::resistor_array {*}$args
+    set geometry [dz::resistor_array_geometry [dict merge $dz::resistor_array_defaults $args]]
+    set paints [lmap call [drawn_calls paint] {
+        if {[lindex $call 1] ne "metal1"} continue
+        lrange $call 2 5
+    }]
+    set switch_y [dict get $geometry switch_y]
+    lassign [dz::ring_shift [dict get $geometry inner] 0 0 0.6] - shift_y
+    set tops [lmap box $paints {expr {[lindex $box 3] - $shift_y - $switch_y}}]
+    set gate {}
+    foreach box $paints top $tops {
+        if {abs($top - 0.23) < 1e-6} {
+            set gate $box
+            break
+        }
+    }
+    if {$gate eq ""} {
+        error "no gate strap among the metal1 boxes"
+    }
+
+    # The nearest strap right of the gate strap, taller than the source's jog
+    set source {}
+    foreach box $paints top $tops {
+        lassign $box x1 y1 x2 y2
+        if {abs($top - 0.80) > 1e-6 || $y2 - $y1 < 0.5 || $x1 < [lindex $gate 2] - 1e-6} continue
+        if {$source eq "" || $x1 < [lindex $source 0]} {
+            set source $box
+        }
+    }
+    if {$source eq ""} {
+        error "no source strap among the metal1 boxes"
+    }
+    return [list $gate $source]
+}
+
+# M1.e asks 0.22 um beside a Metal1 line wider than 0.3 um over a run of more than 1 um.
+# The gate strap is 0.6 um wide, the source strap the strap's width, and both run down
+# past the lower tracks. The switch's own 0.1 um sets the space from switch_l 0.17 um.
+test array-gate-source-space {the source strap stands 0.22 um from the gate strap at switch_l 0.13 and 0.16, and 0.225 um at 0.17} -body {
+    lmap switch_l {0.13 0.16 0.17} {
+        lassign [switch_straps {*}$reference switch_l $switch_l] gate source
+        format %.3f [expr {[lindex $source 0] - [lindex $gate 2]}]
+    }
+} -result {0.220 0.220 0.225}
+
+test array-gate-source-run {the two straps run side by side for more than 1 um, so M1.e applies to them} -body {
+    lassign [switch_straps {*}$reference] gate source
+    set run [expr {min([lindex $gate 3], [lindex $source 3]) - max([lindex $gate 1], [lindex $source 1])}]
+    list [format %.3f [expr {[lindex $gate 2] - [lindex $gate 0]}]] [format %.3f [expr {[lindex $source 2] - [lindex $source 0]}]] [expr {$run > 1.0}]
+} -result {0.600 0.600 1}
+
+# Switches within reach of the ring's tie: four switched resistors of ABCD put the top of
+# the switches' active 0.4 + 4 * 1.0 + 4 * (track + 0.4) + 0.37 + switch_w um above the
+# ring, 20.00 um at track 2.0 and switch_w 5.63
+test array-switch-reach-at-limit {track 2.0 and switch_w 5.63 put the top of four switched resistors' active 20.00 um above the ring, which is allowed} -body {
+    lrange [try_array pattern ABCD units 1 switched ABCD track 2.0 switch_w 5.63] 0 1
 } -result {0 1}
 
-test array-switch-reach-past-limit {track 3.26 puts them 19.04 um above the ring, which stops and draws nothing} -body {
-    try_array pattern ABCD units 1 switched ABCD track 3.26
-} -match glob -result {1 0 {*track 3.26 with 4 resistors and 4 switched puts the switches 19.04 um above the ring, more than the 19.0 um that keeps them within 20 um of its tie (LU.b)}}
+test array-switch-reach-past-width {switch_w 5.64 puts it 20.01 um above the ring, which stops and draws nothing} -body {
+    try_array pattern ABCD units 1 switched ABCD track 2.0 switch_w 5.64
+} -match glob -result {1 0 {*track 2.0 with 4 resistors and 4 switched and switch_w 5.64 puts the top of the switches' active 20.01 um above the ring, more than the 20.0 um of LU.b}}
 
-# One switched resistor of six: 0.4 + 1.0 + 6 * (track + 0.4) um, 18.98 um at track 2.53
-test array-switch-reach-one-within {track 2.53 puts one switched resistor of six 18.98 um above the ring, which is allowed} -body {
-    lrange [try_array pattern ABCDEF units 1 switched A track 2.53] 0 1
+test array-switch-reach-past-track {track 2.01 puts it 20.04 um above the ring, which stops and draws nothing} -body {
+    try_array pattern ABCD units 1 switched ABCD track 2.01 switch_w 5.63
+} -match glob -result {1 0 {*track 2.01 with 4 resistors and 4 switched and switch_w 5.63 puts the top of the switches' active 20.04 um above the ring, more than the 20.0 um of LU.b}}
+
+# One switched resistor of six with switches of 5 um: 0.4 + 1.0 + 6 * (track + 0.4) + 0.37 + 5.0 um
+test array-switch-reach-one-within {track 1.80 puts the top of one switched resistor's active of six 19.97 um above the ring, which is allowed} -body {
+    lrange [try_array pattern ABCDEF units 1 switched A track 1.80] 0 1
 } -result {0 1}
 
-test array-switch-reach-one-past {track 2.54 puts one switched resistor of six 19.04 um above the ring, which stops and draws nothing} -body {
-    try_array pattern ABCDEF units 1 switched A track 2.54
-} -match glob -result {1 0 {*track 2.54 with 6 resistors and 1 switched puts the switches 19.04 um above the ring, more than the 19.0 um that keeps them within 20 um of its tie (LU.b)}}
+test array-switch-reach-one-past {track 1.81 puts it 20.03 um above the ring, which stops and draws nothing} -body {
+    try_array pattern ABCDEF units 1 switched A track 1.81
+} -match glob -result {1 0 {*track 1.81 with 6 resistors and 1 switched and switch_w 5.0 puts the top of the switches' active 20.03 um above the ring, more than the 20.0 um of LU.b}}
+
+# The bottom of the active within reach is not enough: 0.4 + 2 * 1.0 + 3 * 3.28 = 12.24 um
+# to the switch, and 20.66 um to the top of an active of 8.05 um
+test array-switch-reach-tall-active {switches of 8.05 um on tracks of 2.88 um of three resistors put the top of their active 20.66 um above the ring, which stops} -body {
+    try_array w 5.27 l 45.88 units 8 pattern ABCCBA dummies 0 switched BC switch_w 8.05 switch_l 0.78 track 2.88 strap 4.94
+} -match glob -result {1 0 {*puts the top of the switches' active 20.66 um above the ring, more than the 20.0 um of LU.b}}
+
+# The check takes the switch's active from 0.37 um above its bottom edge for switch_w, as
+# Magic's generator draws it. In the built reference cell the active of each switch must
+# end there: Activ (1/0) covers 0.01 um inside each end and nothing 0.01 um beyond.
+test array-switch-active-drawn {the reference cell's switches hold their active from 0.37 um above the switch for switch_w} -body {
+    build_target build/gds/resistor_array.gds
+    set options [dict merge $dz::resistor_array_defaults $reference]
+    set geometry [dz::resistor_array_geometry $options]
+    lassign [dz::ring_shift [dict get $geometry inner] 0 0 0.6] shift_x shift_y
+    set bottom [expr {$shift_y + [dict get $geometry switch_y] + 0.37}]
+    set top [expr {$bottom + [dict get $options switch_w]}]
+    set lines {}
+    foreach k {3 4} {
+        set middle [expr {$shift_x + [lindex [dict get $geometry centers] $k]}]
+        set x1 [expr {$middle - 0.2}]
+        set x2 [expr {$middle + 0.2}]
+        foreach {y1 y2} [list [expr {$bottom - 0.01}] $bottom $bottom [expr {$bottom + 0.01}] \
+                [expr {$top - 0.01}] $top $top [expr {$top + 0.01}]] {
+            lappend lines [format "1/0 %.3f %.3f %.3f %.3f" $x1 $y1 $x2 $y2]
+        }
+    }
+    set path [file join $root build tests resistor_array_active.[pid].txt]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    set output [exec $python [file join $root tests gds_boxes.py] [file join $root build gds resistor_array.gds] $path]
+    file delete $path
+    lmap line [split $output \n] {lindex $line 0}
+} -result {0 1 1 0 0 1 1 0}
 
 test array-switch-reach-unswitched {without switches the same tracks are allowed} -body {
     lrange [try_array pattern ABCD units 1 track 4.0] 0 1

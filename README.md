@@ -61,7 +61,7 @@ Every primitive draws into the current edit cell, in microns, labels its ports o
 |---|---|---|
 | `dz::guard_ring x1 y1 x2 y2` | a closed p+ substrate ring (active, contacts, Metal1) whose inner edge is the given box, its Metal1 labelled as a port | `width` 0.36 to 5 um (0.6), `net` (VSS) |
 | `dz::hbt_pair` | two npn13G2 devices A and B in a common-centroid row, dummies at both ends, on C, B and E buses that cross over between the middle two units, in a guard ring | `nx` emitters per unit 1 to 10 (1), `pattern` of A and B with equal counts and one centroid, 4 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), `c_track` `b_track` `e_track` widths of the C, B and E buses 0.4 to 4 um (0.6) and `e_strap` width of each unit's emitter strap 0.4 um up to the emitter plate, 1.85 um an emitter (1.85), all on the 0.01 um grid, `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), net names `c1` `b1` `e1` `c2` `b2` `e2` `vss` (C1 B1 E1 C2 B2 E2 VSS), `devices` folder of the device GDS (build/devices) |
-| `dz::resistor_array` | rppd units in one row, interleaved by a pattern and joined in parallel for each letter, dummies at both ends tied to the ring net, optional sg13_lv_nmos switches in series with every unit of chosen resistors, in a guard ring | `w` 0.5 to 10 um (1.0) and `l` 0.5 to 50 um (4.0) of a unit, on the 0.01 um grid, `units` per resistor 1 to 16, a whole number of pattern repeats (2), `pattern` of the letters A to F, consecutive from A, each used equally often, 1 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), at most 32 units in the row, `switched` letters (none), `switch_w` 0.5 to 10 um (5.0), `switch_l` 0.13 to 1 um (0.13), `track` width of the terminal buses 0.4 to 4 um (0.6) and `strap` of each unit's straps 0.4 to 5 um (0.6), both on the 0.01 um grid, with the switches at most 19 um above the ring (LU.b), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), `vss` (VSS), `nets` to rename ports (none) |
+| `dz::resistor_array` | rppd units in one row, interleaved by a pattern and joined in parallel for each letter, dummies at both ends tied to the ring net, optional sg13_lv_nmos switches in series with every unit of chosen resistors, in a guard ring | `w` 0.5 to 10 um (1.0) and `l` 0.5 to 50 um (4.0) of a unit, on the 0.01 um grid, `units` per resistor 1 to 16, a whole number of pattern repeats (2), `pattern` of the letters A to F, consecutive from A, each used equally often, 1 to 16 units (ABBA), `dummies` at each end 0 to 2 (1), at most 32 units in the row, `switched` letters (none), `switch_w` 0.5 to 10 um (5.0), `switch_l` 0.13 to 1 um (0.13), `track` width of the terminal buses 0.4 to 4 um (0.6) and `strap` of each unit's straps 0.4 to 5 um (0.6), both on the 0.01 um grid, with the top of every switch's active at most 20 um above the ring (LU.b), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), `vss` (VSS), `nets` to rename ports (none) |
 | `dz::mim_bank` | binary-weighted cap_cmim units on one grid (bit k has 2^k units) inside rings of dummy units, an sg13_lv_nmos switch from each bit's bottom plates to the ring net, in a guard ring | `w` `l` of a unit 1.14 to 20 um on the 0.01 um grid, with w·l at least 1.30 um² (MIM.a, MIM.f) (2, 2), `bits` 1 to 6 (4), `switch_w` finger width 0.5 to 5 um on the 0.01 um grid (2), `switch_nf` fingers of the bit-0 switch, doubled for each bit, 1 to 4 (2), `dummies` rings of dummy units 0 to 2 (1), `width` of the ring 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), nets `top` `gate` (prefix of the gate ports) `vss` (TOP P VSS) |
 | `dz::mirror` | sg13_lv_nmos units in one common-centroid row, dummies at both ends, an optional replica, drains and gate on Metal3 tracks above the row, sources on a Metal2 bus below it, in a guard ring | `width` of a finger 0.5 to 10 um (2.0) and `length` 0.13 to 5 um (0.5), both on the 0.01 um grid, `fingers` per unit 1 to 8 (2), `ratio` of output to reference units 1 to 16 (4), `pattern` of R (reference), A to D (outputs), P (replica) and X (dummy), 3 to 48 units, every device centred on the row (APAPRPAPA), `replica` 0 or 1 (1), `dummies` units at each end 0 to 2 (1), widths `output_track` `reference_track` `replica_track` of the drain tracks and `source_track` of the source bus, 0.5 to 10 um on the 0.01 um grid (0.5, 0.5, 0.5, 1.0), `drain_cuts` and `source_cuts` of each strip 1 to 8 (1, 1), `ring` width 0.36 to 5 um (0.6), `x` `y` of the outer corner (0 0), nets `g` `ref` `out` (one for each output letter) `rep` `vss` (G REF OUT REP VSS) |
 

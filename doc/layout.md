@@ -15,7 +15,7 @@ The equalizer's cells are drawn from the library's primitives, so every primitiv
 | `dz::resistor_array` | `strap` | 0.4 to 5 µm | 0.6 µm | width of each unit's Metal1 straps, and with it the via1 array into the bus |
 | `dz::mim_bank` | `w`, `l` | 1.14 to 20 µm, w·l at least 1.30 µm² | 2.0 µm | size of a unit |
 
-In a mirror, a track or bus holds n cuts of a strip from 0.41 n − 0.04 µm, and a finger holds the drain cuts from 0.41 n + 0.05 µm, so the check stops on a track too narrow for its cuts. The strips themselves are 0.26 µm wide whatever the tracks, so a drain strip carries at most 0.52 mA and a source strip 0.26 mA. In a resistor array with switches, wide tracks lift the switches away from the ring's tie, so the check stops where a switch would lie more than 19 µm above the ring (the kit's LU.b allows 20 µm).
+In a mirror, a track or bus holds n cuts of a strip from 0.41 n − 0.04 µm, and a finger holds the drain cuts from 0.41 n + 0.05 µm, so the check stops on a track too narrow for its cuts. The strips themselves are 0.26 µm wide whatever the tracks, so a drain strip carries at most 0.52 mA and a source strip 0.26 mA. In a resistor array with switches, wide tracks and wide switches carry the switches' active away from the ring's tie, so the check stops where the top of a switch's active would lie more than 20 µm above the ring (the kit's LU.b asks that every part of an N+ active lie within 20 µm of a tie). Each switch's source strap stands 0.22 µm from its gate strap, or further where the switch is longer than 0.16 µm, because both are wider than 0.3 µm and run side by side for more than 1 µm (the kit's M1.e). `signoff`'s DRC reports neither rule on such shapes, so the resistor array's parameter tests hold both: `array-gate-source-space` measures the space between the straps, the `array-switch-reach-*` cases stop a switch just past the reach, and `array-switch-active-drawn` reads the switches' active from the built reference cell.
 
 The least MIM unit is 1.14 µm wide (MIM.a), but the kit's DRC deck also refuses any MIM under 1.30 µm² (MIM.f), and a square unit of 1.14 µm has 1.2996 µm². The block's trim banks therefore use square units of 1.15 µm (`eq_trim_w`), the least square on the 0.01 µm grid that the deck accepts.
 
