@@ -339,7 +339,7 @@ proc dz::resistor_array_random {} {
     if {$switched ne ""} {
         set room [expr {$resistor_tie_reach - $resistor_active_offset - $switch_w - $resistor_space \
             - [string length $switched] * ($resistor_gate_track + $resistor_space)}]
-        set most [expr {min($most, floor(($room / $letter_count - $resistor_space) * 100) / 100.0)}]
+        set most [expr {min($most, floor(($room / $letter_count - $resistor_space) * 100 + 1e-6) / 100.0)}]
     }
 
     return [dict create \

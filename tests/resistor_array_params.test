@@ -415,6 +415,12 @@ test array-strap-sets-switched-pitch {with switches, the source strap beside eac
     }
 } -result {1.900 2.290 5.290}
 
+# A long switch and a narrow strap: 0.84 um to the switch's middle, 0.94 um to the source
+# strap, 0.4 um of strap and 0.25 um to the next column's switch
+test array-switch-body-sets-pitch {a switch of l 1.0 um with straps of 0.4 um sets a pitch of 2.43 um} -body {
+    format %.3f [dict get [dz::resistor_array_geometry [dict merge $dz::resistor_array_defaults $reference {w 0.5 strap 0.4 switch_l 1.0}]] pitch]
+} -result 2.430
+
 # Metal1 boxes of the switch in the first switched column: its gate strap, which ends
 # 0.23 um above the switch, and its source strap, which ends 0.8 um above it
 proc switch_straps {args} {
@@ -470,6 +476,16 @@ test array-gate-source-run {the two straps run side by side for more than 1 um, 
     list [format %.3f [expr {[lindex $gate 2] - [lindex $gate 0]}]] [format %.3f [expr {[lindex $source 2] - [lindex $source 0]}]] [expr {$run > 1.0}]
 } -result {0.600 0.600 1}
 
+test array-source-strap-end {in a switched last column the bus ends with the source strap, 0.35 um inside the ring} -body {
+    set options [list {*}$reference w 0.5 pattern AB units 1 dummies 0 switched B]
+    lassign [switch_straps {*}$options] gate source
+    set geometry [dz::resistor_array_geometry [dict merge $dz::resistor_array_defaults $options]]
+    lassign [dz::ring_shift [dict get $geometry inner] 0 0 0.6] shift_x
+    set bus_x2 [expr {[lindex [dict get $geometry buses B2] 2] + $shift_x}]
+    set inner_x2 [expr {[lindex [dict get $geometry inner] 2] + $shift_x}]
+    list [format %.3f [expr {$bus_x2 - [lindex $source 2]}]] [format %.3f [expr {$inner_x2 - [lindex $source 2]}]]
+} -result {0.000 0.350}
+
 # Switches within reach of the ring's tie: four switched resistors of ABCD put the top of
 # the switches' active 0.4 + 4 * 1.0 + 4 * (track + 0.4) + 0.37 + switch_w um above the
 # ring, 20.00 um at track 2.0 and switch_w 5.63
@@ -493,6 +509,11 @@ test array-switch-reach-one-within {track 1.80 puts the top of one switched resi
 test array-switch-reach-one-past {track 1.81 puts it 20.03 um above the ring, which stops and draws nothing} -body {
     try_array pattern ABCDEF units 1 switched A track 1.81
 } -match glob -result {1 0 {*track 1.81 with 6 resistors and 1 switched and switch_w 5.0 puts the top of the switches' active 20.03 um above the ring, more than the 20.0 um of LU.b}}
+
+# 0.4 + 3 * 1.0 + 4 * 3.12 + 0.37 + 3.75 um adds up to a hair over 20 in floating point
+test array-switch-reach-rounding {track 2.72 and switch_w 3.75 with three switched resistors of ABCD reach exactly 20.00 um, which is allowed} -body {
+    lrange [try_array pattern ABCD units 1 switched ABC track 2.72 switch_w 3.75] 0 1
+} -result {0 1}
 
 # The bottom of the active within reach is not enough: 0.4 + 2 * 1.0 + 3 * 3.28 = 12.24 um
 # to the switch, and 20.66 um to the top of an active of 8.05 um
@@ -761,6 +782,32 @@ test array-random-covers {random draws reach switches, dummies and several patte
     }
     list [expr {[dict size $patterns] >= 8}] [expr {$switched > 50}] [lsort [dict keys $dummies]]
 } -result {1 1 {0 1 2}}
+
+# Draw every length at the top of its range, so each switched track lands on the reach
+test array-random-track-limit {a switched track drawn at the top of its range meets LU.b, and 0.01 um more does not} -setup {
+    rename dz::random_step saved_random_step
+    proc dz::random_step {low high} {format %.2f $high}
+} -body {
+    expr {srand(17)}
+    set failures {}
+    set tried 0
+    for {set draw 0} {$draw < 100} {incr draw} {
+        set options [dict merge $dz::resistor_array_defaults [dz::resistor_array_random]]
+        if {[dict get $options switched] eq "" || [dict get $options track] >= 4.0} continue
+        incr tried
+        if {[catch {dz::resistor_array_check $options} message]} {
+            lappend failures "at [dict get $options track]: $message"
+        }
+        dict set options track [format %.2f [expr {[dict get $options track] + 0.01}]]
+        if {![catch {dz::resistor_array_check $options} message] || ![string match *LU.b* $message]} {
+            lappend failures "past [dict get $options track]: [dict get $options pattern] [dict get $options switched] $message"
+        }
+    }
+    list [expr {$tried > 10}] [lrange $failures 0 2]
+} -cleanup {
+    rename dz::random_step {}
+    rename saved_random_step dz::random_step
+} -result {1 {}}
 
 test array-random-repeats {the same seed gives the same draw} -body {
     expr {srand(11)}
