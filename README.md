@@ -371,7 +371,7 @@ The flip agrees within 1.4% in peaking and 0.9% in bandwidth. For the halved deg
 
 ### Parameter sweep
 
-`make sweep SEED=n COUNT=k` draws k random parameter sets of each primitive within its allowed ranges, builds each as a cell with the library and the EXTBlock step, and runs the kit's DRC and LVS on them with `signoff run build/sweep/sweep.toml --only drc,lvs`, a configuration that the sweep writes. The sets take the seeds n, n + 1 and so on, and `PRIMITIVES="mirror"` narrows the sweep to one primitive. It prints each failing set with its seed and the command that repeats it, and ends with the count of sets that passed. The sweep is a score for reviews and not a gate, so CI does not run it, but `tests/sweep.test` runs it with COUNT=1 and fails unless all five sets pass. The guard ring alone holds no device, which LVS refuses, so its sets draw the ring's reference cell at random sizes. At commit 3352530, where the sets span each primitive's whole allowed range, `make sweep SEED=1 COUNT=5` passed 25 of 25 sets and `make sweep SEED=100 COUNT=20` passed 100 of 100. An earlier run had found that the ring's reference cell broke the Metal1 area rule with an nmos of w 0.35 um, which is mended. With the HBT pair's buses crossed, `make sweep SEED=100 COUNT=40 PRIMITIVES=hbt_pair` at commit 0f5dbf8 passed 40 of 40 sets, with nx up to 9 and patterns up to 16 units. With the track widths and cuts as parameters, the MiM floor at 1.14 µm and the mirror's arrays without a reference, `make sweep SEED=700 COUNT=6` at commit 77ab575 passed 30 of 30 sets. The mirror's sets also draw its track widths and cuts over their whole ranges, and half of them are arrays without a reference from `dz::mirror_array`. At commit a07fff0, `make sweep SEED=1 COUNT=12 PRIMITIVES=mirror` passed 12 of 12 sets and `make sweep SEED=100 COUNT=30 PRIMITIVES=mirror` passed 30 of 30, of which 14 were arrays and 6 had a dummy inside the pattern.
+`make sweep SEED=n COUNT=k` draws k random parameter sets of each primitive within its allowed ranges, builds each as a cell with the library and the EXTBlock step, and runs the kit's DRC and LVS on them with `signoff run build/sweep/sweep.toml --only drc,lvs`, a configuration that the sweep writes. The sets take the seeds n, n + 1 and so on, and `PRIMITIVES="mirror"` narrows the sweep to one primitive. It prints each failing set with its seed and the command that repeats it, and ends with the count of sets that passed. The sweep is a score for reviews and not a gate, so CI does not run it, but `tests/sweep.test` runs it with COUNT=1 and fails unless all five sets pass. The guard ring alone holds no device, which LVS refuses, so its sets draw the ring's reference cell at random sizes. At commit 3352530, where the sets span each primitive's whole allowed range, `make sweep SEED=1 COUNT=5` passed 25 of 25 sets and `make sweep SEED=100 COUNT=20` passed 100 of 100. An earlier run had found that the ring's reference cell broke the Metal1 area rule with an nmos of w 0.35 um, which is mended. With the HBT pair's buses crossed, `make sweep SEED=100 COUNT=40 PRIMITIVES=hbt_pair` at commit 0f5dbf8 passed 40 of 40 sets, with nx up to 9 and patterns up to 16 units. With the track widths and cuts as parameters, the MiM floor at 1.14 µm and the mirror's arrays without a reference, `make sweep SEED=700 COUNT=6` at commit 77ab575 passed 30 of 30 sets. The mirror's sets also draw its track widths and cuts over their whole ranges, and half of them are arrays without a reference from `dz::mirror_array`. At commit a07fff0, `make sweep SEED=1 COUNT=12 PRIMITIVES=mirror` passed 12 of 12 sets and `make sweep SEED=100 COUNT=30 PRIMITIVES=mirror` passed 30 of 30, of which 14 were arrays and 6 had a dummy inside the pattern. With the top of every switch's active within 20 µm of the ring and each source strap 0.22 µm or more from its gate strap, `make sweep SEED=1 COUNT=60 PRIMITIVES=resistor_array` at commit f5addb2 passed 60 of 60 sets, 40 of them with switches.
 
 ## Open items
 
