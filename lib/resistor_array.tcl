@@ -200,9 +200,10 @@ proc dz::resistor_array_geometry {options} {
     set count [string length $row]
 
     # Width of the switch cell and the pitch that fits either device and its straps.
-    # A switch's source strap stands right of the switch, at least 0.1 um from it and
-    # the wide space from the gate strap, from the switch's middle to the strap's left
-    # edge. It must clear the next column's switch and its strap, and the ring.
+    # A switch's source strap stands right of the switch, 0.1 um clear of it and at
+    # least the wide space from the gate strap. source_offset runs from the switch's
+    # middle to the strap's left edge. The strap must clear the next column's switch
+    # and its strap, and the ring.
     set switch_body [expr {$switch_l + 0.68}]
     set source_offset [expr {max($switch_body / 2 + 0.1, $resistor_gate_strap / 2.0 + $resistor_wide_space)}]
     set pitch [expr {max($w + $resistor_unit_space, $strap + 0.3)}]
