@@ -426,13 +426,14 @@ test array-switch-body-sets-pitch {a switch of l 1.0 um with straps of 0.4 um se
 proc switch_straps {args} {
     reset_drawn
     dz::resistor_array {*}$args
-    set geometry [dz::resistor_array_geometry [dict merge $dz::resistor_array_defaults $args]]
+    set options [dict merge $dz::resistor_array_defaults $args]
+    set geometry [dz::resistor_array_geometry $options]
     set paints [lmap call [drawn_calls paint] {
         if {[lindex $call 1] ne "metal1"} continue
         lrange $call 2 5
     }]
     set switch_y [dict get $geometry switch_y]
-    lassign [dz::ring_shift [dict get $geometry inner] 0 0 0.6] - shift_y
+    lassign [dz::ring_shift [dict get $geometry inner] 0 0 [dict get $options width]] - shift_y
     set tops [lmap box $paints {expr {[lindex $box 3] - $shift_y - $switch_y}}]
     set gate {}
     foreach box $paints top $tops {
@@ -477,10 +478,10 @@ test array-gate-source-run {the two straps run side by side for more than 1 um, 
 } -result {0.600 0.600 1}
 
 test array-source-strap-end {in a switched last column the bus ends with the source strap, 0.35 um inside the ring} -body {
-    set options [list {*}$reference w 0.5 pattern AB units 1 dummies 0 switched B]
+    set options [dict merge $dz::resistor_array_defaults $reference {w 0.5 pattern AB units 1 dummies 0 switched B}]
     lassign [switch_straps {*}$options] gate source
-    set geometry [dz::resistor_array_geometry [dict merge $dz::resistor_array_defaults $options]]
-    lassign [dz::ring_shift [dict get $geometry inner] 0 0 0.6] shift_x
+    set geometry [dz::resistor_array_geometry $options]
+    lassign [dz::ring_shift [dict get $geometry inner] 0 0 [dict get $options width]] shift_x
     set bus_x2 [expr {[lindex [dict get $geometry buses B2] 2] + $shift_x}]
     set inner_x2 [expr {[lindex [dict get $geometry inner] 2] + $shift_x}]
     list [format %.3f [expr {$bus_x2 - [lindex $source 2]}]] [format %.3f [expr {$inner_x2 - [lindex $source 2]}]]
@@ -528,7 +529,7 @@ test array-switch-active-drawn {the reference cell's switches hold their active 
     build_target build/gds/resistor_array.gds
     set options [dict merge $dz::resistor_array_defaults $reference]
     set geometry [dz::resistor_array_geometry $options]
-    lassign [dz::ring_shift [dict get $geometry inner] 0 0 0.6] shift_x shift_y
+    lassign [dz::ring_shift [dict get $geometry inner] 0 0 [dict get $options width]] shift_x shift_y
     set bottom [expr {$shift_y + [dict get $geometry switch_y] + 0.37}]
     set top [expr {$bottom + [dict get $options switch_w]}]
     set lines {}
@@ -541,11 +542,7 @@ test array-switch-active-drawn {the reference cell's switches hold their active 
             lappend lines [format "1/0 %.3f %.3f %.3f %.3f" $x1 $y1 $x2 $y2]
         }
     }
-    set path [file join $root build tests resistor_array_active.[pid].txt]
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    set path [write_file [file join $root build tests resistor_array_active.[pid].txt] [join $lines \n]\n]
     set output [exec $python [file join $root tests gds_boxes.py] [file join $root build gds resistor_array.gds] $path]
     file delete $path
     lmap line [split $output \n] {lindex $line 0}
